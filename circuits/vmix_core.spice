@@ -1,0 +1,21 @@
+.include mixer_pair.spice
+.include replica.spice
+.include strongarm.spice
+
+.subckt vmix_core rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp vdd vss
+
+* RF INPUT
+* 0.5 pF: 5 ohm at 60 GHz in series with the 50 ohm source
+XCRF rf rfi cap_cmim w=18u l=18u
+XPAIR rfi d1 d2 lop lon vss mixer_pair
+
+* LO BUFFER TRANSISTOR
+* Eight emitters carry the buffer's 6 mA near peak fT; the coil and the bias sit in lo_buffer
+XQ1 coll base vss vss npn13G2 Nx=8
+* 1 pF, 2.7 ohm at 59 GHz; the balun primary sits at VSS and the collector at VDD
+XCB coll balin cap_cmim w=26u l=26u
+
+* TRIM SENSOR
+XREP vg irep iref ishift vss replica
+XCMP irep iref clk cmp cmpb vdd vss strongarm
+.ends vmix_core
