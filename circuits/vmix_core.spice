@@ -10,9 +10,9 @@ XCRF rf rfi cap_cmim w=18u l=18u
 XPAIR rfi d1 d2 lop lon vss mixer_pair
 
 * LO BUFFER TRANSISTOR
-* Eight emitters carry the buffer's 6 mA near peak fT; the coil and the bias sit in lo_buffer
+* Eight emitters average about 5 mA with the LO on. The coil and the bias are in lo_buffer.
 XQ1 coll base vss vss npn13G2 Nx=8
-* 1 pF, 2.7 ohm at 59 GHz; the balun primary sits at VSS and the collector at VDD
+* 1 pF (2.7 ohm at 59 GHz) blocks DC, because the balun primary returns to VSS and the collector sits near VDD
 XCB coll balin cap_cmim w=26u l=26u
 
 * TRIM SENSOR

@@ -1,0 +1,35 @@
+* The whole mixer as the chip and ifbw benches drive it: search after reset, LO from t_rf, IF into 100 ohm
+.include ../circuits/vmix_top.spice
+
+.param lo_dbm=0
+.param lo_emf={2*sqrt(2*50*1m*pwr(10, lo_dbm/10))}
+
+* DUT
+XTOP rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp vdd 0 vmix_top
+VDD vdd 0 {vdd}
+IREF 0 iref PWL(0 0 10n 50u)
+
+* LO FROM 50 OHM
+VLO losource 0 SIN(0 {lo_emf} 59G {t_rf})
+RLO losource lo 50
+
+* IF LOAD
+RLOAD ifp ifn 100
+
+* CLOCK AND RESET
+VCLK clk 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
+VRSTN rstn 0 PWL(0 0 25n 0 25.1n {vdd})
+
+* CONTROLLER
+AIN [clk rstn cmp] [dclk drstn dcmp] tobits
+ACTRL [dclk drstn dcmp] [db4 db3 db2 db1 db0 dstrobe ddone drange] controller
+AOUT [db4 db3 db2 db1 db0 dstrobe ddone drange] [b4 b3 b2 b1 b0 strobe done range] tovolts
+.model tobits adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
+.model tovolts dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"]
+
+* STEP GRID
+* Breakpoints every 0.5 ps hold the step inside the IF window only. ngspice shortens the step after
+* every breakpoint, so a grid from the LO start would cost four times the points of the window itself.
+VGRID grid 0 PULSE(0 1 {t_window} 0.5p 0.5p 0.5p 2p)
+RGRID grid 0 1k

@@ -1,0 +1,77 @@
+gate-bias DAC buffer loop gain with its VG load
+
+* SUPPLY AND BIAS
+VDD vdd 0 {vdd}
+IDAC vdd ibias 50u
+IDACREF vdd ibiasref 50u
+
+* CLOSED DAC
+* A complete DAC with its own load sets the tap for the opened copy and shows the VG it must reproduce
+VB4 b4 0 {vdd}
+VB3 b3 0 {vdd}
+VB2 b2 0 {vdd}
+VB1 b1 0 {vdd}
+VB0 b0 0 {vdd}
+XREF b4 b3 b2 b1 b0 vgref ibiasref vdd 0 bias_dac
+XCVGREF vgref 0 cap_cmim w=46.2u l=46.2u
+ISHIFTREF vdd ishiftref 20u
+XRSREF ishiftref vgref 0 rppd w=0.5u l=38.65u
+
+* OPENED BUFFER
+* 1 GH keeps the DC loop closed and 1 F carries the test signal onto the feedback gate alone.
+* The input hangs on the closed DAC's selected tap (xref.sel) through the tree's own resistance.
+XAMP tap fbin fbout vg pbias ibias vdd 0 dac_amp
+RTAP xref.sel tap 1k
+LBREAK fbout fbin 1G
+CINJ fbin acin 1
+VINJ acin 0 DC 0 AC 1
+
+* VG LOAD
+XCVG vg 0 cap_cmim w=46.2u l=46.2u
+ISHIFT vdd ishift 20u
+XRS ishift vg 0 rppd w=0.5u l=38.65u
+IREP vdd vrep 200u
+XMR vrep ishift 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+
+.save v(fbin) v(fbout) v(vg) v(vgref) v(tap)
+
+.control
+set worst_margin = 1000
+set worst_unity = 0
+
+* HIGHEST CODE, THEN LOWEST
+foreach pass 1 2
+  if $pass eq 2
+    alter vb4 dc = 0
+    alter vb3 dc = 0
+    alter vb2 dc = 0
+    alter vb1 dc = 0
+    alter vb0 dc = 0
+  end
+  op
+  let vg_open = v(vg)
+  let vg_closed = v(vgref)
+  let tap_v = v(tap)
+  set tap_text = "$&tap_v"
+  echo "tap $tap_text V: vg open $&vg_open V, closed $&vg_closed V"
+
+  ac dec 40 1k 10g
+  let loop = -v(fbout) / v(fbin)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac unity when loop_db=0 fall=1
+  meas ac phase_at_unity find loop_deg at=unity
+  let margin = 180 + phase_at_unity
+  let unity_mhz = unity / 1e6
+  let dc_gain = loop_db[0]
+  echo "tap $tap_text V: margin $&margin deg, unity $&unity_mhz MHz, dc loop gain $&dc_gain dB"
+  if margin lt $worst_margin
+    set worst_margin = "$&margin"
+    set worst_unity = "$&unity_mhz"
+  end
+end
+
+echo "phase_margin_deg = $worst_margin"
+echo "unity_mhz = $worst_unity"
+.endc
+.end

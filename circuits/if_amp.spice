@@ -1,0 +1,91 @@
+.subckt if_amp inp inn outp outn ibias vdd vss
+
+* INPUT FILTERS
+* 100 ohm into 0.1 pF, pole near 10 GHz with the drain source. Each drain must look open at 60 GHz
+* while its FET is off, because 20 ohm into 0.4 pF shunted the RF there and cost 8.6 dB of conversion.
+XRTP inp filtp vss rppd w=4u l=1.27u
+XRTN inn filtn vss rppd w=4u l=1.27u
+XCINP filtp vss cap_cmim w=8u l=8u
+XCINN filtn vss cap_cmim w=8u l=8u
+
+* AC COUPLING
+* 1 pF against about 2 kohm at the base, corner near 80 MHz. The LO pulls the drains about 35 mV
+* below VSS when it starts, and a larger capacitor carries that step onto the bases for tens of ns.
+XCACP filtp basep cap_cmim w=25.5u l=25.5u
+XCACN filtn basen cap_cmim w=25.5u l=25.5u
+
+* BASE BIAS
+XRBP ibias basep vss rppd w=1u l=11.4u     ; 3 kohm
+XRBN ibias basen vss rppd w=1u l=11.4u
+
+* BIAS REFERENCE
+* One emitter and one degeneration unit at the pair's density, fed by ibias.
+* Its base is fed through ten Rb units in series. Its base current is a tenth of a
+* side's, so the string drops what one Rb drops at a side's base, and the pair's
+* base-current error cancels.
+* The capacitor across the string turns the reference into a plain diode at high
+* frequency, because without it the string and the base capacitance ring with the bias node.
+XQREF ibias baseref emitref vss npn13G2 Nx=1
+XREREF emitref vss vss rppd w=5u l=0.5u
+XRX1 ibias string1 vss rppd w=1u l=11.4u
+XRX2 string1 string2 vss rppd w=1u l=11.4u
+XRX3 string2 string3 vss rppd w=1u l=11.4u
+XRX4 string3 string4 vss rppd w=1u l=11.4u
+XRX5 string4 string5 vss rppd w=1u l=11.4u
+XRX6 string5 string6 vss rppd w=1u l=11.4u
+XRX7 string6 string7 vss rppd w=1u l=11.4u
+XRX8 string7 string8 vss rppd w=1u l=11.4u
+XRX9 string8 string9 vss rppd w=1u l=11.4u
+XRX10 string9 baseref vss rppd w=1u l=11.4u
+XCX ibias baseref cap_cmim w=26u l=26u
+
+* AMPLIFYING PAIR
+* Ten emitters a side at 0.5 mA, each with its own 40 ohm (4 ohm a side).
+* Collectors are crossed so that the stage does not invert.
+XQP1 outn basep emitp1 vss npn13G2 Nx=1
+XQP2 outn basep emitp2 vss npn13G2 Nx=1
+XQP3 outn basep emitp3 vss npn13G2 Nx=1
+XQP4 outn basep emitp4 vss npn13G2 Nx=1
+XQP5 outn basep emitp5 vss npn13G2 Nx=1
+XQP6 outn basep emitp6 vss npn13G2 Nx=1
+XQP7 outn basep emitp7 vss npn13G2 Nx=1
+XQP8 outn basep emitp8 vss npn13G2 Nx=1
+XQP9 outn basep emitp9 vss npn13G2 Nx=1
+XQP10 outn basep emitp10 vss npn13G2 Nx=1
+XREP1 emitp1 vss vss rppd w=5u l=0.5u
+XREP2 emitp2 vss vss rppd w=5u l=0.5u
+XREP3 emitp3 vss vss rppd w=5u l=0.5u
+XREP4 emitp4 vss vss rppd w=5u l=0.5u
+XREP5 emitp5 vss vss rppd w=5u l=0.5u
+XREP6 emitp6 vss vss rppd w=5u l=0.5u
+XREP7 emitp7 vss vss rppd w=5u l=0.5u
+XREP8 emitp8 vss vss rppd w=5u l=0.5u
+XREP9 emitp9 vss vss rppd w=5u l=0.5u
+XREP10 emitp10 vss vss rppd w=5u l=0.5u
+
+XQN1 outp basen emitn1 vss npn13G2 Nx=1
+XQN2 outp basen emitn2 vss npn13G2 Nx=1
+XQN3 outp basen emitn3 vss npn13G2 Nx=1
+XQN4 outp basen emitn4 vss npn13G2 Nx=1
+XQN5 outp basen emitn5 vss npn13G2 Nx=1
+XQN6 outp basen emitn6 vss npn13G2 Nx=1
+XQN7 outp basen emitn7 vss npn13G2 Nx=1
+XQN8 outp basen emitn8 vss npn13G2 Nx=1
+XQN9 outp basen emitn9 vss npn13G2 Nx=1
+XQN10 outp basen emitn10 vss npn13G2 Nx=1
+XREN1 emitn1 vss vss rppd w=5u l=0.5u
+XREN2 emitn2 vss vss rppd w=5u l=0.5u
+XREN3 emitn3 vss vss rppd w=5u l=0.5u
+XREN4 emitn4 vss vss rppd w=5u l=0.5u
+XREN5 emitn5 vss vss rppd w=5u l=0.5u
+XREN6 emitn6 vss vss rppd w=5u l=0.5u
+XREN7 emitn7 vss vss rppd w=5u l=0.5u
+XREN8 emitn8 vss vss rppd w=5u l=0.5u
+XREN9 emitn9 vss vss rppd w=5u l=0.5u
+XREN10 emitn10 vss vss rppd w=5u l=0.5u
+
+* LOADS
+* 90 ohm leaves the collector near 0.6 V at 1.08 V and -20 C
+XRLP vdd outp vss rppd w=20u l=6.7u
+XRLN vdd outn vss rppd w=20u l=6.7u
+.ends if_amp

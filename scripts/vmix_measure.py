@@ -1,0 +1,115 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# WAVEFORMS
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty waveform file")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first line is not a header of vector names")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns where the header has {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    columns = {"time": time[keep]}
+    for name in names:
+        columns[name] = table[keep, header.index(name)]
+    return columns
+
+
+# TONES
+
+def tone(time, values, frequency, start, stop):
+    """Complex peak amplitude of one tone, by a DFT over a window that holds whole periods of it."""
+    periods = (stop - start) * frequency
+    if stop <= start or abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasureError(f"the window {start:g} to {stop:g} s holds {periods:.6g} periods of {frequency:g} Hz, not a whole number")
+    span = time[-1] - time[0]
+    slack = 1e-6 * span
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasureError(f"the waveform runs {time[0]:g} to {time[-1]:g} s and does not cover the window {start:g} to {stop:g} s")
+
+    # Uniform resampling, at least 32 points a period and never coarser than the simulator's finest step
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"only {np.count_nonzero(inside)} time points fall in the window {start:g} to {stop:g} s")
+    count = int(max(32 * round(periods), 4 * np.count_nonzero(inside), 1024))
+    grid = start + (stop - start) * np.arange(count) / count
+    samples = np.interp(grid, time, values)
+    return 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * (grid - start)))
+
+
+def dbm(peak_volts, ohms):
+    """Power of a sine of the given peak voltage across a resistance, in dBm."""
+    power = abs(peak_volts) ** 2 / (2.0 * ohms)
+    if power <= 0:
+        raise MeasureError("a tone of zero amplitude has no power in dBm")
+    return 10.0 * math.log10(power / 1e-3)
+
+
+def if_power_dbm(time, positive, negative, frequency, start, stop, load_ohms=100.0):
+    """IF power delivered into a differential load."""
+    return dbm(tone(time, positive - negative, frequency, start, stop), load_ohms)
+
+
+def isolation_db(time, port_volts, lo_frequency, start, stop, lo_dbm, port_ohms=50.0):
+    """LO input power less the LO power that leaves the RF port into its source resistance."""
+    return lo_dbm - dbm(tone(time, port_volts, lo_frequency, start, stop), port_ohms)
+
+
+# BANDWIDTH
+
+def bandwidth(frequencies, responses_db, reference_below):
+    """Frequency where the response first falls 3 dB below its peak at or under reference_below."""
+    order = np.argsort(frequencies)
+    frequencies = np.asarray(frequencies, dtype=float)[order]
+    responses = np.asarray(responses_db, dtype=float)[order]
+    if len(frequencies) < 2 or len(set(frequencies)) != len(frequencies):
+        raise MeasureError("a bandwidth needs two or more distinct tones")
+    if not np.all(np.isfinite(responses)):
+        raise MeasureError("a tone's response is not finite")
+    passband = frequencies <= reference_below
+    if not np.any(passband):
+        raise MeasureError(f"no tone at or below {reference_below:g} Hz to take the reference from")
+    peak = int(np.argmax(np.where(passband, responses, -np.inf)))
+    level = responses[peak] - 3.0
+    for index in range(peak + 1, len(frequencies)):
+        if responses[index] < level:
+            above, below = responses[index - 1], responses[index]
+            share = (above - level) / (above - below)
+            low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+            return math.exp(low + share * (high - low))
+    raise MeasureError(f"the response stays within 3 dB up to the highest tone, {frequencies[-1]:g} Hz")

@@ -1,0 +1,160 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import chip_post  # noqa: E402
+import ifbw_post  # noqa: E402
+from vmix_measure import MeasureError, bandwidth, dbm, if_power_dbm, isolation_db, read_wrdata, tone  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+START, STOP = 850e-9, 855e-9
+
+
+def uneven_time(start=845e-9, stop=856e-9, seed=7):
+    """A simulator-like time axis: steps between 0.1 and 0.6 ps."""
+    steps = np.random.default_rng(seed).uniform(0.1e-12, 0.6e-12, int((stop - start) / 0.1e-12) + 1)
+    time = start + np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def write_wave(path, time, columns):
+    names = list(columns)
+    lines = [" ".join(["time", *names])]
+    lines += [" ".join(f"{value:.8e}" for value in (moment, *(columns[name][index] for name in names))) for index, moment in enumerate(time)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# TONES OF KNOWN AMPLITUDE
+
+def test_tone_amplitude_and_phase():
+    time = uneven_time()
+    wave = 0.05 * np.cos(2 * math.pi * 1e9 * (time - START) + 0.3) + 0.2
+    value = tone(time, wave, 1e9, START, STOP)
+    assert abs(abs(value) - 0.05) < 1e-4
+    assert abs(np.angle(value) - 0.3) < 1e-3
+
+
+def test_if_power_of_known_differential_tone():
+    time = uneven_time()
+    swing = 0.1  # 0.1 V peak differential into 100 ohm is 50 uW, -13.01 dBm
+    positive = 0.6 + swing / 2 * np.sin(2 * math.pi * 1e9 * time)
+    negative = 0.6 - swing / 2 * np.sin(2 * math.pi * 1e9 * time)
+    assert if_power_dbm(time, positive, negative, 1e9, START, STOP) == pytest.approx(-13.0103, abs=0.01)
+    # a common-mode tone carries no differential power
+    assert if_power_dbm(time, positive, negative + swing * np.sin(2 * math.pi * 1e9 * time), 1e9, START, STOP) < -100
+
+
+def test_neighbouring_tones_do_not_leak():
+    time = uneven_time()
+    rf = 0.01 * np.sin(2 * math.pi * 60e9 * time) + 0.002 * np.sin(2 * math.pi * 59e9 * time)
+    assert abs(tone(time, rf, 59e9, START, STOP)) == pytest.approx(0.002, rel=5e-3)
+    assert abs(tone(time, rf, 60e9, START, STOP)) == pytest.approx(0.01, rel=5e-3)
+
+
+def test_isolation_sign_and_scale():
+    time = uneven_time()
+    leak = 0.01 * np.sin(2 * math.pi * 59e9 * time)  # 10 mV peak on 50 ohm is -30 dBm
+    assert dbm(0.01, 50) == pytest.approx(-30.0, abs=1e-6)
+    assert isolation_db(time, leak, 59e9, START, STOP, lo_dbm=0.0) == pytest.approx(30.0, abs=0.02)
+    assert isolation_db(time, 2 * leak, 59e9, START, STOP, lo_dbm=0.0) == pytest.approx(30.0 - 6.02, abs=0.02)
+
+
+def test_window_must_hold_whole_periods():
+    time = uneven_time()
+    with pytest.raises(MeasureError, match="whole number"):
+        tone(time, np.sin(2 * math.pi * 1e9 * time), 1e9, START, START + 4.5e-9)
+
+
+def test_truncated_waveform_fails():
+    time = uneven_time(stop=853e-9)
+    with pytest.raises(MeasureError, match="does not cover"):
+        tone(time, np.sin(2 * math.pi * 1e9 * time), 1e9, START, STOP)
+
+
+# BANDWIDTH, BOTH ORDERS
+
+def test_bandwidth_interpolates_first_crossing():
+    tones = [0.25e9, 0.5e9, 1e9, 2e9, 4e9, 8e9]
+    levels = [0.0, 0.0, 0.0, -1.0, -5.0, -12.0]
+    expected = math.exp(math.log(2e9) + 0.5 * (math.log(4e9) - math.log(2e9)))
+    assert bandwidth(tones, levels, 1e9) == pytest.approx(expected, rel=1e-9)
+    assert bandwidth(tones[::-1], levels[::-1], 1e9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_bandwidth_takes_the_lower_of_two_crossings_in_either_order():
+    tones = [0.5e9, 1e9, 2e9, 3e9, 4e9, 5e9]
+    levels = [0.0, 0.0, -4.0, -1.0, -4.0, -8.0]
+    forward = bandwidth(tones, levels, 1e9)
+    backward = bandwidth(tones[::-1], levels[::-1], 1e9)
+    assert forward == backward
+    assert 1e9 < forward < 2e9
+
+
+def test_bandwidth_reference_is_the_passband_peak():
+    tones = [0.25e9, 1e9, 2e9, 4e9]
+    share = (-2.5 + 3.0) / (-2.5 + 9.0)
+    expected = math.exp(math.log(2e9) + share * math.log(2))
+    assert bandwidth(tones, [-2.0, 0.0, -2.5, -9.0], 1e9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_bandwidth_without_crossing_fails():
+    with pytest.raises(MeasureError, match="stays within 3 dB"):
+        bandwidth([1e9, 2e9, 4e9], [0.0, -1.0, -2.0], 1e9)
+
+
+# FILES AND COMMAND LINES
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_number.dat", "not a number"),
+    ("short_row.dat", "columns"),
+    ("missing_vector.dat", "no vector"),
+    ("no_header.dat", "header"),
+    ("time_backwards.dat", "backwards"),
+])
+def test_garbled_files_fail(case, message):
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(CASES / case, ["v(ifp)", "v(ifn)", "v(rf)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        read_wrdata(tmp_path / "absent.dat", ["v(ifp)"])
+
+
+def test_chip_post_prints_gain_and_isolation(tmp_path, monkeypatch, capsys):
+    time = uneven_time()
+    differential = 0.02 * np.sin(2 * math.pi * 1e9 * time)  # -27 dBm into 100 ohm
+    rf = 0.01 * np.sin(2 * math.pi * 60e9 * time) + 0.001 * np.sin(2 * math.pi * 59e9 * time)  # LO leak -50 dBm
+    write_wave(tmp_path / "chip.dat", time, {"v(ifp)": 0.6 + differential / 2, "v(ifn)": 0.6 - differential / 2, "v(rf)": rf})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chip_post.main(["--start", "850e-9", "--stop", "855e-9", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["if_dbm"]) == pytest.approx(-26.99, abs=0.02)
+    assert float(printed["gain_db"]) == pytest.approx(3.01, abs=0.02)
+    assert float(printed["lo_rf_isolation_db"]) == pytest.approx(50.0, abs=0.05)
+
+
+def test_chip_post_fails_on_garbled_file(tmp_path, monkeypatch):
+    (tmp_path / "chip.dat").write_text((CASES / "garbled_number.dat").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chip_post.main(["--start", "0", "--stop", "1e-9", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 1
+
+
+def test_ifbw_post_finds_the_knee(tmp_path, monkeypatch, capsys):
+    time = uneven_time(start=846e-9, stop=855e-9)
+    gains = {0.25: 1.0, 1.0: 1.0, 2.0: 0.9, 4.0: 0.5, 6.0: 0.3}
+    differential = sum(0.01 * gain * np.sin(2 * math.pi * tone_ghz * 1e9 * time) for tone_ghz, gain in gains.items())
+    write_wave(tmp_path / "ifbw.dat", time, {"v(ifp)": differential / 2, "v(ifn)": -differential / 2})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert ifbw_post.main(["--start", "851e-9", "--stop", "855e-9", "--tones-ghz", "0.25,1,2,4,6"]) == 0
+    printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("bw_ghz")]
+    crossing = 20 * math.log10(0.5)  # -6.02 dB at 4 GHz, -0.92 dB at 2 GHz
+    share = (-0.915 + 3.0) / (-0.915 - crossing)
+    expected = math.exp(math.log(2) + share * math.log(2))
+    assert float(printed[0].split(" = ")[1]) == pytest.approx(expected, rel=0.01)
