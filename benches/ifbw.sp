@@ -4,7 +4,7 @@ IF bandwidth: trim search, then eight RF tones converted at once
 * Eight tones at -40 dBm peak together at -22 dBm, far below the compression point
 .param tone_dbm=-40
 .param tone_emf={2*sqrt(2*50*1m*pwr(10, tone_dbm/10))}
-.param t_rf=0.8u t_window=0.812u t_stop=0.814u
+.param t_rf=0.8u t_window=0.808u
 
 * RF TONES FROM 50 OHM, IF AT 0.5 TO 8 GHZ
 VT1 rfsource t1 SIN(0 {tone_emf} 59.5G {t_rf})
@@ -18,15 +18,13 @@ VT8 t7 0 SIN(0 {tone_emf} 67G {t_rf})
 RRF rfsource rf 50
 
 .save v(ifp) v(ifn) v(done) v(vdd)
-.tran 100p {t_stop}
-
 .control
-run
+tran 100p 0.81u
 set wr_singlescale
 set wr_vecnames
 wrdata ifbw.dat v(ifp) v(ifn)
 let last = length(time) - 1
-let finished = v(done)[last] > v(vdd)[0] / 2
+let finished = v(done)[last] gt v(vdd)[0] / 2
 echo "done = $&finished"
 .endc
 .end

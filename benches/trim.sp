@@ -23,8 +23,10 @@ XDAC b4 b3 b2 b1 b0 vg ibias vdd 0 bias_dac
 XCVG vg 0 cap_cmim w=46.2u l=46.2u
 
 * CLOCK AND RESET
+* Reset is held for 100 ns while the bias generator and VG start up; a first trial taken sooner
+* compared a VG still overshooting from power-up and cleared the MSB at slow_cold.
 VCLK clk 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
-VRSTN rstn 0 PWL(0 0 25n 0 25.1n {vdd})
+VRSTN rstn 0 PWL(0 0 100n 0 100.1n {vdd})
 
 * CONTROLLER
 AIN [clk rstn cmp] [dclk drstn dcmp] tobits

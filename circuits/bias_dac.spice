@@ -64,130 +64,69 @@ XIP4P b4p b4n vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIP4N b4p b4n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * SELECTION TREE
+* nMOS switches alone, because every tap sits at or below 0.26 V where a pMOS would not conduct
 XT0_0LN t0 b0n s0_0 vss sg13_lv_nmos w=1u l=0.13u
-XT0_0LP t0 b0p s0_0 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_0HN t1 b0p s0_0 vss sg13_lv_nmos w=1u l=0.13u
-XT0_0HP t1 b0n s0_0 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_1LN t2 b0n s0_1 vss sg13_lv_nmos w=1u l=0.13u
-XT0_1LP t2 b0p s0_1 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_1HN t3 b0p s0_1 vss sg13_lv_nmos w=1u l=0.13u
-XT0_1HP t3 b0n s0_1 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_2LN t4 b0n s0_2 vss sg13_lv_nmos w=1u l=0.13u
-XT0_2LP t4 b0p s0_2 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_2HN t5 b0p s0_2 vss sg13_lv_nmos w=1u l=0.13u
-XT0_2HP t5 b0n s0_2 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_3LN t6 b0n s0_3 vss sg13_lv_nmos w=1u l=0.13u
-XT0_3LP t6 b0p s0_3 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_3HN t7 b0p s0_3 vss sg13_lv_nmos w=1u l=0.13u
-XT0_3HP t7 b0n s0_3 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_4LN t8 b0n s0_4 vss sg13_lv_nmos w=1u l=0.13u
-XT0_4LP t8 b0p s0_4 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_4HN t9 b0p s0_4 vss sg13_lv_nmos w=1u l=0.13u
-XT0_4HP t9 b0n s0_4 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_5LN t10 b0n s0_5 vss sg13_lv_nmos w=1u l=0.13u
-XT0_5LP t10 b0p s0_5 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_5HN t11 b0p s0_5 vss sg13_lv_nmos w=1u l=0.13u
-XT0_5HP t11 b0n s0_5 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_6LN t12 b0n s0_6 vss sg13_lv_nmos w=1u l=0.13u
-XT0_6LP t12 b0p s0_6 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_6HN t13 b0p s0_6 vss sg13_lv_nmos w=1u l=0.13u
-XT0_6HP t13 b0n s0_6 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_7LN t14 b0n s0_7 vss sg13_lv_nmos w=1u l=0.13u
-XT0_7LP t14 b0p s0_7 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_7HN t15 b0p s0_7 vss sg13_lv_nmos w=1u l=0.13u
-XT0_7HP t15 b0n s0_7 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_8LN t16 b0n s0_8 vss sg13_lv_nmos w=1u l=0.13u
-XT0_8LP t16 b0p s0_8 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_8HN t17 b0p s0_8 vss sg13_lv_nmos w=1u l=0.13u
-XT0_8HP t17 b0n s0_8 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_9LN t18 b0n s0_9 vss sg13_lv_nmos w=1u l=0.13u
-XT0_9LP t18 b0p s0_9 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_9HN t19 b0p s0_9 vss sg13_lv_nmos w=1u l=0.13u
-XT0_9HP t19 b0n s0_9 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_10LN t20 b0n s0_10 vss sg13_lv_nmos w=1u l=0.13u
-XT0_10LP t20 b0p s0_10 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_10HN t21 b0p s0_10 vss sg13_lv_nmos w=1u l=0.13u
-XT0_10HP t21 b0n s0_10 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_11LN t22 b0n s0_11 vss sg13_lv_nmos w=1u l=0.13u
-XT0_11LP t22 b0p s0_11 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_11HN t23 b0p s0_11 vss sg13_lv_nmos w=1u l=0.13u
-XT0_11HP t23 b0n s0_11 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_12LN t24 b0n s0_12 vss sg13_lv_nmos w=1u l=0.13u
-XT0_12LP t24 b0p s0_12 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_12HN t25 b0p s0_12 vss sg13_lv_nmos w=1u l=0.13u
-XT0_12HP t25 b0n s0_12 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_13LN t26 b0n s0_13 vss sg13_lv_nmos w=1u l=0.13u
-XT0_13LP t26 b0p s0_13 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_13HN t27 b0p s0_13 vss sg13_lv_nmos w=1u l=0.13u
-XT0_13HP t27 b0n s0_13 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_14LN t28 b0n s0_14 vss sg13_lv_nmos w=1u l=0.13u
-XT0_14LP t28 b0p s0_14 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_14HN t29 b0p s0_14 vss sg13_lv_nmos w=1u l=0.13u
-XT0_14HP t29 b0n s0_14 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_15LN t30 b0n s0_15 vss sg13_lv_nmos w=1u l=0.13u
-XT0_15LP t30 b0p s0_15 vdd sg13_lv_pmos w=1u l=0.13u
 XT0_15HN t31 b0p s0_15 vss sg13_lv_nmos w=1u l=0.13u
-XT0_15HP t31 b0n s0_15 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_0LN s0_0 b1n s1_0 vss sg13_lv_nmos w=1u l=0.13u
-XT1_0LP s0_0 b1p s1_0 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_0HN s0_1 b1p s1_0 vss sg13_lv_nmos w=1u l=0.13u
-XT1_0HP s0_1 b1n s1_0 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_1LN s0_2 b1n s1_1 vss sg13_lv_nmos w=1u l=0.13u
-XT1_1LP s0_2 b1p s1_1 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_1HN s0_3 b1p s1_1 vss sg13_lv_nmos w=1u l=0.13u
-XT1_1HP s0_3 b1n s1_1 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_2LN s0_4 b1n s1_2 vss sg13_lv_nmos w=1u l=0.13u
-XT1_2LP s0_4 b1p s1_2 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_2HN s0_5 b1p s1_2 vss sg13_lv_nmos w=1u l=0.13u
-XT1_2HP s0_5 b1n s1_2 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_3LN s0_6 b1n s1_3 vss sg13_lv_nmos w=1u l=0.13u
-XT1_3LP s0_6 b1p s1_3 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_3HN s0_7 b1p s1_3 vss sg13_lv_nmos w=1u l=0.13u
-XT1_3HP s0_7 b1n s1_3 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_4LN s0_8 b1n s1_4 vss sg13_lv_nmos w=1u l=0.13u
-XT1_4LP s0_8 b1p s1_4 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_4HN s0_9 b1p s1_4 vss sg13_lv_nmos w=1u l=0.13u
-XT1_4HP s0_9 b1n s1_4 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_5LN s0_10 b1n s1_5 vss sg13_lv_nmos w=1u l=0.13u
-XT1_5LP s0_10 b1p s1_5 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_5HN s0_11 b1p s1_5 vss sg13_lv_nmos w=1u l=0.13u
-XT1_5HP s0_11 b1n s1_5 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_6LN s0_12 b1n s1_6 vss sg13_lv_nmos w=1u l=0.13u
-XT1_6LP s0_12 b1p s1_6 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_6HN s0_13 b1p s1_6 vss sg13_lv_nmos w=1u l=0.13u
-XT1_6HP s0_13 b1n s1_6 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_7LN s0_14 b1n s1_7 vss sg13_lv_nmos w=1u l=0.13u
-XT1_7LP s0_14 b1p s1_7 vdd sg13_lv_pmos w=1u l=0.13u
 XT1_7HN s0_15 b1p s1_7 vss sg13_lv_nmos w=1u l=0.13u
-XT1_7HP s0_15 b1n s1_7 vdd sg13_lv_pmos w=1u l=0.13u
 XT2_0LN s1_0 b2n s2_0 vss sg13_lv_nmos w=1u l=0.13u
-XT2_0LP s1_0 b2p s2_0 vdd sg13_lv_pmos w=1u l=0.13u
 XT2_0HN s1_1 b2p s2_0 vss sg13_lv_nmos w=1u l=0.13u
-XT2_0HP s1_1 b2n s2_0 vdd sg13_lv_pmos w=1u l=0.13u
 XT2_1LN s1_2 b2n s2_1 vss sg13_lv_nmos w=1u l=0.13u
-XT2_1LP s1_2 b2p s2_1 vdd sg13_lv_pmos w=1u l=0.13u
 XT2_1HN s1_3 b2p s2_1 vss sg13_lv_nmos w=1u l=0.13u
-XT2_1HP s1_3 b2n s2_1 vdd sg13_lv_pmos w=1u l=0.13u
 XT2_2LN s1_4 b2n s2_2 vss sg13_lv_nmos w=1u l=0.13u
-XT2_2LP s1_4 b2p s2_2 vdd sg13_lv_pmos w=1u l=0.13u
 XT2_2HN s1_5 b2p s2_2 vss sg13_lv_nmos w=1u l=0.13u
-XT2_2HP s1_5 b2n s2_2 vdd sg13_lv_pmos w=1u l=0.13u
 XT2_3LN s1_6 b2n s2_3 vss sg13_lv_nmos w=1u l=0.13u
-XT2_3LP s1_6 b2p s2_3 vdd sg13_lv_pmos w=1u l=0.13u
 XT2_3HN s1_7 b2p s2_3 vss sg13_lv_nmos w=1u l=0.13u
-XT2_3HP s1_7 b2n s2_3 vdd sg13_lv_pmos w=1u l=0.13u
 XT3_0LN s2_0 b3n s3_0 vss sg13_lv_nmos w=1u l=0.13u
-XT3_0LP s2_0 b3p s3_0 vdd sg13_lv_pmos w=1u l=0.13u
 XT3_0HN s2_1 b3p s3_0 vss sg13_lv_nmos w=1u l=0.13u
-XT3_0HP s2_1 b3n s3_0 vdd sg13_lv_pmos w=1u l=0.13u
 XT3_1LN s2_2 b3n s3_1 vss sg13_lv_nmos w=1u l=0.13u
-XT3_1LP s2_2 b3p s3_1 vdd sg13_lv_pmos w=1u l=0.13u
 XT3_1HN s2_3 b3p s3_1 vss sg13_lv_nmos w=1u l=0.13u
-XT3_1HP s2_3 b3n s3_1 vdd sg13_lv_pmos w=1u l=0.13u
 XT4_0LN s3_0 b4n sel vss sg13_lv_nmos w=1u l=0.13u
-XT4_0LP s3_0 b4p sel vdd sg13_lv_pmos w=1u l=0.13u
 XT4_0HN s3_1 b4p sel vss sg13_lv_nmos w=1u l=0.13u
-XT4_0HP s3_1 b4n sel vdd sg13_lv_pmos w=1u l=0.13u
 .ends bias_dac
 
 .subckt dac_amp inp fbin fbout vg pbias ibias vdd vss

@@ -1,14 +1,15 @@
 .subckt replica vg vrep vref ishift vss
 
 * REPLICA FET
-* Two mixer fingers need about 1 V of gate for 600 ohm at 200 uA, hence the 0.4 V shift above VG
-XMR vrep ishift vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* Four mixer fingers reach 600 ohm at 200 uA with the gate near 0.7 V at tt. Two fingers needed
+* about 1 V, which left the level-shift mirror no headroom at 1.08 V.
+XMR vrep ishift vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 
 * LEVEL SHIFT
-* 20 uA across 20 kohm
-XRS ishift vg vss rppd w=0.5u l=38.65u
+* 20 uA across 10 kohm
+XRS ishift vg vss rppd w=0.5u l=19u
 
 * REFERENCE
-* 585 ohm: one DAC step moves the replica about 5 %, so the reference sits half a step under 600 ohm
+* 585 ohm, half a DAC step under 600 ohm
 XRR vref vss vss rppd w=2u l=4.24u
 .ends replica
