@@ -31,10 +31,10 @@ VRF rfsource 0 DC 0 AC 1 SIN(0 0 60G 0)
 RRF rfsource rf 50
 RLOAD ifp ifn 100 noisy=0
 
-.save v(ifp) v(ifn)
 
 .control
 * CONVERSION GAIN WITH THE SAME GATE DRIVE
+save v(ifp) v(ifn)
 * 0.65 V peak a gate as the balun gives at tt, and an EMF of 20 mV, which is -30 dBm available
 alter @vgp[sin] = [ 0.6 0.65 59G 0 ]
 alter @vgn[sin] = [ 0.6 0.65 59G 0 0 180 ]
@@ -47,6 +47,7 @@ destroy all
 
 * FROZEN LO NOISE AT THE IF
 * Eight phases of one LO period; the time average of the output noise is their mean
+save all
 let k = 0
 while k lt 8
   let theta = 2 * pi * k / 8
@@ -55,7 +56,7 @@ while k lt 8
   alter vgp dc = $&gate_p
   alter vgn dc = $&gate_n
   noise v(ifp,ifn) vrf lin 1 1G 1G
-  let density = onoise_spectrum[0]
+  let density = onoise_spectrum
   echo "frozen phase $&k output noise $&density V/rtHz"
   destroy all
   let k = k + 1

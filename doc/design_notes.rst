@@ -31,3 +31,26 @@ Mixer drains
 
 - The first IF input filter (20 ohm of Rt into 0.4 pF of Cin) loaded each drain with about 21 ohm at 60 GHz. The RF voltage then stayed small whether the FET was on or off, so the pair hardly modulated it. With an ideal antiphase LO of 0.7 V peak the drains delivered -40.6 dBm of differential IF (into 100 ohm) from -30 dBm of RF, and the chain would have sat near -3 dB of gain against the -4 dB limit. With 100 ohm into 0.1 pF the same run gives -32.0 dBm, and without any filter -27.3 dBm (``mixpair`` bench at tt). The filter is now 100 ohm into 0.1 pF, which still rejects 59 GHz by about 12 dB and keeps its pole near 10 GHz. The noise of the larger Rt costs in the noise-figure stretch row, which gates nothing.
 - Ctie between 150 and 250 fF, Crf between 0.5 and 1 pF and the pair's width between 12 and 30 um moved that figure by less than 0.5 dB, and the gate bias between 0.35 and 0.65 V by less than 0.4 dB. The conversion is set by the drain termination, not by these sizes.
+
+Trim loop
+---------
+
+- Two mixer fingers need about 1 V of gate for 600 ohm at 200 uA, not VG plus 0.2 V. A first fix raised the level shift to 0.4 V, but the ishift node then sat near 1.04 V at slow_cold and the bias_gen pMOS could not deliver its 20 uA, so the search ended at code 31. The replica now has four fingers with the planned 0.2 V shift (10 kohm at 20 uA), and its gate sits near 0.8 V at tt.
+- The first trial compared a VG that was still overshooting from power-up. At slow_cold it read 451 ohm at code 16 and cleared the MSB, and the search ended at code 15 with the replica at 1.9 kohm. The benches now hold reset for 100 ns while the bias generator and VG settle, and the search ends at 0.69 us (``trim`` at all three corners: codes 14, 19 and 12).
+- Without a ``timescale`` the d_cosim tick was 1 s and Icarus never advanced. The RTL now sets 1 ps.
+- With in_low below in_high, adc_bridge gives X between them, and 0 to X to 1 counted as two rising clock edges, so the search ran at 3 clocks a bit. The trim bench uses one threshold at VDD/2 with 10 ps bridge delays.
+- The comparator's first cut had q high when inp was above inn, the reverse of its comment. Its outputs were swapped.
+- The tail edge kicked the bare 600 ohm input nodes by 90 and 45 mV, so replica and reference were kicked differently and decisions flipped. Each input now carries 4 pF of cap_cmim.
+- The NOR latch loaded outp and outn according to its state, which repeated the last decision for input differences up to 18 mV at fast_hot. Equal buffer inverters now isolate the regeneration nodes, followed by a NAND latch.
+- Under mismatch the comparator still makes wrong decisions for differences up to 17 mV. A 32 um2 input pair and longer latch devices did not help (replica error sigma 5.9 % to 7.3 % at tt). In the failing sample x1 and x2 swing about 0.7 V below VSS while the tail rises. This is open and the replica_error row stays on the pending list.
+- The buffer's loop gain falls to 7.9 dB at code 0 (fast_hot), which compresses the lowest steps.
+- The tree was first built of transmission gates. Every tap sits at or below 0.26 V, where the pMOS halves do not conduct, so the tree is now nMOS only. That removed 62 devices, about a quarter of the chip bench's time a point.
+
+Simulation
+----------
+
+- A breakpoint grid every 0.5 ps from the LO start cost four times the points of a 0.5 ps step, because ngspice shortens the step after every breakpoint. The grid now covers only the IF window. Before the window the step is set by the truncation error, which keeps it near 0.2 ps while the LO runs.
+- The LO pulls the drains about 35 mV below VSS within a nanosecond of its start. With 5 pF coupling capacitors into about 2 kohm at the bases, that step reached the IF pair and the gain was still rising by 0.3 dB every 4 ns at 14 ns after the LO start. The coupling capacitors are 1 pF (corner near 80 MHz), and the gain settles within 0.05 dB in 8 ns.
+- A ``>`` in a ``let`` line of a control block is taken by ngspice as an output redirect. The control block then stopped and ngspice ran the whole transient a second time, which doubled the run time and broke d_cosim. Control blocks use ``gt`` and ``lt``.
+- d_cosim cannot be started again for a second analysis in the same run, so the noise bench has no controller and holds VG at 0.6 V.
+- Trapezoidal integration reached the same IF power as gear within 0.02 dB at tt with 28 % fewer points, so the chip and ifbw benches use it.

@@ -35,7 +35,26 @@ The drawn core `vmix_core` holds the mixer pair, the coupling and tie capacitors
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) and from the `signoff run signoff/downmixer.toml` of this commit, at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). `signoff sim` of the same bench at one corner gives the same numbers, because every run uses fixed seeds.
+
+| Figure (bench) | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| IF power from -30 dBm RF, dBm (chip) | at least -34 | -26.96 | -26.92 | -28.22 |
+| Conversion gain, dB (chip) | at least -4 | 3.04 | 3.08 | 1.78 |
+| Gain spread across corners, dB (chip) | at most 3 | 1.30 | | |
+| LO-to-RF isolation, nominal, dB (chip) | at least 25 | 45.2 | 45.4 | 47.3 |
+| Supply power, mW (chip) | at most 28 at tt | 19.7 | 16.3 | 23.0 |
+| IF -3 dB bandwidth, GHz (ifbw) | at least 2 | 3.08 | 2.88 | 3.45 |
+| Trim code after the search (chip) | | 16 | 24 | 16 |
+| Search finished, us (chip) | before 0.8 | 0.69 | 0.69 | 0.69 |
+| Replica error, 10 mismatch samples, % (trim) | within +-20 | -4.4 to 12.1 | 6.1 to 102.9, 3 outside | -43.6 to 13.1, 2 outside |
+| DAC buffer phase margin, deg (dacloop) | at least 45 | 75.1 | 76.3 | 73.8 |
+| SSB noise figure, estimate from frozen-LO .noise, dB (noise) | at most 16 (stretch) | 15.4 | 14.1 | 17.1 |
+| Q1 peak VCE, V (chip) | below 1.4 | 1.19 | 1.04 | 1.31 |
+| Q1 minimum VCB, V (chip) | above -0.4 | -0.11 | -0.28 | 0.11 |
+| IF pair minimum VCE, V (chip) | | 0.72 | 0.62 | 0.84 |
+
+The input compression and the model's agreement with the transistors need the Verilog-A model, which is not built yet. The controller's bench and its OpenROAD flow are not built yet either. `signoff/pending` lists every open item with its reason, and CI prints that list. The replica error misses its limit at slow_cold under mismatch because the StrongARM still makes wrong decisions for input differences of several mV (see `doc/design_notes.rst`).
 
 ## Tools
 
