@@ -16,19 +16,7 @@ RLO losource lo 50
 * IF LOAD
 RLOAD ifp ifn 100
 
-* CLOCK AND RESET
-* Reset is held for 100 ns while the bias generator and VG start up; a first trial taken sooner
-* compared a VG still overshooting from power-up and cleared the MSB at slow_cold.
-VCLK clk 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
-VRSTN rstn 0 PWL(0 0 100n 0 100.1n {vdd})
-
-* CONTROLLER
-AIN [clk rstn cmp] [dclk drstn dcmp] tobits
-ACTRL [dclk drstn dcmp] [db4 db3 db2 db1 db0 dstrobe ddone drange] controller
-AOUT [db4 db3 db2 db1 db0 dstrobe ddone drange] [b4 b3 b2 b1 b0 strobe done range] tovolts
-.model tobits adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
-.model tovolts dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"]
+.include controller.inc
 
 * INTEGRATION
 * Trapezoidal steps reach the same IF power as gear (within 0.02 dB at tt) with 28 % fewer points

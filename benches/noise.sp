@@ -1,5 +1,4 @@
 SSB noise figure, an estimate from .noise at frozen LO operating points
-.include ../circuits/vmix_top.spice
 
 * BIAS, CORE AND IF AMPLIFIER
 * The gates are driven from the bench, so that the LO can be frozen at any phase. The balun

@@ -22,20 +22,7 @@ RBAL balin 0 50
 XDAC b4 b3 b2 b1 b0 vg ibias vdd 0 bias_dac
 XCVG vg 0 cap_cmim w=46.2u l=46.2u
 
-* CLOCK AND RESET
-* Reset is held for 100 ns while the bias generator and VG start up; a first trial taken sooner
-* compared a VG still overshooting from power-up and cleared the MSB at slow_cold.
-VCLK clk 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
-VRSTN rstn 0 PWL(0 0 100n 0 100.1n {vdd})
-
-* CONTROLLER
-AIN [clk rstn cmp] [dclk drstn dcmp] tobits
-ACTRL [dclk drstn dcmp] [db4 db3 db2 db1 db0 dstrobe ddone drange] controller
-AOUT [db4 db3 db2 db1 db0 dstrobe ddone drange] [b4 b3 b2 b1 b0 strobe done range] tovolts
-* One threshold for both levels: a band between them reads as X, and 0 to X to 1 is two rising edges
-.model tobits adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-.model tovolts dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"]
+.include controller.inc
 
 .save v(vdd) v(vg) v(irep) v(ishift) i(vsense) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(range) @n.xcore.xrep.xmr.nsg13_lv_nmos[vth]
 

@@ -63,7 +63,7 @@ The project needs these tools on the PATH, as installed on the `chip` machines:
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 - ngspice 45 with XSPICE and d_cosim, and Icarus Verilog 13 with its `ivlng` library.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest (`requirements.txt`).
+- Python 3.11 with numpy and pytest (`requirements.txt`). The extractors need only numpy, and scipy and scikit-rf will come with the model fit that uses them.
 
 ## Set-up and use
 
