@@ -55,4 +55,4 @@ Simulation
 - d_cosim cannot be started again for a second analysis in the same run, so the noise bench has no controller and holds VG at 0.6 V.
 - Trapezoidal integration reached the same IF power as gear within 0.02 dB at tt with 28 % fewer points, so the chip and ifbw benches use it.
 - The first whole-chip run at tt took 16.5 CPU minutes and about 120 k points for a shorter RF part, because the 32:1 tree of transmission gates alone cost about two thirds of each point and the search ran at a 20 ps step. With the nMOS tree, a 100 ps step during the search, trapezoidal steps and an LO that runs 9 ns (8 ns to settle and a 1 ns IF window), the chip bench at tt takes 61,588 points and 3 min 20 s of CPU (``signoff sim signoff/downmixer.toml chip --corner tt --samples 0``, schematic).
-- The whole ``signoff run`` (chip at three corners and eight mismatch samples at tt, ifbw, trim with ten samples at each corner, dacloop and noise at three corners) took 12 min 3 s of wall time and 78 CPU minutes on 8 cores, from a clean clone with an empty HOME.
+- The whole ``signoff run`` (chip at three corners and eight mismatch samples at tt, ifbw, trim with ten samples at each corner, dacloop and noise at three corners) took 13 min 21 s of wall time and 89 CPU minutes on 8 cores, run by the CI script from a clean clone with an empty HOME.
