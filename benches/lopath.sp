@@ -19,10 +19,10 @@ RVG vgsrc vg 5k
 
 * LOADS
 RRF rf 0 50
-RD1 d1 d1c 20
-CD1 d1c 0 0.4p
-RD2 d2 d2c 20
-CD2 d2c 0 0.4p
+RD1 d1 d1c 100
+CD1 d1c 0 0.1p
+RD2 d2 d2c 100
+CD2 d2c 0 0.1p
 
 * TRIM SENSOR IDLE
 IREP vdd irep 200u

@@ -3,8 +3,8 @@ SSB noise figure, an estimate from .noise at frozen LO operating points
 * BIAS, CORE AND IF AMPLIFIER
 * The gates are driven from the bench, so that the LO can be frozen at any phase. The balun
 * secondary is replaced by a 10 ohm source a gate. d_cosim can't be started again for a second
-* analysis, so this bench runs no search: VG is held at 0.6 V, near the trimmed VG at tt, where
-* the conversion moves by less than 0.4 dB over 0.35 to 0.65 V.
+* analysis, so this bench runs no search: VG is held at 0.6 V, near the trimmed VG at tt. The
+* conversion moves by 1.1 dB over 0.35 to 0.65 V with an ideal LO (mixpair bench).
 VDD vdd 0 {vdd}
 IREF 0 iref 50u
 XBIAS iref irep irefr ishift idac iif ilo vdd 0 bias_gen

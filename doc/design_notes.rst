@@ -30,7 +30,8 @@ Mixer drains
 ------------
 
 - The first IF input filter (20 ohm of Rt into 0.4 pF of Cin) loaded each drain with about 21 ohm at 60 GHz. The RF voltage then stayed small whether the FET was on or off, so the pair hardly modulated it. With an ideal antiphase LO of 0.7 V peak the drains delivered -40.6 dBm of differential IF (into 100 ohm) from -30 dBm of RF, and the chain would have sat near -3 dB of gain against the -4 dB limit. With 100 ohm into 0.1 pF the same run gives -32.0 dBm, and without any filter -27.3 dBm (``mixpair`` bench at tt). The filter is now 100 ohm into 0.1 pF, which still rejects 59 GHz by about 12 dB and keeps its pole near 10 GHz. The noise of the larger Rt costs in the noise-figure stretch row, which gates nothing.
-- Ctie between 150 and 250 fF, Crf between 0.5 and 1 pF and the pair's width between 12 and 30 um moved that figure by less than 0.5 dB, and the gate bias between 0.35 and 0.65 V by less than 0.4 dB. The conversion is set by the drain termination, not by these sizes.
+- Ctie between 150 and 250 fF, Crf between 0.5 and 1 pF and the pair's width between 12 and 30 um moved that figure by less than 0.5 dB. The conversion is set by the drain termination, not by these sizes. With the 100 ohm filter the gate bias moves it by 1.1 dB between 0.35 and 0.65 V (-31.6, -32.0 and -32.7 dBm at 0.35, 0.5 and 0.65 V).
+- The ``lopath`` bench first loaded the drains with the old filter (20 ohm into 0.4 pF). With the 100 ohm filter the gates swing 0.705 V peak at tt instead of 0.686 V, and the buffer still draws 5.2 mA.
 
 Trim loop
 ---------
