@@ -105,11 +105,16 @@ INNER = 4.0  # half the distance between the two transistors
 TIE_Y = 14.1  # bottom of the tie MIMs
 VSS_BUS = (-7.0, -5.0)  # Metal1 and Metal2 rail under the whole core
 LABEL_Y = -9.0
+# The VSS rail stops short of the pair, so the gate feeds end here and cross nothing. Every femtofarad
+# on a gate detunes the balun's resonance with the gates.
+LO_FEED = -3.0
 
 
 def mixer_pair():
-    right = place("rfnmos", INNER, 0, w="20u", l="0.13u", ng="20")
-    place("rfnmos", -INNER, 0, mirror=True, w="20u", l="0.13u", ng="20")
+    # No guard ring: it sat 0.3 um from the gate ring and put 8.7 fF on each gate. Substrate taps
+    # under the source buses take its place.
+    right = place("rfnmos", INNER, 0, w="20u", l="0.13u", ng="20", guard_ring="No")
+    place("rfnmos", -INNER, 0, mirror=True, w="20u", l="0.13u", ng="20", guard_ring="No")
     width = right.bbox().width()
     strips = sorted(right.boxes("metal2"), key=lambda box: box.bottom)
     if len(strips) != 21:
@@ -125,23 +130,22 @@ def mixer_pair():
             pair("metal2", strip.left, strip.bottom, source_bus[1], strip.top)
     bottom, top = strips[0].bottom - 0.1, strips[-1].top + 0.1
     pair_stack(drain_bus[0], strips[1].bottom - 0.1, drain_bus[1], TIE_Y - 0.1, 1, 4)
-    pair("metal1", INNER + width - 0.3, bottom, source_bus[1], top)
     pair_stack(source_bus[0], VSS_BUS[1], source_bus[1], top, 0, 1)
+    for x in (source_bus[0] + 0.5, -source_bus[1] + 0.5):
+        place("ptap1", x, bottom + 0.5, w="1u", l=f"{top - bottom - 1.0:.2f}u")
 
     # gate ring tapped along its bottom side, straight down to the LO ports
     ring = (INNER + 0.71, 0.71, INNER + width - 0.71, 1.01)
     for x in (ring[0], -ring[0]):
         cuts(0, x, ring[1], x + (ring[2] - ring[0]) * (1 if x > 0 else -1), ring[3])
-    pair("metal2", ring[0], ring[3], ring[2], VSS_BUS[1] + 0.5)
-    pair_stack(ring[0], VSS_BUS[1] + 0.5, ring[2], VSS_BUS[1] + 2.0, 1, 3)
-    pair("metal3", ring[0], LABEL_Y - 0.5, ring[2], VSS_BUS[1] + 2.0)
-    label("lon", "metal3", (ring[0] + ring[2]) / 2, LABEL_Y)
-    label("lop", "metal3", -(ring[0] + ring[2]) / 2, LABEL_Y)
+    pair("metal2", ring[0], ring[3], ring[2], LO_FEED)
+    label("lon", "metal2", (ring[0] + ring[2]) / 2, LO_FEED + 0.5)
+    label("lop", "metal2", -(ring[0] + ring[2]) / 2, LO_FEED + 0.5)
     label("d2", "metal3", sum(drain_bus) / 2, 6.0)
     label("d1", "metal3", -sum(drain_bus) / 2, 6.0)
 
     # guard rings and bleed resistor to VSS under the pair
-    rect("metal1", -(INNER + width - 0.1), -0.6, INNER + width - 0.1, 0.2)
+    rect("metal1", -source_bus[1], -0.6, source_bus[1], 0.2)
     bleed = place("rppd", -0.25, 1.6, w="0.5u", l="8u")
     heads = sorted(bleed.boxes("metal1"), key=lambda box: box.bottom)
     rect("metal1", heads[0].left, -0.6, heads[0].right, heads[0].top)
@@ -441,7 +445,8 @@ def main():
     right = comparator(replica())
 
     # VSS rail along the bottom edge
-    stack(Q1_X - 3.0, VSS_BUS[0], right, VSS_BUS[1], 0, 1)
+    stack(Q1_X - 3.0, VSS_BUS[0], -INNER - 5.0, VSS_BUS[1], 0, 1)
+    stack(INNER + 5.0, VSS_BUS[0], right, VSS_BUS[1], 0, 1)
     label("vss", "metal2", Q1_X, sum(VSS_BUS) / 2)
 
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "vmix_core.gds")

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import chip_post  # noqa: E402
+import core_post  # noqa: E402
 import ifbw_post  # noqa: E402
 from vmix_measure import MeasureError, bandwidth, dbm, if_power_dbm, isolation_db, read_wrdata, tone  # noqa: E402
 
@@ -144,6 +145,22 @@ def test_chip_post_fails_on_garbled_file(tmp_path, monkeypatch):
     (tmp_path / "chip.dat").write_text((CASES / "garbled_number.dat").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert chip_post.main(["--start", "0", "--stop", "1e-9", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 1
+
+
+def test_core_post_prints_isolation(tmp_path, monkeypatch, capsys):
+    time = uneven_time()
+    rf = 0.002 * np.sin(2 * math.pi * 59e9 * time) + 0.01 * np.sin(2 * math.pi * 118e9 * time)  # -43.98 dBm at 59 GHz
+    write_wave(tmp_path / "core.dat", time, {"v(rf)": rf})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert core_post.main(["--start", "850e-9", "--stop", "855e-9", "--lo-dbm", "0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["lo_rf_isolation_db"]) == pytest.approx(43.98, abs=0.05)
+
+
+def test_core_post_fails_on_garbled_file(tmp_path, monkeypatch):
+    (tmp_path / "core.dat").write_text((CASES / "garbled_number.dat").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert core_post.main(["--start", "0", "--stop", "1e-9", "--lo-dbm", "0"]) == 1
 
 
 def test_ifbw_post_finds_the_knee(tmp_path, monkeypatch, capsys):
