@@ -294,15 +294,45 @@ def tap(model, x, edge, net, pins):
     return x + 1.0
 
 
+def resistor(x, edge, near, far, w, l, pins):
+    """An rppd standing up from a pMOS-side edge. The far head reaches the channel beside the body."""
+    body = place("rppd", x + 0.2, edge + 0.48, w=f"{w}u", l=f"{l}u")
+    foot, head = sorted(body.boxes("metal1"), key=lambda box: box.bottom)
+    middle = (foot.left + foot.right) / 2
+    pins.append((near, middle, (middle - 0.135, foot.bottom, middle + 0.135, foot.top)))
+    side = x + 0.2 + w + 0.6
+    rect("metal1", head.left, head.bottom, side + 0.135, head.top)
+    pins.append((far, side, (side - 0.135, head.bottom, side + 0.135, head.top)))
+    return side + 0.3
+
+
 def row(model, x, edge, devices, pins, gap=0.9):
-    """devices: (drain, gate, source, w, l, ng), or a net name alone for a substrate or well tap."""
-    for device in devices:
-        if isinstance(device, str):
+    """devices: (drain, gate, source, w, l, ng), ("rppd", near, far, w, l), a net name alone for a
+    substrate or well tap, or "|" to start a new well."""
+    groups, start, tall = [], x, 0.0
+    for device in devices + ["|"]:
+        if device == "|":
+            groups.append((start, x - gap, tall))
+            x += 2.5
+            start, tall = x, 0.0
+        elif isinstance(device, str):
             x = tap("ptap1" if model == "nmos" else "ntap1", x + 0.3, edge, device, pins) + gap
+            tall = max(tall, 1.0)
+        elif device[0] == "rppd":
+            if model == "nmos":
+                raise SystemExit("error: resistors stand only in the pMOS row")
+            x = resistor(x + 0.4, edge, *device[1:], pins) + gap
         else:
             drain, gate, source, w, l, ng = device
             x = mos(model, x + 0.4, edge, drain, gate, source, w, l, ng, pins) + gap
-    return x
+            tall = max(tall, w / ng)
+
+    # one well for each group that holds a pMOS or a well tap
+    if model == "pmos":
+        for left, right, height in groups:
+            if height:
+                rect("nwell", left - 0.2, edge - 1.0, right + 0.2, edge + height + 0.6)
+    return x - 2.5
 
 
 def channel(nets, bottom, low_pins, high_pins, ends):
@@ -393,7 +423,6 @@ def comparator(sensor):
     bottom = NMOS_EDGE + 1.0
     pmos_edge = bottom + PITCH * len(TRACKS) + 0.9
     right = max(right, row("pmos", COMPARATOR_X, pmos_edge, PMOS_ROW, high))
-    rect("nwell", COMPARATOR_X, pmos_edge - 1.0, right, pmos_edge + 5.0)
     left = COMPARATOR_X - 1.0
     ends = {net: [left] for net in ("inp", "inn", "clk", "q", "vdd", "vss")}
     ends["inp"] += [right + 5.0]
