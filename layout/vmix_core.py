@@ -413,20 +413,23 @@ NMOS_ROW = [
 TRACKS = ["vss", "clk", "clkb", "inp", "inn", "tail", "x1", "x2", "outp", "outn", "outpb", "outnb",
           "qi", "qbi", "la1", "lb1", "q", "qb", "vdd"]
 PORTS = {"inp": "irep", "inn": "iref", "clk": "clk", "q": "cmp", "vdd": "vdd"}
+CAPACITORS = [("inp", "vss", 52), ("inn", "vss", 52)]  # top plate, bottom plate, side in um
 COMPARATOR_X, NMOS_EDGE = 27.0, 7.0
 
 
 def comparator(sensor):
     low, high = [], []
-    right = max(row("nmos", COMPARATOR_X, NMOS_EDGE, NMOS_ROW, low),
-                COMPARATOR_X)
+    right = row("nmos", COMPARATOR_X, NMOS_EDGE, NMOS_ROW, low)
     bottom = NMOS_EDGE + 1.0
     pmos_edge = bottom + PITCH * len(TRACKS) + 0.9
     right = max(right, row("pmos", COMPARATOR_X, pmos_edge, PMOS_ROW, high))
     left = COMPARATOR_X - 1.0
-    ends = {net: [left] for net in ("inp", "inn", "clk", "q", "vdd", "vss")}
-    ends["inp"] += [right + 5.0]
-    ends["inn"] += [right + 1.0]
+    ends = {net: [left] for net in [*PORTS, "vss"]}
+    x = right + 1.0
+    for top_net, bottom_net, size in CAPACITORS:
+        ends[top_net] = ends.get(top_net, []) + [x]
+        ends[bottom_net] = ends.get(bottom_net, []) + [x + 3.5]
+        x += size + 3.0
     track = channel(TRACKS, bottom, low, high, ends)
     for net, port in PORTS.items():
         if net not in ("inp", "inn"):
@@ -451,19 +454,26 @@ def comparator(sensor):
     cut(2, left - 1.75, track["vss"])
     stack(left - 2.5, VSS_BUS[0], left - 1.0, VSS_BUS[1], 1, 3)
 
-    # kickback capacitors above the rows, top plates on the inputs, bottom plates on VSS
-    cap_bottom = pmos_edge + 8.0
-    plates = []
-    for net, x, cap_left in (("inn", right + 1.0, right - 50.0), ("inp", right + 5.0, right + 4.0)):
-        rect("metal4", x - 0.15, track[net] - 0.15, x + 0.15, cap_bottom - 3.0)
-        cut(2, x, track[net])
-        stack(x - 0.82, cap_bottom - 3.5, x + 0.82, cap_bottom - 1.86, 3, 5)
-        rect("topmetal1", x - 0.82, cap_bottom - 3.5, x + 0.82, cap_bottom + 2.0)
-        plates.append(place("cmim", cap_left, cap_bottom, w="52u", l="52u").boxes("metal5")[0])
-    rect("metal5", plates[0].right - 1.0, cap_bottom + 40.0, plates[1].left + 1.0, cap_bottom + 45.0)
-    rect("metal5", plates[1].right, VSS_BUS[0], plates[1].right + 2.0, cap_bottom + 45.0)
-    stack(plates[1].right, VSS_BUS[0], plates[1].right + 2.0, VSS_BUS[1], 1, 4)
-    return plates[1].right + 2.0
+    return capacitors(track, right)
+
+
+def capacitors(track, right):
+    """MIMs in a line right of the rows, fed from the tracks by Metal4 risers."""
+    bottom = max(track.values()) + 4.0
+    x = right + 1.0
+    for top_net, bottom_net, size in CAPACITORS:
+        riser = x + 3.5
+        rect("metal4", x - 0.15, track[top_net] - 0.15, x + 0.15, bottom - 3.0)
+        cut(2, x, track[top_net])
+        stack(x - 0.82, bottom - 3.5, x + 0.82, bottom - 1.86, 3, 5)
+        rect("topmetal1", x - 0.82, bottom - 3.5, x + 0.82, bottom + 2.0)
+        rect("metal4", riser - 0.15, track[bottom_net] - 0.15, riser + 0.15, bottom - 1.0)
+        cut(2, riser, track[bottom_net])
+        stack(riser - 0.4, bottom - 1.9, riser + 0.4, bottom - 1.0, 3, 4)
+        rect("metal5", riser - 0.4, bottom - 1.9, riser + 0.4, bottom)
+        place("cmim", x - 1.0, bottom, w=f"{size}u", l=f"{size}u")
+        x += size + 3.0
+    return x
 
 
 # CORE
