@@ -4,7 +4,7 @@ drawn core with its LO path and IF amplifier loads: LO leakage to the RF port at
 .include ../circuits/if_amp.spice
 
 * DEVICE UNDER TEST
-XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp vdd 0 vmix_core
+XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp icmp vdd 0 vmix_core
 XBUF lo base coll ibias vdd 0 lo_buffer
 XBAL balin lop lon vg 0 lo_balun
 XIF d1 d2 ifp ifn ibif vdd 0 if_amp
@@ -27,6 +27,7 @@ RLOAD ifp ifn 100
 IREP vdd irep 200u
 IREF vdd iref 200u
 ISH vdd ishift 20u
+ICMP icmp 0 37.5u
 VCLK clk 0 0
 
 * LO SOURCE

@@ -241,7 +241,7 @@ def replica():
     label("vg", "metal1", (high.left + high.right) / 2, high.top + 1.0)
 
     # reference beside the replica, bottom head on the VSS rail
-    reference = place("rppd", REPLICA_X + 6.0, 1.0, w="2u", l="4.24u")
+    reference = place("rppd", REPLICA_X + 6.0, 1.0, w="2u", l="4.27u")
     foot, head = sorted(reference.boxes("metal1"), key=lambda box: box.bottom)
     rect("metal1", foot.left, VSS_BUS[0], foot.right, foot.top)
     return {"irep": (drain_bus, strips[-2].top + 0.1), "iref": head}
@@ -368,16 +368,18 @@ def channel(nets, bottom, low_pins, high_pins, ends):
 PMOS_ROW = [
     "vdd",
     ("clkb", "clk", "vdd", 1, 0.13, 1),
-    ("tail", "clkb", "vdd", 8, 0.13, 4),
+    ("clkd", "clkb", "vdd", 0.5, 0.5, 1),
+    ("clkr", "clkd", "vdd", 1, 0.13, 1),
+    ("ibias", "ibias", "vdd", 10, 1, 2),
+    ("ptail", "ibias", "vdd", 10, 1, 2),
+    ("tail", "clkb", "vdd", 4, 0.13, 1),
     "vdd",
-    ("x1", "inp", "tail", 16, 1, 4),
-    ("x2", "inn", "tail", 16, 1, 4),
-    "vdd",
-    ("x2", "inn", "tail", 16, 1, 4),
-    ("x1", "inp", "tail", 16, 1, 4),
-    "vdd",
-    ("outp", "outn", "x1", 8, 0.5, 4),
-    ("outn", "outp", "x2", 8, 0.5, 4),
+    ("x1", "pb", "tail", 2, 1, 1),
+    ("x2", "pa", "tail", 2, 1, 1),
+    ("x2", "pa", "tail", 2, 1, 1),
+    ("x1", "pb", "tail", 2, 1, 1),
+    ("outp", "outn", "x1", 2, 0.5, 1),
+    ("outn", "outp", "x2", 2, 0.5, 1),
     "vdd",
     ("outpb", "outp", "vdd", 1, 0.13, 1),
     ("outnb", "outn", "vdd", 1, 0.13, 1),
@@ -388,38 +390,51 @@ PMOS_ROW = [
     ("q", "qbi", "vdd", 1, 0.13, 1),
     ("qb", "qi", "vdd", 1, 0.13, 1),
     "vdd",
+    "|",
+    "ptail",
+    ("pa", "inp", "ptail", 12, 1, 2),
+    ("pb", "inn", "ptail", 12, 1, 2),
+    ("pb", "inn", "ptail", 12, 1, 2),
+    ("pa", "inp", "ptail", 12, 1, 2),
+    "ptail",
+    "|",
+    ("rppd", "pa", "vss", 0.5, 37.5),
+    ("rppd", "pb", "vss", 0.5, 37.5),
 ]
 NMOS_ROW = [
     "vss",
     ("clkb", "clk", "vss", 0.5, 0.13, 1),
-    ("x1", "clkb", "vss", 1, 0.13, 1),
-    ("x2", "clkb", "vss", 1, 0.13, 1),
+    ("clkd", "clkb", "vss", 0.3, 0.5, 1),
+    ("clkr", "clkd", "vss", 0.5, 0.13, 1),
+    ("x1", "clkr", "vss", 1, 0.13, 1),
+    ("x2", "clkr", "vss", 1, 0.13, 1),
+    ("outp", "clkr", "vss", 1, 0.13, 1),
+    ("outn", "clkr", "vss", 1, 0.13, 1),
     "vss",
-    ("outp", "clkb", "vss", 1, 0.13, 1),
-    ("outn", "clkb", "vss", 1, 0.13, 1),
-    ("outp", "outn", "vss", 4, 0.5, 2),
-    ("outn", "outp", "vss", 4, 0.5, 2),
+    ("outp", "outn", "vss", 1, 0.5, 1),
+    ("outn", "outp", "vss", 1, 0.5, 1),
     ("outpb", "outp", "vss", 0.5, 0.13, 1),
     ("outnb", "outn", "vss", 0.5, 0.13, 1),
-    "vss",
     ("qi", "outpb", "la1", 1, 0.13, 1),
     ("la1", "qbi", "vss", 1, 0.13, 1),
+    "vss",
     ("qbi", "outnb", "lb1", 1, 0.13, 1),
     ("lb1", "qi", "vss", 1, 0.13, 1),
     ("q", "qbi", "vss", 0.5, 0.13, 1),
     ("qb", "qi", "vss", 0.5, 0.13, 1),
     "vss",
 ]
-TRACKS = ["vss", "clk", "clkb", "inp", "inn", "tail", "x1", "x2", "outp", "outn", "outpb", "outnb",
-          "qi", "qbi", "la1", "lb1", "q", "qb", "vdd"]
-PORTS = {"inp": "irep", "inn": "iref", "clk": "clk", "q": "cmp", "vdd": "vdd"}
-CAPACITORS = [("inp", "vss", 52), ("inn", "vss", 52)]  # top plate, bottom plate, side in um
+TRACKS = ["vss", "clk", "clkb", "clkd", "clkr", "inp", "inn", "ibias", "ptail", "pa", "pb", "tail", "x1", "x2", "outp", "outn",
+          "outpb", "outnb", "qi", "qbi", "la1", "lb1", "q", "qb", "vdd"]
+PORTS = {"inp": "irep", "inn": "iref", "clk": "clk", "q": "cmp", "ibias": "icmp", "vdd": "vdd"}
+CAPACITORS = [("pa", "vss", 11), ("pb", "vss", 11)]  # top plate, bottom plate, side in um
 COMPARATOR_X, NMOS_EDGE = 27.0, 7.0
 
 
 def comparator(sensor):
     low, high = [], []
-    right = row("nmos", COMPARATOR_X, NMOS_EDGE, NMOS_ROW, low)
+    right = max(row("nmos", COMPARATOR_X, NMOS_EDGE, NMOS_ROW, low),
+                COMPARATOR_X)
     bottom = NMOS_EDGE + 1.0
     pmos_edge = bottom + PITCH * len(TRACKS) + 0.9
     right = max(right, row("pmos", COMPARATOR_X, pmos_edge, PMOS_ROW, high))
