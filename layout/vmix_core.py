@@ -17,7 +17,6 @@ METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 # via layer, size, space in an array, enclosure kept on every side
 CUTS = [("via1", 0.19, 0.29, 0.06), ("via2", 0.19, 0.29, 0.06), ("via3", 0.19, 0.29, 0.06),
         ("via4", 0.19, 0.29, 0.06), ("topvia1", 0.42, 0.42, 0.42)]
-MINIMUM = {"metal1": 0.16, "metal2": 0.2, "metal3": 0.2, "metal4": 0.2, "metal5": 0.2, "topmetal1": 1.64}
 
 
 # DRAWING PRIMITIVES
@@ -51,13 +50,6 @@ def stack(x1, y1, x2, y2, low, high):
         rect(METALS[level], x1, y1, x2, y2)
     for level in range(low, high):
         cuts(level, x1, y1, x2, y2)
-
-
-def wire(metal, points, width):
-    """A Manhattan path of boxes, each segment extended by half the width at its ends."""
-    half = width / 2
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        rect(METALS[metal], min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
 
 class Placed:
@@ -103,7 +95,7 @@ def pair_stack(x1, y1, x2, y2, low, high):
 # face outward, so drain and source are fed from opposite sides of each finger column.
 INNER = 4.0  # half the distance between the two transistors
 TIE_Y = 14.1  # bottom of the tie MIMs
-VSS_BUS = (-7.0, -5.0)  # Metal1 and Metal2 rail under the whole core
+VSS_BUS = (-7.0, -5.0)  # Metal1 and Metal2 rail along the bottom edge
 LABEL_Y = -9.0
 # The VSS rail stops short of the pair, so the gate feeds end here and cross nothing. Every femtofarad
 # on a gate detunes the balun's resonance with the gates.
@@ -111,8 +103,8 @@ LO_FEED = -3.0
 
 
 def mixer_pair():
-    # No guard ring: it sat 0.3 um from the gate ring and put 8.7 fF on each gate. Substrate taps
-    # under the source buses take its place.
+    # No guard ring, because it sits 0.3 um from the gate ring and adds about 1 fF to each gate
+    # (8.7 against 7.6 fF extracted). Substrate taps under the source buses take its place.
     right = place("rfnmos", INNER, 0, w="20u", l="0.13u", ng="20", guard_ring="No")
     place("rfnmos", -INNER, 0, mirror=True, w="20u", l="0.13u", ng="20", guard_ring="No")
     width = right.bbox().width()
