@@ -136,7 +136,7 @@ def mixer_pair():
     label("d2", "metal3", sum(drain_bus) / 2, 6.0)
     label("d1", "metal3", -sum(drain_bus) / 2, 6.0)
 
-    # guard rings and bleed resistor to VSS under the pair
+    # source buses and bleed resistor joined under the pair
     rect("metal1", -source_bus[1], -0.6, source_bus[1], 0.2)
     bleed = place("rppd", -0.25, 1.6, w="0.5u", l="8u")
     heads = sorted(bleed.boxes("metal1"), key=lambda box: box.bottom)
