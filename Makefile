@@ -1,10 +1,11 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/downmixer.toml
 CORNER ?= tt
 VVP := build/rtl/trim_ctrl.vvp
 
-.PHONY: all sim check test signoff rtl bench clean
+.PHONY: all sim check test signoff rtl bench crossings clean
 
 all: rtl
 
@@ -30,6 +31,18 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at every crossing, and the chip at ff, wcs, 85 C, 1.08 V
+CROSSINGS := crossings/crossings.toml
+CROSSINGS_OUT := build/crossings
+
+crossings: rtl
+	mkdir -p $(CROSSINGS_OUT)
+	set -o pipefail; $(SIGNOFF) sim $(CROSSINGS) lopath ifamp mixpair dacloop trim -j 2 --out $(CROSSINGS_OUT)/blocks | tee $(CROSSINGS_OUT)/blocks.log
+	set -o pipefail; $(SIGNOFF) sim $(CROSSINGS) chip --corner ff_wcs_hot_low -j 2 --samples 0 --out $(CROSSINGS_OUT)/chip | tee $(CROSSINGS_OUT)/chip.log
+	cat $(CROSSINGS_OUT)/blocks/spec/table.md $(CROSSINGS_OUT)/chip/spec/table.md > $(CROSSINGS_OUT)/table.md
+	tail -n +2 $(CROSSINGS_OUT)/chip/spec/values.csv | cat $(CROSSINGS_OUT)/blocks/spec/values.csv - > $(CROSSINGS_OUT)/values.csv
 
 clean:
 	rm -rf build

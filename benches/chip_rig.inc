@@ -1,11 +1,23 @@
 * The whole mixer as the chip and ifbw benches drive it: search after reset, LO from t_rf, IF into 100 ohm
 .include ../circuits/vmix_top.spice
+.include timing.inc
 
 .param lo_dbm=0
 .param lo_emf={2*sqrt(2*50*1m*pwr(10, lo_dbm/10))}
 
 * DUT
-XTOP rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp vdd 0 vmix_top
+* The blocks are wired as in vmix_top, with a sense source in the replica's feed
+XBIAS iref irepfeed irefr ishift idac iif ilo vdd 0 bias_gen
+VSENSE irepfeed irep 0
+XCORE rf lop lon d1 d2 base coll balin vg irep irefr ishift strobe cmp vdd 0 vmix_core
+XLOBUF lo base coll ilo vdd 0 lo_buffer
+XBALUN balin lop lon vg 0 lo_balun
+XDAC b4 b3 b2 b1 b0 vg idac vdd 0 bias_dac
+XIF d1 d2 ifp ifn iif vdd 0 if_amp
+XWIRES rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac iif ilo 0 vmix_wires
+XCOREWIRES rf lop lon d1 d2 base coll balin vg irep irefr ishift strobe cmp 0 vmix_core_wires
+
+* SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
 IREF 0 iref PWL(0 0 10n 50u)
 

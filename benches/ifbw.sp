@@ -4,7 +4,6 @@ IF bandwidth: trim search, then eight RF tones converted at once
 * Eight tones at -40 dBm peak together at -22 dBm, far below the compression point
 .param tone_dbm=-40
 .param tone_emf={2*sqrt(2*50*1m*pwr(10, tone_dbm/10))}
-.param t_rf=0.8u t_window=0.808u
 
 * RF TONES FROM 50 OHM, IF AT 0.5 TO 8 GHZ
 VT1 rfsource t1 SIN(0 {tone_emf} 59.5G {t_rf})
@@ -19,7 +18,7 @@ RRF rfsource rf 50
 
 .save v(ifp) v(ifn) v(done) v(vdd)
 .control
-tran 100p 0.81u
+tran 100p $&t_ifbw_stop
 set wr_singlescale
 set wr_vecnames
 wrdata ifbw.dat v(ifp) v(ifn)

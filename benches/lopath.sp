@@ -1,9 +1,15 @@
 LO path at 59 GHz: lo_buffer, Q1 and Cb in the core, lo_balun into the mixer gates
 
 * DEVICE UNDER TEST
+.include ../circuits/vmix_top.spice
 XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp vdd 0 vmix_core
 XBUF lo qbase coll ibias vddlo 0 lo_buffer
 XBAL balin lop lon vg 0 lo_balun
+
+* ROUTES
+* Pins that this bench leaves out are tied to ground
+XWIRES rf lo 0 0 0 0 0 0 0 0 clk cmp lop lon d1 d2 base coll balin vg irep iref ishift 0 0 ibias 0 vmix_wires
+XCOREWIRES rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp 0 vmix_core_wires
 
 * SUPPLIES
 * The LO buffer has its own source, so its current is read apart from the trim sensor's

@@ -1,18 +1,23 @@
 mixer pair with an ideal antiphase LO on its gates
 .param vgate=0.5 lo_peak=0.7
+* The first plan's 20 ohm into 0.5 pF and the built 100 ohm into 0.1 pF share one time constant
+.param rt=100 cin={10p/rt}
 .param rf_emf={2*sqrt(2*50*1m*pwr(10, -30/10))}
+.include ../circuits/vmix_top.spice
 XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp vdd 0 vmix_core
+XWIRES rf 0 0 0 0 0 0 0 0 0 clk cmp lop lon d1 d2 base coll balin vg irep iref ishift 0 0 0 0 vmix_wires
+XCOREWIRES rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp 0 vmix_core_wires
 VDD vdd 0 {vdd}
 VLOP lop 0 SIN({vgate} {lo_peak} 59G 0 0 0)
 VLON lon 0 SIN({vgate} {lo_peak} 59G 0 0 180)
 VRF rfsource 0 SIN(0 {rf_emf} 60G)
 RRF rfsource rf 50
 * IF AMPLIFIER INPUT STAND-IN
-RT1 d1 n1 100
-CIN1 n1 0 0.1p
+RT1 d1 n1 {rt}
+CIN1 n1 0 {cin}
 RB1 n1 0 2k
-RT2 d2 n2 100
-CIN2 n2 0 0.1p
+RT2 d2 n2 {rt}
+CIN2 n2 0 {cin}
 RB2 n2 0 2k
 VG vg 0 {vgate}
 VB base 0 0.85

@@ -1,18 +1,19 @@
 .subckt if_amp inp inn outp outn ibias vdd vss
 
 * INPUT FILTERS
-* 100 ohm into 0.1 pF, pole near 10 GHz with the drain source. Each drain must look open at 60 GHz
+* 100 ohm into 80 fF, pole near 12 GHz with the drain source. Each drain must look open at 60 GHz
 * while its FET is off, because 20 ohm into 0.4 pF shunted the RF there and cost 8.6 dB of conversion.
 XRTP inp filtp vss rppd w=4u l=1.27u
 XRTN inn filtn vss rppd w=4u l=1.27u
-XCINP filtp vss cap_cmim w=8u l=8u
-XCINN filtn vss cap_cmim w=8u l=8u
+XCINP filtp vss cap_cmim w=7.2u l=7.2u
+XCINN filtn vss cap_cmim w=7.2u l=7.2u
 
 * AC COUPLING
-* 1 pF against about 2 kohm at the base, corner near 80 MHz. The LO pulls the drains about 35 mV
-* below VSS when it starts, and a larger capacitor carries that step onto the bases for tens of ns.
-XCACP filtp basep cap_cmim w=25.5u l=25.5u
-XCACN filtn basen cap_cmim w=25.5u l=25.5u
+* 0.5 pF, corner near 100 MHz. The LO shifts the drains and the pair's bias when it starts, and
+* the bases recover with this capacitor's time constant: 1 pF left the gain rising 0.06 dB a ns
+* at 8 ns after the LO start.
+XCACP filtp basep cap_cmim w=18.2u l=18.2u
+XCACN filtn basen cap_cmim w=18.2u l=18.2u
 
 * BASE BIAS
 XRBP ibias basep vss rppd w=1u l=11.4u     ; 3 kohm
@@ -88,4 +89,29 @@ XREN10 emitn10 vss vss rppd w=5u l=0.5u
 * 90 ohm leaves the collector near 0.6 V at 1.08 V and -20 C
 XRLP vdd outp vss rppd w=20u l=6.7u
 XRLN vdd outn vss rppd w=20u l=6.7u
+
+* LO TRAP
+* The 59 GHz leakage at the drains passes the pair and exceeded the IF at the output. A series
+* resonance across the collectors shorts it. A plain capacitor of equal rejection would cost
+* about a third of the IF bandwidth. The coil is a lumped model with Q 10, as the LO coils are.
+* The rppd gives the node between the capacitors its DC level.
+XCTP outp trapp cap_cmim w=8u l=8u
+LTRAPP trapp trappl 72.5p
+RTRAPP trappl trapmid 2.75
+LTRAPN trapmid trapnl 72.5p
+RTRAPN trapnl trapn 2.75
+XCTN outn trapn cap_cmim w=8u l=8u
+XRTRAP trapmid vss vss rppd w=0.5u l=19u
+
+* WIRE LOADS
+CWINP inp vss 0.7f         ; 10 um x 2 um Metal5, Rt lead
+CWINN inn vss 0.7f         ; 10 um x 2 um Metal5, Rt lead
+CWFILTP filtp vss 1.0f     ; 15 um x 2 um Metal5, Rt, Cin and coupling capacitor
+CWFILTN filtn vss 1.0f     ; 15 um x 2 um Metal5
+CWBASEP basep vss 3.5f     ; 40 um x 1 um Metal2, base strap of ten emitters
+CWBASEN basen vss 3.5f     ; 40 um x 1 um Metal2
+CWOUTP outp vss 5.2f       ; 60 um x 2 um Metal3, collector strap and load
+CWOUTN outn vss 5.2f       ; 60 um x 2 um Metal3
+CWBIAS ibias vss 3.2f      ; 40 um x 0.5 um Metal2, bias reference and base resistors
+CWREF baseref vss 0.8f     ; 10 um x 0.5 um Metal2
 .ends if_amp

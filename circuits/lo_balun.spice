@@ -1,30 +1,30 @@
 .subckt lo_balun in outp outn ct vss
 
 * PRIMARY
-* 22 pH in three sections, each with its Q 10 loss at 60 GHz, returned to VSS
-LP1 in p1l 7.33p
-RP1 p1l p1 0.276
-LP2 p1 p2l 7.33p
-RP2 p2l p2 0.276
-LP3 p2 p3l 7.33p
-RP3 p3l vss 0.276
+* 17 pH in three sections, each with its Q 10 loss at 60 GHz, returned to VSS
+LP1 in p1l 5.64p
+RP1 p1l p1 0.213
+LP2 p1 p2l 5.64p
+RP2 p2l p2 0.213
+LP3 p2 p3l 5.64p
+RP3 p3l vss 0.213
 
 * SECONDARY, OUTP HALF
-* 175 pH a half, which with the halves' mutual inductance resonates the mixer gates at 59 GHz
-LA1 outp a1l 58.3p
-RA1 a1l a1 2.2
-LA2 a1 a2l 58.3p
-RA2 a2l a2 2.2
-LA3 a2 a3l 58.3p
-RA3 a3l ct 2.2
+* 131 pH a half, which with the halves' mutual inductance resonates the mixer gates at 59 GHz
+LA1 outp a1l 43.7p
+RA1 a1l a1 1.65
+LA2 a1 a2l 43.7p
+RA2 a2l a2 1.65
+LA3 a2 a3l 43.7p
+RA3 a3l ct 1.65
 
 * SECONDARY, OUTN HALF
-LB3 ct b2l 58.3p
-RB3 b2l b2 2.2
-LB2 b2 b1l 58.3p
-RB2 b1l b1 2.2
-LB1 b1 b0l 58.3p
-RB1 b0l outn 2.2
+LB3 ct b2l 43.7p
+RB3 b2l b2 1.65
+LB2 b2 b1l 43.7p
+RB2 b1l b1 1.65
+LB1 b1 b0l 43.7p
+RB1 b0l outn 1.65
 
 * COUPLING
 * The two secondary halves are interwound (0.6), and each couples to its primary section at 0.671,
@@ -57,4 +57,10 @@ XCGB2 b2 vss cap_cmim w=1.6u l=1.6u
 * CENTRE TAP BYPASS
 * 3.2 pF with the DAC's 5 kohm series resistor sets the 16 ns VG filter
 XCT ct vss cap_cmim w=46u l=46u
+
+* WIRE LOADS
+CWIN in vss 0.8f           ; 10 um x 5 um TopMetal2, primary lead
+CWOUTP outp vss 0.7f       ; 10 um x 3 um TopMetal2, secondary lead
+CWOUTN outn vss 0.7f       ; 10 um x 3 um TopMetal2, secondary lead
+CWCT ct vss 1.3f           ; 15 um x 2 um TopMetal1, centre tap to its bypass
 .ends lo_balun

@@ -26,4 +26,11 @@ XCF vcc vss cap_cmim w=36u l=36u
 * 150 pH with Q 10 at 60 GHz, tuned with Q1's collector and the reflected balun load
 LC vcc coil 150p
 RLC coil coll 5.65
+
+* WIRE LOADS
+CWLO lo vss 1.4f           ; 15 um x 10 um TopMetal2, termination and tap
+CWBASE base vss 0.9f       ; 10 um x 3 um TopMetal1, tap and bias resistor
+CWBIAS ibias vss 2.4f      ; 30 um x 0.5 um Metal2, VBE reference
+CWVCC vcc vss 1.6f         ; 20 um x 5 um TopMetal2, feed resistor, bypass and coil
+CWCOLL coll vss 0.8f       ; 10 um x 5 um TopMetal2, coil lead
 .ends lo_buffer

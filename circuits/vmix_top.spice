@@ -15,4 +15,61 @@ XDAC b4 b3 b2 b1 b0 vg idac vdd vss bias_dac
 
 * IF
 XIF d1 d2 ifp ifn iif vdd vss if_amp
+
+* ROUTES
+XWIRES rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac iif ilo vss vmix_wires
+XCOREWIRES rf lop lon d1 d2 base coll balin vg irep irefr ishift strobe cmp vss vmix_core_wires
 .ends vmix_top
+
+.subckt vmix_wires rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac iif ilo vss
+
+* WIRE LOADS
+* Routes between the blocks, outside the core
+CRF rf vss 3.8f            ; 40 um x 10 um TopMetal2, pin to Crf
+CLO lo vss 3.8f            ; 40 um x 10 um TopMetal2, pin to the termination
+CBASE base vss 2.3f        ; 25 um x 3 um TopMetal1, tap to Q1
+CCOLL coll vss 2.0f        ; 25 um x 5 um TopMetal2, Q1 to the collector coil
+CBALIN balin vss 1.6f      ; 20 um x 5 um TopMetal2, Cb to the primary
+CLOP lop vss 1.8f          ; 25 um x 3 um TopMetal2, secondary to the core edge
+CLON lon vss 1.8f          ; 25 um x 3 um TopMetal2
+CD1 d1 vss 3.4f            ; 40 um x 2 um TopMetal1, core edge to Rt
+CD2 d2 vss 3.4f            ; 40 um x 2 um TopMetal1
+CIFP ifp vss 5.5f          ; 60 um x 3 um TopMetal1, collectors to the pin
+CIFN ifn vss 5.5f          ; 60 um x 3 um TopMetal1
+CVG vg vss 11.2f           ; 150 um x 1 um Metal3, DAC to centre tap and core
+CIREP irep vss 9.4f        ; 120 um x 0.5 um Metal2
+CIREFR irefr vss 9.4f      ; 120 um x 0.5 um Metal2
+CISHIFT ishift vss 9.4f    ; 120 um x 0.5 um Metal2
+CIDAC idac vss 11.8f       ; 150 um x 0.5 um Metal2
+CIIF iif vss 11.8f         ; 150 um x 0.5 um Metal2
+CILO ilo vss 11.8f         ; 150 um x 0.5 um Metal2
+CIREF iref vss 4.7f        ; 60 um x 0.5 um Metal2
+CSTROBE strobe vss 7.9f    ; 100 um x 0.5 um Metal2
+CCMP cmp vss 7.9f          ; 100 um x 0.5 um Metal2
+CB4 b4 vss 7.9f            ; 100 um x 0.5 um Metal2
+CB3 b3 vss 7.9f            ; 100 um x 0.5 um Metal2
+CB2 b2 vss 7.9f            ; 100 um x 0.5 um Metal2
+CB1 b1 vss 7.9f            ; 100 um x 0.5 um Metal2
+CB0 b0 vss 7.9f            ; 100 um x 0.5 um Metal2
+.ends vmix_wires
+
+.subckt vmix_core_wires rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp vss
+
+* CORE WIRE LOADS
+* Estimates of the routing inside vmix_core. They must go once the core is extracted, because the
+* extraction brings its own. Nets inside the core (Crf to the ties, the comparator) are left to it.
+CRF rf vss 0.95f           ; 10 um x 10 um TopMetal2, core edge to Crf
+CLOP lop vss 3.5f          ; 20 um x 2 um TopMetal1 to a 20 um x 1 um Metal2 gate bus
+CLON lon vss 3.5f          ; 20 um x 2 um TopMetal1 to a 20 um x 1 um Metal2 gate bus
+CD1 d1 vss 2.6f            ; 20 um x 1 um Metal2 drain strap, 10 um x 2 um Metal3 to Ctie
+CD2 d2 vss 2.6f            ; 20 um x 1 um Metal2 drain strap, 10 um x 2 um Metal3 to Ctie
+CBASE base vss 0.9f        ; 10 um x 3 um TopMetal1 to Q1
+CCOLL coll vss 0.8f        ; 10 um x 5 um TopMetal2, Q1 to Cb
+CBALIN balin vss 0.8f      ; 10 um x 5 um TopMetal2, Cb to the core edge
+CVG vg vss 3.0f            ; 40 um x 1 um Metal3 to the replica
+CIREP irep vss 2.4f        ; 30 um x 0.5 um Metal2, replica to comparator
+CIREF iref vss 2.4f        ; 30 um x 0.5 um Metal2, reference to comparator
+CISHIFT ishift vss 2.4f    ; 30 um x 0.5 um Metal2
+CCLK clk vss 2.4f          ; 30 um x 0.5 um Metal2
+CCMP cmp vss 2.4f          ; 30 um x 0.5 um Metal2
+.ends vmix_core_wires

@@ -3,14 +3,16 @@ import os
 import sys
 from pathlib import Path
 
-from vmix_measure import MeasureError, if_power_dbm, isolation_db, read_wrdata
+from vmix_measure import MeasureError, if_power_dbm, isolation_db, read_timing, read_wrdata, resolve_time, window_series
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="IF power, conversion gain and LO-to-RF isolation of the chip bench")
+    parser = argparse.ArgumentParser(description="IF power, conversion gain, LO leakage and IF settling of the chip bench")
     parser.add_argument("--file", default="chip.dat", help="wrdata file, relative to $SIGNOFF_DIR")
-    parser.add_argument("--start", type=float, required=True, help="window start, s")
-    parser.add_argument("--stop", type=float, required=True, help="window stop, s")
+    parser.add_argument("--timing", help="include file of the deck whose .param lines hold the window's times")
+    parser.add_argument("--start", required=True, help="window start: seconds, or a time named in the timing file")
+    parser.add_argument("--stop", required=True, help="window stop: seconds, or a time named in the timing file")
+    parser.add_argument("--settle", type=int, default=0, help="earlier windows of equal length to print for the settling check")
     parser.add_argument("--if-hz", type=float, default=1e9)
     parser.add_argument("--lo-hz", type=float, default=59e9)
     parser.add_argument("--rf-dbm", type=float, required=True, help="available RF power")
@@ -19,16 +21,26 @@ def main(arguments=None):
 
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / options.file
     try:
+        times = read_timing(options.timing) if options.timing else {}
+        start = resolve_time(options.start, times)
+        stop = resolve_time(options.stop, times)
         wave = read_wrdata(path, ["v(ifp)", "v(ifn)", "v(rf)"])
-        if_dbm = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], options.if_hz, options.start, options.stop)
-        isolation = isolation_db(wave["time"], wave["v(rf)"], options.lo_hz, options.start, options.stop, options.lo_dbm)
+        if_dbm = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], options.if_hz, start, stop)
+        lo_if_dbm = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], options.lo_hz, start, stop)
+        isolation = isolation_db(wave["time"], wave["v(rf)"], options.lo_hz, start, stop, options.lo_dbm)
+        series = window_series(wave["time"], wave["v(ifp)"], wave["v(ifn)"], options.if_hz, start, stop, options.settle)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    for begin, level in series:
+        print(f"IF power from {begin * 1e9:.3f} ns: {level:.4f} dBm")
     print(f"if_dbm = {if_dbm:.4f}")
     print(f"gain_db = {if_dbm - options.rf_dbm:.4f}")
     print(f"lo_rf_isolation_db = {isolation:.4f}")
+    print(f"lo_if_dbm = {lo_if_dbm:.4f}")
+    if options.settle:
+        print(f"if_settle_db = {series[-1][1] - series[-2][1]:.4f}")
     return 0
 
 

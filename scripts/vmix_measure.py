@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +51,44 @@ def read_wrdata(path, names):
     return columns
 
 
+# TIMING
+
+PARAM_LINE = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def read_timing(path):
+    """Times of a deck's include file, from lines '.param name=seconds' with plain numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such timing file")
+    times = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        match = PARAM_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: '{match[2]}' is not a plain number of seconds") from None
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{path}:{number}: {match[1]} is {value}")
+        times[match[1].lower()] = value
+    if not times:
+        raise MeasureError(f"{path}: no .param lines")
+    return times
+
+
+def resolve_time(value, times):
+    """A number of seconds, or the name of a time in the timing file."""
+    try:
+        return float(value)
+    except ValueError:
+        pass
+    if value.lower() not in times:
+        raise MeasureError(f"no time named {value} in the timing file")
+    return times[value.lower()]
+
+
 # TONES
 
 def tone(time, values, frequency, start, stop):
@@ -83,6 +122,13 @@ def dbm(peak_volts, ohms):
 def if_power_dbm(time, positive, negative, frequency, start, stop, load_ohms=100.0):
     """IF power delivered into a differential load."""
     return dbm(tone(time, positive - negative, frequency, start, stop), load_ohms)
+
+
+def window_series(time, positive, negative, frequency, start, stop, count, load_ohms=100.0):
+    """IF power in the window and in the count windows of equal length just before it, earliest first."""
+    length = stop - start
+    return [(start - k * length, if_power_dbm(time, positive, negative, frequency, start - k * length, stop - k * length, load_ohms))
+            for k in range(count, -1, -1)]
 
 
 def isolation_db(time, port_volts, lo_frequency, start, stop, lo_dbm, port_ohms=50.0):

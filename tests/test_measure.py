@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import chip_post  # noqa: E402
 import ifbw_post  # noqa: E402
-from vmix_measure import MeasureError, bandwidth, dbm, if_power_dbm, isolation_db, read_wrdata, tone  # noqa: E402
+from vmix_measure import MeasureError, bandwidth, dbm, if_power_dbm, isolation_db, read_timing, read_wrdata, resolve_time, tone  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 START, STOP = 850e-9, 855e-9
@@ -134,7 +134,7 @@ def test_chip_post_prints_gain_and_isolation(tmp_path, monkeypatch, capsys):
     write_wave(tmp_path / "chip.dat", time, {"v(ifp)": 0.6 + differential / 2, "v(ifn)": 0.6 - differential / 2, "v(rf)": rf})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert chip_post.main(["--start", "850e-9", "--stop", "855e-9", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["if_dbm"]) == pytest.approx(-26.99, abs=0.02)
     assert float(printed["gain_db"]) == pytest.approx(3.01, abs=0.02)
     assert float(printed["lo_rf_isolation_db"]) == pytest.approx(50.0, abs=0.05)
@@ -158,3 +158,86 @@ def test_ifbw_post_finds_the_knee(tmp_path, monkeypatch, capsys):
     share = (-0.915 + 3.0) / (-0.915 - crossing)
     expected = math.exp(math.log(2) + share * math.log(2))
     assert float(printed[0].split(" = ")[1]) == pytest.approx(expected, rel=0.01)
+
+
+# LO AT THE IF PORT AND SETTLING
+
+def chip_wave(path, time, if_peak, lo_peak, growth=0.0):
+    """Differential IF and LO tones at the IF port; growth is the IF amplitude's rise per second."""
+    if_amplitude = if_peak * (1 + growth * (time - time[0]))
+    differential = if_amplitude * np.sin(2 * math.pi * 1e9 * time) + lo_peak * np.sin(2 * math.pi * 59e9 * time)
+    rf = 0.01 * np.sin(2 * math.pi * 60e9 * time)
+    write_wave(path, time, {"v(ifp)": 0.6 + differential / 2, "v(ifn)": 0.6 - differential / 2, "v(rf)": rf})
+
+
+def chip_figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def test_lo_at_the_if_port_is_measured_apart_from_the_if(tmp_path, monkeypatch, capsys):
+    # 26 mV peak differential into 100 ohm is -24.71 dBm, 20 mV is -26.99 dBm
+    chip_wave(tmp_path / "chip.dat", uneven_time(), 0.02, 0.026)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chip_post.main(["--start", "850e-9", "--stop", "855e-9", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 0
+    figures = chip_figures(capsys)
+    assert figures["lo_if_dbm"] == pytest.approx(-24.71, abs=0.05)
+    assert figures["if_dbm"] == pytest.approx(-26.99, abs=0.02)
+
+    chip_wave(tmp_path / "chip.dat", uneven_time(), 0.02, 0.013)
+    assert chip_post.main(["--start", "850e-9", "--stop", "855e-9", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 0
+    assert chip_figures(capsys)["lo_if_dbm"] == pytest.approx(-24.71 - 6.02, abs=0.05)
+
+
+@pytest.mark.parametrize("growth, sign", [(2e6, 1), (-2e6, -1)])
+def test_settling_is_the_last_window_less_the_one_before(tmp_path, monkeypatch, capsys, growth, sign):
+    # The IF amplitude moves 0.2 % a nanosecond, about 0.017 dB between 1 ns windows
+    chip_wave(tmp_path / "chip.dat", uneven_time(), 0.02, 0.0, growth)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chip_post.main(["--start", "854e-9", "--stop", "855e-9", "--settle", "3", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 0
+    output = capsys.readouterr().out
+    assert output.count("IF power from") == 4
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines() if " = " in line)}
+    assert sign * figures["if_settle_db"] == pytest.approx(20 * math.log10(1 + 2e6 * 1e-9), rel=0.1)
+
+
+def test_settling_windows_must_lie_in_the_waveform(tmp_path, monkeypatch):
+    chip_wave(tmp_path / "chip.dat", uneven_time(), 0.02, 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chip_post.main(["--start", "850e-9", "--stop", "851e-9", "--settle", "8", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 1
+
+
+# TIMING FILE
+
+def test_window_comes_from_the_timing_file(tmp_path, monkeypatch, capsys):
+    timing = tmp_path / "timing.inc"
+    timing.write_text(".param t_rf=845e-9\n.param t_window=850e-9\n.param t_chip_stop=851e-9\n.csparam t_rf={t_rf}\n")
+    assert read_timing(timing) == {"t_rf": 845e-9, "t_window": 850e-9, "t_chip_stop": 851e-9}
+    chip_wave(tmp_path / "chip.dat", uneven_time(), 0.02, 0.026)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chip_post.main(["--timing", str(timing), "--start", "t_window", "--stop", "t_chip_stop", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 0
+    assert chip_figures(capsys)["if_dbm"] == pytest.approx(-26.99, abs=0.02)
+
+
+def test_benches_timing_is_in_order():
+    times = read_timing(ROOT / "benches" / "timing.inc")
+    assert times["t_rf"] < times["t_window"] < times["t_chip_stop"] <= times["t_ifbw_stop"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("timing_suffix.inc", "plain number"),
+    ("timing_none.inc", "no .param"),
+    ("absent.inc", "no such"),
+])
+def test_garbled_timing_fails(case, message):
+    with pytest.raises(MeasureError, match=message):
+        read_timing(CASES / case)
+
+
+def test_unknown_time_name_fails(tmp_path, monkeypatch):
+    timing = tmp_path / "timing.inc"
+    timing.write_text(".param t_window=850e-9\n")
+    with pytest.raises(MeasureError, match="no time named"):
+        resolve_time("t_chip_stop", read_timing(timing))
+    chip_wave(tmp_path / "chip.dat", uneven_time(), 0.02, 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chip_post.main(["--timing", str(timing), "--start", "t_window", "--stop", "t_chip_stop", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 1

@@ -48,3 +48,61 @@ def test_device_noise_equal_to_one_band_of_source_noise():
 def test_missing_or_garbled_phases_fail(log):
     with pytest.raises(MeasureError):
         frozen_noise(log, 2)
+
+
+# COMMAND BENCH
+
+import noise_bench  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_code_bits_msb_first():
+    assert noise_bench.code_bits(22) == ".param bit4=1 bit3=0 bit2=1 bit1=1 bit0=0"
+    assert noise_bench.code_bits(1) == ".param bit4=0 bit3=0 bit2=0 bit1=0 bit0=1"
+
+
+@pytest.mark.parametrize("text, code", [
+    ("done = 1\ncode = 24\nrange_err = 0\n", 24),
+    ("code = 0\ndone = 1\n", 0),
+    ("done = 1\ncode = 31\n", 31),
+])
+def test_search_code_read(text, code):
+    assert noise_bench.search_code(text) == code
+
+
+@pytest.mark.parametrize("text", [
+    "done = 0\ncode = 16\n",
+    "done = 1\n",
+    "code = 16\n",
+    "done = 1\ncode = 32\n",
+    "done = 1\ncode = 7.5\n",
+    "done = 1\ncode = x\n",
+    "",
+])
+def test_unfinished_or_garbled_search_fails(text):
+    with pytest.raises(MeasureError):
+        noise_bench.search_code(text)
+
+
+def test_deck_is_flattened_with_the_root(tmp_path):
+    target = tmp_path / "run.sp"
+    noise_bench.write_deck(CASES / "deck_top.sp", target, Path("/project"), "header.spice", "cells.spice", [".param bit0=1"])
+    lines = target.read_text().splitlines()
+    assert lines[0] == "deck with a nested include"
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert "RPART a 0 1k" in lines
+    assert '.model controller d_cosim sim_args=["/project/build/rtl/trim_ctrl.vvp"]' in lines
+    assert lines[-2:] == [".param bit0=1", ".end"]
+    assert lines.count(".end") == 1
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        noise_bench.write_deck(CASES / "deck_broken.sp", tmp_path / "run.sp", ROOT, "h", "n")
+
+
+def test_outside_signoff_the_bench_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert noise_bench.main(["--start", "6e-9", "--stop", "7e-9", "--rf-dbm", "-30"]) == 1

@@ -1,0 +1,3 @@
+deck whose include is missing
+.include deck_absent.inc
+.end

@@ -1,0 +1,1 @@
+RPART a 0 1k
