@@ -1,7 +1,7 @@
 mixer pair with an ideal antiphase LO on its gates
 .param vgate=0.5 lo_peak=0.7
-* The first plan's 20 ohm into 0.5 pF and the built 100 ohm into 0.1 pF share one time constant
-.param rt=100 cin={10p/rt}
+* Cin follows Rt from the first plan's 20 ohm into 0.5 pF to the built 100 ohm into 80 fF
+.param rt=100 cin={0.5p - (rt - 20)*5.25f}
 .param rf_emf={2*sqrt(2*50*1m*pwr(10, -30/10))}
 .include ../circuits/vmix_top.spice
 XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp vdd 0 vmix_core

@@ -36,16 +36,20 @@ def write_deck(source, target, root, header, netlist, extra=()):
 
 
 def run_ngspice(deck, folder):
-    """Runs a deck in batch mode and returns its output; a failed run raises."""
-    log = deck.with_suffix(".log")
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    """Runs a deck in batch mode and returns what it printed; a failed run raises.
+
+    Messages go to their own file, because ngspice writes notes to stderr in the middle of
+    an echoed line, which then no longer reads as a figure.
+    """
+    log, messages = deck.with_suffix(".log"), deck.with_suffix(".err")
+    with log.open("w") as output, messages.open("w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
+    for line in (text + "\n" + messages.read_text(errors="replace")).splitlines():
         if line.lower().startswith("error") or "simulation interrupted" in line.lower():
-            raise MeasureError(f"{deck.name}: '{line.strip()}', see {log}")
+            raise MeasureError(f"{deck.name}: '{line.strip()}', see {log} and {messages}")
     return text
 
 

@@ -106,3 +106,11 @@ def test_outside_signoff_the_bench_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert noise_bench.main(["--start", "6e-9", "--stop", "7e-9", "--rf-dbm", "-30"]) == 1
+
+
+def test_ngspice_failure_raises_and_a_clean_run_returns(tmp_path):
+    (tmp_path / "broken.sp").write_text((CASES / "deck_unknown_subckt.sp").read_text())
+    with pytest.raises(MeasureError):
+        noise_bench.run_ngspice(tmp_path / "broken.sp", tmp_path)
+    (tmp_path / "clean.sp").write_text("clean deck\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\nlet va = v(a)\necho \"va = $&va\"\n.endc\n.end\n")
+    assert float(noise_bench.figures(noise_bench.run_ngspice(tmp_path / "clean.sp", tmp_path))["va"]) == pytest.approx(1.0, rel=1e-6)
