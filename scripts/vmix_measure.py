@@ -53,11 +53,30 @@ def read_wrdata(path, names):
 
 # TIMING
 
-PARAM_LINE = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+PARAM_LINE = re.compile(r"^\.param\s+(\w+)\s*=\s*(\{[^}]*\}|\S+)\s*$", re.IGNORECASE)
+
+
+SUM_TERM = re.compile(r"\s*([+-]?)\s*([A-Za-z_]\w*|[0-9.]+(?:[eE][+-]?[0-9]+)?)\s*")
+
+
+def timing_value(text, times):
+    """A plain number of seconds, or a braced sum of numbers and earlier times such as {t_rf + 8e-9}."""
+    if not (text.startswith("{") and text.endswith("}")):
+        return float(text)
+    body, total, position = text[1:-1], 0.0, 0
+    while position < len(body):
+        match = SUM_TERM.match(body, position)
+        if not match or match.end() == position or (position and not match[1]):
+            raise ValueError(text)
+        term = match[2]
+        value = times[term.lower()] if term[0].isalpha() or term[0] == "_" else float(term)
+        total += -value if match[1] == "-" else value
+        position = match.end()
+    return total
 
 
 def read_timing(path):
-    """Times of a deck's include file, from lines '.param name=seconds' with plain numbers."""
+    """Times of a deck's include file, from lines '.param name=seconds' or '.param name={t_rf + 8e-9}'."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such timing file")
@@ -67,9 +86,11 @@ def read_timing(path):
         if not match:
             continue
         try:
-            value = float(match[2])
+            value = timing_value(match[2], times)
+        except KeyError as name:
+            raise MeasureError(f"{path}:{number}: {name} is not defined above") from None
         except ValueError:
-            raise MeasureError(f"{path}:{number}: '{match[2]}' is not a plain number of seconds") from None
+            raise MeasureError(f"{path}:{number}: '{match[2]}' is not a plain number of seconds or a sum of them") from None
         if not math.isfinite(value) or value < 0:
             raise MeasureError(f"{path}:{number}: {match[1]} is {value}")
         times[match[1].lower()] = value

@@ -223,9 +223,19 @@ def test_benches_timing_is_in_order():
     assert times["t_rf"] < times["t_window"] < times["t_chip_stop"] <= times["t_ifbw_stop"]
 
 
+def test_times_may_be_sums_of_earlier_times(tmp_path):
+    timing = tmp_path / "timing.inc"
+    timing.write_text(".param t_rf=1.2e-6\n.param t_window={t_rf + 8e-9}\n.param t_early={ t_window - 2e-9 }\n")
+    times = read_timing(timing)
+    assert times["t_window"] == pytest.approx(1.208e-6, abs=1e-15)
+    assert times["t_early"] == pytest.approx(1.206e-6, abs=1e-15)
+
+
 @pytest.mark.parametrize("case, message", [
     ("timing_suffix.inc", "plain number"),
     ("timing_none.inc", "no .param"),
+    ("timing_undefined.inc", "not defined"),
+    ("timing_product.inc", "sum"),
     ("absent.inc", "no such"),
 ])
 def test_garbled_timing_fails(case, message):
