@@ -1,7 +1,8 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/downmixer.toml
-CONFIGS := signoff/downmixer.toml signoff/vmix_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -10,7 +11,7 @@ CORNER ?= tt
 JOBS ?=
 VVP := build/rtl/trim_ctrl.vvp
 
-.PHONY: all sim check test signoff rtl layout plot bench clean
+.PHONY: all sim check test signoff rtl layout plot bench crossings clean
 
 all: rtl layout
 
@@ -45,6 +46,21 @@ signoff: rtl layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config $(if $(JOBS),-j $(JOBS)) || status=1; done; exit $$status
 
 check: test signoff
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at every crossing, and the chip at ff, wcs, 85 C, 1.08 V
+CROSSINGS := crossings/crossings.toml
+CROSSINGS_OUT := build/crossings
+
+# A missed row still lets the chip run and the table be written, and then fails the target.
+crossings: rtl
+	mkdir -p $(CROSSINGS_OUT)
+	set -o pipefail; status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) lopath ifamp mixpair dacloop trim -j 2 --out $(CROSSINGS_OUT)/blocks | tee $(CROSSINGS_OUT)/blocks.log || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) chip --corner ff_wcs_hot_low -j 2 --samples 0 --out $(CROSSINGS_OUT)/chip | tee $(CROSSINGS_OUT)/chip.log || status=1; \
+	cat $(CROSSINGS_OUT)/blocks/spec/table.md $(CROSSINGS_OUT)/chip/spec/table.md > $(CROSSINGS_OUT)/table.md || exit 1; \
+	tail -n +2 $(CROSSINGS_OUT)/chip/spec/values.csv | cat $(CROSSINGS_OUT)/blocks/spec/values.csv - > $(CROSSINGS_OUT)/values.csv || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build
