@@ -1,10 +1,10 @@
 * Clock, reset and the trim controller through d_cosim, as every bench that runs the search drives them
 
 * CLOCK AND RESET
-* Reset is held for 100 ns while the bias generator and VG start up; a first trial taken sooner
-* compared a VG still overshooting from power-up and cleared the MSB at slow_cold.
+* Reset is held while the bias generator and VG start up from zero IREF
+.param t_release=300n
 VCLK clk 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
-VRSTN rstn 0 PWL(0 0 100n 0 100.1n {vdd})
+VRSTN rstn 0 PWL(0 0 {t_release} 0 {t_release + 0.1n} {vdd})
 
 * CONTROLLER
 AIN [clk rstn cmp] [dclk drstn dcmp] tobits

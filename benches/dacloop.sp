@@ -1,37 +1,48 @@
 gate-bias DAC buffer loop gain with its VG load
 
-* SUPPLY AND BIAS
+* SUPPLY
 VDD vdd 0 {vdd}
-IDAC vdd ibias 50u
-IDACREF vdd ibiasref 50u
 
 * CLOSED DAC
-* A complete DAC with its own load sets the tap for the opened copy and shows the VG it must reproduce
+* A complete DAC with its own bias and load sets the tap for the opened copy and shows the VG it
+* must reproduce
+IREFCLOSED 0 irefclosed 50u
+XBIASCLOSED irefclosed irepclosed irefrclosed ishiftclosed idacclosed iifclosed iloclosed icmpclosed vdd 0 bias_gen
 VB4 b4 0 {vdd}
 VB3 b3 0 {vdd}
 VB2 b2 0 {vdd}
 VB1 b1 0 {vdd}
 VB0 b0 0 {vdd}
-XREF b4 b3 b2 b1 b0 vgref ibiasref vdd 0 bias_dac
-XCVGREF vgref 0 cap_cmim w=46.2u l=46.2u
-ISHIFTREF vdd ishiftref 20u
-XRSREF ishiftref vgref 0 rppd w=0.5u l=38.65u
+XREF b4 b3 b2 b1 b0 vgref idacclosed vdd 0 bias_dac
+XCVGREF vgref 0 cap_cmim w=46u l=46u
+XRSREF ishiftclosed vgref 0 rppd w=0.5u l=19u
+RREPCLOSED irepclosed 0 600
+RREFCLOSED irefrclosed 0 600
+RIIFCLOSED iifclosed 0 1k
+RILOCLOSED iloclosed 0 4k
+VICMPCLOSED icmpclosed 0 0.8
 
 * OPENED BUFFER
 * 1 GH keeps the DC loop closed and 1 F carries the test signal onto the feedback gate alone.
 * The input hangs on the closed DAC's selected tap (xref.sel) through the tree's own resistance.
-XAMP tap fbin fbout vg pbias ibias vdd 0 dac_amp
+IREF 0 iref 50u
+XBIAS iref irep irefr ishift idac iif ilo icmp vdd 0 bias_gen
+XAMP tap fbin fbout vg pbias idac vdd 0 dac_amp
 RTAP xref.sel tap 1k
 LBREAK fbout fbin 1G
 CINJ fbin acin 1
 VINJ acin 0 DC 0 AC 1
 
-* VG LOAD
-XCVG vg 0 cap_cmim w=46.2u l=46.2u
-ISHIFT vdd ishift 20u
-XRS ishift vg 0 rppd w=0.5u l=38.65u
-IREP vdd vrep 200u
-XMR vrep ishift 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+* VG LOAD AS BUILT
+* The balun centre tap with its bypass, the mixer gates behind it, and the replica with its level shift
+XCORE rf lop lon d1 d2 base coll balin vg irep irefr ishift clk cmp icmp vdd 0 vmix_core
+XBALUN balin lop lon vg 0 lo_balun
+XLOBUF lo base coll ilo vdd 0 lo_buffer
+XIF d1 d2 ifp ifn iif vdd 0 if_amp
+VCLK clk 0 0
+RLO lo 0 50
+RRF rf 0 50
+RLOAD ifp ifn 100
 
 .save v(fbin) v(fbout) v(vg) v(vgref) v(tap)
 

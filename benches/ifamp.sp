@@ -6,7 +6,8 @@ VDDB vddb 0 {vdd}
 IREF vddb iref 50u
 
 * BIAS GENERATOR
-XBIAS iref irep irefr ishift idac iif ilo vddb 0 bias_gen
+XBIAS iref irep irefr ishift idac iif ilo icmp vddb 0 bias_gen
+VMCMP vddb icmp 0
 
 * STAND-IN LOADS
 * Zero-volt sources read each output current at its own load voltage

@@ -1,7 +1,7 @@
 LO path at 59 GHz: lo_buffer, Q1 and Cb in the core, lo_balun into the mixer gates
 
 * DEVICE UNDER TEST
-XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp vdd 0 vmix_core
+XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp icmp vdd 0 vmix_core
 XBUF lo qbase coll ibias vddlo 0 lo_buffer
 XBAL balin lop lon vg 0 lo_balun
 

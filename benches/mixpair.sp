@@ -1,7 +1,7 @@
 mixer pair with an ideal antiphase LO on its gates
 .param vgate=0.5 lo_peak=0.7
 .param rf_emf={2*sqrt(2*50*1m*pwr(10, -30/10))}
-XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp vdd 0 vmix_core
+XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp icmp vdd 0 vmix_core
 VDD vdd 0 {vdd}
 VLOP lop 0 SIN({vgate} {lo_peak} 59G 0 0 0)
 VLON lon 0 SIN({vgate} {lo_peak} 59G 0 0 180)

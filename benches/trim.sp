@@ -1,52 +1,84 @@
-gate-bias trim search with the replica sensor and comparator
+gate-bias trim search from power-up with the replica sensor and comparator
 
-* SUPPLY AND BIAS
-VDD vdd 0 {vdd}
-IREF vdd irefin 50u
-XBIAS irefin irepsrc iref ishift ibias iif ilo vdd 0 bias_gen
-VSENSE irepsrc irep 0
-* Resistors near the amplifier and buffer input levels stand in for their bias loads
-RIIF iif 0 1k
-RILO ilo 0 4k
-
-* CORE WITH IDLE RF, LO AND IF PORTS
-XCORE rf vg vg d1 d2 base coll balin vg irep iref ishift strobe cmp vdd 0 vmix_core
-RRF rf 0 50
-RD1 d1 0 20
-RD2 d2 0 20
-RBASE base 0 1k
-RCOLL vdd coll 100
-RBAL balin 0 50
-
-* GATE-BIAS DAC AND CENTRE-TAP BYPASS
-XDAC b4 b3 b2 b1 b0 vg ibias vdd 0 bias_dac
-XCVG vg 0 cap_cmim w=46.2u l=46.2u
-
+.include trim_rig.inc
 .include controller.inc
 
-.save v(vdd) v(vg) v(irep) v(ishift) i(vsense) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(range) @n.xcore.xrep.xmr.nsg13_lv_nmos[vth]
+.save v(vdd) v(vg) v(irep) v(irefr) v(ishift) i(vsenserep) i(vsenseref) v(strobe) v(cmp) v(rstn)
++ v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(range) v(probedrain) @n.xmprobe.nsg13_lv_nmos[vth]
++ v(xcore.xcmp.x1) v(xcore.xcmp.x2) v(xcore.xcmp.pa) v(xcore.xcmp.pb)
+
+.tran 20p {t_release + 0.7u}
 
 .control
-tran 20p 0.8u
+run
 let last = length(time) - 1
 let vhalf = v(vdd)[0] / 2
 if v(done)[last] lt vhalf
   echo "search did not finish"
   quit 1
 end
+meas tran release when v(rstn)=vhalf rise=1
 meas tran tdone when v(done)=vhalf rise=1
+
+* EVERY STROBE
+* The difference is read 0.3 ns before the strobe edge and the answer 15 ns after it. The answer
+* is high when the replica reads below the reference, so a high answer on a positive difference
+* is wrong, and a low one on a negative difference. Wrong answers are counted beyond 3 mV, the
+* offset budget, and beyond 10 mV.
+let high = v(strobe) gt vhalf
+let rises = high[1,last] gt high[0,last-1]
+let strobes = floor(mean(rises) * last + 0.5)
+let gap = v(irep) - v(irefr)
+let wrong = 0
+let wrong_coarse = 0
+let k = 1
+while k le strobes
+  meas tran edge when v(strobe)=vhalf rise=$&k
+  let before = edge - 0.3n
+  let after = edge + 15n
+  meas tran difference find gap at=$&before
+  meas tran answer find v(cmp) at=$&after
+  let code_now = 16*(v(b4) gt vhalf) + 8*(v(b3) gt vhalf) + 4*(v(b2) gt vhalf) + 2*(v(b1) gt vhalf) + (v(b0) gt vhalf)
+  meas tran trial find code_now at=$&before
+  let difference_mv = difference * 1000
+  let bit = answer gt vhalf
+  let edge_ns = edge * 1e9
+  echo "strobe $&k at $&edge_ns ns: code $&trial, replica minus reference $&difference_mv mV, answer $&bit"
+  let against = ((difference gt 0) * (answer gt vhalf)) + ((difference lt 0) * (answer lt vhalf))
+  let wrong = wrong + against * (abs(difference) gt 0.003)
+  let wrong_coarse = wrong_coarse + against * (abs(difference) gt 0.01)
+  let k = k + 1
+end
+echo "strobes = $&strobes"
+echo "wrong_decisions = $&wrong"
+echo "wrong_decisions_10mv = $&wrong_coarse"
+
+* COMPARATOR NODES DURING THE SEARCH
+meas tran x1_min min v(xcore.xcmp.x1) from=$&release to=$&tdone
+meas tran x2_min min v(xcore.xcmp.x2) from=$&release to=$&tdone
+meas tran preamp_min min v(xcore.xcmp.pa) from=$&release to=$&tdone
+meas tran preamp_max max v(xcore.xcmp.pa) from=$&release to=$&tdone
+meas tran preampb_min min v(xcore.xcmp.pb) from=$&release to=$&tdone
+meas tran preampb_max max v(xcore.xcmp.pb) from=$&release to=$&tdone
+
+* AFTER THE SEARCH
 let code = 16*(v(b4)[last] gt vhalf) + 8*(v(b3)[last] gt vhalf) + 4*(v(b2)[last] gt vhalf) + 2*(v(b1)[last] gt vhalf) + (v(b0)[last] gt vhalf)
-let resistance = v(irep)[last] / i(vsense)[last]
-let error_pct = 100 * (resistance - 600) / 600
+let replica_ohm = v(irep)[last] / i(vsenserep)[last]
+let reference_ohm = v(irefr)[last] / i(vsenseref)[last]
+let error_pct = 100 * (replica_ohm - 600) / 600
 let flag = v(range)[last] gt vhalf
 let done_us = tdone * 1e6
+let release_us = release * 1e6
 let vg_final = v(vg)[last]
+let headroom = v(ishift)[last] - @n.xmprobe.nsg13_lv_nmos[vth][last] - v(irep)[last]
 echo "replica_error_pct = $&error_pct"
+echo "replica_ohm = $&replica_ohm"
+echo "reference_ohm = $&reference_ohm"
 echo "code = $&code"
 echo "range_err = $&flag"
+echo "release_us = $&release_us"
 echo "done_us = $&done_us"
 echo "vg_v = $&vg_final"
-let headroom = v(ishift)[last] - @n.xcore.xrep.xmr.nsg13_lv_nmos[vth][last] - v(irep)[last]
 echo "vov_minus_vds = $&headroom"
 .endc
 .end

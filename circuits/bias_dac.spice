@@ -3,11 +3,13 @@
 * BUFFER AND BIAS
 * The feedback leaves and re-enters the buffer on two pins, so that the loop bench can open it
 XAMP sel fb fb vg pbias ibias vdd vss dac_amp
-XMPS top pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=2        ; 50 uA string current
+XMPS top pbias vdd vdd sg13_lv_pmos w=5u l=1u                ; 25 uA string current
 
 * TAP STRING
-* 1.7 kohm foot puts tap 0 at 86 mV, 79 ohm segments give 4 mV steps, so the top tap stays near 0.21 V
-XRB t0 vss vss rppd w=1u l=6.36u
+* 4.57 kohm foot puts tap 0 at 114 mV and 79 ohm segments give 2 mV steps (6.9 mV at the replica
+* gate), so the top tap stays near 0.18 V. The string current comes from the drop reference, so
+* every tap is a fixed fraction of it whatever the rppd corner.
+XRB t0 vss vss rppd w=1u l=17.5u
 XRS0 t0 t1 vss rppd w=4u l=0.95u
 XRS1 t1 t2 vss rppd w=4u l=0.95u
 XRS2 t2 t3 vss rppd w=4u l=0.95u

@@ -1,4 +1,4 @@
-.subckt bias_gen iref irep irefr ishift idac iif ilo vdd vss
+.subckt bias_gen iref irep irefr ishift idac iif ilo icmp vdd vss
 
 * NMOS INPUT MIRROR
 * The 4 kohm drops hold the sinks near the input diode's own VDS, which removes
@@ -9,14 +9,19 @@ XMNB sinkb iref vss vss sg13_lv_nmos w=40u l=4u ng=4
 XRSA pgatea sinka vss rppd w=0.5u l=7.4u
 XRSB pgateb sinkb vss rppd w=0.5u l=7.4u
 
+* COMPARATOR BIAS
+XMNC icmp iref vss vss sg13_lv_nmos w=30u l=4u ng=3          ; 37.5 uA sunk from the preamplifier
+
 * TRIM MIRRORS
-* 10u/4u fingers at 5 uA each, so ratios are finger counts. The replica and
-* reference outputs are twins and see the same drain voltage.
-XMPA pgatea pgatea vdd vdd sg13_lv_pmos w=100u l=4u ng=10
-XMPREP irep pgatea vdd vdd sg13_lv_pmos w=400u l=4u ng=40     ; 200 uA
-XMPREF irefr pgatea vdd vdd sg13_lv_pmos w=400u l=4u ng=40    ; 200 uA
-XMPSH ishift pgatea vdd vdd sg13_lv_pmos w=40u l=4u ng=4      ; 20 uA
-XMPDAC idac pgatea vdd vdd sg13_lv_pmos w=100u l=4u ng=10     ; 50 uA
+* 5u/2u fingers at 5 uA each, so ratios are finger counts. The replica and reference outputs
+* are twins and meet the same drain voltage where the comparator flips, so the short channel
+* costs nothing there. L = 4 um put 4000 um2 of gate on pgatea and took 500 ns to settle.
+XMPA pgatea pgatea vdd vdd sg13_lv_pmos w=50u l=2u ng=10
+XMPREP irep pgatea vdd vdd sg13_lv_pmos w=200u l=2u ng=40     ; 200 uA
+XMPREF irefr pgatea vdd vdd sg13_lv_pmos w=200u l=2u ng=40    ; 200 uA
+
+* DROP REFERENCE
+XREF iref pgatea pass pass idac ishift vdd vss bias_ref
 
 * AMPLIFIER BIASES
 * Shorter 10u/2u fingers at 5 uA stay close to weak inversion. At 1.08 V and -20 C
@@ -25,3 +30,49 @@ XMPB pgateb pgateb vdd vdd sg13_lv_pmos w=100u l=2u ng=10
 XMPIF iif pgateb vdd vdd sg13_lv_pmos w=1000u l=2u ng=100     ; 500 uA
 XMPLO ilo pgateb vdd vdd sg13_lv_pmos w=400u l=2u ng=40       ; 200 uA
 .ends bias_gen
+
+.subckt bias_ref ngate pgate ampout pass idac ishift vdd vss
+
+* Two equal branches hold a diode and an eight-emitter diode behind R0 at one voltage, so each
+* carries dVBE/R0 plus VBE/R1. The ratio R1/R0 sets the sum nearly flat in temperature, and
+* every drop made from it on a matched rppd is independent of the rppd corner.
+
+* BRANCHES
+XPA nodea pass vdd vdd sg13_lv_pmos w=10u l=2u ng=2           ; 10 uA
+XPB nodeb pass vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+XQA nodea nodea vss vss npn13G2 Nx=1
+XR1A1 nodea r1a vss rppd w=0.5u l=106.8u
+XR1A2 r1a vss vss rppd w=0.5u l=106.8u
+XR0 nodeb emitb vss rppd w=0.5u l=29.5u
+XQB1 emitb emitb vss vss npn13G2 Nx=1
+XQB2 emitb emitb vss vss npn13G2 Nx=1
+XQB3 emitb emitb vss vss npn13G2 Nx=1
+XQB4 emitb emitb vss vss npn13G2 Nx=1
+XQB5 emitb emitb vss vss npn13G2 Nx=1
+XQB6 emitb emitb vss vss npn13G2 Nx=1
+XQB7 emitb emitb vss vss npn13G2 Nx=1
+XQB8 emitb emitb vss vss npn13G2 Nx=1
+XR1B1 nodeb r1b vss rppd w=0.5u l=106.8u
+XR1B2 r1b vss vss rppd w=0.5u l=106.8u
+
+* AMPLIFIER
+* nMOS pair, because both inputs sit at VBE, at W/L = 1 so that the tail sits low enough for the
+* pass gate at 1.08 V and -20 C. The mirror diode is on the nodeb side, so a rising
+* nodeb lifts the pass gate and closes the loop through the higher-impedance branch.
+XMT otail ngate vss vss sg13_lv_nmos w=10u l=4u                ; 12.5 uA from IREF
+XM1 odiode nodeb otail vss sg13_lv_nmos w=4u l=4u
+XM2 ampout nodea otail vss sg13_lv_nmos w=4u l=4u
+XM3 odiode odiode vdd vdd sg13_lv_pmos w=5u l=2u
+XM4 ampout odiode vdd vdd sg13_lv_pmos w=5u l=2u
+
+* START-UP
+* With no branch current nodea sits at VSS, so XSU pulls the pass gate down until nodea
+* reaches a VBE and XSS turns it off again
+XSP sense pgate vdd vdd sg13_lv_pmos w=5u l=2u                ; 5 uA
+XSS sense nodea vss vss sg13_lv_nmos w=2u l=0.5u
+XSU pass sense vss vss sg13_lv_nmos w=1u l=0.5u
+
+* OUTPUTS
+XPDAC idac pass vdd vdd sg13_lv_pmos w=50u l=2u ng=10         ; 50 uA
+XPSH ishift pass vdd vdd sg13_lv_pmos w=20u l=2u ng=4         ; 20 uA
+.ends bias_ref

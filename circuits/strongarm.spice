@@ -1,33 +1,48 @@
-.subckt strongarm inp inn clk q qb vdd vss
+.subckt strongarm inp inn clk q qb ibias vdd vss
 
 * CLOCK
+* The reset switches let go about 0.2 ns after the tail turns on. Released together, the input
+* pair drew its channel charge from x1 and x2 and pulled them 0.6 V below VSS.
 XMCP clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMCN clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMDP clkd clkb vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XMDN clkd clkb vss vss sg13_lv_nmos w=0.3u l=0.5u
+XMRP clkr clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMRN clkr clkd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* INPUT PAIR
-* pMOS, since both inputs sit near 0.12 V
-XMT tail clkb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XM1 x1 inp tail vdd sg13_lv_pmos w=32u l=1u ng=8             ; 32 um2 each
-XM2 x2 inn tail vdd sg13_lv_pmos w=32u l=1u ng=8
+* PREAMPLIFIER
+* Always on. pMOS pair with its well on the tail, since both inputs sit near 0.12 V. The rppd
+* loads hold the outputs near 0.36 V, where the StrongARM pair still has 0.7 V of VSG at 1.08 V.
+XMPB ibias ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+XMPT ptail ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2          ; 37.5 uA
+XMPA pa inp ptail ptail sg13_lv_pmos w=24u l=1u ng=4          ; 24 um2 each
+XMPN pb inn ptail ptail sg13_lv_pmos w=24u l=1u ng=4
+XRLA pa vss vss rppd w=0.5u l=37.5u                           ; 19 kohm
+XRLB pb vss vss rppd w=0.5u l=37.5u
 
 * KICKBACK HOLD
-* 4 pF on each input. The tail edge couples charge through the input gates, and on the bare 600 ohm
-* nodes that kick differed by 40 mV between replica and reference and flipped decisions.
-XCKP inp vss cap_cmim w=52u l=52u
-XCKN inn vss cap_cmim w=52u l=52u
+* 0.2 pF on each preamplifier output absorbs the StrongARM tail edge. Without it the outputs
+* jumped 130 mV and the preamplifier drains kicked the sensor nodes by 23 mV during the decision.
+XCPA pa vss cap_cmim w=11u l=11u
+XCPB pb vss cap_cmim w=11u l=11u
+
+* STRONGARM INPUT PAIR
+* A lower inp raises pa and lowers pb, so pb drives the side that wins outp
+XMT tail clkb vdd vdd sg13_lv_pmos w=4u l=0.13u
+XM1 x1 pb tail vdd sg13_lv_pmos w=4u l=1u ng=2
+XM2 x2 pa tail vdd sg13_lv_pmos w=4u l=1u ng=2
 
 * REGENERATION
-* Half-micron channels cut the mismatch of the latch devices
-XM3 outp outn x1 vdd sg13_lv_pmos w=8u l=0.5u ng=4
-XM4 outn outp x2 vdd sg13_lv_pmos w=8u l=0.5u ng=4
-XM5 outp outn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-XM6 outn outp vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XM3 outp outn x1 vdd sg13_lv_pmos w=2u l=0.5u
+XM4 outn outp x2 vdd sg13_lv_pmos w=2u l=0.5u
+XM5 outp outn vss vss sg13_lv_nmos w=1u l=0.5u
+XM6 outn outp vss vss sg13_lv_nmos w=1u l=0.5u
 
 * RESET LOW
-XM7 outp clkb vss vss sg13_lv_nmos w=1u l=0.13u
-XM8 outn clkb vss vss sg13_lv_nmos w=1u l=0.13u
-XM9 x1 clkb vss vss sg13_lv_nmos w=1u l=0.13u
-XM10 x2 clkb vss vss sg13_lv_nmos w=1u l=0.13u
+XM7 outp clkr vss vss sg13_lv_nmos w=1u l=0.13u
+XM8 outn clkr vss vss sg13_lv_nmos w=1u l=0.13u
+XM9 x1 clkr vss vss sg13_lv_nmos w=1u l=0.13u
+XM10 x2 clkr vss vss sg13_lv_nmos w=1u l=0.13u
 
 * OUTPUT BUFFERS
 * Equal inverters isolate the regeneration nodes from the latch. Driving the latch gates directly

@@ -2,7 +2,7 @@
 .include replica.spice
 .include strongarm.spice
 
-.subckt vmix_core rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp vdd vss
+.subckt vmix_core rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp icmp vdd vss
 
 * RF INPUT
 * 0.5 pF: 5 ohm at 60 GHz in series with the 50 ohm source
@@ -17,5 +17,5 @@ XCB coll balin cap_cmim w=26u l=26u
 
 * TRIM SENSOR
 XREP vg irep iref ishift vss replica
-XCMP irep iref clk cmp cmpb vdd vss strongarm
+XCMP irep iref clk cmp cmpb icmp vdd vss strongarm
 .ends vmix_core
