@@ -34,16 +34,17 @@ XMPLO ilo pgateb vdd vdd sg13_lv_pmos w=400u l=2u ng=40       ; 200 uA
 .subckt bias_ref ngate pgate ampout pass idac ishift vdd vss
 
 * Two equal branches hold a diode and an eight-emitter diode behind R0 at one voltage, so each
-* carries dVBE/R0 plus VBE/R1. The ratio R1/R0 sets the sum nearly flat in temperature, and
-* every drop made from it on a matched rppd is independent of the rppd corner.
+* carries dVBE/R0 plus VBE/R1. R1/R0 = 4.8 holds the drops flat in temperature as the replica's
+* required gate is, within about 0.1 mV/K, and every drop made from it on a matched rppd is
+* independent of the rppd corner.
 
 * BRANCHES
 XPA nodea pass vdd vdd sg13_lv_pmos w=10u l=2u ng=2           ; 10 uA
 XPB nodeb pass vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 XQA nodea nodea vss vss npn13G2 Nx=1
-XR1A1 nodea r1a vss rppd w=0.5u l=106.8u
-XR1A2 r1a vss vss rppd w=0.5u l=106.8u
-XR0 nodeb emitb vss rppd w=0.5u l=29.5u
+XR1A1 nodea r1a vss rppd w=0.5u l=90.1u
+XR1A2 r1a vss vss rppd w=0.5u l=90.1u
+XR0 nodeb emitb vss rppd w=0.5u l=37.7u                ; 19.3 kohm
 XQB1 emitb emitb vss vss npn13G2 Nx=1
 XQB2 emitb emitb vss vss npn13G2 Nx=1
 XQB3 emitb emitb vss vss npn13G2 Nx=1
@@ -52,8 +53,8 @@ XQB5 emitb emitb vss vss npn13G2 Nx=1
 XQB6 emitb emitb vss vss npn13G2 Nx=1
 XQB7 emitb emitb vss vss npn13G2 Nx=1
 XQB8 emitb emitb vss vss npn13G2 Nx=1
-XR1B1 nodeb r1b vss rppd w=0.5u l=106.8u
-XR1B2 r1b vss vss rppd w=0.5u l=106.8u
+XR1B1 nodeb r1b vss rppd w=0.5u l=90.1u
+XR1B2 r1b vss vss rppd w=0.5u l=90.1u
 
 * AMPLIFIER
 * nMOS pair, because both inputs sit at VBE, at W/L = 1 so that the tail sits low enough for the
