@@ -129,6 +129,28 @@ XT3_1LN s2_2 b3n s3_1 vss sg13_lv_nmos w=1u l=0.13u
 XT3_1HN s2_3 b3p s3_1 vss sg13_lv_nmos w=1u l=0.13u
 XT4_0LN s3_0 b4n sel vss sg13_lv_nmos w=1u l=0.13u
 XT4_0HN s3_1 b4p sel vss sg13_lv_nmos w=1u l=0.13u
+
+* WIRE LOADS
+* 0.15 fF/um of Metal2 and Metal3 with fringe, from the floorplan routes
+CWB4 b4 vss 30f                     ; 200 um from the controller
+CWB3 b3 vss 30f
+CWB2 b2 vss 30f
+CWB1 b1 vss 30f
+CWB0 b0 vss 30f
+CWB4P b4p vss 5f                    ; 30 um across the last tree level
+CWB4N b4n vss 5f
+CWB3P b3p vss 8f                    ; 50 um across the tree
+CWB3N b3n vss 8f
+CWB2P b2p vss 12f                   ; 80 um across the tree
+CWB2N b2n vss 12f
+CWB1P b1p vss 15f                   ; 100 um along the tree
+CWB1N b1n vss 15f
+CWB0P b0p vss 18f                   ; 120 um along the first tree level
+CWB0N b0n vss 18f
+CWSEL sel vss 5f                    ; 30 um from the tree to the buffer
+CWTOP top vss 5f                    ; 30 um to the string top
+CWIBIAS ibias vss 15f               ; 100 um from the bias generator
+CWVG vg vss 30f                     ; 200 um to the balun centre tap and the core
 .ends bias_dac
 
 .subckt dac_amp inp fbin fbout vg pbias ibias vdd vss
@@ -161,4 +183,9 @@ XRF2 fbout vss vss rppd w=0.5u l=19.19u
 * VG FILTER
 * 5 kohm into the centre-tap bypass. The replica level-shift current returns through it and lifts VG 0.1 V above the buffer output.
 XRV out vg vss rppd w=0.5u l=9.46u
+
+* WIRE LOADS
+CWOUT out vss 5f                    ; 30 um to the VG filter and divider
+CWFB fbout vss 3f                   ; 20 um
+CWPBIAS pbias vss 5f                ; 30 um to the string source
 .ends dac_amp

@@ -29,6 +29,22 @@ XREF iref pgatea pass pass idac ishift vdd vss bias_ref
 XMPB pgateb pgateb vdd vdd sg13_lv_pmos w=100u l=2u ng=10
 XMPIF iif pgateb vdd vdd sg13_lv_pmos w=1000u l=2u ng=100     ; 500 uA
 XMPLO ilo pgateb vdd vdd sg13_lv_pmos w=400u l=2u ng=40       ; 200 uA
+
+* WIRE LOADS
+* 0.15 fF/um of Metal2 and Metal3 with fringe, from the floorplan routes
+CWIREF iref vss 15f                 ; 100 um from the IREF pad
+CWREP irep vss 23f                  ; 150 um to the core
+CWREFR irefr vss 23f                ; 150 um to the core, beside irep
+CWSHIFT ishift vss 23f              ; 150 um to the core
+CWDAC idac vss 15f                  ; 100 um to the DAC
+CWIF iif vss 30f                    ; 200 um to the IF amplifier
+CWLO ilo vss 30f                    ; 200 um to the LO buffer
+CWCMP icmp vss 23f                  ; 150 um to the core
+CWPGA pgatea vss 9f                 ; 60 um along the trim mirror row
+CWPGB pgateb vss 12f                ; 80 um along the amplifier mirror row
+CWSINKA sinka vss 3f                ; 20 um
+CWSINKB sinkb vss 3f                ; 20 um
+CWPASS pass vss 6f                  ; 40 um along the reference mirror row
 .ends bias_gen
 
 .subckt bias_ref ngate pgate ampout pass idac ishift vdd vss
@@ -76,4 +92,11 @@ XSU pass sense vss vss sg13_lv_nmos w=1u l=0.5u
 * OUTPUTS
 XPDAC idac pass vdd vdd sg13_lv_pmos w=50u l=2u ng=10         ; 50 uA
 XPSH ishift pass vdd vdd sg13_lv_pmos w=20u l=2u ng=4         ; 20 uA
+
+* WIRE LOADS
+CWNODEA nodea vss 5f                ; 30 um around the R1 meander
+CWNODEB nodeb vss 5f                ; 30 um around the R1 meander
+CWEMITB emitb vss 3f                ; 20 um across the eight emitters
+CWODIODE odiode vss 2f              ; 10 um
+CWSENSE sense vss 2f                ; 10 um
 .ends bias_ref
