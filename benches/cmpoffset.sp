@@ -18,7 +18,7 @@ XCORE rf vss0 vss0 d1 d2 base coll balin vss0 irep irefr vss0 clk cmp icmp vdd 0
 VSS0 vss0 0 0
 IREFR 0 irefr 200u
 IREP 0 irep PWL(0 186.3u 0.2u 186.3u 2.2u 213.7u)
-XRREP irep 0 0 rppd w=2u l=4.27u
+XRREP irep 0 0 rppd w=2u l=4.22u
 RRF rf 0 50
 RD1 d1 0 50
 RD2 d2 0 50
