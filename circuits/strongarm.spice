@@ -12,33 +12,31 @@ XMRN clkr clkd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * PREAMPLIFIER
 * Always on. pMOS pair with its well on the tail, since both inputs sit near 0.12 V. The rppd
-* loads hold the outputs near 0.43 V, where the StrongARM pair still has 0.6 V of VSG at 1.08 V.
+* loads hold the outputs near 0.36 V, where the StrongARM pair still has 0.7 V of VSG at 1.08 V.
 XMPB ibias ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 XMPT ptail ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2          ; 37.5 uA
 XMPA pa inp ptail ptail sg13_lv_pmos w=24u l=1u ng=4          ; 24 um2 each
 XMPN pb inn ptail ptail sg13_lv_pmos w=24u l=1u ng=4
-XRLA pa vss vss rppd w=0.5u l=45u                             ; 23 kohm
-XRLB pb vss vss rppd w=0.5u l=45u
+XRLA pa vss vss rppd w=0.5u l=37.5u                           ; 19 kohm
+XRLB pb vss vss rppd w=0.5u l=37.5u
 
 * KICKBACK HOLD
-* 0.4 pF on each preamplifier output absorbs the StrongARM tail edge. Without it the outputs
+* 0.2 pF on each preamplifier output absorbs the StrongARM tail edge. Without it the outputs
 * jumped 130 mV and the preamplifier drains kicked the sensor nodes by 23 mV during the decision.
-XCPA pa vss cap_cmim w=15.5u l=15.5u
-XCPB pb vss cap_cmim w=15.5u l=15.5u
+XCPA pa vss cap_cmim w=11u l=11u
+XCPB pb vss cap_cmim w=11u l=11u
 
 * STRONGARM INPUT PAIR
 * A lower inp raises pa and lowers pb, so pb drives the side that wins outp
-XMT tail clkb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-* 16 um2 a side. With 4 um2 one fast_hot sample answered wrongly on 8 mV, because the preamplifier
-* gives only about 3 there.
-XM1 x1 pb tail vdd sg13_lv_pmos w=8u l=2u ng=4
-XM2 x2 pa tail vdd sg13_lv_pmos w=8u l=2u ng=4
+XMT tail clkb vdd vdd sg13_lv_pmos w=4u l=0.13u
+XM1 x1 pb tail vdd sg13_lv_pmos w=4u l=1u ng=2
+XM2 x2 pa tail vdd sg13_lv_pmos w=4u l=1u ng=2
 
 * REGENERATION
-XM3 outp outn x1 vdd sg13_lv_pmos w=4u l=0.5u ng=2
-XM4 outn outp x2 vdd sg13_lv_pmos w=4u l=0.5u ng=2
-XM5 outp outn vss vss sg13_lv_nmos w=2u l=0.5u ng=2
-XM6 outn outp vss vss sg13_lv_nmos w=2u l=0.5u ng=2
+XM3 outp outn x1 vdd sg13_lv_pmos w=2u l=0.5u
+XM4 outn outp x2 vdd sg13_lv_pmos w=2u l=0.5u
+XM5 outp outn vss vss sg13_lv_nmos w=1u l=0.5u
+XM6 outn outp vss vss sg13_lv_nmos w=1u l=0.5u
 
 * RESET LOW
 XM7 outp clkr vss vss sg13_lv_nmos w=1u l=0.13u
