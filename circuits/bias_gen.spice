@@ -50,9 +50,9 @@ CWPASS pass vss 6f                  ; 40 um along the reference mirror row
 .subckt bias_ref ngate pgate ampout pass idac ishift vdd vss
 
 * Two equal branches hold a diode and an eight-emitter diode behind R0 at one voltage, so each
-* carries dVBE/R0 plus VBE/R1. R1/R0 = 4.8 holds the drops flat in temperature as the replica's
-* required gate is, within about 0.1 mV/K, and every drop made from it on a matched rppd is
-* independent of the rppd corner.
+* carries dVBE/R0 plus VBE/R1. R1/R0 = 4.8 lets the drops fall slightly with temperature, as the
+* replica's required gate does (7.2 made them rise 0.05 %/K), and every drop made from it on a
+* matched rppd is independent of the rppd corner.
 
 * BRANCHES
 XPA nodea pass vdd vdd sg13_lv_pmos w=10u l=2u ng=2           ; 10 uA
