@@ -4,9 +4,8 @@ mixer pair with an ideal antiphase LO on its gates
 .param rt=100 cin={0.5p - (rt - 20)*5.25f}
 .param rf_emf={2*sqrt(2*50*1m*pwr(10, -30/10))}
 .include ../circuits/vmix_top.spice
-XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp vdd 0 vmix_core
+XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp icmp vdd 0 vmix_core
 XWIRES rf 0 0 0 0 0 0 0 0 0 clk cmp lop lon d1 d2 base coll balin vg irep iref ishift 0 0 0 0 vmix_wires
-XCOREWIRES rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp 0 vmix_core_wires
 VDD vdd 0 {vdd}
 VLOP lop 0 SIN({vgate} {lo_peak} 59G 0 0 0)
 VLON lon 0 SIN({vgate} {lo_peak} 59G 0 0 180)

@@ -233,7 +233,7 @@ def replica():
     label("vg", "metal1", (high.left + high.right) / 2, high.top + 1.0)
 
     # reference beside the replica, bottom head on the VSS rail
-    reference = place("rppd", REPLICA_X + 6.0, 1.0, w="2u", l="4.27u")
+    reference = place("rppd", REPLICA_X + 6.0, 1.0, w="2u", l="4.22u")
     foot, head = sorted(reference.boxes("metal1"), key=lambda box: box.bottom)
     rect("metal1", foot.left, VSS_BUS[0], foot.right, foot.top)
     return {"irep": (drain_bus, strips[-2].top + 0.1), "iref": head}

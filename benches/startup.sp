@@ -1,0 +1,31 @@
+drop reference start-up with IREF ramped slowly from zero
+
+* A slow ramp lets the reference pass slowly through its low-current states, where a start-up
+* that lets go too early leaves it. A 10 ns ramp hides that.
+.include trim_rig.inc
+.param t_iref_ramp=200u
+
+* RESET STATE
+VB4 b4 0 {vdd}
+VB3 b3 0 0
+VB2 b2 0 0
+VB1 b1 0 0
+VB0 b0 0 0
+VSTROBE strobe 0 0
+
+.save v(xbias.pass) v(xbias.xref.sense) i(vsenseshift) i(vsensedac) v(iref)
+
+.control
+tran 100n 250u
+let last = length(time) - 1
+let ishift_ua = i(vsenseshift)[last] * 1e6
+let idac_ua = i(vsensedac)[last] * 1e6
+let sense_v = v(xbias.xref.sense)[last]
+meas tran iref_half when v(iref)=0.3 rise=1
+let ramp_check_us = iref_half * 1e6
+echo "startup_ishift_ua = $&ishift_ua"
+echo "startup_idac_ua = $&idac_ua"
+echo "startup_sense_v = $&sense_v"
+echo "iref_node_up_us = $&ramp_check_us"
+.endc
+.end
