@@ -72,7 +72,9 @@ foreach pass 1 2
   let loop_deg = 180 / pi * cph(loop)
   meas ac unity when loop_db=0 fall=1
   meas ac phase_at_unity find loop_deg at=unity
-  let margin = 180 + phase_at_unity
+  * A loop that leads at unity reads as a margin above 180 unless the phase is wrapped first
+  let wrapped = phase_at_unity - 360 * floor((phase_at_unity + 180) / 360)
+  let margin = 180 - abs(wrapped)
   let unity_mhz = unity / 1e6
   let dc_gain = loop_db[0]
   echo "tap $tap_text V: margin $&margin deg, unity $&unity_mhz MHz, dc loop gain $&dc_gain dB"

@@ -1,30 +1,30 @@
 .subckt lo_balun in outp outn ct vss
 
 * PRIMARY
-* 17 pH in three sections, each with its Q 10 loss at 60 GHz, returned to VSS
-LP1 in p1l 5.64p
-RP1 p1l p1 0.213
-LP2 p1 p2l 5.64p
-RP2 p2l p2 0.213
-LP3 p2 p3l 5.64p
-RP3 p3l vss 0.213
+* 14.3 pH in three sections, each with its Q 10 loss at 60 GHz, returned to VSS
+LP1 in p1l 4.78p
+RP1 p1l p1 0.18
+LP2 p1 p2l 4.78p
+RP2 p2l p2 0.18
+LP3 p2 p3l 4.78p
+RP3 p3l vss 0.18
 
 * SECONDARY, OUTP HALF
-* 131 pH a half, which with the halves' mutual inductance resonates the mixer gates at 59 GHz
-LA1 outp a1l 43.7p
-RA1 a1l a1 1.65
-LA2 a1 a2l 43.7p
-RA2 a2l a2 1.65
-LA3 a2 a3l 43.7p
-RA3 a3l ct 1.65
+* 111 pH a half, which with the halves' mutual inductance resonates the extracted mixer gates at 59 GHz
+LA1 outp a1l 37p
+RA1 a1l a1 1.395
+LA2 a1 a2l 37p
+RA2 a2l a2 1.395
+LA3 a2 a3l 37p
+RA3 a3l ct 1.395
 
 * SECONDARY, OUTN HALF
-LB3 ct b2l 43.7p
-RB3 b2l b2 1.65
-LB2 b2 b1l 43.7p
-RB2 b1l b1 1.65
-LB1 b1 b0l 43.7p
-RB1 b0l outn 1.65
+LB3 ct b2l 37p
+RB3 b2l b2 1.395
+LB2 b2 b1l 37p
+RB2 b1l b1 1.395
+LB1 b1 b0l 37p
+RB1 b0l outn 1.395
 
 * COUPLING
 * The two secondary halves are interwound (0.6), and each couples to its primary section at 0.671,

@@ -416,8 +416,8 @@ NMOS_ROW = [
     ("qb", "qi", "vss", 0.5, 0.13, 1),
     "vss",
 ]
-TRACKS = ["vss", "clk", "clkb", "clkd", "clkr", "inp", "inn", "ibias", "ptail", "pa", "pb", "tail", "x1", "x2", "outp", "outn",
-          "outpb", "outnb", "qi", "qbi", "la1", "lb1", "q", "qb", "vdd"]
+TRACKS = ["clk", "clkb", "clkd", "clkr", "vss", "inp", "pa", "x1", "outp", "outpb", "qi", "la1", "ptail", "ibias", "tail",
+          "lb1", "qbi", "outnb", "outn", "x2", "pb", "inn", "vdd", "q", "qb"]
 PORTS = {"inp": "irep", "inn": "iref", "clk": "clk", "q": "cmp", "ibias": "icmp", "vdd": "vdd"}
 CAPACITORS = [("pa", "vss", 11), ("pb", "vss", 11)]  # top plate, bottom plate, side in um
 COMPARATOR_X, NMOS_EDGE = 27.0, 7.0
