@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep what went wrong while the circuits were designed, with the cause and the fix. Figures come from schematic runs of the benches named with them. No layout has been extracted yet.
+These notes keep what went wrong while the circuits were designed, with the cause and the fix. Figures come from schematic runs of the benches named with them unless a note says the core was extracted. The core ``vmix_core`` is drawn, and every run of ``signoff/downmixer.toml`` now simulates its extracted netlist.
 
 Bias generator
 --------------
@@ -43,7 +43,7 @@ Trim loop
 - The comparator's first cut had q high when inp was above inn, the reverse of its comment. Its outputs were swapped.
 - The tail edge kicked the bare 600 ohm input nodes by 90 and 45 mV, so replica and reference were kicked differently and decisions flipped. Each input now carries 4 pF of cap_cmim.
 - The NOR latch loaded outp and outn according to its state, which repeated the last decision for input differences up to 18 mV at fast_hot. Equal buffer inverters now isolate the regeneration nodes, followed by a NAND latch.
-- Under mismatch the comparator still makes wrong decisions for differences up to 17 mV. A 32 um2 input pair and longer latch devices did not help (replica error sigma 5.9 % to 7.3 % at tt). In the failing sample x1 and x2 swing about 0.7 V below VSS while the tail rises. This is open and the replica_error row stays on the pending list.
+- Under mismatch the first comparator made wrong decisions for differences up to 17 mV. A 32 um2 input pair and longer latch devices did not help (replica error sigma 5.9 % to 7.3 % at tt). In the failing sample x1 and x2 swung about 0.7 V below VSS while the tail rose. The comparator was replaced (see the trim path below).
 - The buffer's loop gain falls to 7.9 dB at code 0 (fast_hot), which compresses the lowest steps.
 - The tree was first built of transmission gates. Every tap sits at or below 0.26 V, where the pMOS halves do not conduct, so the tree is now nMOS only. That removed 62 devices, about a quarter of the chip bench's time a point.
 
@@ -53,7 +53,39 @@ Simulation
 - A breakpoint grid every 0.5 ps from the LO start cost four times the points of a 0.5 ps step, because ngspice shortens the step after every breakpoint. The grid now covers only the IF window. Before the window the step is set by the truncation error, which keeps it near 0.2 ps while the LO runs.
 - The LO pulls the drains about 35 mV below VSS within a nanosecond of its start. With 5 pF coupling capacitors into about 2 kohm at the bases, that step reached the IF pair and the gain was still rising by 0.3 dB every 4 ns at 14 ns after the LO start. The coupling capacitors are 1 pF (corner near 80 MHz), and the gain settles within 0.05 dB in 8 ns.
 - A ``>`` in a ``let`` line of a control block is taken by ngspice as an output redirect. The control block then stopped and ngspice ran the whole transient a second time, which doubled the run time and broke d_cosim. Control blocks use ``gt`` and ``lt``.
-- d_cosim cannot be started again for a second analysis in the same run, so the noise bench has no controller and holds VG at 0.6 V.
+- d_cosim cannot be started again for a second analysis in the same run. The noise bench is therefore a command bench that runs the search in one ngspice run and the frozen-LO ``.noise`` at the code found in a second.
 - Trapezoidal integration reached the same IF power as gear within 0.02 dB at tt with 28 % fewer points, so the chip and ifbw benches use it.
 - The first whole-chip run at tt took 16.5 CPU minutes and about 120 k points for a shorter RF part, because the 32:1 tree of transmission gates alone cost about two thirds of each point and the search ran at a 20 ps step. With the nMOS tree, a 100 ps step during the search, trapezoidal steps and an LO that runs 9 ns (8 ns to settle and a 1 ns IF window), the chip bench at tt takes 61,588 points and 3 min 20 s of CPU (``signoff sim signoff/downmixer.toml chip --corner tt --samples 0``, schematic).
 - The whole ``signoff run`` (chip at three corners and eight mismatch samples at tt, ifbw, trim with ten samples at each corner, dacloop and noise at three corners) took 13 min 21 s of wall time and 89 CPU minutes on 8 cores, run by the CI script from a clean clone with an empty HOME.
+
+Trim path
+---------
+
+- From power-up the first strobe compared a replica that was still off. At slow_cold the first two answers were taken on +1010 and +454 mV and the search ended at code 24. The comparator's input difference settled within 0.5 mV only at 778 ns, because pgatea carried about 4000 um2 of L = 4 um gate on a 50 uA diode and VG overshot by 38 mV meanwhile. The trim mirrors now use 5u/2u fingers, and reset is released at 300 ns. The slowest node settles at 255 ns at slow_cold (``powerup``), and the first strobe comes at 391 ns.
+- The comparator is now an always-on pMOS preamplifier (24 um2 a side, 19 kohm rppd loads) ahead of a small StrongARM (4 um2 a side). In its first run the tail edge kicked the preamplifier outputs by 130 mV and the sensor nodes by 23 mV during the decision, and x1 and x2 fell to -0.44 V. 0.2 pF on each preamplifier output cut the sensor kick to 3 mV. Narrower reset switches made the undershoot worse (-0.63 V), which showed its cause: the pair drew its channel charge from x1 and x2 when the tail and the reset let go together. The reset switches are now driven by clkb delayed through two inverters, so they let go about 0.2 ns after the tail turns on, and x1 and x2 stay above -0.11 V.
+- A larger StrongARM pair (16 um2 a side, 23 kohm loads) gave one fast_hot sample at -20.7 % and three samples with wrong answers, so it was withdrawn.
+- A VBE fraction for the drops would have widened the trim span, because the replica's required gate is nearly flat in temperature while VBE falls 1.3 mV/K. The drops come instead from ``bias_ref``, whose two branches each carry dVBE/R0 plus VBE/R1. Its first R1/R0 of 7.2 made the drops rise 0.05 %/K, and ss, bcs, -20 C then needed code 31. R1/R0 is 4.8.
+- The first amplifier of ``bias_ref`` (20u/1u pair) left the pass gate only 75 mV above its tail at slow_cold. The pair is 4u/4u, which leaves 185 mV.
+- The first start-up of ``bias_ref`` let go when nodea reached an nMOS threshold, where both branches still sit on R1 alone and the amplifier sees almost no difference. In a scratch copy with a 1 mV or 3 mV source added at the amplifier's input and IREF ramped over 200 us, the reference stayed at 10.5 uA of level-shift current instead of 22 uA (ss, bcs, -20 C). The start-up now compares two thirds of a copy of the branch current with a 5 uA pull-up, so it holds on until the branches carry three quarters of nominal. The same scratch test then started at ss, bcs, -20 C, tt, fast_hot and ff, -20 C, 1.32 V with either sign of 3 mV (20.3 to 23.7 uA), and ``startup`` holds the slow ramp as a row of our own.
+- The loop benches took the phase margin as 180 deg plus the phase at unity, so a loop that leads at unity read as a margin near 296 deg. A Miller capacitor tied to the mirror's diode side is such a loop, and it passed. The phase is now wrapped into -180 to 180 deg first, which reads 5 to 21 deg for that slip, and the slip is kept as a planted fault.
+- A bench copy of the replica (for VOV-VDS without a probe inside the core) driven from an ideal source stopped a 5 ps-step run with "timestep too small". A 10 ohm series resistor cured it.
+- Open: the DAC's string current is a mirror of dac_amp's pbias, whose channel-length modulation makes it depend on supply and process. The replica gate at code 0 spans 0.674 V (ss, 85 C, 1.08 V) to 0.753 V (ff, -20 C, 1.32 V), so some crossings land within two codes of a rail. A string current taken straight from ``bias_ref`` would remove most of this.
+
+LO path and IF amplifier, second pass
+-------------------------------------
+
+- The wire loads (about 6 fF a gate) dropped the gate swing from 0.705 to 0.375 V at tt. Retuning the secondary alone raised Q1's peak VCE to 1.378 V at fast_hot, because the voltage ratio fell with it. The primary was scaled with the secondary (131 pH a half and 17 pH).
+- On the extracted core the gate swing fell again, to about 0.28 V. Each gate carries 7.6 fF to VSS and 2.1 fF to its drain, and the extracted transistors are simulated finger by finger. Shorter gate feeds and no guard ring gained only 0.03 V. The balun was retuned to the extracted gates from a sweep of the secondary in ``lopath``: 37 pH a section (111 pH a half) with a 14.3 pH primary gives 0.66 and 0.68 V at tt, 0.61 and 0.62 V at fast_hot with Q1's VCE at 1.352 V, and 0.68 and 0.69 V at slow_cold with VCB at -0.30 V.
+- The LO reached the IF port at -25.4 dBm, above the IF. A series trap tuned to 59 GHz across the IF collectors (cap_cmim and a Q 10 coil) brings it to about -43 dBm. A plain capacitor would have cut the IF bandwidth too far. The trap's centre had no DC path at first, the operating point fell back to a transient one, and the noise search ended at code 24. A 10 kohm rppd from the centre to VSS cured it.
+- The wire loads cut the IF bandwidth to 2.85 GHz at slow_cold. Cin went from 0.1 pF to 80 fF and the coupling capacitors from 1 pF to 0.5 pF, which gave 3.09 GHz on the schematic core. The smaller coupling capacitors also let the IF pair's bias recover from the LO start sooner: with 1 pF the IF power was still 0.10 dB below its settled value in the window.
+- The noise bench failed at fast_hot because ngspice wrote a note on standard error into the middle of an echoed line. The script now keeps the two streams apart.
+
+Layout
+------
+
+- The pads of the comparator's pMOS row were built with y1 above y2, so the Metal2 and Metal3 landings missed their vias and LVS found open pins. Every pad is normalised now.
+- The rf strap overlapped Crf's top plate by only 0.04 um, outside the MIM, and Magic kept the two apart. It overlaps by 2 um.
+- Via arrays of two stacks that overlapped (the source buses and the VSS rail) merged into shapes that broke V1.a, V1.b and M2.c1. Stacks that meet the rail start at its edge.
+- The base landing ran 0.235 um from Q1's emitter bar (M2.e). It is 0.255 um away.
+- Wells and nMOS more than 20 um from a tie broke LU.a and LU.b. Taps were added inside the comparator's rows.
+- The comparator's channel first ran its tracks in netlist order, so the replica input ran beside clkr and pa beside ptail while pb was not. On the extracted core the comparator then answered "below" with the replica 11 mV above the reference, and the tt search ended at code 10 with +12.7 % (``trim`` at tt, nominal). The tracks now run in mirror order about the shared tail nets, each input beside its own preamplifier output, and the same run ends at code 13 with every decision the schematic makes.

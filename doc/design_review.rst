@@ -87,3 +87,144 @@ Severity is *blocking* (the circuit cannot work as planned), *serious* (a row fa
      - Rt of about 20 ohm with a shunt capacitor of at most 0.5 pF.
      - *later*: the ``noise`` bench.
      - Rt was raised to 100 ohm to keep the drains open at 60 GHz. The estimate is 15.4 dB at tt, 14.1 dB at slow_cold and 17.1 dB at fast_hot (stretch limit 16 dB).
+
+Second round, after the first circuit was simulated
+----------------------------------------------------
+
+One reviewer read the requirements, the revised plan and the circuits as built, and worked these cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 22 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 13
+     - The taps, the VG offset and the level shift were rppd drops from fixed currents, so the replica gate followed the rppd corner. Hand analysis put the target at code 36 at ss, bcs, -20 C, 1.08 V and below code 0 at ff, wcs, 85 C.
+     - serious
+     - The string and level-shift currents come from the drop reference ``bias_ref`` (dVBE over R0 plus VBE over R1, both matched rppd), so every drop is free of the rppd corner and nearly flat in temperature. Kit runs later showed the hand figures were too wide (see case 21).
+     - ``dactransfer`` at every corner and crossing (``needed_code``); ``trim`` at the crossings (``make crossings``).
+     - R13
+   * - 14
+     - The first strobe came before the bias had settled from zero IREF: the L = 4 um trim mirrors carried about 4000 um2 of gate on pgatea, and an LO start at 0.8 us left no room after the search.
+     - serious
+     - Trim mirrors of 5u/2u fingers, reset released at 300 ns, LO and RF from 1.2 us (``t_rf`` in ``benches/timing.inc``, read by the decks and the post scripts).
+     - ``powerup`` at every corner prints when each node last left its band; ``trim`` and ``chip`` start from zero IREF.
+     - R14
+   * - 15
+     - The IF amplifier has no tail, so it compresses by a bias shift that a DC transfer about the quiescent point never shows.
+     - serious
+     - The model's compression is to be fitted to a 1 GHz transient amplitude sweep.
+     - *later*: the model bench's ``icp1_dbm``.
+     - Not built yet (``signoff/pending``).
+   * - 16
+     - The balun secondary resonates the gates with Q 10, so a few femtofarads of wire or extracted capacitance a gate detune it and cut the gate swing.
+     - serious
+     - Retuned twice: for the wire loads (131 pH a half) and for the extracted core (111 pH a half, primary 14.3 pH).
+     - ``chip`` prints both gate swings at every corner; ``lopath``.
+     - R16
+   * - 17
+     - Code 0 is never strobed, so a part whose right code is 0 and one already below the reference at code 0 give the same answers and both set range_err.
+     - minor
+     - One more strobe at code 0 when the search ends there.
+     - *later*: the controller's own bench with thresholds at codes 0 and 1.
+     - Not built yet (``signoff/pending``).
+   * - 18
+     - Q1's collector sits near VDD, so with a 0.4 V swing its VCE reaches about 1.7 V at 1.32 V, above BVceo, and no row held it.
+     - serious
+     - The coil is fed through a bypassed 33 ohm rppd and the balun ratio was raised, so the collector swings about 0.2 V. Rows of our own hold Q1's peak VCE to 1.4 V and its least VCB to -0.4 V at every corner.
+     - ``chip`` rows ``q1_vce_peak`` and ``q1_vcb_min``; ``lopath`` at the crossings.
+     - R18
+   * - 19
+     - Rt of 20 ohm into a 0.5 pF Cin loads each drain with about 20 ohm at 60 GHz, so the drains see a small share of the RF and about 10 dB of conversion is lost.
+     - serious
+     - Rt is 100 ohm into a shunt of 80 fF, which leaves each drain nearly open at 60 GHz.
+     - ``mixpair`` with the first plan's filter and with the built one.
+     - -41.28 dBm of IF with 20 ohm into 0.5 pF against -32.54 dBm with the built filter (``mixpair``, tt, schematic), 8.7 dB.
+
+Review of the changed trim path
+-------------------------------
+
+The trim path was redesigned, and its plan was given to a reviewer with no part in it before anything was simulated. The plan put a continuous-time preamplifier ahead of a small StrongARM and made the drops a fraction of a VBE over a matched rppd. The reviewer ran single kit devices for its numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 22 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 20
+     - A single-stage pMOS-input amplifier at 0.2 V cannot reach the pass gate, which must sit near 0.83 V at ff, 85 C, 1.32 V, so the loop rails and the currents run several times high.
+     - blocking
+     - The VBE fraction was dropped. The built reference has nMOS inputs at VBE, with 0.19 V of output headroom at slow_cold.
+     - ``powerup`` prints the pass gate and the amplifier's output headroom at every corner.
+     - 0.185 V at slow_cold, 0.56 V at fast_hot (``powerup``, schematic).
+   * - 21
+     - The replica's required gate is nearly flat in temperature (0.881 V at ss, bcs, -20 C against 0.723 V at ff, wcs, 85 C) while VBE falls 1.3 mV/K, so drops that follow VBE widen the span instead of narrowing it, and a part trimmed cold drifts by up to +46 % when hot.
+     - serious
+     - Drops flat in temperature (dVBE plus VBE, R1/R0 = 4.8) instead of a VBE fraction.
+     - ``replica_gate`` and ``dactransfer`` at every corner and crossing.
+     - The replica gate at code 0 is 0.726 V at slow_cold and 0.713 V at fast_hot (``dactransfer``). A trim at one temperature followed by a run at another was not simulated.
+   * - 22
+     - A preamplifier of 20 to 30 um2 at 20 uA into 0.3 V of rppd has a gain of only 2.7 to 4.7, so the StrongARM's offset is barely divided.
+     - serious
+     - Not cured. The preamplifier stays at a gain of about 3 to 5, and the StrongARM's reset is released after its tail turns on.
+     - ``trim`` counts wrong answers beyond 3 mV and beyond 10 mV in every mismatch sample.
+     - R22
+   * - 23
+     - The reference spans 526 to 643 ohm over the corners, and centring it on 600 ohm without the half-step offset makes the quantisation one-sided.
+     - serious
+     - The reference is 579 ohm at tt, the centre of its spread scaled to 600 ohm, less half the largest step.
+     - ``trim`` prints the reference resistance at the final code, and the error, in 10 samples at each corner.
+     - R23
+   * - 24
+     - Counting wrong answers only beyond 10 mV misses the strobes that set the last code, which see about 2 to 4 mV.
+     - minor
+     - ``trim`` prints both counts. The 10 mV count is a row of our own, and the 3 mV count is printed.
+     - ``trim``, per strobe and per sample.
+     - R24
+
+The redesign then took a reference flat in temperature, which was a further change of the architecture, so a second reviewer examined the two new netlists before they were simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 22 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 25
+     - The landing code left 0..31 at some crossings (about code 35 at ss, bcs, 85 C), because the short string segments, the DAC's supply-dependent string mirror and the level-shift mirror's headroom made the drops move.
+     - blocking
+     - R1/R0 was retuned and the string resized (25 uA, 4.57 kohm foot, about 7 mV a code). The string current still comes through the DAC's own pbias mirror.
+     - ``dactransfer`` and ``trim`` at every crossing.
+     - R25
+   * - 26
+     - The start-up let go once nodea reached an nMOS threshold, where both branches still sit on R1 alone. With a 1 mV amplifier offset and IREF ramped over 200 us at ss, bcs, -20 C, the reference stayed at 39 % of its current.
+     - blocking
+     - The start-up now watches a copy of the branch current and holds on until the branches carry three quarters of nominal.
+     - ``startup`` (IREF ramped over 200 us) with a row of our own at every corner; a scratch copy with a 1 mV and a 3 mV offset source in the amplifier.
+     - R26
+   * - 27
+     - The preamplifier gain was still 3.1 to 4.8.
+     - serious
+     - As case 22.
+     - As case 22.
+     - As case 22.
+   * - 28
+     - The StrongARM pair drew its channel charge from x1 and x2 (down to -0.44 V), and the kick reached the sensor nodes by up to 92 mV at ff, 85 C.
+     - serious
+     - The reset switches let go about 0.2 ns after the tail turns on, and 0.2 pF on each preamplifier output absorbs the tail edge.
+     - ``trim`` prints the lowest x1, x2, pa and pb during the search in every sample.
+     - R28

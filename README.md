@@ -18,7 +18,11 @@ The gate bias VG sets the channel resistance and so the conversion gain. A produ
                    └── cmp ◄── strongarm ◄── replica drain against the reference drop
 ```
 
-The drawn core `vmix_core` holds the mixer pair, the coupling and tie capacitors, the RF bleed resistor, the replica with its reference, the StrongARM and Q1. The coils and the balun are lumped models with Q of 10 at 60 GHz outside the core (ideal L with its series loss, because the PDK has no inductor model).
+The drawn core `vmix_core` holds the mixer pair, the coupling and tie capacitors, the RF bleed resistor, the replica with its reference, the comparator and Q1. It is drawn by `layout/vmix_core.py` from the PDK's device cells and measures 205 x 72 um. The coils and the balun are lumped models with Q of 10 at 60 GHz outside the core (ideal L with its series loss, because the PDK has no inductor model).
+
+The comparator is an always-on pMOS preamplifier ahead of a small StrongARM. The DAC string current and the replica's level-shift current come from a drop reference (`bias_ref` in `circuits/bias_gen.spice`) whose current is dVBE over one rppd plus VBE over another, so every drop on a matched rppd is free of the resistor corner and nearly flat in temperature. Reset is released 300 ns after power-up, the search ends at 0.89 us, and LO and RF start at 1.2 us.
+
+![vmix_core layout](doc/vmix_core_layout.png)
 
 ## Pins
 
@@ -62,28 +66,32 @@ The project needs these tools on the PATH, as installed on the `chip` machines:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 - ngspice 45 with XSPICE and d_cosim, and Icarus Verilog 13 with its `ivlng` library.
-- The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 with numpy and pytest (`requirements.txt`). The extractors need only numpy, and scipy and scikit-rf will come with the model fit that uses them.
+- KLayout with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (its PCells draw the core, and `signoff` runs the PDK's DRC deck, Magic and netgen on it).
+- Python 3.11 with numpy and pytest (`requirements.txt`). scipy and scikit-rf will come with the model fit that uses them.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make sim      # the whole-chip bench at the typical corner, printing its figures
-make check    # pytest, then signoff run signoff/downmixer.toml
+make sim      # draws the core, then the whole-chip bench at the typical corner, printing its figures
+make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make bench BENCH=trim CORNER=slow_cold` runs any one bench at one corner. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+`make bench BENCH=trim CORNER=slow_cold` runs any one bench at one corner. `make crossings` runs the block benches at the crossings of the specification's ranges (outside CI) and writes `build/crossings/table.md`. `make plot` redraws `doc/vmix_core_layout.png`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+
+There are two configurations. `signoff/downmixer.toml` (kind models) holds every row of the specification and simulates the extracted core with the other blocks as schematics. `signoff/vmix_core.toml` (kind analog) checks the drawn core alone: DRC, LVS, capacitance extraction and the core's own LO-to-RF isolation.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one block a file, hand-written SPICE; `vmix_top.spice` is wiring only |
+| `circuits/` | one block a file, hand-written SPICE; `vmix_top.spice` is wiring and the routes between blocks |
+| `layout/` | `vmix_core.py`, which draws the core, and `plot.py`, which makes its picture |
 | `rtl/` | `trim_ctrl.sv` and the flat-vector wrapper that d_cosim runs |
-| `benches/` | ngspice decks, one a bench |
-| `scripts/` | the IF power, isolation and bandwidth extractors run after the decks |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the extractors; inputs written here are in `tests/cases/` |
-| `doc/` | design notes and the design review table |
+| `benches/` | ngspice decks, one a bench; `timing.inc` holds the LO start and the IF window |
+| `scripts/` | the IF power, isolation, bandwidth and noise extractors and the noise command bench |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `crossings/` | configurations with the crossing corners, run by `make crossings` |
+| `tests/` | pytest tests of the extractors; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design notes, the design review table and the layout picture |
