@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from noise_post import frozen_noise, ssb_noise_figure
+from noise_figure import frozen_noise, ssb_noise_figure
 from vmix_measure import MeasureError, if_power_dbm, read_wrdata
 
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from noise_post import BOLTZMANN, STANDARD_KELVIN, frozen_noise, ssb_noise_figure  # noqa: E402
+from noise_figure import BOLTZMANN, STANDARD_KELVIN, frozen_noise, ssb_noise_figure  # noqa: E402
 from vmix_measure import MeasureError  # noqa: E402
 
 
