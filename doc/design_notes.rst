@@ -89,3 +89,72 @@ Layout
 - The base landing ran 0.235 um from Q1's emitter bar (M2.e). It is 0.255 um away.
 - Wells and nMOS more than 20 um from a tie broke LU.a and LU.b. Taps were added inside the comparator's rows.
 - The comparator's channel first ran its tracks in netlist order, so the replica input ran beside clkr and pa beside ptail while pb was not. On the extracted core the comparator then answered "below" with the replica 11 mV above the reference, and the tt search ended at code 10 with +12.7 % (``trim`` at tt, nominal). The tracks now run in mirror order about the shared tail nets, each input beside its own preamplifier output, and the same run ends at code 13 with every decision the schematic makes.
+
+Crossings
+---------
+
+The shortest bench of each block was run once at the crossings of the specification's ranges (``crossings/crossings.toml``, run by ``make crossings``, not part of CI). The lopath, dacloop and trim figures below come from ``signoff sim crossings/crossings.toml trim lopath --samples 0`` and ``... dacloop`` of this revision, with the core extracted and no mismatch. The IF amplifier and mixer-pair benches met their figures at every crossing in an earlier run on the schematic core with the 0.1 pF filter (IF amplifier gain 4.3 to 6.6 dB, bandwidth 5.6 to 7.3 GHz, least VCE 0.49 V). They were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gate swing p / n, V
+     - Q1 peak VCE, V
+     - Q1 least VCB, V
+     - DAC phase margin, deg
+     - Trim code
+     - Replica error, %
+   * - ss, bcs, -20 C, 1.08 V
+     - 0.833 / 0.857
+     - 1.133
+     - -0.354
+     - 75.1
+     - 25
+     - -8.8
+   * - ff, wcs, 85 C, 1.08 V
+     - 0.471 / 0.477
+     - 1.076
+     - -0.082
+     - 78.3
+     - 0, range_err
+     - 0.7
+   * - ff, -20 C, 1.32 V
+     - 0.710 / 0.723
+     - 1.335
+     - -0.071
+     - 76.2
+     - 1
+     - -1.0
+   * - ss, wcs, 85 C, 1.08 V
+     - 0.532 / 0.544
+     - 1.101
+     - -0.114
+     - 77.7
+     - 24
+     - 12.1
+   * - ff, bcs, -20 C, 1.08 V
+     - 0.791 / 0.810
+     - 1.121
+     - -0.333
+     - 75.9
+     - 5
+     - -8.7
+   * - tt, bcs, 27 C, 1.2 V
+     - 0.729 / 0.750
+     - 1.247
+     - -0.131
+     - 74.5
+     - 15
+     - -10.4
+   * - tt, wcs, 27 C, 1.2 V
+     - 0.590 / 0.602
+     - 1.212
+     - -0.087
+     - 76.6
+     - 9
+     - 10.9
+
+- At ff, wcs, 85 C, 1.08 V the search ends at code 0 and sets range_err, although the replica lands within 1 % of 600 ohm. The needed code there is about 2 at nominal, and mismatch moves it by about 3 codes, so some parts will sit at the rail. The cause is the DAC's string mirror (see the trim path above). The case stays in ``signoff/pending``.
+- The lopath bench at three bcs crossings first stopped on a log10 of a negative number before the core was extracted in this configuration. With the extracted core it runs at every crossing.
+- The chip at ff, wcs, 85 C, 1.08 V, where the gate swing had fallen to 0.42 V before the retunes, converts with -0.34 dB of gain (-30.34 dBm of IF) at a gate swing of 0.50 and 0.51 V, with its search at code 0 and the replica 0.9 % from 600 ohm (``signoff sim crossings/crossings.toml chip --corner ff_wcs_hot_low --samples 0``, extracted core, 46,347 points).
