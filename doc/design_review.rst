@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each fault below was shown with a concrete failing case, and the plan was changed for it. No limit of the specification was eased. The fifth column names the run that covers the fault in this project, and the last gives what that run showed on the schematic. Those figures come from the ``signoff run`` of this revision, except the ones of the ``lopath`` and ``ifamp`` block benches, which come from ``signoff sim`` at each corner. Runs marked *later* are not built yet and stand in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn. Each fault below was shown with a concrete failing case, and the plan was changed for it. No limit of the specification was eased. The fifth column names the run that covers the fault in this project, and the last gives what that run showed on the schematic. Those figures come from the ``signoff run`` of this revision in CI's script, with the core extracted, except where a row names a block bench run with ``signoff sim``. Runs marked *later* are not built yet and stand in ``signoff/pending``.
 
 Severity is *blocking* (the circuit cannot work as planned), *serious* (a row fails at some corner or a budget does not close) or *minor* (a stretch row or a margin).
 
@@ -20,7 +20,7 @@ Severity is *blocking* (the circuit cannot work as planned), *serious* (a row fa
      - blocking
      - Cb (cap_cmim) couples Q1's collector to the balun primary, so no coil joins two DC levels.
      - ``chip`` prints ``power_mw`` from a transient with the LO on and Q1's collector levels (``q1_vce_peak``, ``q1_vcb_min``); ``lopath`` prints the collector swing.
-     - Supply power 19.7 mW at tt, 16.3 mW at slow_cold and 23.0 mW at fast_hot with the LO on.
+     - Supply power 19.36 mW at tt, 15.92 mW at slow_cold and 22.40 mW at fast_hot with the LO on.
    * - 2
      - A 0 dBm LO matched into Q1's base drives it far past small signal at 59 GHz. The base-emitter junction rectifies and the average collector current rises to about 24 mA.
      - serious
@@ -44,7 +44,7 @@ Severity is *blocking* (the circuit cannot work as planned), *serious* (a row fa
      - blocking
      - Replica of 2 mixer fingers at 200 uA against 600 ohm, its gate about 0.2 V above VG.
      - ``trim`` prints ``vov_minus_vds`` at the final code at every corner.
-     - Two fingers needed about 1 V of gate for 600 ohm, so the replica has four fingers. ``vov_minus_vds`` is 0.20 V at tt and slow_cold and 0.25 V at fast_hot without mismatch, but falls to 0.06 V in one slow_cold mismatch sample with a wrong search.
+     - Two fingers needed about 1 V of gate for 600 ohm, so the replica has four fingers. ``vov_minus_vds`` is 0.20 to 0.23 V at tt, 0.18 to 0.21 V at slow_cold and 0.22 to 0.27 V at fast_hot in 10 samples each, taken from a copy of the replica in the bench.
    * - 6
      - The RF node between Crf and the tie capacitors had no DC path, so the operating point was singular.
      - blocking
@@ -56,37 +56,37 @@ Severity is *blocking* (the circuit cannot work as planned), *serious* (a row fa
      - serious
      - Buffer gain 3.5 so that taps stay at or below 0.26 V, and a RANGE_ERR output.
      - ``dacloop`` at slow_cold; ``chip`` and ``trim`` print ``range_err``. *later*: the controller bench at both ends of the range, and the crossing runs.
-     - ``range_err`` is 0 at every corner. Phase margin 76.3 deg at slow_cold. The controller bench and the crossings are not run yet.
+     - Phase margin 77.3 deg at slow_cold. ``range_err`` is set in 3 of 10 fast_hot trim samples and at ff, wcs, 85 C, 1.08 V (case 25). The controller bench is not built yet.
    * - 8
      - A collector swing beyond 0.4 V peak puts VCE near BVceo (1.4 V) at 1.32 V and forward-biases VCB at 1.08 V and -20 C.
      - serious
      - Low-impedance base bias, balun ratio about 1:2, collector swing held within 0.4 V peak.
      - ``chip`` prints ``q1_vce_peak`` and ``q1_vcb_min`` at every corner.
-     - The collector's DC level is VDD, so a 0.4 V swing alone could not keep VCE under 1.4 V at 1.32 V. A 33 ohm feed resistor and a balun ratio near 1:3.5 were added. ``q1_vce_peak`` is 1.31 V at fast_hot and ``q1_vcb_min`` is -0.28 V at slow_cold.
+     - The collector's DC level is VDD, so a 0.4 V swing alone could not keep VCE under 1.4 V at 1.32 V. A 33 ohm feed resistor and a balun ratio near 1:3.5 were added. ``q1_vce_peak`` is 1.35 V at fast_hot and ``q1_vcb_min`` is -0.30 V at slow_cold, each now a row of our own (case 18).
    * - 9
      - A 0.5 ps step over the whole 1 us search gives 2 M points, about 17 minutes a run, and the search overlapped the LO start.
      - blocking
      - A coarse step during the search and a 0.5 ps breakpoint grid only from the LO start. The search takes 0.6 us, LO and RF start at 0.8 us.
      - ``chip`` prints its point count; the CPU time is kept in the design notes.
-     - The chip bench takes 62 k points and 3.3 CPU minutes at tt. The search runs at a 100 ps step, and the 0.5 ps grid covers only the 1 ns IF window.
+     - The chip bench takes 48 k points at tt on the extracted core. The search runs at a 100 ps step, and the 0.5 ps grid covers only the 1 ns IF window. The whole CI script took 23 min 40 s on 8 cores.
    * - 10
      - The trim error budget added bounded and random terms as a root sum of squares and closed at 15 %. Added correctly it was 20.5 % of 20 %.
      - serious
      - New replica operating point and a comparator pair sized for a 3 sigma offset of 3 mV, giving 18 %.
      - ``trim`` with 10 fixed-seed mismatch samples at each corner.
-     - Not met under mismatch: -4.4 to 12.1 % at tt, 3 of 10 samples outside at slow_cold and 2 at fast_hot. The comparator makes wrong decisions for differences of several mV.
+     - Met with the preamplified comparator: -1.9 to 3.5 % at tt, 7.2 to 14.2 % at slow_cold and -13.2 to -0.5 % at fast_hot (cases 22 and 23). The first comparator had 3 of 10 samples outside at slow_cold and 2 at fast_hot.
    * - 11
      - There was no gain-spread budget. At a fixed current the IF pair's gm alone moves 2.6 dB from -20 C to 85 C.
      - serious
      - Emitter degeneration and resistor ratios hold the spread to about 1.3 dB of a 2.3 dB budget.
      - The ``gain_spread_db`` goal over the three per-corner gain rows.
-     - Gain 3.04 dB at tt, 3.08 dB at slow_cold and 1.78 dB at fast_hot, a spread of 1.30 dB.
+     - Gain 1.58 dB at tt, 1.86 dB at slow_cold and 0.75 dB at fast_hot, a spread of 1.11 dB, with the core extracted.
    * - 12
      - A 200 ohm resistor in each drain's IF path sets the SSB noise figure near 20 dB on its own.
      - minor
      - Rt of about 20 ohm with a shunt capacitor of at most 0.5 pF.
      - *later*: the ``noise`` bench.
-     - Rt was raised to 100 ohm to keep the drains open at 60 GHz. The estimate is 15.4 dB at tt, 14.1 dB at slow_cold and 17.1 dB at fast_hot (stretch limit 16 dB).
+     - Rt was raised to 100 ohm to keep the drains open at 60 GHz. The estimate, now taken at the code that the search finds, is 17.8 dB at tt, 16.6 dB at slow_cold and 19.4 dB at fast_hot (stretch limit 16 dB). On the schematic core it had risen to 16.8 dB at tt with the wire loads, the LO trap and the smaller Cin and coupling capacitors.
 
 Second round, after the first circuit was simulated
 ----------------------------------------------------
@@ -108,13 +108,13 @@ One reviewer read the requirements, the revised plan and the circuits as built, 
      - serious
      - The string and level-shift currents come from the drop reference ``bias_ref`` (dVBE over R0 plus VBE over R1, both matched rppd), so every drop is free of the rppd corner and nearly flat in temperature. Kit runs later showed the hand figures were too wide (see case 21).
      - ``dactransfer`` at every corner and crossing (``needed_code``); ``trim`` at the crossings (``make crossings``).
-     - R13
+     - Landing codes 6 to 14 at tt, 13 to 20 at slow_cold and 0 to 6 at fast_hot in 10 samples each (``trim``, CI run). At the crossings the nominal search ends between code 1 and 25, except at ff, wcs, 85 C, 1.08 V, where it ends at code 0 with range_err, and 3 of 10 fast_hot samples do the same. Listed in ``signoff/pending``.
    * - 14
      - The first strobe came before the bias had settled from zero IREF: the L = 4 um trim mirrors carried about 4000 um2 of gate on pgatea, and an LO start at 0.8 us left no room after the search.
      - serious
      - Trim mirrors of 5u/2u fingers, reset released at 300 ns, LO and RF from 1.2 us (``t_rf`` in ``benches/timing.inc``, read by the decks and the post scripts).
      - ``powerup`` at every corner prints when each node last left its band; ``trim`` and ``chip`` start from zero IREF.
-     - R14
+     - The slowest node settles 255 ns after power-up at slow_cold (``powerup``), the first strobe comes at 391 ns, the search ends at 0.89 us and the LO starts at 1.2 us.
    * - 15
      - The IF amplifier has no tail, so it compresses by a bias shift that a DC transfer about the quiescent point never shows.
      - serious
@@ -126,7 +126,7 @@ One reviewer read the requirements, the revised plan and the circuits as built, 
      - serious
      - Retuned twice: for the wire loads (131 pH a half) and for the extracted core (111 pH a half, primary 14.3 pH).
      - ``chip`` prints both gate swings at every corner; ``lopath``.
-     - R16
+     - Gate swing 0.67 and 0.69 V at tt, 0.67 and 0.68 V at slow_cold, 0.64 and 0.66 V at fast_hot (``chip``, CI run, extracted core).
    * - 17
      - Code 0 is never strobed, so a part whose right code is 0 and one already below the reference at code 0 give the same answers and both set range_err.
      - minor
@@ -138,7 +138,7 @@ One reviewer read the requirements, the revised plan and the circuits as built, 
      - serious
      - The coil is fed through a bypassed 33 ohm rppd and the balun ratio was raised, so the collector swings about 0.2 V. Rows of our own hold Q1's peak VCE to 1.4 V and its least VCB to -0.4 V at every corner.
      - ``chip`` rows ``q1_vce_peak`` and ``q1_vcb_min``; ``lopath`` at the crossings.
-     - R18
+     - Q1's peak VCE is 1.35 V at fast_hot and its least VCB -0.30 V at slow_cold (``chip``, CI run, extracted core). At the crossings the tightest are 1.335 V (ff, -20 C, 1.32 V) and -0.354 V (ss, bcs, -20 C, 1.08 V).
    * - 19
      - Rt of 20 ohm into a 0.5 pF Cin loads each drain with about 20 ohm at 60 GHz, so the drains see a small share of the RF and about 10 dB of conversion is lost.
      - serious
@@ -178,19 +178,19 @@ The trim path was redesigned, and its plan was given to a reviewer with no part 
      - serious
      - Not cured. The preamplifier stays at a gain of about 3 to 5, and the StrongARM's reset is released after its tail turns on.
      - ``trim`` counts wrong answers beyond 3 mV and beyond 10 mV in every mismatch sample.
-     - R22
+     - No answer went against more than 10 mV in the 30 samples. One fast_hot sample answered against a difference between 3 and 10 mV (``trim``, CI run, extracted core).
    * - 23
      - The reference spans 526 to 643 ohm over the corners, and centring it on 600 ohm without the half-step offset makes the quantisation one-sided.
      - serious
      - The reference is 579 ohm at tt, the centre of its spread scaled to 600 ohm, less half the largest step.
      - ``trim`` prints the reference resistance at the final code, and the error, in 10 samples at each corner.
-     - R23
+     - Reference 578 to 591 ohm at tt, 629 to 643 ohm at slow_cold and 527 to 539 ohm at fast_hot at the final code. Replica error -1.9 to 3.5 %, 7.2 to 14.2 % and -13.2 to -0.5 % (``trim``, CI run).
    * - 24
      - Counting wrong answers only beyond 10 mV misses the strobes that set the last code, which see about 2 to 4 mV.
      - minor
      - ``trim`` prints both counts. The 10 mV count is a row of our own, and the 3 mV count is printed.
      - ``trim``, per strobe and per sample.
-     - R24
+     - Both counts are printed per sample. The 10 mV count is 0 in all 30 samples.
 
 The redesign then took a reference flat in temperature, which was a further change of the architecture, so a second reviewer examined the two new netlists before they were simulated.
 
@@ -209,13 +209,13 @@ The redesign then took a reference flat in temperature, which was a further chan
      - blocking
      - R1/R0 was retuned and the string resized (25 uA, 4.57 kohm foot, about 7 mV a code). The string current still comes through the DAC's own pbias mirror.
      - ``dactransfer`` and ``trim`` at every crossing.
-     - R25
+     - Nominal crossing codes 25 (ss, bcs, -20 C), 24 (ss, wcs, 85 C), 15 and 9 (tt with bcs and wcs), 5 and 1 (ff, cold), and 0 with range_err at ff, wcs, 85 C, 1.08 V (``make crossings``, extracted core). Still open in ``signoff/pending``.
    * - 26
      - The start-up let go once nodea reached an nMOS threshold, where both branches still sit on R1 alone. With a 1 mV amplifier offset and IREF ramped over 200 us at ss, bcs, -20 C, the reference stayed at 39 % of its current.
      - blocking
      - The start-up now watches a copy of the branch current and holds on until the branches carry three quarters of nominal.
      - ``startup`` (IREF ramped over 200 us) with a row of our own at every corner; a scratch copy with a 1 mV and a 3 mV offset source in the amplifier.
-     - R26
+     - 19.4 uA at slow_cold, 20.7 uA at tt and 22.8 uA at fast_hot after the slow ramp (``startup``, CI run). In the scratch copy the old start-up held 10.5 uA with either offset, and the new one started with +-3 mV at four corners.
    * - 27
      - The preamplifier gain was still 3.1 to 4.8.
      - serious
@@ -227,4 +227,4 @@ The redesign then took a reference flat in temperature, which was a further chan
      - serious
      - The reset switches let go about 0.2 ns after the tail turns on, and 0.2 pF on each preamplifier output absorbs the tail edge.
      - ``trim`` prints the lowest x1, x2, pa and pb during the search in every sample.
-     - R28
+     - x1 and x2 stay above -0.045 V and the preamplifier outputs above 0.012 V during every search (``trim``, 30 samples, CI run, extracted core).

@@ -39,26 +39,33 @@ The comparator is an always-on pMOS preamplifier ahead of a small StrongARM. The
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from the `signoff run signoff/downmixer.toml` of this commit, at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). `signoff sim` of the same bench at one corner gives the same numbers, because every run uses fixed seeds.
+Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone of this revision, with the core extracted and the other blocks as schematics. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers.
 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| IF power from -30 dBm RF, dBm (chip) | at least -34 | -26.96 | -26.92 | -28.22 |
-| Conversion gain, dB (chip) | at least -4 | 3.04 | 3.08 | 1.78 |
-| Gain spread across corners, dB (chip) | at most 3 | 1.30 | | |
-| LO-to-RF isolation, nominal, dB (chip) | at least 25 | 45.2 | 45.4 | 47.3 |
-| Supply power, mW (chip) | at most 28 at tt | 19.7 | 16.3 | 23.0 |
-| IF -3 dB bandwidth, GHz (ifbw) | at least 2 | 3.08 | 2.88 | 3.45 |
-| Trim code after the search (chip) | | 16 | 24 | 16 |
-| Search finished, us (chip) | before 0.8 | 0.69 | 0.69 | 0.69 |
-| Replica error, 10 mismatch samples, % (trim) | within +-20 | -4.4 to 12.1 | 6.1 to 102.9, 3 outside | -43.6 to 13.1, 2 outside |
-| DAC buffer phase margin, deg (dacloop) | at least 45 | 75.1 | 76.3 | 73.8 |
-| SSB noise figure, estimate from frozen-LO .noise, dB (noise) | at most 16 (stretch) | 15.4 | 14.1 | 17.1 |
-| Q1 peak VCE, V (chip) | below 1.4 | 1.19 | 1.04 | 1.31 |
-| Q1 minimum VCB, V (chip) | above -0.4 | -0.11 | -0.28 | 0.11 |
-| IF pair minimum VCE, V (chip) | | 0.72 | 0.62 | 0.84 |
+| IF power from -30 dBm RF, dBm (chip) | at least -34 | -28.42 | -28.15 | -29.25 |
+| Conversion gain, dB (chip) | at least -4 | 1.58 | 1.86 | 0.75 |
+| Gain spread across corners, dB (chip) | at most 3 | 1.11 | | |
+| LO-to-RF isolation, dB (chip; 8 mismatch samples at tt) | at least 25 | 48.2 to 52.7 | 50.7 | 51.7 |
+| Supply power, mW (chip) | at most 28 at tt | 19.36 | 15.92 | 22.40 |
+| IF -3 dB bandwidth, GHz (ifbw) | at least 2 | 3.11 | 2.81 | 3.33 |
+| Replica error, 10 mismatch samples, % (trim) | within +-20 | -1.9 to 3.5 | 7.2 to 14.2 | -13.2 to -0.5 |
+| Answers against more than 10 mV, 10 samples (trim) | 0 | 0 | 0 | 0 |
+| Trim code, 10 samples (trim) | | 6 to 14 | 13 to 20 | 0 to 6 |
+| Replica error at the chip's own search, % (chip) | within +-20 | -0.5 | 9.2 | -5.6 |
+| Gate swing, peak, V (chip) | | 0.67 / 0.69 | 0.67 / 0.68 | 0.64 / 0.66 |
+| Q1 peak VCE, V (chip) | at most 1.4 | 1.22 | 1.09 | 1.35 |
+| Q1 least VCB, V (chip) | at least -0.4 | -0.12 | -0.30 | 0.09 |
+| LO at the IF port, dBm (chip) | | -42.5 | -43.8 | -36.6 |
+| DAC buffer phase margin, deg (dacloop) | at least 45 | 75.7 | 77.3 | 75.3 |
+| Drop reference phase margin, deg (refloop) | at least 45 | 79.7 | 77.4 | 87.9 |
+| Level-shift current after a 200 us IREF ramp, uA (startup) | 15 to 27 | 20.7 | 19.4 | 22.8 |
+| SSB noise figure, estimate from frozen-LO .noise, dB (noise) | at most 16 (stretch) | 17.8 | 16.6 | 19.4 |
+| Core LO-to-RF isolation, 8 samples, dB (core, vmix_core alone) | at least 25 | 47.2 to 50.4 | | |
 
-The input compression and the model's agreement with the transistors need the Verilog-A model, which is not built yet. The controller's bench and its OpenROAD flow are not built yet either. `signoff/pending` lists every open item with its reason, and CI prints that list. The replica error misses its limit at slow_cold under mismatch because the StrongARM still makes wrong decisions for input differences of several mV (see `doc/design_notes.rst`).
+The search ends 0.89 us after power-up, and the chip bench at tt takes 48,020 points. The whole CI script took 23 min 40 s of wall time on 8 cores, while other simulations shared the machine. The drawn core is clean in DRC, matches in LVS, and carries 358 fF of extracted wiring capacitance (`signoff/vmix_core.toml`, SIGNOFF PASS). Both planted faults are caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin`, and two open fingers of each mixer FET fail LVS.
+
+The input compression and the model's agreement with the transistors need the Verilog-A model, which is not built yet. The controller's bench and its OpenROAD flow are not built yet either. `signoff/pending` lists every open item with its reason, and CI prints that list. Three of the ten fast_hot trim samples end at code 0 with RANGE_ERR set, although their replica error stays within the limit, and the noise-figure estimate misses its stretch limit at every corner.
 
 ## Tools
 
