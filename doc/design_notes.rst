@@ -158,3 +158,58 @@ The shortest bench of each block was run once at the crossings of the specificat
 - At ff, wcs, 85 C, 1.08 V the search ends at code 0 and sets range_err, although the replica lands within 1 % of 600 ohm. The needed code there is about 2 at nominal, and mismatch moves it by about 3 codes, so some parts will sit at the rail. The cause is the DAC's string mirror (see the trim path above). The case stays in ``signoff/pending``.
 - The lopath bench at three bcs crossings first stopped on a log10 of a negative number before the core was extracted in this configuration. With the extracted core it runs at every crossing.
 - The chip at ff, wcs, 85 C, 1.08 V, where the gate swing had fallen to 0.42 V before the retunes, converts with -0.34 dB of gain (-30.34 dBm of IF) at a gate swing of 0.50 and 0.51 V, with its search at code 0 and the replica 0.9 % from 600 ohm (``signoff sim crossings/crossings.toml chip --corner ff_wcs_hot_low --samples 0``, extracted core, 46,347 points).
+
+DAC transfer and power-up
+-------------------------
+
+The DAC transfer was run with every code forced at each corner and crossing (``signoff sim signoff/downmixer.toml dactransfer`` and ``signoff sim crossings/trim.toml dactransfer``, schematic, before the start-up of ``bias_ref`` was changed; the DAC itself is not in the drawn core). It is monotonic everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step, mV
+     - Smallest step, mV
+     - Replica gate at code 0 and 31, V
+     - Needed code
+   * - tt
+     - 7.17
+     - 7.02
+     - 0.720 / 0.936
+     - 12.6
+   * - slow_cold
+     - 7.00
+     - 6.31
+     - 0.726 / 0.922
+     - 19.6
+   * - fast_hot
+     - 7.37
+     - 6.41
+     - 0.713 / 0.932
+     - 7.4
+   * - ss, bcs, -20 C, 1.08 V
+     - 7.09
+     - 6.43
+     - 0.707 / 0.908
+     - 26.0
+   * - ff, wcs, 85 C, 1.08 V
+     - 6.80
+     - 6.23
+     - 0.713 / 0.903
+     - 2.2
+   * - ff, -20 C, 1.32 V
+     - 7.65
+     - 7.60
+     - 0.753 / 0.986
+     - 1.5
+   * - ss, 85 C, 1.08 V
+     - 6.49
+     - 5.77
+     - 0.674 / 0.861
+     - 30.3
+
+Steps are of VG, and the replica gate moves by the same step. The needed code is where the replica meets the reference without mismatch.
+
+From power-up (IREF ramped from zero in 10 ns, reset held at code 16), the last node to settle within its band is the comparator's input difference at 168 ns at tt and 265 ns at slow_cold, and VG settles at 163 and 236 ns (``signoff sim signoff/downmixer.toml powerup``, schematic). Reset is released at 300 ns (``t_release`` in ``benches/controller.inc``).
+
+- The chip bench at tt takes 48,020 points with the core extracted, against 61,588 on the first schematic. The whole CI script (pytest, then ``signoff run`` on both configurations with the two planted faults) took 23 min 40 s of wall time on 8 cores from a clean clone, with other simulations on the machine.
