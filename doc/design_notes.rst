@@ -212,5 +212,5 @@ Steps are of VG, and the replica gate moves by the same step. The needed code is
 
 From power-up (IREF ramped from zero in 10 ns, reset held at code 16), the last node to settle within its band is the comparator's input difference at 168 ns at tt and 265 ns at slow_cold, and VG settles at 163 and 236 ns (``signoff sim signoff/downmixer.toml powerup``, schematic). Reset is released at 300 ns (``t_release`` in ``benches/controller.inc``).
 
-- The chip bench at tt takes 48,020 points with the core extracted, against 61,588 on the first schematic. The whole CI script (pytest, then ``signoff run`` on both configurations with the two planted faults) took 23 min 40 s of wall time on 8 cores from a clean clone, with other simulations on the machine.
+- The chip bench at tt takes 48,020 points with the core extracted, against 61,588 on the first schematic. The whole CI script (pytest, then ``signoff run`` on both configurations with the two planted faults) took 19 min 6 s of wall time on 8 cores from a clean clone, and 23 min 40 s in an earlier run with other simulations on the machine.
 - The IF bandwidth at slow_cold is 2.81 GHz with the core extracted (``ifbw``, CI run), below the 2.88 GHz of the first schematic and the 3.09 GHz that the smaller Cin gave on the schematic core with estimated wire loads. The extracted drains carry about 16 fF each. The specification's 2 GHz is met and the 3 GHz stretch row is not.

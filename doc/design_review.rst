@@ -68,7 +68,7 @@ Severity is *blocking* (the circuit cannot work as planned), *serious* (a row fa
      - blocking
      - A coarse step during the search and a 0.5 ps breakpoint grid only from the LO start. The search takes 0.6 us, LO and RF start at 0.8 us.
      - ``chip`` prints its point count; the CPU time is kept in the design notes.
-     - The chip bench takes 48 k points at tt on the extracted core. The search runs at a 100 ps step, and the 0.5 ps grid covers only the 1 ns IF window. The whole CI script took 23 min 40 s on 8 cores.
+     - The chip bench takes 48 k points at tt on the extracted core. The search runs at a 100 ps step, and the 0.5 ps grid covers only the 1 ns IF window. The whole CI script took 19 min 6 s on 8 cores.
    * - 10
      - The trim error budget added bounded and random terms as a root sum of squares and closed at 15 %. Added correctly it was 20.5 % of 20 %.
      - serious

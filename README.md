@@ -63,7 +63,7 @@ Every figure below comes from the `signoff run` of both configurations in CI's s
 | SSB noise figure, estimate from frozen-LO .noise, dB (noise) | at most 16 (stretch) | 17.8 | 16.6 | 19.4 |
 | Core LO-to-RF isolation, 8 samples, dB (core, vmix_core alone) | at least 25 | 47.2 to 50.4 | | |
 
-The search ends 0.89 us after power-up, and the chip bench at tt takes 48,020 points. The whole CI script took 23 min 40 s of wall time on 8 cores, while other simulations shared the machine. The drawn core is clean in DRC, matches in LVS, and carries 358 fF of extracted wiring capacitance (`signoff/vmix_core.toml`, SIGNOFF PASS). Both planted faults are caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin`, and two open fingers of each mixer FET fail LVS.
+The search ends 0.89 us after power-up, and the chip bench at tt takes 48,020 points. The whole CI script took 19 min 6 s of wall time on 8 cores from a clean clone (23 min 40 s in an earlier run while other simulations shared the machine), with the same figures. The drawn core is clean in DRC, matches in LVS, and carries 358 fF of extracted wiring capacitance (`signoff/vmix_core.toml`, SIGNOFF PASS). Both planted faults are caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin`, and two open fingers of each mixer FET fail LVS.
 
 The input compression and the model's agreement with the transistors need the Verilog-A model, which is not built yet. The controller's bench and its OpenROAD flow are not built yet either. `signoff/pending` lists every open item with its reason, and CI prints that list. Three of the ten fast_hot trim samples end at code 0 with RANGE_ERR set, although their replica error stays within the limit, and the noise-figure estimate misses its stretch limit at every corner.
 
