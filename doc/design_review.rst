@@ -192,7 +192,7 @@ The trim path was redesigned, and its plan was given to a reviewer with no part 
      - ``trim``, per strobe and per sample.
      - Both counts are printed per sample. The 10 mV count is 0 in all 30 samples.
 
-The redesign then took a reference flat in temperature, which was a further change of the architecture, so a second reviewer examined the two new netlists before they were simulated.
+The redesign then took a reference flat in temperature, which was a further change of the architecture, so a second reviewer examined the two new netlists as first written. Whether either had been simulated before its findings came back was not recorded.
 
 .. list-table::
    :header-rows: 1
