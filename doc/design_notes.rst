@@ -68,6 +68,7 @@ Trim path
 - The first amplifier of ``bias_ref`` (20u/1u pair) left the pass gate only 75 mV above its tail at slow_cold. The pair is 4u/4u, which leaves 185 mV.
 - The first start-up of ``bias_ref`` let go when nodea reached an nMOS threshold, where both branches still sit on R1 alone and the amplifier sees almost no difference. In a scratch copy with a 1 mV or 3 mV source added at the amplifier's input and IREF ramped over 200 us, the reference stayed at 10.5 uA of level-shift current instead of 22 uA (ss, bcs, -20 C). The start-up now compares two thirds of a copy of the branch current with a 5 uA pull-up, so it holds on until the branches carry three quarters of nominal. The same scratch test then started at ss, bcs, -20 C, tt, fast_hot and ff, -20 C, 1.32 V with either sign of 3 mV (20.3 to 23.7 uA), and ``startup`` holds the slow ramp as a row of our own.
 - The loop benches took the phase margin as 180 deg plus the phase at unity, so a loop that leads at unity read as a margin near 296 deg. A Miller capacitor tied to the mirror's diode side is such a loop, and it passed. The phase is now wrapped into -180 to 180 deg first, which reads 5 to 21 deg for that slip, and the slip is kept as a planted fault.
+- The comparator's offset, from a slow ramp under continuous strobes (``signoff sim crossings/trim.toml cmpoffset --samples 10``, extracted core), is -0.25 to 3.49 mV at tt (sigma 1.02 mV) and -1.13 to 2.23 mV at slow_cold (sigma 0.97 mV). At fast_hot 4 of 10 samples never flipped within the ramp, so their offset lies beyond it, which agrees with the wrong answers seen there. The 3 sigma budget of 3 mV is not met, and the ramp must widen before fast_hot can be measured.
 - A bench copy of the replica (for VOV-VDS without a probe inside the core) driven from an ideal source stopped a 5 ps-step run with "timestep too small". A 10 ohm series resistor cured it.
 - Open: the DAC's string current is a mirror of dac_amp's pbias, whose channel-length modulation makes it depend on supply and process. The replica gate at code 0 spans 0.674 V (ss, 85 C, 1.08 V) to 0.753 V (ff, -20 C, 1.32 V), so some crossings land within two codes of a rail. A string current taken straight from ``bias_ref`` would remove most of this.
 

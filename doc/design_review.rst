@@ -178,7 +178,7 @@ The trim path was redesigned, and its plan was given to a reviewer with no part 
      - serious
      - Not cured. The preamplifier stays at a gain of about 3 to 5, and the StrongARM's reset is released after its tail turns on.
      - ``trim`` counts wrong answers beyond 3 mV and beyond 10 mV in every mismatch sample.
-     - No answer went against more than 10 mV in the 30 samples. One fast_hot sample answered against a difference between 3 and 10 mV (``trim``, CI run, extracted core).
+     - No answer went against more than 10 mV in the 30 samples. One fast_hot sample answered against a difference between 3 and 10 mV (``trim``, CI run, extracted core). The offset bench gives a sigma of 1.02 mV at tt and 0.97 mV at slow_cold, and 4 of 10 fast_hot samples flip outside its ramp (``cmpoffset``). Listed in ``signoff/pending``.
    * - 23
      - The reference spans 526 to 643 ohm over the corners, and centring it on 600 ohm without the half-step offset makes the quantisation one-sided.
      - serious
