@@ -7,7 +7,7 @@ gate-bias trim search from power-up with the replica sensor and comparator
 + v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(range) v(probedrain) @n.xmprobe.nsg13_lv_nmos[vth]
 + v(xcore.xcmp.x1) v(xcore.xcmp.x2) v(xcore.xcmp.pa) v(xcore.xcmp.pb)
 
-.tran 20p {t_release + 0.7u}
+.tran 20p {t_release + 0.8u}
 
 .control
 run

@@ -18,8 +18,7 @@ module trim_ctrl (
   logic [2:0] bit_index;
   logic [2:0] phase;
   logic       running;
-  logic       first_answer;
-  logic       answer_changed;
+  logic       zero_check;        // extra strobe at code 0
   logic [4:0] trial_code;
   logic [4:0] next_code;
 
@@ -31,33 +30,39 @@ module trim_ctrl (
     if (bit_index != 3'd0) next_code[bit_index - 3'd1] = 1'b1;
   end
 
+  // SEQUENCE
+  // The search never strobes code 0 itself, so a search that ends there strobes it once more
+  // after the usual wait. Only a second answer of "below" means the range is missed.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      b              <= 5'b10000;
-      bit_index      <= 3'd4;
-      phase          <= 3'd0;
-      running        <= 1'b1;
-      strobe         <= 1'b0;
-      done           <= 1'b0;
-      range_err      <= 1'b0;
-      first_answer   <= 1'b0;
-      answer_changed <= 1'b0;
+      b          <= 5'b10000;
+      bit_index  <= 3'd4;
+      phase      <= 3'd0;
+      running    <= 1'b1;
+      zero_check <= 1'b0;
+      strobe     <= 1'b0;
+      done       <= 1'b0;
+      range_err  <= 1'b0;
     end else if (running) begin
       if (phase == 3'(STROBE_PHASE)) begin
         strobe <= 1'b0;
         phase  <= 3'd0;
-        b      <= next_code;
 
-        if (bit_index == 3'd4) first_answer <= cmp;
-        else if (cmp != first_answer) answer_changed <= 1'b1;
-
-        if (bit_index == 3'd0) begin
-          running <= 1'b0;
-          done    <= 1'b1;
-          range_err <= !(answer_changed || (cmp != first_answer))
-                       && (trial_code == 5'd0 || trial_code == 5'd31);
+        if (zero_check) begin
+          running   <= 1'b0;
+          done      <= 1'b1;
+          range_err <= cmp;
         end else begin
-          bit_index <= bit_index - 3'd1;
+          b <= next_code;
+          if (bit_index != 3'd0) begin
+            bit_index <= bit_index - 3'd1;
+          end else if (trial_code == 5'd0) begin
+            zero_check <= 1'b1;
+          end else begin
+            running   <= 1'b0;
+            done      <= 1'b1;
+            range_err <= (trial_code == 5'd31);
+          end
         end
       end else begin
         phase  <= phase + 3'd1;
