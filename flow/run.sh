@@ -4,6 +4,7 @@ set -euo pipefail
 work=$(realpath -m "${1:?give the work folder, then a target of the flow if not finish}")
 target=${2:-finish}
 here=$(cd "$(dirname "$0")" && pwd)
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "flow: FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }
 
 mkdir -p "$work"
 # abc in synthesis needs TMPDIR=/tmp
