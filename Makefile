@@ -64,3 +64,24 @@ crossings: rtl
 
 clean:
 	rm -rf build
+
+# MODEL RECORDS
+# The model bench runs once at every corner, and the records drive its fitted model over long sweeps
+MODEL_RUNS := build/records/model
+MODEL_FITS := $(MODEL_RUNS)/spec/values.csv
+RECORDS := build/records
+
+.PHONY: compression ifgain model-records
+
+$(MODEL_FITS): $(VVP) model/vmix.va scripts/model_bench.py scripts/model_fit.py $(wildcard benches/model_*.sp) $(wildcard circuits/*.spice)
+	$(MAKE) layout
+	mkdir -p $(MODEL_RUNS)
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) model -j 2 --out $(MODEL_RUNS) | tee $(RECORDS)/model.log
+
+compression: $(MODEL_FITS)
+	$(PYTHON) scripts/model_records.py compression --runs $(MODEL_RUNS) --out $(RECORDS)/compression.csv
+
+ifgain: $(MODEL_FITS)
+	$(PYTHON) scripts/model_records.py ifgain --runs $(MODEL_RUNS) --out $(RECORDS)/ifgain.csv
+
+model-records: compression ifgain
