@@ -20,6 +20,7 @@ IF_HZ = 1e9
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 100.0
 LO_PEAK = math.sqrt(2 * SOURCE_OHMS * 1e-3)        # 0 dBm into a matched 50 ohm port
+STOP_MARGIN = 10e-12                               # runs stop past the last window, which a rounded stop time would clip
 
 IMPEDANCE_LINE = re.compile(r"^frozen phase (\d+) impedance (\S+) (\S+) ohm\s*$", re.MULTILINE)
 RESPONSE_LINE = re.compile(r"^ac response (\S+) (\S+) dB\s*$", re.MULTILINE)
@@ -153,7 +154,7 @@ class Bench:
 def run_chain(bench, code, levels, first, dwell, window):
     emfs = [emf_peak(level) for level in levels]
     points, windows = staircase(emfs, first, dwell, window)
-    extra = [code_bits(code), f".param t_chain_stop={windows[-1][1]:.6e}", ".csparam t_chain_stop={t_chain_stop}",
+    extra = [code_bits(code), f".param t_chain_stop={windows[-1][1] + STOP_MARGIN:.9e}", ".csparam t_chain_stop={t_chain_stop}",
              pwl_line("VRFSTEP", "rfstep", points)]
     bench.run("benches/model_chain.sp", "chain", extra)
     wave = read_wrdata(bench.folder / "chain.dat", ["v(ifp)", "v(ifn)", "v(rf)", "v(d1)", "v(d2)", "v(lop)", "v(lon)", "v(vg)", "i(vdd)"])
@@ -176,7 +177,7 @@ def run_chain(bench, code, levels, first, dwell, window):
 
 def run_ifamp(bench, network, amplitudes, first, dwell, window):
     points, windows = staircase(amplitudes, first, dwell, window)
-    extra = [f".param t_ifamp_stop={windows[-1][1]:.6e}", ".csparam t_ifamp_stop={t_ifamp_stop}", pwl_line("VIFSTEP", "ifstep", points), *network]
+    extra = [f".param t_ifamp_stop={windows[-1][1] + STOP_MARGIN:.9e}", ".csparam t_ifamp_stop={t_ifamp_stop}", pwl_line("VIFSTEP", "ifstep", points), *network]
     text = bench.run("benches/model_ifamp.sp", "ifamp", extra)
     frequencies, response, pin_db, pin_200_db = ac_results(text)
     wave = read_wrdata(bench.folder / "ifamp.dat", ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(xamp.emitp1)", "v(xamp.emitn1)"])
@@ -203,11 +204,11 @@ def instance_line(params):
     return "NMIX rf lo ifp ifn vmix_model " + " ".join(f"{name}={value:.8g}" for name, value in params.items())
 
 
-def run_model(bench, params, levels, first=1.5e-9, dwell=1.5e-9, window=1e-9, rf_hz=RF_HZ, name="model"):
+def run_model(bench, params, levels, first=1.5e-9, dwell=1.5e-9, window=1e-9, rf_hz=RF_HZ, name="model", isolation=True):
     """The compiled model in ngspice over a staircase of RF levels; gain and the LO at the RF port per level."""
     emfs = [emf_peak(level) for level in levels]
     points, windows = staircase(emfs, first, dwell, window)
-    extra = [instance_line(params), f".param rf_hz={rf_hz:.8g}", f".param t_sweep_stop={windows[-1][1]:.6e}",
+    extra = [instance_line(params), f".param rf_hz={rf_hz:.8g}", f".param t_sweep_stop={windows[-1][1] + STOP_MARGIN:.9e}",
              ".csparam t_sweep_stop={t_sweep_stop}", pwl_line("VRFSTEP", "rfstep", points)]
     bench.run("benches/model_sweep.sp", name, extra, with_cells=False)
     wave = read_wrdata(bench.folder / "model.dat", ["v(ifp)", "v(ifn)", "v(rf)"])
@@ -215,8 +216,10 @@ def run_model(bench, params, levels, first=1.5e-9, dwell=1.5e-9, window=1e-9, rf
     rows = []
     for level, span in zip(levels, windows):
         if_dbm = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], if_hz, *span, LOAD_OHMS)
-        rows.append({"rf_dbm": level, "if_dbm": if_dbm, "gain_db": if_dbm - level,
-                     "lo_rf_isolation_db": isolation_db(wave["time"], wave["v(rf)"], LO_HZ, *span, 0.0)})
+        row = {"rf_dbm": level, "if_dbm": if_dbm, "gain_db": if_dbm - level}
+        if isolation:
+            row["lo_rf_isolation_db"] = isolation_db(wave["time"], wave["v(rf)"], LO_HZ, *span, 0.0)
+        rows.append(row)
     return rows
 
 

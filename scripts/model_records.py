@@ -50,8 +50,8 @@ def ifgain(bench, fits, frequencies, rf_dbm):
     for corner, params in fits.items():
         for if_hz in frequencies:
             window = whole_window(if_hz)
-            row = model_bench.run_model(bench, params, [rf_dbm], first=window + 1e-9, window=window,
-                                        rf_hz=model_bench.LO_HZ + if_hz, name="ifgain")[0]
+            row = model_bench.run_model(bench, params, [rf_dbm], first=window + 1e-9, dwell=window + 1e-9, window=window,
+                                        rf_hz=model_bench.LO_HZ + if_hz, name="ifgain", isolation=False)[0]
             rows.append((corner, if_hz, row["gain_db"]))
     header = "corner,if_ghz,gain_db"
     return header, [f"{corner},{if_hz / 1e9:.3f},{gain:.4f}" for corner, if_hz, gain in rows]
