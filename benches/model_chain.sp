@@ -34,7 +34,7 @@ VLO losource 0 SIN(0 {lo_emf} 59G 0)
 RLO losource lo 50
 
 * RF FROM 50 OHM
-* The model script appends the amplitude steps as VRFSTEP rfstep, one volt a volt of EMF
+* The model script appends VRFSTEP, whose voltage is the peak EMF of each RF step
 BRF rfsource 0 V = v(rfstep)*sin(2*pi*60e9*time)
 RRFSTEP rfstep 0 1meg
 RRF rfsource rf 50

@@ -7,7 +7,8 @@ pre_osdi vmix.osdi
 .endc
 
 * MODEL
-* The model script appends the instance NMIX with the parameters of its fit
+* The model script appends the instance NMIX with the parameters of its fit, and VRFSTEP,
+* whose voltage is the peak EMF of each RF step
 .model vmix_model vmix
 
 * LO AND RF FROM 50 OHM
