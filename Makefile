@@ -64,3 +64,48 @@ crossings: rtl
 
 clean:
 	rm -rf build
+
+# DATASHEET RECORDS
+# Outside CI. Each target runs its benches at the three corners of the specification on two cores
+# and writes its record under doc/records, which is committed with the make target named on its first line.
+RECORDS := records/records.toml
+RECORDS_OUT := build/records
+RECORD_CORNERS := tt,slow_cold,fast_hot
+RECORD_JOBS ?= 2
+GAIN_CODES := 0,4,8,12,16,20,24,28,31
+SPEC ?= build/signoff/downmixer/spec
+RUN ?=
+
+.PHONY: records record-gain-code record-chip record-trim record-dac-transfer record-if-response datasheet-plots datasheet-table
+
+records: record-gain-code record-chip record-trim record-dac-transfer record-if-response
+
+record-gain-code: rtl layout
+	$(SIGNOFF) sim $(RECORDS) gaincode --corner $(RECORD_CORNERS) --at code=$(GAIN_CODES) -j $(RECORD_JOBS) --out $(RECORDS_OUT)/gaincode
+	$(PYTHON) scripts/records.py gain-code $(RECORDS_OUT)/gaincode --codes $(GAIN_CODES) --target $@ --output doc/records/gain_code.csv
+
+# The chip bench of the specification, whose post script also writes the RF port's reflection
+record-chip: rtl layout
+	$(SIGNOFF) sim $(CONFIG) chip --corner $(RECORD_CORNERS) --samples 0 -j $(RECORD_JOBS) --out $(RECORDS_OUT)/chip
+	$(PYTHON) scripts/records.py chip $(RECORDS_OUT)/chip --target $@ --output doc/records/chip_figures.csv --touchstone 'rf_port_{corner}.s1p'
+
+record-trim: rtl layout
+	$(SIGNOFF) sim $(RECORDS) trim --corner $(RECORD_CORNERS) --samples 10 -j $(RECORD_JOBS) --out $(RECORDS_OUT)/trim
+	$(PYTHON) scripts/records.py trim $(RECORDS_OUT)/trim --samples 10 --target $@ --output doc/records/trim_samples.csv
+
+record-dac-transfer: rtl layout
+	$(SIGNOFF) sim $(RECORDS) dactransfer --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out $(RECORDS_OUT)/dactransfer
+	$(PYTHON) scripts/records.py dac-transfer $(RECORDS_OUT)/dactransfer --target $@ --output doc/records/dac_transfer.csv
+
+record-if-response: rtl layout
+	$(SIGNOFF) sim $(RECORDS) ifbw --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out $(RECORDS_OUT)/ifbw
+	$(PYTHON) scripts/records.py if-response $(RECORDS_OUT)/ifbw --target $@ --output doc/records/if_response.csv --touchstone 'rf_port_sweep_{corner}.s1p'
+
+# Fails while a record is missing, after drawing the others
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --records doc/records --output doc
+
+# RUN names the signoff run whose table is written, e.g. RUN="signoff run of signoff/downmixer.toml at commit abc1234"
+datasheet-table:
+	test -n "$(RUN)" || { echo "RUN must name the signoff run"; exit 1; }
+	$(PYTHON) scripts/datasheet_table.py $(SPEC) --config $(CONFIG) --run "$(RUN)" --datasheet doc/datasheet.md

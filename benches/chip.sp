@@ -1,5 +1,6 @@
 whole mixer: trim search, then 60 GHz downconversion into 100 ohm
 .include chip_rig.inc
+.include controller.inc
 
 .param rf_dbm=-30
 .param rf_emf={2*sqrt(2*50*1m*pwr(10, rf_dbm/10))}
@@ -8,13 +9,13 @@ whole mixer: trim search, then 60 GHz downconversion into 100 ohm
 VRF rfsource 0 SIN(0 {rf_emf} 60G {t_rf})
 RRF rfsource rf 50
 
-.save v(ifp) v(ifn) v(rf) i(vdd) i(vsense) v(irep) v(coll) v(base) v(lop) v(lon) v(xcore.rfi) v(vg) v(xif.emitp1) v(xif.emitn1) v(done) v(range) v(b4) v(b3) v(b2) v(b1) v(b0) v(vdd)
+.save v(ifp) v(ifn) v(rf) v(rfsource) i(vdd) i(vsense) v(irep) v(coll) v(base) v(lop) v(lon) v(xcore.rfi) v(vg) v(xif.emitp1) v(xif.emitn1) v(done) v(range) v(b4) v(b3) v(b2) v(b1) v(b0) v(vdd)
 
 .control
 tran 100p $&t_chip_stop
 set wr_singlescale
 set wr_vecnames
-wrdata chip.dat v(ifp) v(ifn) v(rf)
+wrdata chip.dat v(ifp) v(ifn) v(rf) v(rfsource) i(vdd)
 
 * SEARCH
 let last = length(time) - 1

@@ -1,4 +1,4 @@
-* The whole mixer as the chip and ifbw benches drive it: search after reset, LO from t_rf, IF into 100 ohm
+* The whole mixer as the chip, ifbw and gaincode benches drive it: LO from t_rf, IF into 100 ohm
 .include ../circuits/vmix_top.spice
 .include timing.inc
 
@@ -26,8 +26,6 @@ RLO losource lo 50
 
 * IF LOAD
 RLOAD ifp ifn 100
-
-.include controller.inc
 
 * INTEGRATION
 * Trapezoidal steps reach the same IF power as gear (within 0.02 dB at tt) with 28 % fewer points

@@ -42,6 +42,10 @@ while code lt 32
   let vg_codes[code] = v(vg)
   let gate_codes[code] = v(ishift)
   let margin_codes[code] = v(irep) - v(irefr)
+  let vg_now = v(vg)
+  let gate_now = v(ishift)
+  let margin_now = (v(irep) - v(irefr)) * 1000
+  echo "DAC code $&code: vg $&vg_now V, replica gate $&gate_now V, replica minus reference $&margin_now mV"
   let code = code + 1
 end
 

@@ -1,5 +1,6 @@
 IF bandwidth: trim search, then eight RF tones converted at once
 .include chip_rig.inc
+.include controller.inc
 
 * Eight tones at -40 dBm peak together at -22 dBm, far below the compression point
 .param tone_dbm=-40
@@ -16,12 +17,12 @@ VT7 t6 t7 SIN(0 {tone_emf} 65G {t_rf})
 VT8 t7 0 SIN(0 {tone_emf} 67G {t_rf})
 RRF rfsource rf 50
 
-.save v(ifp) v(ifn) v(done) v(vdd)
+.save v(ifp) v(ifn) v(rf) v(rfsource) v(done) v(vdd)
 .control
 tran 100p $&t_ifbw_stop
 set wr_singlescale
 set wr_vecnames
-wrdata ifbw.dat v(ifp) v(ifn)
+wrdata ifbw.dat v(ifp) v(ifn) v(rf) v(rfsource)
 let last = length(time) - 1
 let finished = v(done)[last] gt v(vdd)[0] / 2
 echo "done = $&finished"

@@ -1,5 +1,6 @@
 trim search of the noise bench, run up to the LO start
 .include chip_rig.inc
+.include controller.inc
 
 * RF PORT IDLE
 RRF rf 0 50

@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from vmix_measure import MeasureError, if_power_dbm, isolation_db, read_timing, read_wrdata, resolve_time, window_series
+from vmix_measure import (MeasureError, dbm, if_power_dbm, isolation_db, read_timing, read_wrdata, reflection, resolve_time, return_loss_db,
+                          tone, vector_names, window_mean, window_series, write_touchstone)
 
 
 def main(arguments=None):
@@ -15,6 +16,8 @@ def main(arguments=None):
     parser.add_argument("--settle", type=int, default=0, help="earlier windows of equal length to print for the settling check")
     parser.add_argument("--if-hz", type=float, default=1e9)
     parser.add_argument("--lo-hz", type=float, default=59e9)
+    parser.add_argument("--rf-hz", type=float, default=60e9)
+    parser.add_argument("--touchstone", default="rf_port.s1p", help="reflection at the RF port, written when the file holds v(rfsource)")
     parser.add_argument("--rf-dbm", type=float, required=True, help="available RF power")
     parser.add_argument("--lo-dbm", type=float, required=True, help="available LO power")
     options = parser.parse_args(arguments)
@@ -24,10 +27,18 @@ def main(arguments=None):
         times = read_timing(options.timing) if options.timing else {}
         start = resolve_time(options.start, times)
         stop = resolve_time(options.stop, times)
-        wave = read_wrdata(path, ["v(ifp)", "v(ifn)", "v(rf)"])
+        # The supply and the RF source are optional columns, because the mixpair bench has neither
+        optional = [name for name in ("i(vdd)", "v(rfsource)") if name in vector_names(path)]
+        wave = read_wrdata(path, ["v(ifp)", "v(ifn)", "v(rf)", *optional])
         if_dbm = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], options.if_hz, start, stop)
         lo_if_dbm = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], options.lo_hz, start, stop)
         isolation = isolation_db(wave["time"], wave["v(rf)"], options.lo_hz, start, stop, options.lo_dbm)
+        lo2_rf_dbm = dbm(tone(wave["time"], wave["v(rf)"], 2 * options.lo_hz, start, stop), 50.0)
+        supply_ma = -1e3 * window_mean(wave["time"], wave["i(vdd)"], start, stop) if "i(vdd)" in wave else None
+        gamma = return_loss = None
+        if "v(rfsource)" in wave:
+            gamma = reflection(wave["time"], wave["v(rf)"], wave["v(rfsource)"], options.rf_hz, start, stop)
+            return_loss = return_loss_db(gamma)
         series = window_series(wave["time"], wave["v(ifp)"], wave["v(ifn)"], options.if_hz, start, stop, options.settle)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -39,6 +50,15 @@ def main(arguments=None):
     print(f"gain_db = {if_dbm - options.rf_dbm:.4f}")
     print(f"lo_rf_isolation_db = {isolation:.4f}")
     print(f"lo_if_dbm = {lo_if_dbm:.4f}")
+    print(f"lo2_rf_dbm = {lo2_rf_dbm:.4f}")
+    if supply_ma is not None:
+        print(f"supply_ma = {supply_ma:.4f}")
+    if gamma is not None:
+        print(f"rf_return_loss_db = {return_loss:.4f}")
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+        write_touchstone(path.parent / options.touchstone, [options.rf_hz], [gamma],
+                         comments=[f"RF port with the LO on, {options.rf_dbm:g} dBm available at {options.rf_hz / 1e9:g} GHz, {corner}",
+                                   f"incident and reflected waves from {options.file} over {start:g} to {stop:g} s"])
     if options.settle:
         print(f"if_settle_db = {series[-1][1] - series[-2][1]:.4f}")
     return 0

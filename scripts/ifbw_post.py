@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from vmix_measure import MeasureError, bandwidth, if_power_dbm, read_timing, read_wrdata, resolve_time
+from vmix_measure import MeasureError, bandwidth, if_power_dbm, read_timing, read_wrdata, reflection, resolve_time, write_touchstone
 
 
 def main(arguments=None):
@@ -14,6 +14,9 @@ def main(arguments=None):
     parser.add_argument("--stop", required=True, help="window stop: seconds, or a time named in the timing file")
     parser.add_argument("--tones-ghz", required=True, help="IF tones, comma separated")
     parser.add_argument("--reference-ghz", type=float, default=1.0, help="highest tone that may set the passband level")
+    parser.add_argument("--rf-dbm", type=float, help="available power of each RF tone, to print each tone's gain")
+    parser.add_argument("--touchstone", help="write the RF port's reflection at each RF tone to this file")
+    parser.add_argument("--lo-ghz", type=float, default=59.0, help="LO frequency, for the RF tones of the reflection")
     options = parser.parse_args(arguments)
 
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / options.file
@@ -25,12 +28,22 @@ def main(arguments=None):
         wave = read_wrdata(path, ["v(ifp)", "v(ifn)"])
         levels = [if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], tone, start, stop) for tone in tones]
         width = bandwidth(tones, levels, options.reference_ghz * 1e9)
+        if options.touchstone:
+            port = read_wrdata(path, ["v(rf)", "v(rfsource)"])
+            carriers = [options.lo_ghz * 1e9 + tone for tone in tones]
+            gammas = [reflection(port["time"], port["v(rf)"], port["v(rfsource)"], carrier, start, stop) for carrier in carriers]
     except (MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     for tone, level in zip(tones, levels):
-        print(f"IF tone at {tone / 1e9:g} GHz: {level:.3f} dBm")
+        gain = f", gain {level - options.rf_dbm:.3f} dB" if options.rf_dbm is not None else ""
+        print(f"IF tone at {tone / 1e9:g} GHz: {level:.3f} dBm{gain}")
+    if options.touchstone:
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+        write_touchstone(path.parent / options.touchstone, carriers, gammas,
+                         comments=[f"RF port with the LO on at {options.lo_ghz:g} GHz, tones converted at once, {corner}",
+                                   f"incident and reflected waves from {options.file} over {start:g} to {stop:g} s"])
     print(f"bw_ghz = {width / 1e9:.4f}")
     return 0
 

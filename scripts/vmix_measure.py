@@ -11,6 +11,18 @@ class MeasureError(ValueError):
 
 # WAVEFORMS
 
+def vector_names(path):
+    """Names in the header line of an ngspice wrdata file, time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    with path.open(errors="replace") as stream:
+        header = stream.readline().split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first line is not a header of vector names")
+    return header
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
     path = Path(path)
@@ -152,6 +164,19 @@ def window_series(time, positive, negative, frequency, start, stop, count, load_
             for k in range(count, -1, -1)]
 
 
+def window_mean(time, values, start, stop):
+    """Time average over a window, by the trapezoidal rule on the simulator's own points."""
+    if stop <= start:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is empty")
+    slack = 1e-6 * (time[-1] - time[0])
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasureError(f"the waveform runs {time[0]:g} to {time[-1]:g} s and does not cover the window {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
 def isolation_db(time, port_volts, lo_frequency, start, stop, lo_dbm, port_ohms=50.0):
     """LO input power less the LO power that leaves the RF port into its source resistance."""
     return lo_dbm - dbm(tone(time, port_volts, lo_frequency, start, stop), port_ohms)
@@ -180,3 +205,34 @@ def bandwidth(frequencies, responses_db, reference_below):
             low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
             return math.exp(low + share * (high - low))
     raise MeasureError(f"the response stays within 3 dB up to the highest tone, {frequencies[-1]:g} Hz")
+
+
+# PORT REFLECTION
+
+def reflection(time, port_volts, source_volts, frequency, start, stop, source_ohms=50.0, reference_ohms=50.0):
+    """Reflection coefficient of a port driven by a source EMF through a series resistance.
+
+    Incident and reflected waves come from the port's voltage and current at one tone, so a port
+    that converts part of the power to other frequencies is still read at the tone alone.
+    """
+    volts = tone(time, port_volts, frequency, start, stop)
+    current = (tone(time, source_volts, frequency, start, stop) - volts) / source_ohms
+    incident = volts + reference_ohms * current
+    if abs(incident) == 0:
+        raise MeasureError(f"no incident wave at {frequency:g} Hz")
+    return (volts - reference_ohms * current) / incident
+
+
+def return_loss_db(gamma):
+    if abs(gamma) == 0:
+        raise MeasureError("a port without reflection has no finite return loss")
+    return -20.0 * math.log10(abs(gamma))
+
+
+def write_touchstone(path, frequencies, gammas, reference_ohms=50.0, comments=()):
+    """One-port Touchstone file of reflection coefficients, real and imaginary parts, frequency in GHz."""
+    lines = [f"! {comment}" for comment in comments]
+    lines.append(f"# GHz S RI R {reference_ohms:g}")
+    for frequency, gamma in sorted(zip(frequencies, gammas), key=lambda pair: pair[0]):
+        lines.append(f"{frequency / 1e9:.6g} {gamma.real:.6f} {gamma.imag:.6f}")
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import chip_post  # noqa: E402
 import core_post  # noqa: E402
 import ifbw_post  # noqa: E402
-from vmix_measure import MeasureError, bandwidth, dbm, if_power_dbm, isolation_db, read_timing, read_wrdata, resolve_time, tone  # noqa: E402
+from vmix_measure import (MeasureError, bandwidth, dbm, if_power_dbm, isolation_db, read_timing, read_wrdata, reflection,  # noqa: E402
+                          resolve_time, return_loss_db, tone, window_mean, write_touchstone)
 
 CASES = ROOT / "tests" / "cases"
 START, STOP = 850e-9, 855e-9
@@ -268,3 +269,118 @@ def test_unknown_time_name_fails(tmp_path, monkeypatch):
     chip_wave(tmp_path / "chip.dat", uneven_time(), 0.02, 0.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert chip_post.main(["--timing", str(timing), "--start", "t_window", "--stop", "t_chip_stop", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 1
+
+
+# SUPPLY, SECOND HARMONIC AND RETURN LOSS
+
+def port_wave(time, gamma, source_peak=0.02, frequency=60e9):
+    """RF source EMF and port voltage of a 50 ohm source into a port of the given reflection."""
+    phase = 2 * math.pi * frequency * (time - START)
+    source = source_peak * np.cos(phase)
+    port = np.real(source_peak / 2 * (1 + gamma) * np.exp(1j * phase))
+    return source, port
+
+
+def test_window_mean_weights_uneven_steps():
+    time = uneven_time()
+    level = np.where(time < 852e-9, -0.010, -0.030)
+    assert window_mean(time, level, START, STOP) == pytest.approx((2 * -0.010 + 3 * -0.030) / 5, rel=1e-3)
+    with pytest.raises(MeasureError, match="does not cover"):
+        window_mean(time, level, START, 860e-9)
+
+
+@pytest.mark.parametrize("gamma", [0.5, -0.5, 0.3j, 0.1 - 0.2j])
+def test_reflection_of_a_known_port(gamma):
+    time = uneven_time()
+    source, port = port_wave(time, gamma)
+    measured = reflection(time, port, source, 60e9, START, STOP)
+    assert abs(measured - gamma) < 2e-3
+    assert return_loss_db(measured) == pytest.approx(-20 * math.log10(abs(gamma)), abs=0.05)
+
+
+def test_matched_port_has_no_reflection_and_open_port_reflects_fully():
+    time = uneven_time()
+    source, port = port_wave(time, 0.0)
+    assert abs(reflection(time, port, source, 60e9, START, STOP)) < 1e-3
+    assert reflection(time, source, source, 60e9, START, STOP) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_touchstone_is_read_back(tmp_path):
+    import skrf
+
+    write_touchstone(tmp_path / "port.s1p", [61e9, 60e9], [0.1 + 0.2j, -0.3 + 0j], comments=["made by a test"])
+    network = skrf.Network(str(tmp_path / "port.s1p"))
+    assert list(network.f) == [60e9, 61e9]
+    assert network.s[0, 0, 0] == pytest.approx(-0.3 + 0j)
+    assert network.s[1, 0, 0] == pytest.approx(0.1 + 0.2j)
+
+
+def test_chip_post_prints_supply_harmonic_and_return_loss(tmp_path, monkeypatch, capsys):
+    time = uneven_time()
+    differential = 0.02 * np.sin(2 * math.pi * 1e9 * time)
+    source, port = port_wave(time, 0.25)  # 12.04 dB of return loss
+    rf = port + 0.002 * np.sin(2 * math.pi * 118e9 * time)  # 2 mV peak on 50 ohm is -43.98 dBm
+    supply = -0.016 + 0.004 * np.sin(2 * math.pi * 59e9 * time)
+    write_wave(tmp_path / "chip.dat", time, {"v(ifp)": 0.6 + differential / 2, "v(ifn)": 0.6 - differential / 2,
+                                             "v(rf)": rf, "v(rfsource)": source, "i(vdd)": supply})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chip_post.main(["--start", "850e-9", "--stop", "855e-9", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 0
+    figures = chip_figures(capsys)
+    # Linear interpolation between steps of up to 0.6 ps loses about 0.07 dB at 118 GHz
+    assert figures["lo2_rf_dbm"] == pytest.approx(-43.98, abs=0.12)
+    assert figures["supply_ma"] == pytest.approx(16.0, abs=0.01)
+    assert figures["rf_return_loss_db"] == pytest.approx(12.04, abs=0.05)
+    assert figures["if_dbm"] == pytest.approx(-26.99, abs=0.02)
+    assert (tmp_path / "rf_port.s1p").read_text().count("# GHz S RI R 50") == 1
+
+
+def test_chip_post_harmonic_scales_with_its_tone(tmp_path, monkeypatch, capsys):
+    time = uneven_time()
+    differential = 0.02 * np.sin(2 * math.pi * 1e9 * time)
+    for peak, expected in ((0.002, -43.98), (0.004, -43.98 + 6.02)):
+        rf = 0.01 * np.sin(2 * math.pi * 60e9 * time) + peak * np.cos(2 * math.pi * 118e9 * time)
+        write_wave(tmp_path / "chip.dat", time, {"v(ifp)": 0.6 + differential / 2, "v(ifn)": 0.6 - differential / 2, "v(rf)": rf})
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        assert chip_post.main(["--start", "850e-9", "--stop", "855e-9", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 0
+        figures = chip_figures(capsys)
+        assert figures["lo2_rf_dbm"] == pytest.approx(expected, abs=0.12)
+        assert "supply_ma" not in figures and "rf_return_loss_db" not in figures
+
+
+def test_chip_post_fails_on_garbled_supply(tmp_path, monkeypatch):
+    time = uneven_time()
+    write_wave(tmp_path / "chip.dat", time, {"v(ifp)": np.sin(2 * math.pi * 1e9 * time), "v(ifn)": 0 * time, "v(rf)": 0 * time, "i(vdd)": 0 * time})
+    lines = (tmp_path / "chip.dat").read_text().splitlines()
+    lines[100] = lines[100].rsplit(" ", 1)[0] + " 1.6e-0x"
+    (tmp_path / "chip.dat").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chip_post.main(["--start", "850e-9", "--stop", "855e-9", "--rf-dbm", "-30", "--lo-dbm", "0"]) == 1
+
+
+def test_ifbw_post_prints_each_tone_gain_and_writes_reflection(tmp_path, monkeypatch, capsys):
+    time = uneven_time(start=846e-9, stop=855e-9)
+    differential = 0.01 * np.sin(2 * math.pi * 1e9 * time) + 0.005 * np.sin(2 * math.pi * 2e9 * time)
+    source_60, port_60 = port_wave(time, 0.2, frequency=60e9)
+    source_61, port_61 = port_wave(time, -0.4j, frequency=61e9)
+    write_wave(tmp_path / "ifbw.dat", time, {"v(ifp)": differential / 2, "v(ifn)": -differential / 2,
+                                             "v(rf)": port_60 + port_61, "v(rfsource)": source_60 + source_61})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert ifbw_post.main(["--start", "851e-9", "--stop", "855e-9", "--tones-ghz", "1,2,3", "--reference-ghz", "1",
+                           "--rf-dbm", "-40", "--touchstone", "port.s1p"]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("IF tone")]
+    # 10 mV peak differential into 100 ohm is -33.01 dBm, so 6.99 dB above -40 dBm
+    assert lines[0].endswith("gain 6.990 dB")
+    assert lines[1].endswith("gain 0.969 dB")
+    rows = [line.split() for line in (tmp_path / "port.s1p").read_text().splitlines() if line[0].isdigit()]
+    assert [row[0] for row in rows] == ["60", "61", "62"]
+    assert complex(float(rows[0][1]), float(rows[0][2])) == pytest.approx(0.2, abs=2e-3)
+    assert complex(float(rows[1][1]), float(rows[1][2])) == pytest.approx(-0.4j, abs=2e-3)
+
+
+def test_ifbw_post_reflection_needs_the_source(tmp_path, monkeypatch):
+    time = uneven_time(start=846e-9, stop=855e-9)
+    differential = 0.01 * np.sin(2 * math.pi * 1e9 * time) + 0.002 * np.sin(2 * math.pi * 3e9 * time)
+    write_wave(tmp_path / "ifbw.dat", time, {"v(ifp)": differential / 2, "v(ifn)": -differential / 2, "v(rf)": 0 * time})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert ifbw_post.main(["--start", "851e-9", "--stop", "855e-9", "--tones-ghz", "1,3", "--touchstone", "port.s1p"]) == 1
+    assert not (tmp_path / "port.s1p").exists()

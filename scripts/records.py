@@ -1,0 +1,233 @@
+import argparse
+import csv
+import io
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+RUN_NAME = re.compile(r"^(?P<corner>[a-z_]+?)(?:_sample_(?P<sample>\d+))?(?:_(?P<name>[a-z]+)_(?P<value>[-+0-9.e]+))?$")
+TONE_LINE = re.compile(r"^IF tone at (?P<ghz>[0-9.]+) GHz: (?P<dbm>[-+0-9.e]+) dBm, gain (?P<gain>[-+0-9.e]+) dB$")
+SERIES_LINE = re.compile(r"^IF power from (?P<ns>[-+0-9.e]+) ns: (?P<dbm>[-+0-9.e]+) dBm$")
+DAC_LINE = re.compile(r"^DAC code (?P<code>\d+): vg (?P<vg>\S+) V, replica gate (?P<gate>\S+) V, replica minus reference (?P<margin>\S+) mV$")
+
+
+class RecordError(ValueError):
+    pass
+
+
+# RUNS OF ONE BENCH
+
+def netlist_kind(out):
+    """How the drawn core was simulated in a signoff output folder."""
+    netlists = Path(out) / "netlists"
+    if (netlists / "vmix_core.spice").is_file():
+        return "extracted vmix_core, other blocks as schematics"
+    if (netlists / "vmix_core.schematic.spice").is_file():
+        return "schematics only"
+    raise RecordError(f"{netlists}: no netlist of vmix_core, so the run can't be told schematic or extracted")
+
+
+def read_figures(lines):
+    """Figures printed as 'name = number', the last value of a name winning as in signoff."""
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def run_lines(folder):
+    lines = []
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if path.is_file():
+            lines += path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise RecordError(f"{folder}: no run.log or post.log")
+    return lines
+
+
+def bench_runs(out, bench, corners=CORNERS):
+    """Every run folder of a bench, keyed by (corner, sample, swept value), with its log lines."""
+    folder = Path(out) / "spec" / bench
+    if not folder.is_dir():
+        raise RecordError(f"{folder}: no runs of bench {bench}")
+    runs = {}
+    for path in sorted(folder.iterdir()):
+        match = RUN_NAME.match(path.name)
+        if not path.is_dir() or not match or match["corner"] not in corners:
+            continue
+        sample = int(match["sample"]) if match["sample"] else 0
+        value = float(match["value"]) if match["value"] else None
+        runs[(match["corner"], sample, value)] = run_lines(path)
+    missing = [corner for corner in corners if not any(key[0] == corner for key in runs)]
+    if missing:
+        raise RecordError(f"{folder}: no run at {', '.join(missing)}")
+    return runs
+
+
+def need(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RecordError(f"{where}: {', '.join(missing)} not printed")
+    return [figures[name] for name in names]
+
+
+def where(corner, sample=0, value=None):
+    text = corner + (f" sample {sample}" if sample else "")
+    return text + (f" at {value:g}" if value is not None else "")
+
+
+# RECORDS
+
+def gain_code(out, codes):
+    rows = []
+    runs = bench_runs(out, "gaincode")
+    for corner in CORNERS:
+        for code in codes:
+            key = (corner, 0, float(code))
+            if key not in runs:
+                raise RecordError(f"gaincode: no run at {corner} with code {code}")
+            figures = read_figures(runs[key])
+            forced, gain, settle, vg, drift = need(figures, ["code", "gain_db", "if_settle_db", "vg_v", "vg_drift_mv"], where(*key))
+            if forced != code:
+                raise RecordError(f"gaincode: {where(*key)} put code {forced:g} on the DAC")
+            rows.append([corner, code, gain, vg, settle, before_window_trend(runs[key], where(*key)), drift])
+    return ["corner", "code", "gain_db", "vg_v", "if_settle_db", "trend_before_window_db", "vg_drift_mv"], rows
+
+
+def before_window_trend(lines, place):
+    """IF power of the last 1 ns before the window less the one before it.
+
+    Both lie before the window's fine step grid, so unlike if_settle_db the difference holds no change of step size.
+    """
+    series = sorted((float(match["ns"]), float(match["dbm"])) for match in map(SERIES_LINE.match, lines) if match)
+    if len(series) < 3:
+        raise RecordError(f"{place}: {len(series)} IF power windows printed, at least 3 needed")
+    return series[-2][1] - series[-3][1]
+
+
+def chip(out):
+    names = ["code", "gain_db", "lo_rf_isolation_db", "lo2_rf_dbm", "lo_if_dbm", "supply_ma", "power_mw", "rf_return_loss_db"]
+    runs = bench_runs(out, "chip")
+    rows = []
+    for corner in CORNERS:
+        key = (corner, 0, None)
+        if key not in runs:
+            raise RecordError(f"chip: no run at {corner} without mismatch")
+        rows.append([corner, *need(read_figures(runs[key]), names, where(*key))])
+    return ["corner", *names], rows
+
+
+def trim(out, samples):
+    names = ["code", "replica_error_pct", "range_err", "wrong_decisions_10mv"]
+    runs = bench_runs(out, "trim")
+    rows = []
+    for corner in CORNERS:
+        for sample in range(1, samples + 1):
+            key = (corner, sample, None)
+            if key not in runs:
+                raise RecordError(f"trim: no run at {where(*key)}")
+            rows.append([corner, sample, *need(read_figures(runs[key]), names, where(*key))])
+    return ["corner", "sample", *names], rows
+
+
+def dac_transfer(out):
+    runs = bench_runs(out, "dactransfer")
+    rows = []
+    for corner in CORNERS:
+        key = (corner, 0, None)
+        if key not in runs:
+            raise RecordError(f"dactransfer: no run at {corner}")
+        found = {}
+        for line in runs[key]:
+            match = DAC_LINE.match(line.strip())
+            if match:
+                found[int(match["code"])] = [float(match["vg"]), float(match["gate"]), float(match["margin"])]
+        if sorted(found) != list(range(32)):
+            raise RecordError(f"dactransfer: {corner} printed codes {sorted(found)}, not 0 to 31")
+        rows += [[corner, code, *found[code]] for code in range(32)]
+    return ["corner", "code", "vg_v", "replica_gate_v", "replica_minus_reference_mv"], rows
+
+
+def if_response(out):
+    runs = bench_runs(out, "ifbw")
+    rows = []
+    for corner in CORNERS:
+        key = (corner, 0, None)
+        if key not in runs:
+            raise RecordError(f"ifbw: no run at {corner}")
+        tones = [TONE_LINE.match(line.strip()) for line in runs[key]]
+        tones = [match for match in tones if match]
+        if len(tones) < 2:
+            raise RecordError(f"ifbw: {corner} printed {len(tones)} tones with their gain")
+        (width,) = need(read_figures(runs[key]), ["bw_ghz"], where(*key))
+        rows += [[corner, float(match["ghz"]), float(match["dbm"]), float(match["gain"]), width] for match in tones]
+    return ["corner", "if_ghz", "if_dbm", "gain_db", "bw_ghz"], rows
+
+
+# OUTPUT
+
+def csv_text(header, rows, first_line):
+    stream = io.StringIO()
+    stream.write(f"# {first_line}\n")
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(header)
+    for row in rows:
+        writer.writerow([f"{value:.6g}" if isinstance(value, float) else value for value in row])
+    return stream.getvalue()
+
+
+def copy_touchstone(out, bench, first_line, pattern, folder):
+    """Copy each corner's rf_port.s1p, with the record's own first comment line."""
+    written = []
+    for corner in CORNERS:
+        source = Path(out) / "spec" / bench / corner / "rf_port.s1p"
+        if not source.is_file():
+            raise RecordError(f"{source}: no Touchstone file")
+        target = Path(folder) / pattern.format(corner=corner)
+        target.write_text(f"! {first_line}\n" + source.read_text())
+        written.append(target)
+    return written
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="CSV records of the datasheet from a signoff sim output folder")
+    parser.add_argument("record", choices=["gain-code", "chip", "trim", "dac-transfer", "if-response"])
+    parser.add_argument("out", help="output folder of signoff sim (its --out)")
+    parser.add_argument("--target", required=True, help="make target named on the first line")
+    parser.add_argument("--output", required=True, help="CSV file to write")
+    parser.add_argument("--codes", default="0,4,8,12,16,20,24,28,31")
+    parser.add_argument("--samples", type=int, default=10)
+    parser.add_argument("--touchstone", help="write each corner's rf_port.s1p beside the CSV under this name, with {corner}")
+    options = parser.parse_args(arguments)
+
+    try:
+        kind = netlist_kind(options.out)
+        if options.record == "gain-code":
+            header, rows = gain_code(options.out, [int(word) for word in options.codes.split(",")])
+        elif options.record == "chip":
+            header, rows = chip(options.out)
+        elif options.record == "trim":
+            header, rows = trim(options.out, options.samples)
+        elif options.record == "dac-transfer":
+            header, rows = dac_transfer(options.out)
+        else:
+            header, rows = if_response(options.out)
+        first_line = f"written by make {options.target} (scripts/records.py {options.record}), {kind}"
+        text = csv_text(header, rows, first_line)
+        if options.touchstone:
+            bench = "chip" if options.record == "chip" else "ifbw"
+            copy_touchstone(options.out, bench, first_line, options.touchstone, Path(options.output).parent)
+    except (RecordError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    Path(options.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

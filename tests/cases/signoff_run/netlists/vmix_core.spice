@@ -1,0 +1,3 @@
+* vmix_core, extracted
+.subckt vmix_core rf
+.ends

@@ -1,0 +1,158 @@
+import csv
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import records  # noqa: E402
+from records import RecordError, read_figures  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+def signoff_out(tmp_path, bench, runs, extracted=True):
+    """A signoff sim output folder: run folder name to (run.log text, post.log text)."""
+    (tmp_path / "netlists").mkdir(parents=True, exist_ok=True)
+    (tmp_path / "netlists" / ("vmix_core.spice" if extracted else "vmix_core.schematic.spice")).write_text("* core\n")
+    for name, (run_log, post_log) in runs.items():
+        folder = tmp_path / "spec" / bench / name
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(run_log)
+        if post_log is not None:
+            (folder / "post.log").write_text(post_log)
+    return tmp_path
+
+
+def record_rows(path):
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# written by make ")
+    return list(csv.DictReader(lines[1:]))
+
+
+def test_figures_are_read_as_signoff_prints_them():
+    lines = ["supply_current      =  -1.613400e-02 from=  1.2e-06 to=  1.209e-06", "code = 12", "IF power from 1208.000 ns: -28.4 dBm",
+             "strobe 1 at 391 ns: code 16, replica minus reference 3 mV, answer 1", "code = 13", "gain_db = 1.5771"]
+    assert read_figures(lines) == {"supply_current": -1.6134e-2, "code": 13.0, "gain_db": 1.5771}
+
+
+def gaincode_runs(gains, codes=(0, 31), drop=None):
+    runs = {}
+    for corner in CORNERS:
+        for code in codes:
+            if (corner, code) == drop:
+                continue
+            series = "".join(f"IF power from {1204 + k}.000 ns: {-28.7 + 0.01 * k + (0.2 if k == 4 else 0):.4f} dBm\n" for k in range(5))
+            runs[f"{corner}_code_{code}.0"] = (f"code = {code}\nvg_v = 0.6\nvg_drift_mv = 0\n",
+                                              series + f"gain_db = {gains[corner] + 0.1 * code}\nif_settle_db = 0.2\n")
+    return runs
+
+
+def test_gain_code_record(tmp_path):
+    out = signoff_out(tmp_path / "out", "gaincode", gaincode_runs({"tt": 1.5, "slow_cold": 1.8, "fast_hot": 0.7}))
+    target = tmp_path / "gain_code.csv"
+    assert records.main(["gain-code", str(out), "--codes", "0,31", "--target", "record-gain-code", "--output", str(target)]) == 0
+    rows = record_rows(target)
+    assert "make record-gain-code" in target.read_text().splitlines()[0]
+    assert "extracted vmix_core" in target.read_text().splitlines()[0]
+    assert [(row["corner"], row["code"]) for row in rows] == [(corner, code) for corner in CORNERS for code in ("0", "31")]
+    assert float(rows[1]["gain_db"]) == pytest.approx(1.5 + 3.1)
+    assert float(rows[4]["gain_db"]) == pytest.approx(0.7)
+    assert float(rows[0]["trend_before_window_db"]) == pytest.approx(0.01, abs=1e-6)
+
+
+def test_gain_code_record_with_a_run_missing_fails(tmp_path):
+    out = signoff_out(tmp_path / "out", "gaincode", gaincode_runs({"tt": 1.5, "slow_cold": 1.8, "fast_hot": 0.7}, drop=("slow_cold", 31)))
+    target = tmp_path / "gain_code.csv"
+    assert records.main(["gain-code", str(out), "--codes", "0,31", "--target", "record-gain-code", "--output", str(target)]) == 1
+    assert not target.exists()
+
+
+def test_gain_code_record_checks_the_forced_code(tmp_path):
+    runs = gaincode_runs({"tt": 1.5, "slow_cold": 1.8, "fast_hot": 0.7})
+    run_log, post_log = runs["fast_hot_code_31.0"]
+    runs["fast_hot_code_31.0"] = (run_log.replace("code = 31", "code = 30"), post_log)
+    out = signoff_out(tmp_path / "out", "gaincode", runs)
+    with pytest.raises(RecordError, match="put code 30"):
+        records.gain_code(out, [0, 31])
+
+
+def chip_runs(corners=CORNERS):
+    runs = {}
+    for index, corner in enumerate(corners):
+        runs[corner] = (f"code = {10 + index}\npower_mw = {19 + index}\n",
+                        f"gain_db = {1.5 - index}\nlo_rf_isolation_db = 50\nlo_if_dbm = -42\nlo2_rf_dbm = -24\n"
+                        f"supply_ma = {16 + index}\nrf_return_loss_db = 3.2\n")
+    runs["tt_sample_1"] = ("code = 99\n", "gain_db = 9\n")
+    return runs
+
+
+def test_chip_record_and_touchstone(tmp_path):
+    out = signoff_out(tmp_path / "out", "chip", chip_runs())
+    for corner in CORNERS:
+        (out / "spec" / "chip" / corner / "rf_port.s1p").write_text("! from a test\n# GHz S RI R 50\n60 -0.3 -0.6\n")
+    target = tmp_path / "records" / "chip_figures.csv"
+    target.parent.mkdir()
+    assert records.main(["chip", str(out), "--target", "record-chip", "--output", str(target), "--touchstone", "port_{corner}.s1p"]) == 0
+    rows = record_rows(target)
+    assert [row["code"] for row in rows] == ["10", "11", "12"]
+    assert [float(row["supply_ma"]) for row in rows] == [16, 17, 18]
+    touchstone = (target.parent / "port_slow_cold.s1p").read_text().splitlines()
+    assert touchstone[0].startswith("! written by make record-chip") and touchstone[-1] == "60 -0.3 -0.6"
+
+
+def test_chip_record_without_a_figure_fails(tmp_path):
+    runs = chip_runs()
+    runs["fast_hot"] = (runs["fast_hot"][0], runs["fast_hot"][1].replace("lo2_rf_dbm = -24\n", ""))
+    out = signoff_out(tmp_path / "out", "chip", runs)
+    with pytest.raises(RecordError, match="lo2_rf_dbm not printed"):
+        records.chip(out)
+
+
+def test_chip_record_without_a_corner_fails(tmp_path):
+    out = signoff_out(tmp_path / "out", "chip", chip_runs(("tt", "fast_hot")))
+    with pytest.raises(RecordError, match="no run at slow_cold"):
+        records.chip(out)
+
+
+def test_trim_record_keeps_every_sample(tmp_path):
+    runs = {f"{corner}_sample_{sample}": (f"code = {sample}\nreplica_error_pct = {sample - 5.5}\nrange_err = {int(sample == 2)}\nwrong_decisions_10mv = 0\n", None)
+            for corner in CORNERS for sample in (1, 2)}
+    out = signoff_out(tmp_path / "out", "trim", runs)
+    header, rows = records.trim(out, 2)
+    assert header == ["corner", "sample", "code", "replica_error_pct", "range_err", "wrong_decisions_10mv"]
+    assert rows[0] == ["tt", 1, 1.0, -4.5, 0.0, 0.0]
+    assert rows[-1] == ["fast_hot", 2, 2.0, -3.5, 1.0, 0.0]
+    with pytest.raises(RecordError, match="sample 3"):
+        records.trim(out, 3)
+
+
+def test_dac_transfer_needs_all_32_codes(tmp_path):
+    lines = "".join(f"DAC code {code}: vg {0.55 + 0.007 * code:e} V, replica gate {0.72 + 0.007 * code:e} V, replica minus reference {30 - 2 * code:e} mV\n"
+                    for code in range(32))
+    out = signoff_out(tmp_path / "out", "dactransfer", {corner: (lines, None) for corner in CORNERS})
+    header, rows = records.dac_transfer(out)
+    assert len(rows) == 96
+    assert rows[31][0] == "tt"
+    assert rows[31][1:] == pytest.approx([31, 0.767, 0.937, -32.0])
+    short = signoff_out(tmp_path / "short", "dactransfer", {corner: (lines.replace("DAC code 17:", "DAC code x:"), None) for corner in CORNERS})
+    with pytest.raises(RecordError, match="not 0 to 31"):
+        records.dac_transfer(short)
+
+
+def test_if_response_record(tmp_path):
+    post = "IF tone at 0.5 GHz: -38.100 dBm, gain 1.900 dB\nIF tone at 4 GHz: -42.000 dBm, gain -2.000 dB\nbw_ghz = 3.1\n"
+    out = signoff_out(tmp_path / "out", "ifbw", {corner: ("done = 1\n", post) for corner in CORNERS})
+    header, rows = records.if_response(out)
+    assert rows[:2] == [["tt", 0.5, -38.1, 1.9, 3.1], ["tt", 4.0, -42.0, -2.0, 3.1]]
+    bare = signoff_out(tmp_path / "bare", "ifbw", {corner: ("done = 1\n", "IF tone at 0.5 GHz: -38.100 dBm\nbw_ghz = 3.1\n") for corner in CORNERS})
+    with pytest.raises(RecordError, match="tones with their gain"):
+        records.if_response(bare)
+
+
+def test_run_without_netlist_fails(tmp_path):
+    out = signoff_out(tmp_path / "out", "chip", chip_runs())
+    (out / "netlists" / "vmix_core.spice").unlink()
+    assert records.main(["chip", str(out), "--target", "record-chip", "--output", str(tmp_path / "chip.csv")]) == 1
