@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -119,6 +120,7 @@ def plot_if_response(records, output):
                   label=f"{corner}, -3 dB at {width:.2f} GHz")
     axes.set_xscale("log")
     axes.set_xticks([0.5, 1, 2, 4, 8], ["0.5", "1", "2", "4", "8"])
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.axvline(2, color="grey", linewidth=0.8, linestyle="--")
     axes.legend(fontsize=7)
     save(figure, output / "gain_vs_if_frequency.png")
@@ -131,9 +133,9 @@ def plot_gain_code(records, output):
         axes.plot(code, gain, "o-", color=COLOURS.get(corner), linewidth=1.2, markersize=3, label=corner)
     trimmed = records / "chip_figures.csv"
     if trimmed.is_file():
-        for row in read_record(trimmed, ["corner", "code", "gain_db"]):
+        for index, row in enumerate(read_record(trimmed, ["corner", "code", "gain_db"])):
             axes.plot([row["code"]], [row["gain_db"]], "*", color=COLOURS.get(row["corner"]), markersize=9,
-                      markeredgecolor="black", markeredgewidth=0.5)
+                      markeredgecolor="black", markeredgewidth=0.5, label=None if index else "code of the search")
     axes.set_xticks(range(0, 32, 4))
     axes.legend(fontsize=7)
     save(figure, output / "gain_vs_trim_code.png")
@@ -152,6 +154,8 @@ def plot_replica_error(records, output):
             axes.plot([position + offset], [row["replica_error_pct"]], marker, color=COLOURS.get(corner), markersize=4)
     for limit in (-20, 20):
         axes.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
+    axes.plot([], [], "x", color="black", markersize=4, label="RANGE_ERR asserted")
+    axes.legend(fontsize=7, loc="upper right")
     axes.set_xticks(range(len(corners)), corners)
     axes.set_ylim(-25, 25)
     save(figure, output / "replica_error_samples.png")
@@ -190,7 +194,8 @@ def plot_return_loss(records, output):
         frequency, loss = read_touchstone(records / f"rf_port_sweep_{corner}.s1p")
         axes.plot(frequency, loss, "o-", color=COLOURS[corner], linewidth=1.2, markersize=3, label=f"{corner}, -40 dBm tones")
         frequency, loss = read_touchstone(records / f"rf_port_{corner}.s1p")
-        axes.plot(frequency, loss, "*", color=COLOURS[corner], markersize=9, markeredgecolor="black", markeredgewidth=0.5)
+        axes.plot(frequency, loss, "*", color=COLOURS[corner], markersize=9, markeredgecolor="black", markeredgewidth=0.5,
+                  label="-30 dBm, chip" if corner == CORNERS[0] else None)
     axes.set_ylim(bottom=0)
     axes.legend(fontsize=7)
     save(figure, output / "rf_return_loss.png")
