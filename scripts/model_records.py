@@ -62,13 +62,14 @@ def main(arguments=None):
     parser.add_argument("record", choices=["compression", "ifgain"])
     parser.add_argument("--runs", required=True, help="signoff output folder of the model bench at every corner")
     parser.add_argument("--out", required=True, help="CSV file to write")
+    parser.add_argument("--work", help="folder for the model runs (default: a folder beside --runs)")
     parser.add_argument("--levels", default="-40:10:0.5", help="first:last:step of the RF sweep, dBm")
     parser.add_argument("--if-ghz", default="0.5,0.75,1,1.5,2,2.5,3,4,5,6,8")
     parser.add_argument("--rf-dbm", type=float, default=-30.0)
     options = parser.parse_args(arguments)
 
     out = Path(options.out)
-    work = out.parent / f"{out.stem}_runs"
+    work = Path(options.work) if options.work else Path(options.runs).parent / f"{out.stem}_runs"
     try:
         work.mkdir(parents=True, exist_ok=True)
         fits = fitted_parameters(Path(options.runs))
