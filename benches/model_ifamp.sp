@@ -35,11 +35,10 @@ RIFSTEP ifstep 0 1meg
 .control
 * SMALL SIGNAL
 ac dec 20 100e6 20e9
-let srcgain = db((v(outp)-v(outn))/(v(srcp)-v(srcn)))
 let pingain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
 foreach f 0.1e9 0.25e9 0.5e9 0.75e9 1e9 1.5e9 2e9 3e9 4e9 5e9 6e9 8e9
-  meas ac point find srcgain at=$f > /dev/null
-  echo "ac response $f $&point dB"
+  meas ac point find pingain at=$f > /dev/null
+  echo "ac pin response $f $&point dB"
 end
 meas ac pin_1g find pingain at=1e9 > /dev/null
 echo "ac pin gain $&pin_1g dB"

@@ -23,8 +23,8 @@ module vmix(rf, lo, ifp, ifn);
     (* type="instance" *) parameter real knee_if = 2 from (0:inf);           // Rapp smoothness of the IF amplifier
 
     // IF ROLL-OFF
-    (* type="instance" *) parameter real pole_drain = 10e9 from (0:inf);     // Hz
-    (* type="instance" *) parameter real pole_out = 10e9 from (0:inf);       // Hz
+    (* type="instance" *) parameter real pole_drain = 10e9 from (0:inf);     // mixer roll-off at the amplifier pins, Hz
+    (* type="instance" *) parameter real pole_out = 10e9 from (0:inf);       // IF amplifier roll-off from its pins, Hz
 
     // ISOLATION
     (* type="instance" *) parameter real lo_rf_isolation = 50;               // LO available power over LO power leaving the RF port, dB

@@ -12,7 +12,7 @@ import numpy as np
 
 import model_fit
 from noise_bench import code_bits, run_ngspice, search_code, write_deck
-from vmix_measure import MeasureError, dbm, if_power_dbm, isolation_db, read_wrdata, tone
+from vmix_measure import MeasureError, bandwidth, dbm, if_power_dbm, isolation_db, read_wrdata, tone
 
 RF_HZ = 60e9
 LO_HZ = 59e9
@@ -21,9 +21,11 @@ SOURCE_OHMS = 50.0
 LOAD_OHMS = 100.0
 LO_PEAK = math.sqrt(2 * SOURCE_OHMS * 1e-3)        # 0 dBm into a matched 50 ohm port
 STOP_MARGIN = 10e-12                               # runs stop past the last window, which a rounded stop time would clip
+TONE_IF_HZ = (0.5e9, 1e9, 2e9, 3e9, 4e9, 5e9)
+TONE_DBM = -40.0
 
 IMPEDANCE_LINE = re.compile(r"^frozen phase (\d+) impedance (\S+) (\S+) ohm\s*$", re.MULTILINE)
-RESPONSE_LINE = re.compile(r"^ac response (\S+) (\S+) dB\s*$", re.MULTILINE)
+RESPONSE_LINE = re.compile(r"^ac pin response (\S+) (\S+) dB\s*$", re.MULTILINE)
 PIN_GAIN_LINE = re.compile(r"^ac pin gain (\S+) dB\s*$", re.MULTILINE)
 PIN_GAIN_200_LINE = re.compile(r"^ac pin gain 200 ohm (\S+) dB\s*$", re.MULTILINE)
 
@@ -102,7 +104,7 @@ def source_network(impedance, frequency=IF_HZ):
 # SMALL-SIGNAL IF AMPLIFIER
 
 def ac_results(text):
-    """IF response from the source EMF (frequency, dB), pin gain into 100 ohm and into 200 ohm."""
+    """IF response from the amplifier's pins (frequency, dB), pin gain into 100 ohm and into 200 ohm."""
     try:
         response = sorted((float(match[1]), float(match[2])) for match in RESPONSE_LINE.finditer(text))
         pin = [float(match[1]) for match in PIN_GAIN_LINE.finditer(text)]
@@ -175,6 +177,46 @@ def run_chain(bench, code, levels, first, dwell, window):
     return rows, summary
 
 
+def tone_sources(frequencies, level_dbm, node="rfsource"):
+    """Sine sources in series from node to ground, one a tone at the given available power each."""
+    lines, top = [], node
+    for index, frequency in enumerate(frequencies, start=1):
+        bottom = "0" if index == len(frequencies) else f"tone{index}"
+        lines.append(f"VT{index} {top} {bottom} SIN(0 {emf_peak(level_dbm):.6e} {frequency:.9e} 0)")
+        top = bottom
+    return lines
+
+
+def run_tones(bench, code, if_frequencies, level_dbm, settle, window):
+    """Weak RF tones at LO + each IF: the mixer's response at the amplifier pins and the chain's at the load.
+
+    Each row holds the response in the window after `settle` and in the window just before it.
+    """
+    extra = [code_bits(code), f".param t_tones_stop={settle + window + STOP_MARGIN:.9e}", ".csparam t_tones_stop={t_tones_stop}",
+             *tone_sources([LO_HZ + frequency for frequency in if_frequencies], level_dbm)]
+    bench.run("benches/model_tones.sp", "tones", extra)
+    wave = read_wrdata(bench.folder / "tones.dat", ["v(ifp)", "v(ifn)", "v(d1)", "v(d2)"])
+    port_peak = emf_peak(level_dbm) / 2
+    rows = []
+    for frequency in if_frequencies:
+        row = {"if_hz": frequency}
+        for key, span in (("", (settle, settle + window)), ("early_", (settle - window, settle))):
+            drain = window_peak(wave, "v(d1)", "v(d2)", frequency, span)
+            row[key + "mixer_db"] = 20 * math.log10(drain / port_peak)
+            row[key + "chain_db"] = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], frequency, *span, LOAD_OHMS) - level_dbm
+        rows.append(row)
+    return rows
+
+
+def relative_db(frequencies, responses, reference_hz=IF_HZ):
+    """A response less its value at the reference frequency."""
+    frequencies, responses = np.asarray(frequencies, dtype=float), np.asarray(responses, dtype=float)
+    at_reference = np.isclose(frequencies, reference_hz, rtol=1e-9, atol=0.0)
+    if not np.any(at_reference):
+        raise MeasureError(f"no response at {reference_hz:g} Hz to refer to")
+    return responses - responses[at_reference][0]
+
+
 def run_ifamp(bench, network, amplitudes, first, dwell, window):
     points, windows = staircase(amplitudes, first, dwell, window)
     extra = [f".param t_ifamp_stop={windows[-1][1] + STOP_MARGIN:.9e}", ".csparam t_ifamp_stop={t_ifamp_stop}", pwl_line("VIFSTEP", "ifstep", points), *network]
@@ -221,6 +263,11 @@ def run_model(bench, params, levels, first=1.5e-9, dwell=1.5e-9, window=1e-9, rf
             row["lo_rf_isolation_db"] = isolation_db(wave["time"], wave["v(rf)"], LO_HZ, *span, 0.0)
         rows.append(row)
     return rows
+
+
+def whole_window(if_hz, least=1e-9):
+    """Shortest window of whole IF periods that is at least `least` long."""
+    return math.ceil(least * if_hz - 1e-9) / if_hz
 
 
 def level_gain(rows, level):
@@ -279,6 +326,11 @@ def main(arguments=None):
         write_csv(folder / "chain_levels.csv", chain)
         chain_gain = level_gain(chain, options.rf_dbm)
 
+        # MIXER RESPONSE OVER THE IF BAND
+        # A separate run, so the weak tones never share a window with the -30 dBm chain run
+        tones = run_tones(bench, code, TONE_IF_HZ, TONE_DBM, 3e-9, 2e-9)
+        write_csv(folder / "tone_response.csv", tones)
+
         # DRAIN SOURCE IMPEDANCE
         text = bench.run("benches/model_zsource.sp", "zsource", [code_bits(code), f".param lo_peak={summary['gate_peak_v']:.6g}"])
         drain_z = source_impedance(text)
@@ -294,13 +346,26 @@ def main(arguments=None):
         open_scale = (LOAD_OHMS + r_out) / LOAD_OHMS
         amplifier = model_fit.fit_compression([row["input_peak_v"] for row in amplifier_rows],
                                               [open_scale * row["output_peak_v"] for row in amplifier_rows])
-        pole_drain, pole_out, pole_error = model_fit.fit_poles(frequencies, response, IF_HZ)
+        tone_hz = [row["if_hz"] for row in tones]
+        pole_drain, drain_pole_error = model_fit.fit_pole(tone_hz, [row["mixer_db"] for row in tones], IF_HZ)
+        in_band = frequencies <= max(tone_hz) * (1 + 1e-9)
+        pole_out, out_pole_error = model_fit.fit_pole(frequencies[in_band], response[in_band], IF_HZ)
         params = {"r_rf": SOURCE_OHMS, "r_lo": SOURCE_OHMS, "lo_peak": LO_PEAK}
         params.update(model_fit.model_parameters(mixer, amplifier, pole_drain, pole_out, r_out, summary["lo_rf_isolation_db"], IF_HZ))
         (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
 
         # MODEL RUNS
         compile_model(root, folder)
+        for row in tones:
+            window = whole_window(row["if_hz"])
+            row["model_db"] = run_model(bench, params, [TONE_DBM], first=window + 1e-9, dwell=window + 1e-9, window=window,
+                                        rf_hz=LO_HZ + row["if_hz"], name="tone_model", isolation=False)[0]["gain_db"]
+        chain_relative = relative_db(tone_hz, [row["chain_db"] for row in tones])
+        model_relative = relative_db(tone_hz, [row["model_db"] for row in tones])
+        chain_bw = bandwidth(tone_hz, chain_relative, IF_HZ)
+        model_bw = bandwidth(tone_hz, model_relative, IF_HZ)
+        checked = np.asarray(tone_hz) <= 4e9 * (1 + 1e-9)
+        response_error = float(np.max(np.abs(model_relative - chain_relative)[checked]))
         first, last, step = (float(word) for word in options.model_levels.split(":"))
         model_levels = list(np.round(np.arange(first, last + step / 2, step), 6))
         if options.rf_dbm not in model_levels:
@@ -335,8 +400,13 @@ def main(arguments=None):
     print(f"ifamp_fit_error_db = {amplifier['rms_error_db']:.4f}")
     print(f"ifamp_rout_ohm = {r_out:.2f}")
     print(f"pole_drain_ghz = {pole_drain / 1e9:.3f}")
+    print(f"pole_drain_fit_error_db = {drain_pole_error:.4f}")
     print(f"pole_out_ghz = {pole_out / 1e9:.3f}")
-    print(f"pole_fit_error_db = {pole_error:.4f}")
+    print(f"pole_out_fit_error_db = {out_pole_error:.4f}")
+    for row, chain_db, model_db in zip(tones, chain_relative, model_relative):
+        print(f"tone at {row['if_hz'] / 1e9:g} GHz: mixer {row['mixer_db']:.3f} dB (earlier window {row['early_mixer_db']:.3f}), "
+              f"chain {row['chain_db']:.3f} dB (earlier window {row['early_chain_db']:.3f}), "
+              f"chain {chain_db:+.3f} dB and model {model_db:+.3f} dB from 1 GHz")
     for row in chain:
         print(f"chain at {row['rf_dbm']:g} dBm: drain {1e3 * row['drain_peak_v']:.3f} mV peak, gain {row['gain_db']:.3f} dB")
     for row in amplifier_rows:
@@ -351,6 +421,9 @@ def main(arguments=None):
     print(f"chain_gain_db = {chain_gain:.4f}")
     print(f"gain_db = {model_gain:.4f}")
     print(f"icp1_dbm = {icp1:.3f}")
+    print(f"chain_bw_ghz = {chain_bw / 1e9:.4f}")
+    print(f"model_bw_ghz = {model_bw / 1e9:.4f}")
+    print(f"ifresp_error_db = {response_error:.4f}")
     print(f"gain_error_db = {model_gain - chain_gain:.4f}")
     return 0
 

@@ -116,31 +116,40 @@ def sweep_icp1(levels_dbm, gains_db, drop_db=1.0):
 
 # IF ROLL-OFF
 
-def poles_response_db(frequencies, first, second):
+def pole_response_db(frequencies, pole):
     frequencies = np.asarray(frequencies, dtype=float)
-    return -10.0 * np.log10((1 + (frequencies / first) ** 2) * (1 + (frequencies / second) ** 2))
+    return -10.0 * np.log10(1 + (frequencies / pole) ** 2)
 
 
-def fit_poles(frequencies, responses_db, reference_hz):
-    """Two real poles whose roll-off fits a response above reference_hz, normalised there."""
+def fit_pole(frequencies, responses_db, reference_hz):
+    """One real pole whose roll-off fits a block's response above reference_hz, normalised there.
+
+    Returns the pole and the rms misfit in dB.
+    """
     frequencies = np.asarray(frequencies, dtype=float)
     responses = np.asarray(responses_db, dtype=float)
-    if frequencies.shape != responses.shape or not np.all(np.isfinite(responses)):
-        raise MeasureError("the IF response is missing a point or holds one that is not finite")
-    above = frequencies >= reference_hz
-    if np.count_nonzero(above) < 3 or not np.any(np.isclose(frequencies, reference_hz)):
-        raise MeasureError(f"the IF response needs {reference_hz:g} Hz and two or more tones above it")
-    reference = responses[np.isclose(frequencies, reference_hz)][0]
-    target = responses[above] - reference
+    if frequencies.shape != responses.shape or frequencies.ndim != 1:
+        raise MeasureError("the IF response has a different number of frequencies and gains")
+    if not (np.all(np.isfinite(responses)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("the IF response holds a point that is not finite")
+    if len(set(frequencies)) != len(frequencies):
+        raise MeasureError("two points of the IF response share a frequency")
+    above = frequencies > reference_hz * (1 + 1e-9)
+    at_reference = np.isclose(frequencies, reference_hz, rtol=1e-9, atol=0.0)
+    if np.count_nonzero(above) < 2 or not np.any(at_reference):
+        raise MeasureError(f"the IF response needs {reference_hz:g} Hz and two or more frequencies above it")
+    target = responses[above] - responses[at_reference][0]
+    if np.all(target >= 0):
+        raise MeasureError("the IF response does not fall above the reference, so it has no pole to fit")
 
     def residual(vector):
-        first, second = 1e9 * math.exp(vector[0]), 1e9 * math.exp(vector[1])
-        model = poles_response_db(frequencies[above], first, second) - poles_response_db([reference_hz], first, second)[0]
-        return model - target
+        pole = 1e9 * math.exp(vector[0])
+        return pole_response_db(frequencies[above], pole) - pole_response_db([reference_hz], pole)[0] - target
 
-    result = least_squares(residual, [math.log(4.0), math.log(20.0)], bounds=([math.log(0.3), math.log(0.3)], [math.log(300.0), math.log(300.0)]))
-    first, second = sorted(1e9 * np.exp(result.x))
-    return float(first), float(second), float(np.sqrt(np.mean(residual(result.x) ** 2)))
+    result = least_squares(residual, [math.log(5.0)], bounds=([math.log(0.1)], [math.log(1000.0)]))
+    if not result.success:
+        raise MeasureError(f"the pole fit did not converge: {result.message}")
+    return float(1e9 * math.exp(result.x[0])), float(np.sqrt(np.mean(residual(result.x) ** 2)))
 
 
 # MODEL PARAMETERS

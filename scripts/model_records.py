@@ -8,7 +8,7 @@ import numpy as np
 
 import model_bench
 import model_fit
-from vmix_measure import MeasureError
+from vmix_measure import MeasureError, bandwidth
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
@@ -30,11 +30,6 @@ def fitted_parameters(runs):
     return found
 
 
-def whole_window(if_hz, least=1e-9):
-    """Shortest window of whole IF periods that is at least `least` long."""
-    return math.ceil(least * if_hz - 1e-9) / if_hz
-
-
 def compression(bench, fits, levels):
     rows = []
     for corner, params in fits.items():
@@ -49,10 +44,12 @@ def ifgain(bench, fits, frequencies, rf_dbm):
     rows = []
     for corner, params in fits.items():
         for if_hz in frequencies:
-            window = whole_window(if_hz)
+            window = model_bench.whole_window(if_hz)
             row = model_bench.run_model(bench, params, [rf_dbm], first=window + 1e-9, dwell=window + 1e-9, window=window,
                                         rf_hz=model_bench.LO_HZ + if_hz, name="ifgain", isolation=False)[0]
             rows.append((corner, if_hz, row["gain_db"]))
+        width = bandwidth(frequencies, [gain for name, _, gain in rows if name == corner], model_bench.IF_HZ)
+        print(f"{corner}: model IF -3 dB bandwidth {width / 1e9:.3f} GHz")
     header = "corner,if_ghz,gain_db"
     return header, [f"{corner},{if_hz / 1e9:.3f},{gain:.4f}" for corner, if_hz, gain in rows]
 

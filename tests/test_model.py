@@ -107,13 +107,57 @@ def test_sweep_without_compression_fails(levels, gains):
 
 # IF ROLL-OFF AND OUTPUT
 
-def test_two_poles_recovered():
-    frequencies = np.array([0.5, 1, 2, 3, 4, 6, 8, 12, 16]) * 1e9
-    response = 7.0 + model_fit.poles_response_db(frequencies, 3e9, 12e9)
-    first, second, error = model_fit.fit_poles(frequencies, response, 1e9)
-    assert first == pytest.approx(3e9, rel=0.02)
-    assert second == pytest.approx(12e9, rel=0.02)
-    assert error < 0.01
+def test_pole_recovered():
+    frequencies = np.array([0.5, 1, 2, 3, 4, 5]) * 1e9
+    response = 7.0 + model_fit.pole_response_db(frequencies, 3.2e9)
+    pole, error = model_fit.fit_pole(frequencies, response, 1e9)
+    assert pole == pytest.approx(3.2e9, rel=0.005)
+    assert error < 1e-4
+
+
+def test_pole_fit_either_order():
+    frequencies = np.array([1, 2, 3, 4, 5]) * 1e9
+    response = model_fit.pole_response_db(frequencies, 9e9)
+    forward, _ = model_fit.fit_pole(frequencies, response, 1e9)
+    backward, _ = model_fit.fit_pole(frequencies[::-1], response[::-1], 1e9)
+    assert forward == pytest.approx(9e9, rel=0.005)
+    assert backward == pytest.approx(forward, rel=1e-6)
+
+
+def test_pole_of_twice_the_roll_off_is_lower():
+    # a response that falls twice as far in dB is not mistaken for the same pole
+    frequencies = np.array([1, 2, 3, 4]) * 1e9
+    response = model_fit.pole_response_db(frequencies, 4e9)
+    single, _ = model_fit.fit_pole(frequencies, response, 1e9)
+    double, _ = model_fit.fit_pole(frequencies, 2 * response, 1e9)
+    assert double < 0.75 * single
+
+
+@pytest.mark.parametrize("frequencies, response", [
+    ([1e9, 2e9, 3e9], [0.0, -1.0]),
+    ([1e9, 2e9, 3e9], [0.0, float("nan"), -2.0]),
+    ([1e9, 2e9, 2e9], [0.0, -1.0, -1.0]),
+    ([0.5e9, 2e9, 3e9], [0.0, -1.0, -2.0]),
+    ([1e9, 2e9], [0.0, -1.0]),
+    ([1e9, 2e9, 3e9], [0.0, 0.5, 1.0]),
+])
+def test_pole_fit_short_or_garbled_fails(frequencies, response):
+    with pytest.raises(MeasureError):
+        model_fit.fit_pole(frequencies, response, 1e9)
+
+
+def test_relative_response_and_missing_reference():
+    assert list(model_bench.relative_db([0.5e9, 1e9, 2e9], [3.0, 2.0, 1.0])) == [1.0, 0.0, -1.0]
+    with pytest.raises(MeasureError):
+        model_bench.relative_db([0.5e9, 2e9], [3.0, 1.0])
+
+
+def test_tone_sources_in_series():
+    lines = model_bench.tone_sources([60e9, 61e9, 62e9], -30.0)
+    assert [line.split()[:3] for line in lines] == [["VT1", "rfsource", "tone1"], ["VT2", "tone1", "tone2"], ["VT3", "tone2", "0"]]
+    # -30 dBm available from 50 ohm is 20 mV of EMF peak
+    assert float(lines[0].split()[4]) == pytest.approx(0.02, rel=1e-6)
+    assert float(lines[2].split()[5]) == pytest.approx(62e9, rel=1e-9)
 
 
 def test_output_resistance_known_answer():
@@ -246,7 +290,7 @@ import model_records  # noqa: E402
 
 @pytest.mark.parametrize("if_hz, window", [(1e9, 1e-9), (1.5e9, 2 / 1.5e9), (0.5e9, 2e-9), (8e9, 1e-9), (0.75e9, 4 / 3e9)])
 def test_record_window_holds_whole_periods(if_hz, window):
-    assert model_records.whole_window(if_hz) == pytest.approx(window, rel=1e-12)
+    assert model_bench.whole_window(if_hz) == pytest.approx(window, rel=1e-12)
 
 
 def test_record_without_a_corner_fit_fails(tmp_path):
