@@ -75,8 +75,9 @@ MODEL_FITS := $(MODEL_RUNS)/spec/values.csv
 
 $(MODEL_FITS): $(VVP) model/vmix.va scripts/model_bench.py scripts/model_fit.py $(wildcard benches/model_*.sp) $(wildcard circuits/*.spice)
 	$(MAKE) layout
-	mkdir -p $(MODEL_RUNS)
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) model -j 2 --out $(MODEL_RUNS) | tee $(MODEL_RUNS)/model.log
+	mkdir -p $(dir $(MODEL_RUNS))
+	rm -rf $(MODEL_RUNS)
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) model -j 2 --out $(MODEL_RUNS) | tee $(MODEL_RUNS).log
 
 compression: $(MODEL_FITS)
 	$(PYTHON) scripts/model_records.py compression --runs $(MODEL_RUNS) --out doc/records/compression.csv

@@ -118,6 +118,10 @@ def plot_if_response(records, output):
         width = next(row["bw_ghz"] for row in rows if row["corner"] == corner)
         axes.plot(frequency, gain, "o-", color=COLOURS.get(corner), linewidth=1.2, markersize=3,
                   label=f"{corner}, -3 dB at {width:.2f} GHz")
+    # The Verilog-A model at its fit of each corner, dashed
+    model = read_record(records / "ifgain.csv", ["corner", "if_ghz", "gain_db"])
+    for index, (corner, (frequency, gain)) in enumerate(by_corner(model, "if_ghz", "gain_db").items()):
+        axes.plot(frequency, gain, "--", color=COLOURS.get(corner), linewidth=0.9, label=None if index else "model")
     axes.set_xscale("log")
     axes.set_xticks([0.5, 1, 2, 4, 8], ["0.5", "1", "2", "4", "8"])
     axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
