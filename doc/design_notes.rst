@@ -215,3 +215,25 @@ From power-up (IREF ramped from zero in 10 ns, reset held at code 16), the last 
 
 - The chip bench at tt takes 48,020 points with the core extracted, against 61,588 on the first schematic. The whole CI script (pytest, then ``signoff run`` on both configurations with the two planted faults) took 19 min 6 s of wall time on 8 cores from a clean clone, and 23 min 40 s in an earlier run with other simulations on the machine.
 - The IF bandwidth at slow_cold is 2.81 GHz with the core extracted (``ifbw``, CI run), below the 2.88 GHz of the first schematic and the 3.09 GHz that the smaller Cin gave on the schematic core with estimated wire loads. The extracted drains carry about 16 fF each. The specification's 2 GHz is met and the 3 GHz stretch row is not.
+
+Verilog-A model
+---------------
+
+The model bench (``signoff sim signoff/downmixer.toml model``, extracted core) fits ``model/vmix.va`` at each corner from block runs and compares it with the transistors in the same run.
+
+- The first drain-impedance probe was one AC source across both drains. In a frozen LO phase one FET is on and the other off, so the pair in series read as the off drain. Each drain is now probed alone (``benches/model_zsource.sp``).
+- A Rapp fit through points compressed by more than 3 dB could not follow a known tanh curve and moved its 1 dB point by 0.23 dB. The fit keeps the points within 3 dB of the small-signal gain, and a pytest case checks it against tanh.
+- The product of RF and LO holds the sum at 119 GHz as well as the IF. With no pole ahead of the compression the sum term reached the Rapp stages. The drain pole now sits between the product and the compression, as the mixer's own drain network does.
+- The model's RF sweep first stepped at 0.5 ps and read a lower gain than its own fit. The sweep now steps at 0.1 ps. The whole-chain bench still steps at 0.5 ps.
+- The first IF roll-off was two poles fitted to the chain's response above 1 GHz, and the model's gain over the IF band fell 3 dB only near 4.8 GHz against 3.11 GHz from ``ifbw`` at tt. The mixer's own response is now measured at the amplifier's pins from weak RF tones across the IF band (``benches/model_tones.sp``) and the amplifier's from its pins, each fitted with one pole. At tt the chain's tones fall 3 dB at 3.07 GHz and the model at 3.13 GHz (``signoff sim signoff/downmixer.toml model --corner tt``).
+- In the chain bench the gates reach 1.29 V peak at tt and 1.34 V at slow_cold (VG plus the LO swing) at the highest RF levels of the sweep.
+- No slip of the IF amplifier that we tried moved the chain's 1 dB point below -8 dBm. The closest, collector loads of half width, gave -7.96 dBm at slow_cold. The planted fault of the model is the IF pair's base-bias resistors drawn ten times too long. The pair then runs at about a third of its current and its bases recover from the LO start ten times more slowly, so in the IF window the chain sits below the gain that the amplifier shows when it is run alone, from which the model is fitted, and ``model_agreement`` fails by 1.4 to 2.0 dB.
+
+Controller and its flow
+-----------------------
+
+- A search that ended at code 0 had never strobed code 0, so a part whose right code is 0 set RANGE_ERR like a part below the range. The controller now strobes code 0 once more after the usual wait, and sets RANGE_ERR only if that answer also reads below. At the top the search strobes code 31 in its last step, so RANGE_ERR is set when it ends there.
+- Icarus 13 returned 1 for ``$isunknown`` of a concatenation whose bits were all known. The controller benches test each output with a reduction XOR, which is X for any X or Z bit.
+- The trim bench's transient first stopped before the extra strobe. It now runs to 0.8 us after the release of reset.
+- At the crossing ff, wcs, 85 C, 1.08 V, VG settles towards code 0 with a time constant of about 30 ns, where the DAC buffer's loop gain is lowest. The extra strobe read the replica 7.47 mV below the reference there, so RANGE_ERR is set and DONE comes at 1.011 us (``make crossings``).
+- The flow's ``make lvs`` exits 0 but only writes "LVS not supported on this platform". It is not run as LVS, and ``signoff`` runs its own checks.

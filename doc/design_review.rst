@@ -31,8 +31,8 @@ Severity is *blocking* (the circuit cannot work as planned), *serious* (a row fa
      - The IF amplifier's compression was worked with -5 dBm taken as a peak voltage. The chain then compresses near -11 dBm input, below the -8 dBm limit.
      - blocking
      - 5 mA a side with emitter degeneration, peak and rms kept apart in every budget.
-     - *later*: the model bench's ``icp1_dbm`` at every corner. Now: ``ifamp`` prints the IF amplifier's output compression at each corner.
-     - Not measured yet. The IF amplifier alone compresses at 0.19 to 0.25 V peak differential at its input (``ifamp``).
+     - The model bench's ``icp1_dbm`` at every corner (row ``input_compression``); ``ifamp`` prints the IF amplifier's output compression at each corner.
+     - The model's input 1 dB compression point is -1.90 dBm at tt, -3.06 dBm at slow_cold and -0.86 dBm at fast_hot, and the transistors' whole chain in the same bench compresses at -2.11, -2.93 and -0.64 dBm. In the model bench's fit the IF amplifier alone compresses at 0.22 to 0.27 V peak differential at its input.
    * - 4
      - An rppd tail under a VBE-referenced base left no headroom at 1.08 V and -20 C, and the IF pair saturated.
      - blocking
@@ -55,8 +55,8 @@ Severity is *blocking* (the circuit cannot work as planned), *serious* (a row fa
      - Crossings need code 28 (slow, bcs, -20 C) and code 2 (fast, wcs, 85 C). Taps up to 0.33 V starved the buffer's pMOS pair at ss, -20 C, 1.08 V, and a search ending at a rail had no flag.
      - serious
      - Buffer gain 3.5 so that taps stay at or below 0.26 V, and a RANGE_ERR output.
-     - ``dacloop`` at slow_cold; ``chip`` and ``trim`` print ``range_err``. *later*: the controller bench at both ends of the range, and the crossing runs.
-     - Phase margin 77.3 deg at slow_cold. ``range_err`` is set in 3 of 10 fast_hot trim samples and at ff, wcs, 85 C, 1.08 V (case 25). The controller bench is not built yet.
+     - ``dacloop`` at slow_cold; ``chip`` and ``trim`` print ``range_err``; the ``ctrl`` bench sets thresholds at both ends of the range; the crossing runs.
+     - Phase margin 77.3 deg at slow_cold. ``range_err`` is set in 2 of 10 fast_hot trim samples and at ff, wcs, 85 C, 1.08 V (case 25). The ``ctrl`` bench finds range_err at both ends and never in between (0 of 1971 checks failed).
    * - 8
      - A collector swing beyond 0.4 V peak puts VCE near BVceo (1.4 V) at 1.32 V and forward-biases VCB at 1.08 V and -20 C.
      - serious
@@ -85,7 +85,7 @@ Severity is *blocking* (the circuit cannot work as planned), *serious* (a row fa
      - A 200 ohm resistor in each drain's IF path sets the SSB noise figure near 20 dB on its own.
      - minor
      - Rt of about 20 ohm with a shunt capacitor of at most 0.5 pF.
-     - *later*: the ``noise`` bench.
+     - The ``noise`` bench.
      - Rt was raised to 100 ohm to keep the drains open at 60 GHz. The estimate, now taken at the code that the search finds, is 17.8 dB at tt, 16.6 dB at slow_cold and 19.4 dB at fast_hot (stretch limit 16 dB). On the schematic core it had risen to 16.8 dB at tt with the wire loads, the LO trap and the smaller Cin and coupling capacitors.
 
 Second round, after the first circuit was simulated
@@ -119,8 +119,8 @@ One reviewer read the requirements, the revised plan and the circuits as built, 
      - The IF amplifier has no tail, so it compresses by a bias shift that a DC transfer about the quiescent point never shows.
      - serious
      - The model's compression is to be fitted to a 1 GHz transient amplitude sweep.
-     - *later*: the model bench's ``icp1_dbm``.
-     - Not built yet (``signoff/pending``).
+     - The model bench fits the IF amplifier's Rapp stage to a 1 GHz transient amplitude sweep with its coupling and bias network, and prints ``icp1_dbm`` from an RF sweep of the model.
+     - The chain's own 1 dB point from the same bench lies within 0.25 dB of the model's at every corner (-2.11 against -1.90 dBm at tt).
    * - 16
      - The balun secondary resonates the gates with Q 10, so a few femtofarads of wire or extracted capacitance a gate detune it and cut the gate swing.
      - serious
@@ -131,8 +131,8 @@ One reviewer read the requirements, the revised plan and the circuits as built, 
      - Code 0 is never strobed, so a part whose right code is 0 and one already below the reference at code 0 give the same answers and both set range_err.
      - minor
      - One more strobe at code 0 when the search ends there.
-     - *later*: the controller's own bench with thresholds at codes 0 and 1.
-     - Not built yet (``signoff/pending``).
+     - The ``ctrl`` bench with thresholds at codes 0, 1, 15, 16, 30 and 31 and a comparator offset of either sign; ``trim`` at fast_hot.
+     - No check of the ``ctrl`` bench fails. In the fast_hot trim samples three searches end at code 0, and the extra strobe clears RANGE_ERR for one of them.
    * - 18
      - Q1's collector sits near VDD, so with a 0.4 V swing its VCE reaches about 1.7 V at 1.32 V, above BVceo, and no row held it.
      - serious

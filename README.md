@@ -39,13 +39,15 @@ The comparator is an always-on pMOS preamplifier ahead of a small StrongARM. The
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone of this revision, with the core extracted and the other blocks as schematics. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers.
+Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone of this revision, with the core extracted and the other blocks as schematics, except the three rows marked model, which come from the Verilog-A model fitted in the same run, and the logic rows. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers. The datasheet (`doc/datasheet.md`) lists every row at each corner, with its curves and the figures an integrator needs beyond the rows.
 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | IF power from -30 dBm RF, dBm (chip) | at least -34 | -28.42 | -28.15 | -29.25 |
 | Conversion gain, dB (chip) | at least -4 | 1.58 | 1.86 | 0.75 |
 | Gain spread across corners, dB (chip) | at most 3 | 1.11 | | |
+| Input 1 dB compression, dBm (model: Verilog-A model) | at least -8 | -1.90 | -3.06 | -0.86 |
+| Model gain less the transistors' chain gain at -30 dBm, dB (model) | within +-1 | -0.00 | -0.02 | 0.08 |
 | LO-to-RF isolation, dB (chip; 8 mismatch samples at tt) | at least 25 | 48.2 to 52.7 | 50.7 | 51.7 |
 | Supply power, mW (chip) | at most 28 at tt | 19.36 | 15.92 | 22.40 |
 | IF -3 dB bandwidth, GHz (ifbw) | at least 2 | 3.11 | 2.81 | 3.33 |
@@ -63,18 +65,27 @@ Every figure below comes from the `signoff run` of both configurations in CI's s
 | SSB noise figure, estimate from frozen-LO .noise, dB (noise) | at most 16 (stretch) | 17.8 | 16.6 | 19.4 |
 | Core LO-to-RF isolation, 8 samples, dB (core, vmix_core alone) | at least 25 | 47.2 to 50.4 | | |
 
-The search ends 0.89 us after power-up, and the chip bench at tt takes 48,020 points. The whole CI script took 19 min 6 s of wall time on 8 cores from a clean clone (23 min 40 s in an earlier run while other simulations shared the machine), with the same figures. The drawn core is clean in DRC, matches in LVS, and carries 358 fF of extracted wiring capacitance (`signoff/vmix_core.toml`, SIGNOFF PASS). Both planted faults are caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin`, and two open fingers of each mixer FET fail LVS.
+| Logic figure (bench) | Limit | Value |
+|---|---|---|
+| Failed checks of the controller's two Icarus benches (ctrl) | 0 | 0 of 1971 |
+| DRC and antenna violations after routing (flow) | 0 | 0 |
+| Setup slack at 50 MHz, slow corner, 5 % derate, ns (flow) | at least 0 | 14.58 |
+| Hold slack, fast corner, 5 % derate, ns (flow) | at least 0 | 0.176 |
 
-The input compression and the model's agreement with the transistors need the Verilog-A model, which is not built yet. The controller's bench and its OpenROAD flow are not built yet either. `signoff/pending` lists every open item with its reason, and CI prints that list. Three of the ten fast_hot trim samples end at code 0 with RANGE_ERR set, although their replica error stays within the limit, and the noise-figure estimate misses its stretch limit at every corner.
+The search ends 0.89 us after power-up, or 1.01 us when it ends at code 0 and strobes it once more. The whole CI script took WALLTIME of wall time on 8 cores from a clean clone. The drawn core is clean in DRC, matches in LVS, and carries 358 fF of extracted wiring capacitance (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin`, two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement`, and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
+
+`signoff/pending` lists every open item with its reason, and CI prints that list. The trim range sits too high at the fast corners: three of the ten fast_hot trim samples end at code 0, and two of them set RANGE_ERR after the extra strobe, although their replica error stays within the limit. The IF power still moves slightly before its window, the comparator's offset exceeds its budget, and the noise-figure estimate misses its stretch limit at every corner.
 
 ## Tools
 
 The project needs these tools on the PATH, as installed on the `chip` machines:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
-- ngspice 45 with XSPICE and d_cosim, and Icarus Verilog 13 with its `ivlng` library.
+- ngspice 45 with XSPICE and d_cosim, and Icarus Verilog 13 (`iverilog`, `vvp`) with its `ivlng` library.
+- OpenVAF, which the model bench calls to compile `model/vmix.va` for ngspice.
 - KLayout with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (its PCells draw the core, and `signoff` runs the PDK's DRC deck, Magic and netgen on it).
-- Python 3.11 with numpy and pytest (`requirements.txt`). scipy and scikit-rf will come with the model fit that uses them.
+- Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, which `flow/run.sh` runs on `trim_ctrl` with the kit's platform. The flow's `make lvs` fails as installed: it exits 0 and only writes "LVS not supported on this platform", so it is not run, and `signoff`'s own checks stand.
+- Python 3.11 with numpy, scipy, matplotlib, scikit-rf and pytest (`requirements.txt`).
 
 ## Set-up and use
 
@@ -87,7 +98,9 @@ make check    # pytest, then signoff run on every configuration in signoff/
 
 `make bench BENCH=trim CORNER=slow_cold` runs any one bench at one corner. `make crossings` runs the block benches at the crossings of the specification's ranges (outside CI) and writes `build/crossings/table.md`. `make plot` redraws `doc/vmix_core_layout.png`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
-There are two configurations. `signoff/downmixer.toml` (kind models) holds every row of the specification and simulates the extracted core with the other blocks as schematics. `signoff/vmix_core.toml` (kind analog) checks the drawn core alone: DRC, LVS, capacitance extraction and the core's own LO-to-RF isolation.
+The datasheet's records are made outside CI and committed under `doc/records/`, each naming on its first line the target that wrote it: `make compression` and `make ifgain` drive the fitted model over the whole compression curve and the IF band, and `make records` runs the forced-code gain, chip, trim, DAC transfer and IF response records at the three corners. `make datasheet-plots` draws the curves from them, and `make datasheet-table RUN="..."` writes the table of a `signoff run` into the datasheet.
+
+There are two configurations. `signoff/downmixer.toml` (kind models) holds every row of the specification and simulates the extracted core with the other blocks as schematics; its `model` bench fits and runs the Verilog-A model, `ctrl` runs the controller's Icarus benches and `flow` the OpenROAD flow. `signoff/vmix_core.toml` (kind analog) checks the drawn core alone: DRC, LVS, capacitance extraction and the core's own LO-to-RF isolation.
 
 ## Layout of the repository
 
@@ -96,9 +109,12 @@ There are two configurations. `signoff/downmixer.toml` (kind models) holds every
 | `circuits/` | one block a file, hand-written SPICE; `vmix_top.spice` is wiring and the routes between blocks |
 | `layout/` | `vmix_core.py`, which draws the core, and `plot.py`, which makes its picture |
 | `rtl/` | `trim_ctrl.sv` and the flat-vector wrapper that d_cosim runs |
+| `model/` | `vmix.va`, the Verilog-A model of conversion gain, compression, IF roll-off and LO-to-RF isolation |
+| `flow/` | the OpenROAD flow's configuration and constraints for `trim_ctrl`, and `run.sh`, which starts it |
+| `records/` | the configuration of the datasheet's records, run outside CI |
 | `benches/` | ngspice decks, one a bench; `timing.inc` holds the LO start and the IF window |
-| `scripts/` | the IF power, isolation, bandwidth and noise extractors and the noise command bench |
+| `scripts/` | the IF power, isolation, bandwidth and noise extractors, the model, controller and flow command benches, the model fit, and the record, plot and table scripts of the datasheet |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `crossings/` | configurations with the crossing corners, run by `make crossings` |
-| `tests/` | pytest tests of the extractors; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table and the layout picture |
+| `tests/` | pytest tests of the extractors, the fit and the scripts; the controller's Icarus benches in `tests/ctrl/`; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the datasheet with its curves and records, the design notes and the design review table |

@@ -16,7 +16,7 @@ vmix converts a single-ended 60 GHz RF input to a differential 1 GHz IF on IHP S
 | CLK | in | 50 MHz trim clock |
 | RSTN | in | active-low reset; the search starts when it is released |
 | DONE | out | asserted when the search has ended and the code is held |
-| RANGE_ERR | out | asserted with DONE when the search ended at code 0 or 31 without the comparator changing its answer |
+| RANGE_ERR | out | asserted with DONE when the search ended at code 31, or ended at code 0 and a second strobe there still read the replica below the reference |
 
 ## Operating conditions
 
@@ -29,7 +29,7 @@ vmix converts a single-ended 60 GHz RF input to a differential 1 GHz IF on IHP S
 | IF load | 100 ohm differential |
 | Reference and clock | IREF 50 uA, CLK 50 MHz |
 
-The bias must settle before RSTN is released. Our benches ramp IREF from zero in 10 ns and release RSTN 300 ns after power-up, and DONE is asserted at 0.89 us. LO and RF are applied only after DONE. Every bench starts them at 1.2 us and reads the IF 8 ns later, and no run has searched with the LO on.
+The bias must settle before RSTN is released. Our benches ramp IREF from zero in 10 ns and release RSTN 300 ns after power-up, and DONE is asserted at 0.89 us, or at about 1.01 us when the search ends at code 0 and strobes it once more. LO and RF are applied only after DONE. Every bench starts them at 1.2 us and reads the IF 8 ns later, and no run has searched with the LO on.
 
 We simulate at three corners:
 
@@ -93,7 +93,7 @@ The code was forced on the DAC inputs with no search (`make record-gain-code`, b
 
 ![conversion gain against IF frequency](gain_vs_if_frequency.png)
 
-Eight RF tones at -40 dBm each were converted at once after the search (`make record-if-response`, bench `ifbw`). The -3 dB point is taken against the highest gain at or below 1 GHz, which is the 0.5 GHz tone at every corner. The gain already falls by 0.2 dB from 0.5 to 1 GHz at tt. Each bandwidth agrees with the CI run.
+Eight RF tones at -40 dBm each were converted at once after the search (`make record-if-response`, bench `ifbw`, extracted core). The dashed curves are the Verilog-A model at its fit of each corner with -30 dBm of RF (`make ifgain`, record `doc/records/ifgain.csv`), whose -3 dB points are 3.13, 2.91 and 3.27 GHz. The -3 dB point is taken against the highest gain at or below 1 GHz, which is the 0.5 GHz tone at every corner. The gain already falls by 0.2 dB from 0.5 to 1 GHz at tt. Each bandwidth agrees with the CI run.
 
 ### Replica error of the mismatch samples
 
@@ -115,7 +115,9 @@ Every code was forced by DC levels at the DAC inputs and solved as an operating 
 
 ### Compression
 
-The IF power against RF power with its 1 dB compression point will be drawn from the Verilog-A model's record `doc/records/compression.csv`, which does not exist yet. Until then `make datasheet-plots` fails after drawing the other curves.
+![IF power against RF power from the Verilog-A model](if_power_vs_rf_power.png)
+
+The Verilog-A model (`model/vmix.va`), fitted by the model bench at each corner, was swept from -40 to +10 dBm of RF at 60 GHz in steps of 0.5 dB (`make compression`, record `doc/records/compression.csv`). The fits come from the model bench of `signoff/downmixer.toml` with the core extracted, and the model's own 1 dB points in that run are -1.90 dBm at tt, -3.06 dBm at slow_cold and -0.86 dBm at fast_hot. The points on the curves are taken from this record's coarser grid. The transistors' whole chain in the same bench compresses at -2.11, -2.93 and -0.64 dBm. The dashed line is the -8 dBm limit.
 
 ## Further figures
 
@@ -142,9 +144,11 @@ The curves come from the ifbw run (`make record-if-response`), whose -40 dBm ton
 
 ## Open items
 
-- The input compression and the model's agreement with the transistors wait for the Verilog-A model and its record.
-- The controller's bench and its OpenROAD flow are not built yet, so the logic rows are not measured.
-- The trim range sits too high at the fast corners, so some fast_hot parts will assert RANGE_ERR (see the replica error curve).
+The first three stand in `signoff/pending`, which CI prints. The last two are stretch limits, which `signoff` reports as missed without failing.
+
+- The trim range sits too high at the fast corners, so some fast_hot parts end at code 0 and assert RANGE_ERR (see the replica error curve).
+- The IF power still moves by about 0.06 dB in the last nanosecond before the IF window (see the note on settling below).
+- The comparator's offset sigma is about 1 mV at tt and slow_cold against a 3 sigma budget of 3 mV.
 - The noise figure is an estimate from `.noise` at frozen-LO operating points and misses its stretch limit at every corner.
 - The IF bandwidth at slow_cold misses the 3 GHz stretch limit.
 
