@@ -47,7 +47,7 @@ def run_bench(bench, rtl, work, minutes):
     top = bench.stem
     binary = work / f"{top}.vvp"
     log = work / f"{top}.log"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(binary), *map(str, rtl), str(bench)]
+    command = ["iverilog", "-g2012", "-I", str(bench.parent), "-s", top, "-o", str(binary), *map(str, rtl), str(bench)]
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0:
         message = " ".join(compiled.stderr.split("\n")[:3]).strip()

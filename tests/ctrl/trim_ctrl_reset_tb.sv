@@ -12,36 +12,9 @@ module trim_ctrl_reset_tb;
   logic       done;
   logic       range_err;
 
-  trim_ctrl dut (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .cmp       (cmp),
-    .b         (b),
-    .strobe    (strobe),
-    .done      (done),
-    .range_err (range_err)
-  );
+  int seed = 5;
 
-  always #(PERIOD / 2) clk = ~clk;
-
-  // CHECK COUNTS
-  int    checks = 0;
-  int    failures = 0;
-  string step_name;
-  int    seed = 5;
-
-  task automatic check(input bit passed, input string what);
-    checks++;
-    if (!passed) begin
-      failures++;
-      $display("FAIL %s: %s", step_name, what);
-    end
-  endtask
-
-  // Icarus misreads $isunknown of a concatenation, so X and Z are found by reduction instead
-  function automatic bit unknown(input logic [7:0] value);
-    unknown = ((^value) === 1'bx);
-  endfunction
+  `include "bench_common.svh"
 
   // OUTPUT WATCH
   // From the first reset on, every output edge and every clock edge is looked at.
@@ -97,18 +70,18 @@ module trim_ctrl_reset_tb;
 
   initial begin
     // POWER-UP
-    step_name = "power-up";
+    case_name = "power-up";
     repeat (2) @(posedge clk);
     #5000 rst_n = 1'b0;
     reset_seen = 1'b1;
     expect_reset_state;
     hold_reset(15);
 
-    step_name = "first search";
+    case_name = "first search";
     run_to_done;
 
     // RESET BETWEEN CLOCK EDGES DURING A SEARCH
-    step_name = "reset between edges";
+    case_name = "reset between edges";
     @(negedge clk) #3000 rst_n = 1'b0;
     expect_reset_state;
     hold_reset(3);
@@ -119,7 +92,7 @@ module trim_ctrl_reset_tb;
     run_to_done;
 
     // RESET ON A CLOCK EDGE
-    step_name = "reset on a clock edge";
+    case_name = "reset on a clock edge";
     repeat (13) @(posedge clk);
     rst_n = 1'b0;
     expect_reset_state;
@@ -127,14 +100,14 @@ module trim_ctrl_reset_tb;
     run_to_done;
 
     // A SHORT RESET PULSE
-    step_name = "short reset pulse";
+    case_name = "short reset pulse";
     @(negedge clk) #2000 rst_n = 1'b0;
     #500 rst_n = 1'b1;
     #1000 check(b === 5'd16 && strobe === 1'b0 && done === 1'b0 && range_err === 1'b0,
                 "a 0.5 ns reset pulse left the controller out of its reset state");
     run_to_done;
 
-    step_name = "whole test";
+    case_name = "whole test";
     check(!unknown_seen, "an output was X or Z after the first reset");
 
     $display("checks = %0d", checks);

@@ -18,36 +18,9 @@ module trim_ctrl_tb;
   logic       done;
   logic       range_err;
 
-  trim_ctrl dut (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .cmp       (cmp),
-    .b         (b),
-    .strobe    (strobe),
-    .done      (done),
-    .range_err (range_err)
-  );
+  int seed = 11;
 
-  always #(PERIOD / 2) clk = ~clk;
-
-  // CHECK COUNTS
-  int    checks = 0;
-  int    failures = 0;
-  string case_name;
-  int    seed = 11;
-
-  task automatic check(input bit passed, input string what);
-    checks++;
-    if (!passed) begin
-      failures++;
-      $display("FAIL %s: %s", case_name, what);
-    end
-  endtask
-
-  // Icarus misreads $isunknown of a concatenation, so X and Z are found by reduction instead
-  function automatic bit unknown(input logic [7:0] value);
-    unknown = ((^value) === 1'bx);
-  endfunction
+  `include "bench_common.svh"
 
   function automatic real uniform(input real low, input real high);
     uniform = low + (high - low) * ($unsigned($random(seed)) / 4294967296.0);
