@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 import model_fit
-from noise_bench import code_bits, run_ngspice, search_code, write_deck
+from noise_bench import code_bits, run_ngspice, search_code, signoff_environment, write_deck
 from vmix_measure import MeasureError, bandwidth, dbm, if_power_dbm, isolation_db, read_wrdata, tone
 
 RF_HZ = 60e9
@@ -309,12 +308,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-        if missing:
-            raise MeasureError(f"{', '.join(missing)} not set; run through signoff")
+        folder, header, netlist = signoff_environment()
         root = Path.cwd()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        bench = Bench(root, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        bench = Bench(root, folder, header, netlist)
 
         # SEARCH
         code = search_code(bench.run(options.search, "search"))

@@ -81,6 +81,14 @@ def code_bits(code):
     return ".param " + " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(4, -1, -1))
 
 
+def signoff_environment():
+    """The run folder, header and netlist that signoff gives a command bench."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set; run through signoff")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Trim search, then the frozen-LO noise estimate at the code it found")
     parser.add_argument("--search", default="benches/noise_search.sp")
@@ -92,12 +100,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-        if missing:
-            raise MeasureError(f"{', '.join(missing)} not set; run through signoff")
+        folder, header, netlist = signoff_environment()
         root = Path.cwd()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
         # SEARCH
         write_deck(root / options.search, folder / "search.sp", root, header, netlist)
