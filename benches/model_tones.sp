@@ -40,13 +40,13 @@ RLOAD ifp ifn 100
 
 .option method=trap
 
-.save v(ifp) v(ifn) v(d1) v(d2)
+.save v(ifp) v(ifn) v(d1) v(d2) v(lop) v(lon)
 
 .control
 tran 0.5p $&t_tones_stop
 set wr_singlescale
 set wr_vecnames
-wrdata tones.dat v(ifp) v(ifn) v(d1) v(d2)
+wrdata tones.dat v(ifp) v(ifn) v(d1) v(d2) v(lop) v(lon)
 let last = length(time) - 1
 echo "points = $&last"
 rusage time

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -190,11 +191,12 @@ def run_tones(bench, code, if_frequencies, level_dbm, settle, window):
     """Weak RF tones at LO + each IF: the mixer's response at the amplifier pins and the chain's at the load.
 
     Each row holds the response in the window after `settle` and in the window just before it.
+    Returns the rows and the gates' mean peak at the LO in the window after `settle`.
     """
     extra = [code_bits(code), f".param t_tones_stop={settle + window + STOP_MARGIN:.9e}", ".csparam t_tones_stop={t_tones_stop}",
              *tone_sources([LO_HZ + frequency for frequency in if_frequencies], level_dbm)]
     bench.run("benches/model_tones.sp", "tones", extra)
-    wave = read_wrdata(bench.folder / "tones.dat", ["v(ifp)", "v(ifn)", "v(d1)", "v(d2)"])
+    wave = read_wrdata(bench.folder / "tones.dat", ["v(ifp)", "v(ifn)", "v(d1)", "v(d2)", "v(lop)", "v(lon)"])
     port_peak = emf_peak(level_dbm) / 2
     rows = []
     for frequency in if_frequencies:
@@ -204,7 +206,9 @@ def run_tones(bench, code, if_frequencies, level_dbm, settle, window):
             row[key + "mixer_db"] = 20 * math.log10(drain / port_peak)
             row[key + "chain_db"] = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], frequency, *span, LOAD_OHMS) - level_dbm
         rows.append(row)
-    return rows
+    span = (settle, settle + window)
+    gate_peak = 0.5 * (window_peak(wave, "v(lop)", None, LO_HZ, span) + window_peak(wave, "v(lon)", None, LO_HZ, span))
+    return rows, gate_peak
 
 
 def relative_db(frequencies, responses, reference_hz=IF_HZ):
@@ -296,7 +300,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Block runs at the searched code, the model's fit and its Verilog-A runs")
     parser.add_argument("--search", default="benches/noise_search.sp")
     parser.add_argument("--rf-dbm", type=float, default=-30.0, help="level of the chain run and of gain_db")
-    parser.add_argument("--chain-levels", type=parse_levels, default=parse_levels("-40,-20,-10,-6,-3,0,2"),
+    parser.add_argument("--chain-levels", type=parse_levels, default=parse_levels("-10,-6,-3,0,2"),
                         help="further RF levels of the chain run, dBm")
     parser.add_argument("--settle", type=float, default=8e-9, help="LO settling before the first IF window, as in the chip bench, s")
     parser.add_argument("--dwell", type=float, default=1.5e-9, help="length of every later RF step, s")
@@ -317,25 +321,31 @@ def main(arguments=None):
         print(f"code = {code}")
 
         # CHAIN AT THE CODE
+        # The longest run goes on beside the block runs below, which do not need it: two ngspice
+        # runs at once, each on one thread.
         levels = [options.rf_dbm] + [level for level in options.chain_levels if level != options.rf_dbm]
-        chain, summary = run_chain(bench, code, levels, options.settle + 1e-9, options.dwell, 1e-9)
+        with ThreadPoolExecutor(max_workers=1) as beside:
+            chain_run = beside.submit(run_chain, bench, code, levels, options.settle + 1e-9, options.dwell, 1e-9)
+
+            # MIXER RESPONSE OVER THE IF BAND
+            # A separate run, so the weak tones never share a window with the -30 dBm chain run
+            tones, tone_gate_peak = run_tones(bench, code, TONE_IF_HZ, TONE_DBM, 3e-9, 2e-9)
+            write_csv(folder / "tone_response.csv", tones)
+
+            # DRAIN SOURCE IMPEDANCE
+            # At the gate swing of the tones run, whose weak RF leaves the LO as in the chain
+            text = bench.run("benches/model_zsource.sp", "zsource", [code_bits(code), f".param lo_peak={tone_gate_peak:.6g}"])
+            drain_z = source_impedance(text)
+
+            # IF AMPLIFIER
+            amplifier_rows, frequencies, response, pin_db, pin_200_db = run_ifamp(
+                bench, source_network(drain_z), options.if_amplitudes, 8e-9, options.if_dwell, 2e-9)
+            write_csv(folder / "ifamp_levels.csv", amplifier_rows)
+            r_out = model_fit.output_resistance(pin_db, pin_200_db)
+
+            chain, summary = chain_run.result()
         write_csv(folder / "chain_levels.csv", chain)
         chain_gain = level_gain(chain, options.rf_dbm)
-
-        # MIXER RESPONSE OVER THE IF BAND
-        # A separate run, so the weak tones never share a window with the -30 dBm chain run
-        tones = run_tones(bench, code, TONE_IF_HZ, TONE_DBM, 3e-9, 2e-9)
-        write_csv(folder / "tone_response.csv", tones)
-
-        # DRAIN SOURCE IMPEDANCE
-        text = bench.run("benches/model_zsource.sp", "zsource", [code_bits(code), f".param lo_peak={summary['gate_peak_v']:.6g}"])
-        drain_z = source_impedance(text)
-
-        # IF AMPLIFIER
-        amplifier_rows, frequencies, response, pin_db, pin_200_db = run_ifamp(
-            bench, source_network(drain_z), options.if_amplitudes, 8e-9, options.if_dwell, 2e-9)
-        write_csv(folder / "ifamp_levels.csv", amplifier_rows)
-        r_out = model_fit.output_resistance(pin_db, pin_200_db)
 
         # FIT
         mixer = model_fit.fit_compression([row["port_peak_v"] for row in chain], [row["drain_peak_v"] for row in chain])
@@ -382,6 +392,7 @@ def main(arguments=None):
     # BLOCK RESULTS
     print(f"vg_v = {summary['vg_v']:.5f}")
     print(f"gate_peak_v = {summary['gate_peak_v']:.4f}")
+    print(f"tones_gate_peak_v = {tone_gate_peak:.4f}")
     print(f"lop_peak_v = {summary['lop_peak_v']:.4f}")
     print(f"lon_peak_v = {summary['lon_peak_v']:.4f}")
     print(f"chain_supply_ma = {summary['supply_ma']:.3f}")
