@@ -32,7 +32,7 @@ Severity is *blocking* (the circuit cannot work as planned), *serious* (a row fa
      - blocking
      - 5 mA a side with emitter degeneration, peak and rms kept apart in every budget.
      - The model bench's ``icp1_dbm`` at every corner (row ``input_compression``); ``ifamp`` prints the IF amplifier's output compression at each corner.
-     - The model's input 1 dB compression point is -1.90 dBm at tt, -3.06 dBm at slow_cold and -0.86 dBm at fast_hot, and the transistors' whole chain in the same bench compresses at -2.11, -2.93 and -0.64 dBm. In the model bench's fit the IF amplifier alone compresses at 0.22 to 0.27 V peak differential at its input.
+     - The model's input 1 dB compression point is -1.88 dBm at tt, -3.05 dBm at slow_cold and -0.85 dBm at fast_hot, and the transistors' whole chain in the same bench compresses at -2.16, -2.97 and -0.64 dBm. In the model bench's fit the IF amplifier alone compresses at 0.22 to 0.27 V peak differential at its input.
    * - 4
      - An rppd tail under a VBE-referenced base left no headroom at 1.08 V and -20 C, and the IF pair saturated.
      - blocking
@@ -120,7 +120,7 @@ One reviewer read the requirements, the revised plan and the circuits as built, 
      - serious
      - The model's compression is to be fitted to a 1 GHz transient amplitude sweep.
      - The model bench fits the IF amplifier's Rapp stage to a 1 GHz transient amplitude sweep with its coupling and bias network, and prints ``icp1_dbm`` from an RF sweep of the model.
-     - The chain's own 1 dB point from the same bench lies within 0.25 dB of the model's at every corner (-2.11 against -1.90 dBm at tt).
+     - The chain's own 1 dB point from the same bench lies within 0.3 dB of the model's at every corner (-2.16 against -1.88 dBm at tt).
    * - 16
      - The balun secondary resonates the gates with Q 10, so a few femtofarads of wire or extracted capacitance a gate detune it and cut the gate swing.
      - serious

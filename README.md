@@ -46,8 +46,8 @@ Every figure below comes from the `signoff run` of both configurations in CI's s
 | IF power from -30 dBm RF, dBm (chip) | at least -34 | -28.42 | -28.15 | -29.25 |
 | Conversion gain, dB (chip) | at least -4 | 1.58 | 1.86 | 0.75 |
 | Gain spread across corners, dB (chip) | at most 3 | 1.11 | | |
-| Input 1 dB compression, dBm (model: Verilog-A model) | at least -8 | -1.90 | -3.06 | -0.86 |
-| Model gain less the transistors' chain gain at -30 dBm, dB (model) | within +-1 | -0.00 | -0.02 | 0.08 |
+| Input 1 dB compression, dBm (model: Verilog-A model) | at least -8 | -1.88 | -3.05 | -0.85 |
+| Model gain less the transistors' chain gain at -30 dBm, dB (model) | within +-1 | -0.01 | -0.02 | 0.07 |
 | LO-to-RF isolation, dB (chip; 8 mismatch samples at tt) | at least 25 | 48.2 to 52.7 | 50.7 | 51.7 |
 | Supply power, mW (chip) | at most 28 at tt | 19.36 | 15.92 | 22.40 |
 | IF -3 dB bandwidth, GHz (ifbw) | at least 2 | 3.11 | 2.81 | 3.33 |

@@ -117,7 +117,7 @@ Every code was forced by DC levels at the DAC inputs and solved as an operating 
 
 ![IF power against RF power from the Verilog-A model](if_power_vs_rf_power.png)
 
-The Verilog-A model (`model/vmix.va`), fitted by the model bench at each corner, was swept from -40 to +10 dBm of RF at 60 GHz in steps of 0.5 dB (`make compression`, record `doc/records/compression.csv`). The fits come from the model bench of `signoff/downmixer.toml` with the core extracted, and the model's own 1 dB points in that run are -1.90 dBm at tt, -3.06 dBm at slow_cold and -0.86 dBm at fast_hot. The points on the curves are taken from this record's coarser grid. The transistors' whole chain in the same bench compresses at -2.11, -2.93 and -0.64 dBm. The dashed line is the -8 dBm limit.
+The Verilog-A model (`model/vmix.va`), fitted by the model bench at each corner, was swept from -40 to +10 dBm of RF at 60 GHz in steps of 0.5 dB (`make compression`, record `doc/records/compression.csv`). The fits come from the model bench of `signoff/downmixer.toml` with the core extracted, and the model's own 1 dB points in that run are -1.88 dBm at tt, -3.05 dBm at slow_cold and -0.85 dBm at fast_hot. The points on the curves are taken from this record's coarser grid. The transistors' whole chain in the same bench compresses at -2.16, -2.97 and -0.64 dBm. The dashed line is the -8 dBm limit.
 
 ## Further figures
 
