@@ -7,7 +7,10 @@ gate-bias trim search from power-up with the replica sensor and comparator
 + v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(range) v(probedrain) @n.xmprobe.nsg13_lv_nmos[vth]
 + v(xcore.xcmp.x1) v(xcore.xcmp.x2) v(xcore.xcmp.pa) v(xcore.xcmp.pb)
 
-.tran 20p {t_release + 0.8u}
+* Steps of at most 100 ps: the truncation error shortens them through each decision, and runs of
+* a tt and a fast_hot sample gave the same answers with the comparator's inputs within 0.1 uV of
+* runs held to 20 ps, in about a quarter of the time
+.tran 20p {t_release + 0.8u} 0 100p
 
 .control
 run
