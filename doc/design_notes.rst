@@ -57,6 +57,7 @@ Simulation
 - Trapezoidal integration reached the same IF power as gear within 0.02 dB at tt with 28 % fewer points, so the chip and ifbw benches use it.
 - The first whole-chip run at tt took 16.5 CPU minutes and about 120 k points for a shorter RF part, because the 32:1 tree of transmission gates alone cost about two thirds of each point and the search ran at a 20 ps step. With the nMOS tree, a 100 ps step during the search, trapezoidal steps and an LO that runs 9 ns (8 ns to settle and a 1 ns IF window), the chip bench at tt takes 61,588 points and 3 min 20 s of CPU (``signoff sim signoff/downmixer.toml chip --corner tt --samples 0``, schematic).
 - The whole ``signoff run`` (chip at three corners and eight mismatch samples at tt, ifbw, trim with ten samples at each corner, dacloop and noise at three corners) took 13 min 21 s of wall time and 89 CPU minutes on 8 cores, run by the CI script from a clean clone with an empty HOME.
+- The trim bench, 30 runs of about 3 minutes, was over half of CI's simulation time, because its transient held every step to 20 ps. With steps of at most 100 ps a tt sample and a fast_hot sample that ends at code 0 gave the same answers, codes and replica errors, with the comparator's input differences at each strobe within 0.1 uV and its internal extremes within 0.3 mV, in 46 s instead of 176 s (the decks of CI's run, run again by hand).
 
 Trim path
 ---------
@@ -228,7 +229,6 @@ The model bench (``signoff sim signoff/downmixer.toml model``, extracted core) f
 - The first IF roll-off was two poles fitted to the chain's response above 1 GHz, and the model's gain over the IF band fell 3 dB only near 4.8 GHz against 3.11 GHz from ``ifbw`` at tt. The mixer's own response is now measured at the amplifier's pins from weak RF tones across the IF band (``benches/model_tones.sp``) and the amplifier's from its pins, each fitted with one pole. At tt the chain's tones fall 3 dB at 3.07 GHz and the model at 3.13 GHz (``signoff sim signoff/downmixer.toml model --corner tt``).
 - In the tones run the chain's response at 1 GHz differs by 0.4 dB between its window and the window just before it at every corner, while the mixer's own response at the amplifier's pins differs by less than 0.02 dB. The chain is still recovering from the LO start (the open settling item), so the roll-off is fitted to the mixer's and the amplifier's own responses, not to the chain's. The drains dip to -0.11 V against VSS in that run.
 - In the chain bench the gates reach 1.29 V peak at tt and 1.34 V at slow_cold (VG plus the LO swing) at the highest RF levels of the sweep.
-- The trim bench, 30 runs of about 3 minutes, was over half of CI's simulation time, because its transient held every step to 20 ps. With steps of at most 100 ps a tt sample and a fast_hot sample that ends at code 0 gave the same answers, codes and replica errors, with the comparator's input differences at each strobe within 0.1 uV and its internal extremes within 0.3 mV, in 46 s instead of 176 s (the decks of CI's run, run again by hand).
 - The first CI run with the model bench took 31 min 5 s of wall time, over its 30 minutes. The bench took 280 s a corner, of which the chain run took 156 s, and the planted fault of the model ran it at three corners two at a time (567 s). The chain run now goes on beside the tones, impedance and IF amplifier runs, each ngspice run on one thread, and the chain steps through -30, -10, -6, -3, 0 and 2 dBm without the -40 and -20 dBm levels. A corner takes 195 s (``signoff sim signoff/downmixer.toml model --corner tt``). The drain impedance is now taken at the tones run's gate swing (0.6435 V against 0.6487 V in the chain at tt), and the model's gain at tt moved by 0.004 dB.
 - No slip of the IF amplifier that we tried moved the chain's 1 dB point below -8 dBm. The closest, collector loads of half width, gave -7.96 dBm at slow_cold. The planted fault of the model is the IF pair's base-bias resistors drawn ten times too long. The pair then runs at about a third of its current and its bases recover from the LO start ten times more slowly, so in the IF window the chain sits below the gain that the amplifier shows when it is run alone, from which the model is fitted, and ``model_agreement`` fails by 1.4 to 2.0 dB.
 
