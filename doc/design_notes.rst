@@ -71,6 +71,7 @@ Trim path
 - The loop benches took the phase margin as 180 deg plus the phase at unity, so a loop that leads at unity read as a margin near 296 deg. A Miller capacitor tied to the mirror's diode side is such a loop, and it passed. The phase is now wrapped into -180 to 180 deg first, which reads 5 to 21 deg for that slip, and the slip is kept as a planted fault.
 - The comparator's offset, from a slow ramp under continuous strobes (``signoff sim crossings/trim.toml cmpoffset --samples 10``, extracted core), is -0.25 to 3.49 mV at tt (sigma 1.02 mV) and -1.13 to 2.23 mV at slow_cold (sigma 0.97 mV). At fast_hot 4 of 10 samples never flipped within the ramp, so their offset lies beyond it, which agrees with the wrong answers seen there. The 3 sigma budget of 3 mV is not met, and the ramp must widen before fast_hot can be measured.
 - A bench copy of the replica (for VOV-VDS without a probe inside the core) driven from an ideal source stopped a 5 ps-step run with "timestep too small". A 10 ohm series resistor cured it.
+- Open: in CI's trim run (extracted core) 9 of 10 fast_hot samples answered "below" with the replica 0.9 to 8.5 mV above the reference, and none answered the other way, while at tt and slow_cold no such answer went beyond 1.7 mV. The comparator's offset at fast_hot is systematic, not mismatch, and it pushes the fast_hot codes down (replica errors -13.2 to -0.5 %). Its cause is not found yet.
 - Open: the DAC's string current is a mirror of dac_amp's pbias, whose channel-length modulation makes it depend on supply and process. The replica gate at code 0 spans 0.674 V (ss, 85 C, 1.08 V) to 0.753 V (ff, -20 C, 1.32 V), so some crossings land within two codes of a rail. A string current taken straight from ``bias_ref`` would remove most of this.
 
 LO path and IF amplifier, second pass

@@ -108,7 +108,7 @@ One reviewer read the requirements, the revised plan and the circuits as built, 
      - serious
      - The string and level-shift currents come from the drop reference ``bias_ref`` (dVBE over R0 plus VBE over R1, both matched rppd), so every drop is free of the rppd corner and nearly flat in temperature. Kit runs later showed the hand figures were too wide (see case 21).
      - ``dactransfer`` at every corner and crossing (``needed_code``); ``trim`` at the crossings (``make crossings``).
-     - Landing codes 6 to 14 at tt, 13 to 20 at slow_cold and 0 to 6 at fast_hot in 10 samples each (``trim``, CI run). At the crossings the nominal search ends between code 1 and 25, except at ff, wcs, 85 C, 1.08 V, where it ends at code 0 with range_err, and 3 of 10 fast_hot samples do the same. Listed in ``signoff/pending``.
+     - Landing codes 6 to 14 at tt, 13 to 20 at slow_cold and 0 to 6 at fast_hot in 10 samples each (``trim``, CI run). At the crossings the nominal search ends between code 1 and 25, except at ff, wcs, 85 C, 1.08 V, where it ends at code 0 with range_err, and 3 of 10 fast_hot samples end at code 0, 2 of them with range_err after the extra strobe. Listed in ``signoff/pending``.
    * - 14
      - The first strobe came before the bias had settled from zero IREF: the L = 4 um trim mirrors carried about 4000 um2 of gate on pgatea, and an LO start at 0.8 us left no room after the search.
      - serious
@@ -178,7 +178,7 @@ The trim path was redesigned, and its plan was given to a reviewer with no part 
      - serious
      - Not cured. The preamplifier stays at a gain of about 3 to 5, and the StrongARM's reset is released after its tail turns on.
      - ``trim`` counts wrong answers beyond 3 mV and beyond 10 mV in every mismatch sample.
-     - No answer went against more than 10 mV in the 30 samples. One fast_hot sample answered against a difference between 3 and 10 mV (``trim``, CI run, extracted core). The offset bench gives a sigma of 1.02 mV at tt and 0.97 mV at slow_cold, and 4 of 10 fast_hot samples flip outside its ramp (``cmpoffset``). Listed in ``signoff/pending``.
+     - No answer went against more than 10 mV in the 30 samples. At fast_hot 9 of the 10 samples answered "below" at least once with the replica above the reference, by 0.9 to 8.5 mV, and 7 such answers in 6 samples lay beyond 3 mV; no fast_hot answer went the other way. At tt and slow_cold the largest such difference was 1.7 mV (``trim``, CI run, extracted core). The offset at fast_hot is therefore systematic, near +9 mV at most. The offset bench gives a sigma of 1.02 mV at tt and 0.97 mV at slow_cold, and 4 of 10 fast_hot samples flip outside its ramp (``cmpoffset``). Listed in ``signoff/pending``.
    * - 23
      - The reference spans 526 to 643 ohm over the corners, and centring it on 600 ohm without the half-step offset makes the quantisation one-sided.
      - serious

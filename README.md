@@ -39,7 +39,7 @@ The comparator is an always-on pMOS preamplifier ahead of a small StrongARM. The
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone of this revision, with the core extracted and the other blocks as schematics, except the three rows marked model, which come from the Verilog-A model fitted in the same run, and the logic rows. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers. The datasheet (`doc/datasheet.md`) lists every row at each corner, with its curves and the figures an integrator needs beyond the rows.
+Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone at commit b18ebfb (the commits after it change only the documents), with the core extracted and the other blocks as schematics, except the three rows marked model, which come from the Verilog-A model fitted in the same run, and the logic rows. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers. The datasheet (`doc/datasheet.md`) lists every row at each corner, with its curves and the figures an integrator needs beyond the rows.
 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from the `signoff run` of both configurations in CI's s
 | LO-to-RF isolation, dB (chip; 8 mismatch samples at tt) | at least 25 | 48.2 to 52.7 | 50.7 | 51.7 |
 | Supply power, mW (chip) | at most 28 at tt | 19.36 | 15.92 | 22.40 |
 | IF -3 dB bandwidth, GHz (ifbw) | at least 2 | 3.11 | 2.81 | 3.33 |
-| Replica error, 10 mismatch samples, % (trim) | within +-20 | -1.9 to 3.5 | 7.2 to 14.2 | -13.2 to -0.5 |
+| Replica error, 10 mismatch samples, % (trim) | within +-20 | -1.9 to 3.5 | 7.2 to 14.3 | -13.2 to -0.5 |
 | Answers against more than 10 mV, 10 samples (trim) | 0 | 0 | 0 | 0 |
 | Trim code, 10 samples (trim) | | 6 to 14 | 13 to 20 | 0 to 6 |
 | Replica error at the chip's own search, % (chip) | within +-20 | -0.5 | 9.2 | -5.6 |
@@ -72,7 +72,7 @@ Every figure below comes from the `signoff run` of both configurations in CI's s
 | Setup slack at 50 MHz, slow corner, 5 % derate, ns (flow) | at least 0 | 14.58 |
 | Hold slack, fast corner, 5 % derate, ns (flow) | at least 0 | 0.176 |
 
-The search ends 0.89 us after power-up, or 1.01 us when it ends at code 0 and strobes it once more. The whole CI script took WALLTIME of wall time on 8 cores from a clean clone. The drawn core is clean in DRC, matches in LVS, and carries 358 fF of extracted wiring capacitance (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin`, two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement`, and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
+The search ends 0.89 us after power-up, or 1.01 us when it ends at code 0 and strobes it once more. The whole CI script took 25 min 17 s of wall time on 8 cores from a clean clone with an empty HOME, and both configurations ended SIGNOFF PASS. The cases in `signoff/pending` are open items of the design that no row fails, and two stretch rows (the IF bandwidth at slow_cold and the noise figure) are missed. The drawn core is clean in DRC, matches in LVS, and carries 358 fF of extracted wiring capacitance (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin`, two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement`, and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
 
 `signoff/pending` lists every open item with its reason, and CI prints that list. The trim range sits too high at the fast corners: three of the ten fast_hot trim samples end at code 0, and two of them set RANGE_ERR after the extra strobe, although their replica error stays within the limit. The IF power still moves slightly before its window, the comparator's offset exceeds its budget, and the noise-figure estimate misses its stretch limit at every corner.
 
