@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each fault below was shown with a concrete failing case, and the plan was changed for it. No limit of the specification was eased. The fifth column names the run that covers the fault in this project, and the last gives what that run showed on the schematic. Those figures come from the ``signoff run`` of this revision in CI's script, with the core extracted, except where a row names a block bench run with ``signoff sim``. Runs marked *later* are not built yet and stand in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn. Each fault below was shown with a concrete failing case, and the plan was changed for it. No limit of the specification was eased. The fifth column names the run that covers the fault in this project, and the last gives what that run showed on the schematic. Those figures come from the ``signoff run`` in CI's script on a clean clone at commit b18ebfb, with the core extracted, except where a row names a block bench run with ``signoff sim``.
 
 Severity is *blocking* (the circuit cannot work as planned), *serious* (a row fails at some corner or a budget does not close) or *minor* (a stretch row or a margin).
 
