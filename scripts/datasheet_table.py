@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from records import RecordError, core_netlist
+
 BEGIN = "<!-- signoff table begin -->"
 END = "<!-- signoff table end -->"
 MODEL_BENCHES = {"model"}
@@ -44,11 +46,10 @@ def source(figure, netlists):
         return "Verilog-A model"
     if bench in LOGIC_BENCHES:
         return "logic"
-    if (netlists / "vmix_core.spice").is_file():
-        return "extracted core"
-    if (netlists / "vmix_core.schematic.spice").is_file():
-        return "schematic"
-    raise TableError(f"{netlists}: no netlist of vmix_core, so the run can't be told schematic or extracted")
+    try:
+        return {"extracted": "extracted core", "schematic": "schematic"}[core_netlist(netlists)]
+    except RecordError as error:
+        raise TableError(str(error)) from None
 
 
 # SIGNOFF OUTPUT

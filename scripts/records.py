@@ -19,14 +19,21 @@ class RecordError(ValueError):
 
 # RUNS OF ONE BENCH
 
+def core_netlist(netlists):
+    """'extracted' or 'schematic': how a signoff run's netlists folder simulated the drawn core."""
+    netlists = Path(netlists)
+    if (netlists / "vmix_core.spice").is_file():
+        return "extracted"
+    if (netlists / "vmix_core.schematic.spice").is_file():
+        return "schematic"
+    raise RecordError(f"{netlists}: no netlist of vmix_core, so the run can't be told schematic or extracted")
+
+
 def netlist_kind(out):
     """How the drawn core was simulated in a signoff output folder."""
-    netlists = Path(out) / "netlists"
-    if (netlists / "vmix_core.spice").is_file():
+    if core_netlist(Path(out) / "netlists") == "extracted":
         return "extracted vmix_core, other blocks as schematics"
-    if (netlists / "vmix_core.schematic.spice").is_file():
-        return "schematics only"
-    raise RecordError(f"{netlists}: no netlist of vmix_core, so the run can't be told schematic or extracted")
+    return "schematics only"
 
 
 def read_figures(lines):
