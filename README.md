@@ -39,7 +39,7 @@ The comparator is an always-on pMOS preamplifier ahead of a small StrongARM. The
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone at commit b18ebfb (the commits after it change only the documents), with the core extracted and the other blocks as schematics, except the three rows marked model, which come from the Verilog-A model fitted in the same run, and the logic rows. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers. The datasheet (`doc/datasheet.md`) lists every row at each corner, with its curves and the figures an integrator needs beyond the rows.
+Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone at commit 972df98 (the commit after it changes only this file), with the core extracted and the other blocks as schematics, except the three rows marked model, which come from the Verilog-A model fitted in the same run, and the logic rows. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers. The datasheet (`doc/datasheet.md`) lists every row at each corner, with its curves and the figures an integrator needs beyond the rows.
 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ Every figure below comes from the `signoff run` of both configurations in CI's s
 | Setup slack at 50 MHz, slow corner, 5 % derate, ns (flow) | at least 0 | 14.58 |
 | Hold slack, fast corner, 5 % derate, ns (flow) | at least 0 | 0.176 |
 
-The search ends 0.89 us after power-up, or 1.01 us when it ends at code 0 and strobes it once more. The whole CI script took 25 min 17 s of wall time on 8 cores from a clean clone with an empty HOME, and both configurations ended SIGNOFF PASS. The cases in `signoff/pending` are open items of the design that no row fails, and two stretch rows (the IF bandwidth at slow_cold and the noise figure) are missed. The drawn core is clean in DRC, matches in LVS, and carries 358 fF of extracted wiring capacitance (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin`, two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement`, and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
+The search ends 0.89 us after power-up, or 1.01 us when it ends at code 0 and strobes it once more. The whole CI script took 20 min 34 s of wall time on 8 cores from a clean clone with an empty HOME (25 min 17 s in a run at b18ebfb, whose figures were the same), and both configurations ended SIGNOFF PASS. The cases in `signoff/pending` are open items of the design that no row fails, and two stretch rows (the IF bandwidth at slow_cold and the noise figure) are missed. The drawn core is clean in DRC, matches in LVS, and carries 358 fF of extracted wiring capacitance (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin`, two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement`, and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
 
 `signoff/pending` lists every open item with its reason, and CI prints that list. The trim range sits too high at the fast corners: three of the ten fast_hot trim samples end at code 0, and two of them set RANGE_ERR after the extra strobe, although their replica error stays within the limit. The IF power still moves slightly before its window, the comparator's offset exceeds its budget, and the noise-figure estimate misses its stretch limit at every corner.
 
