@@ -1,47 +1,48 @@
-.subckt bias_dac b4 b3 b2 b1 b0 vg ibias vdd vss
+.subckt bias_dac b4 b3 b2 b1 b0 vg ibias istring vdd vss
 
 * BUFFER AND BIAS
 * The feedback leaves and re-enters the buffer on two pins, so that the loop bench can open it
-XAMP sel fb fb vg pbias ibias vdd vss dac_amp
-XMPS top pbias vdd vdd sg13_lv_pmos w=5u l=1u                ; 25 uA string current
+XAMP sel fb fb vg ibias vdd vss dac_amp
 
 * TAP STRING
-* 4.57 kohm foot puts tap 0 at 114 mV and 79 ohm segments give 2 mV steps (6.9 mV at the replica
-* gate), so the top tap stays near 0.18 V. The string current comes from the drop reference, so
-* every tap is a fixed fraction of it whatever the rppd corner.
-XRB t0 vss vss rppd w=1u l=17.5u
-XRS0 t0 t1 vss rppd w=4u l=0.95u
-XRS1 t1 t2 vss rppd w=4u l=0.95u
-XRS2 t2 t3 vss rppd w=4u l=0.95u
-XRS3 t3 t4 vss rppd w=4u l=0.95u
-XRS4 t4 t5 vss rppd w=4u l=0.95u
-XRS5 t5 t6 vss rppd w=4u l=0.95u
-XRS6 t6 t7 vss rppd w=4u l=0.95u
-XRS7 t7 t8 vss rppd w=4u l=0.95u
-XRS8 t8 t9 vss rppd w=4u l=0.95u
-XRS9 t9 t10 vss rppd w=4u l=0.95u
-XRS10 t10 t11 vss rppd w=4u l=0.95u
-XRS11 t11 t12 vss rppd w=4u l=0.95u
-XRS12 t12 t13 vss rppd w=4u l=0.95u
-XRS13 t13 t14 vss rppd w=4u l=0.95u
-XRS14 t14 t15 vss rppd w=4u l=0.95u
-XRS15 t15 t16 vss rppd w=4u l=0.95u
-XRS16 t16 t17 vss rppd w=4u l=0.95u
-XRS17 t17 t18 vss rppd w=4u l=0.95u
-XRS18 t18 t19 vss rppd w=4u l=0.95u
-XRS19 t19 t20 vss rppd w=4u l=0.95u
-XRS20 t20 t21 vss rppd w=4u l=0.95u
-XRS21 t21 t22 vss rppd w=4u l=0.95u
-XRS22 t22 t23 vss rppd w=4u l=0.95u
-XRS23 t23 t24 vss rppd w=4u l=0.95u
-XRS24 t24 t25 vss rppd w=4u l=0.95u
-XRS25 t25 t26 vss rppd w=4u l=0.95u
-XRS26 t26 t27 vss rppd w=4u l=0.95u
-XRS27 t27 t28 vss rppd w=4u l=0.95u
-XRS28 t28 t29 vss rppd w=4u l=0.95u
-XRS29 t29 t30 vss rppd w=4u l=0.95u
-XRS30 t30 t31 vss rppd w=4u l=0.95u
-XRT t31 top vss rppd w=4u l=0.5u
+* 6.2 kohm foot puts tap 0 near 162 mV and 95 ohm segments give 2.5 mV steps (6.1 mV at the
+* replica gate), so the top tap stays below 0.25 V. The string current comes from the drop
+* reference, so every tap is a fixed fraction of its voltage whatever the rppd corner. The
+* segments are wide because the contact heads follow neither the sheet corner nor its temperature
+* coefficient; at 10 um they are 7 % of a step.
+XRB t0 vss vss rppd w=1u l=23.8u
+XRS0 t0 t1 vss rppd w=10u l=3.38u
+XRS1 t1 t2 vss rppd w=10u l=3.38u
+XRS2 t2 t3 vss rppd w=10u l=3.38u
+XRS3 t3 t4 vss rppd w=10u l=3.38u
+XRS4 t4 t5 vss rppd w=10u l=3.38u
+XRS5 t5 t6 vss rppd w=10u l=3.38u
+XRS6 t6 t7 vss rppd w=10u l=3.38u
+XRS7 t7 t8 vss rppd w=10u l=3.38u
+XRS8 t8 t9 vss rppd w=10u l=3.38u
+XRS9 t9 t10 vss rppd w=10u l=3.38u
+XRS10 t10 t11 vss rppd w=10u l=3.38u
+XRS11 t11 t12 vss rppd w=10u l=3.38u
+XRS12 t12 t13 vss rppd w=10u l=3.38u
+XRS13 t13 t14 vss rppd w=10u l=3.38u
+XRS14 t14 t15 vss rppd w=10u l=3.38u
+XRS15 t15 t16 vss rppd w=10u l=3.38u
+XRS16 t16 t17 vss rppd w=10u l=3.38u
+XRS17 t17 t18 vss rppd w=10u l=3.38u
+XRS18 t18 t19 vss rppd w=10u l=3.38u
+XRS19 t19 t20 vss rppd w=10u l=3.38u
+XRS20 t20 t21 vss rppd w=10u l=3.38u
+XRS21 t21 t22 vss rppd w=10u l=3.38u
+XRS22 t22 t23 vss rppd w=10u l=3.38u
+XRS23 t23 t24 vss rppd w=10u l=3.38u
+XRS24 t24 t25 vss rppd w=10u l=3.38u
+XRS25 t25 t26 vss rppd w=10u l=3.38u
+XRS26 t26 t27 vss rppd w=10u l=3.38u
+XRS27 t27 t28 vss rppd w=10u l=3.38u
+XRS28 t28 t29 vss rppd w=10u l=3.38u
+XRS29 t29 t30 vss rppd w=10u l=3.38u
+XRS30 t30 t31 vss rppd w=10u l=3.38u
+XRT t31 istring vss rppd w=4u l=0.5u
 
 * BIT INVERTERS
 XIN0P b0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -143,15 +144,15 @@ CWB1N b1n vss 15f
 CWB0P b0p vss 18f                   ; 120 um along the first tree level
 CWB0N b0n vss 18f
 CWSEL sel vss 5f                    ; 30 um from the tree to the buffer
-CWTOP top vss 5f                    ; 30 um to the string top
+CWISTRING istring vss 5f            ; 30 um from the pin to the string top
 CWIBIAS ibias vss 15f               ; 100 um from the bias generator
 CWVG vg vss 30f                     ; 200 um to the balun centre tap and the core
 .ends bias_dac
 
-.subckt dac_amp inp fbin fbout vg pbias ibias vdd vss
+.subckt dac_amp inp fbin fbout vg ibias vdd vss
 
 * BIAS MIRRORS
-* The 50 uA from ibias is turned around once, so the string, tail and second stage all hang off one pMOS diode
+* The 50 uA from ibias is turned around once, so the tail and second stage hang off one pMOS diode
 XMN0 ibias ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
 XMN1 pbias ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
 XMP0 pbias pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=2
@@ -166,13 +167,14 @@ XM3 x2 x2 vss vss sg13_lv_nmos w=1u l=1u                   ; the diode sits on t
 XM4 x1 x2 vss vss sg13_lv_nmos w=1u l=1u
 
 * OUTPUT STAGE
-XM5 out x1 vss vss sg13_lv_nmos w=10u l=1u ng=2            ; about 55 uA with the level-shift current
+XM5 out x1 vss vss sg13_lv_nmos w=10u l=1u ng=2            ; 47 to 55 uA with the level-shift current and the divider
 XRZ x1 cz vss rppd w=1u l=4u                               ; 1.1 kohm, near 1/gm of XM5
 XCC cz out cap_cmim w=14u l=14u                            ; 0.3 pF
 
 * FEEDBACK DIVIDER
-* 25 k over 10 k sets the gain of 3.5
-XRF1 out fbout vss rppd w=0.5u l=48.38u
+* 15 k over 10 k sets the gain of 2.5. At 3.5 the taps sat 45 mV lower, where the input pair ran
+* short of drain headroom and its offset moved VG by up to 8 mV between corners.
+XRF1 out fbout vss rppd w=0.5u l=28.92u
 XRF2 fbout vss vss rppd w=0.5u l=19.19u
 
 * VG FILTER
@@ -182,5 +184,5 @@ XRV out vg vss rppd w=0.5u l=9.46u
 * WIRE LOADS
 CWOUT out vss 5f                    ; 30 um to the VG filter and divider
 CWFB fbout vss 3f                   ; 20 um
-CWPBIAS pbias vss 5f                ; 30 um to the string source
+CWPBIAS pbias vss 3f                ; 20 um between the tail and output sources
 .ends dac_amp

@@ -1,4 +1,4 @@
-.subckt bias_gen iref irep irefr ishift idac iif ilo icmp vdd vss
+.subckt bias_gen iref irep irefr ishift idac istring iif ilo icmp vdd vss
 
 * NMOS INPUT MIRROR
 * The 4 kohm drops hold the sinks near the input diode's own VDS, which removes
@@ -21,7 +21,7 @@ XMPREP irep pgatea vdd vdd sg13_lv_pmos w=200u l=2u ng=40     ; 200 uA
 XMPREF irefr pgatea vdd vdd sg13_lv_pmos w=200u l=2u ng=40    ; 200 uA
 
 * DROP REFERENCE
-XREF iref pgatea pass pass idac ishift vdd vss bias_ref
+XREF iref pgatea pass pass idac istring ishift vdd vss bias_ref
 
 * AMPLIFIER BIASES
 * Shorter 10u/2u fingers at 5 uA stay close to weak inversion. At 1.08 V and -20 C
@@ -40,7 +40,7 @@ CWSINKB sinkb vss 3f                ; 20 um
 CWPASS pass vss 6f                  ; 40 um along the reference mirror row
 .ends bias_gen
 
-.subckt bias_ref ngate pgate ampout pass idac ishift vdd vss
+.subckt bias_ref ngate pgate ampout pass idac istring ishift vdd vss
 
 * Two equal branches hold a diode and an eight-emitter diode behind R0 at one voltage, so each
 * carries dVBE/R0 plus VBE/R1. R1/R0 = 4.8 lets the drops fall slightly with temperature, as the
@@ -90,6 +90,15 @@ XSU pass sense vss vss sg13_lv_nmos w=1u l=0.5u
 XPDAC idac pass vdd vdd sg13_lv_pmos w=50u l=2u ng=10         ; 50 uA
 XPSH ishift pass vdd vdd sg13_lv_pmos w=20u l=2u ng=4         ; 20 uA
 
+* DAC STRING FEED
+* The cascode holds the feed mirror's drain near nodea, so the mirror sees the branches' VSD and
+* the string keeps 2.5 times the branch current at every corner. Its gate is a follower one VGS
+* below nodea.
+XPSTR feed pass vdd vdd sg13_lv_pmos w=25u l=2u ng=5          ; 25 uA
+XPCAS istring casgate feed feed sg13_lv_pmos w=20u l=0.5u ng=4 ; well on its source, so that its VSG tracks the follower's VGS
+XNFOL vdd nodea casgate vss sg13_lv_nmos w=1.5u l=1u          ; sized so that its VGS matches the cascode's VSG
+XNSNK casgate ngate vss vss sg13_lv_nmos w=10u l=4u           ; 12.5 uA
+
 * WIRE LOADS
 CWNODEA nodea vss 5f                ; 30 um around the R1 meander
 CWNODEB nodeb vss 5f                ; 30 um around the R1 meander
@@ -97,4 +106,6 @@ CWEMITB emitb vss 3f                ; 20 um across the eight emitters
 CWODIODE odiode vss 2f              ; 10 um
 CWSENSE sense vss 2f                ; 10 um
 CWCOPY copy vss 2f                  ; 10 um
+CWFEED feed vss 2f                  ; 10 um
+CWCASGATE casgate vss 5f            ; 30 um from the follower to the cascode
 .ends bias_ref
