@@ -3,11 +3,12 @@ comparator input-referred offset by a slow ramp under continuous strobes
 * SUPPLY AND COMPARATOR BIAS
 VDD vdd 0 {vdd}
 IREF 0 iref 50u
-XBIAS iref irepidle irefidle ishiftidle idacidle iif ilo icmp vdd 0 bias_gen
+XBIAS iref irepidle irefidle ishiftidle idacidle istringidle iif ilo icmp vdd 0 bias_gen
 RREPIDLE irepidle 0 600
 RREFIDLE irefidle 0 600
 RSHIFTIDLE ishiftidle 0 30k
 RDACIDLE idacidle 0 12k
+RSTRINGIDLE istringidle 0 9.1k
 RIIF iif 0 1k
 RILO ilo 0 4k
 

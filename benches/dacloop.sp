@@ -7,13 +7,13 @@ VDD vdd 0 {vdd}
 * A complete DAC with its own bias and load sets the tap for the opened copy and shows the VG it
 * must reproduce
 IREFCLOSED 0 irefclosed 50u
-XBIASCLOSED irefclosed irepclosed irefrclosed ishiftclosed idacclosed iifclosed iloclosed icmpclosed vdd 0 bias_gen
+XBIASCLOSED irefclosed irepclosed irefrclosed ishiftclosed idacclosed istringclosed iifclosed iloclosed icmpclosed vdd 0 bias_gen
 VB4 b4 0 {vdd}
 VB3 b3 0 {vdd}
 VB2 b2 0 {vdd}
 VB1 b1 0 {vdd}
 VB0 b0 0 {vdd}
-XREF b4 b3 b2 b1 b0 vgref idacclosed vdd 0 bias_dac
+XREF b4 b3 b2 b1 b0 vgref idacclosed istringclosed vdd 0 bias_dac
 XCVGREF vgref 0 cap_cmim w=46u l=46u
 XRSREF ishiftclosed vgref 0 rppd w=0.5u l=19u
 RREPCLOSED irepclosed 0 600
@@ -26,8 +26,9 @@ VICMPCLOSED icmpclosed 0 0.8
 * 1 GH keeps the DC loop closed and 1 F carries the test signal onto the feedback gate alone.
 * The input hangs on the closed DAC's selected tap (xref.sel) through the tree's own resistance.
 IREF 0 iref 50u
-XBIAS iref irep irefr ishift idac iif ilo icmp vdd 0 bias_gen
-XAMP tap fbin fbout vg pbias idac vdd 0 dac_amp
+XBIAS iref irep irefr ishift idac istring iif ilo icmp vdd 0 bias_gen
+XAMP tap fbin fbout vg idac vdd 0 dac_amp
+XLSTRING istring 0 0 rppd w=1u l=35u
 RTAP xref.sel tap 1k
 LBREAK fbout fbin 1G
 CINJ fbin acin 1

@@ -15,13 +15,28 @@ VSTROBE strobe 0 0
 let supply = 0
 let code = 0
 let needed = -1
+* The search ends where the replica reads 117 mV at 200 uA. The replica's own resistance is
+* compared with that, so that a replica current off its nominal does not move the needed code.
+let target = 585
 let vg_codes = vector(32)
 let gate_codes = vector(32)
+let ohm_codes = vector(32)
 let margin_codes = vector(32)
 * IREF at its full value for operating points; the rig ramps it for transients
 alter @iref[pwl] = [ 0 50u 1 50u ]
 op
 let supply = v(vdd)
+
+* STRING CURRENT AGAINST THE DROP REFERENCE BRANCH
+let string_now = i(vsensestring) * 1e6
+let branch_now = @n.xbias.xref.xpa.nsg13_lv_pmos[ids] * 1e6
+let string_ratio_now = string_now / branch_now
+let top_now = v(istring)
+echo "string_ua = $&string_now"
+echo "branch_ua = $&branch_now"
+echo "string_ratio = $&string_ratio_now"
+echo "string_top_v = $&top_now"
+
 while code lt 32
   let bit4 = floor(code / 16)
   let bit3 = floor(code / 8) - 2 * floor(code / 16)
@@ -41,11 +56,13 @@ while code lt 32
   op
   let vg_codes[code] = v(vg)
   let gate_codes[code] = v(ishift)
-  let margin_codes[code] = v(irep) - v(irefr)
+  let ohm_codes[code] = v(irep) / i(vsenserep)
+  let margin_codes[code] = ohm_codes[code] - target
   let vg_now = v(vg)
   let gate_now = v(ishift)
-  let margin_now = (v(irep) - v(irefr)) * 1000
-  echo "DAC code $&code: vg $&vg_now V, replica gate $&gate_now V, replica minus reference $&margin_now mV"
+  let ohm_now = ohm_codes[code]
+  let rep_now = i(vsenserep) * 1e6
+  echo "DAC code $&code: vg $&vg_now V, replica gate $&gate_now V, replica $&ohm_now ohm at $&rep_now uA"
   let code = code + 1
 end
 
@@ -66,12 +83,15 @@ echo "vg_code31_v = $&vg_high"
 echo "replica_gate_code0_v = $&gate_low"
 echo "replica_gate_code31_v = $&gate_high"
 
-* CODE WHERE THE REPLICA MEETS THE REFERENCE
+* CODE WHERE THE REPLICA MEETS THE TARGET
+* The step there, as a share of the target, is twice the quantisation error of the search
+let landing_step = 0
 let code = 0
 while code lt 31
   if margin_codes[code] ge 0
     if margin_codes[code + 1] lt 0
       let needed = code + margin_codes[code] / (margin_codes[code] - margin_codes[code + 1])
+      let landing_step = (ohm_codes[code] - ohm_codes[code + 1]) / target * 100
     end
   end
   let code = code + 1
@@ -83,5 +103,6 @@ if margin_codes[31] ge 0
   let needed = 31
 end
 echo "needed_code = $&needed"
+echo "landing_step_pct = $&landing_step"
 .endc
 .end

@@ -7,13 +7,14 @@ IREF vddb iref 50u
 
 * BIAS GENERATOR
 * Stand-in loads on the outputs that this bench does not use, as in the ifamp bench
-XBIAS iref irep irefr ishift idac iif ilo icmp vddb 0 bias_gen
+XBIAS iref irep irefr ishift idac istring iif ilo icmp vddb 0 bias_gen
 VMCMP vddb icmp 0
 XLREP irep 0 0 rppd w=2u l=4.4u
 XLREFR irefr 0 0 rppd w=2u l=4.4u
 XLSHIFT ishift vgate 0 rppd w=0.5u l=19u
 VGATE vgate 0 0.5
 XLDAC idac 0 0 rppd w=0.5u l=15u
+XLSTRING istring 0 0 rppd w=1u l=35u
 XQLO ilo ilo 0 0 npn13G2 Nx=1
 VMIF iif ibias 0
 

@@ -17,11 +17,11 @@ VB0 b0 0 {vdd*bit0}
 * bypass, as in the noise bench. The IF amplifier is left out, so the drains see only the pair.
 VDD vdd 0 {vdd}
 IREF 0 iref 50u
-XBIAS iref irep irefr ishift idac iif ilo icmp vdd 0 bias_gen
+XBIAS iref irep irefr ishift idac istring iif ilo icmp vdd 0 bias_gen
 XCORE rf lop lon d1 d2 base coll balin vg irep irefr ishift strobe cmp icmp vdd 0 vmix_core
 XLOBUF lo base coll ilo vdd 0 lo_buffer
-XDAC b4 b3 b2 b1 b0 vg idac vdd 0 bias_dac
-XWIRES rf lo 0 0 iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac iif ilo 0 vmix_wires
+XDAC b4 b3 b2 b1 b0 vg idac istring vdd 0 bias_dac
+XWIRES rf lo 0 0 iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac istring iif ilo 0 vmix_wires
 XCVG vg 0 cap_cmim w=46u l=46u
 RBAL balin 0 50
 RLO lo 0 50

@@ -15,12 +15,12 @@ VB0 b0 0 {vdd*bit0}
 * secondary is replaced by a 10 ohm source a gate stacked on VG, with the centre tap's bypass.
 VDD vdd 0 {vdd}
 IREF 0 iref 50u
-XBIAS iref irep irefr ishift idac iif ilo icmp vdd 0 bias_gen
+XBIAS iref irep irefr ishift idac istring iif ilo icmp vdd 0 bias_gen
 XCORE rf lop lon d1 d2 base coll balin vg irep irefr ishift clk cmp icmp vdd 0 vmix_core
 XLOBUF lo base coll ilo vdd 0 lo_buffer
-XDAC b4 b3 b2 b1 b0 vg idac vdd 0 bias_dac
+XDAC b4 b3 b2 b1 b0 vg idac istring vdd 0 bias_dac
 XIF d1 d2 ifp ifn iif vdd 0 if_amp
-XWIRES rf lo ifp ifn iref b4 b3 b2 b1 b0 clk cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac iif ilo 0 vmix_wires
+XWIRES rf lo ifp ifn iref b4 b3 b2 b1 b0 clk cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac istring iif ilo 0 vmix_wires
 XCVG vg 0 cap_cmim w=46u l=46u
 RBAL balin 0 50
 RLO lo 0 50

@@ -3,11 +3,12 @@ drop reference loop gain by voltage and current injection at the pass gate
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 IREF 0 iref 50u
-XBIAS iref irep irefr ishiftidle idacidle iif ilo icmp vdd 0 bias_gen
+XBIAS iref irep irefr ishiftidle idacidle istringidle iif ilo icmp vdd 0 bias_gen
 RREP irep 0 600
 RREFR irefr 0 600
 RSHIFTIDLE ishiftidle 0 30k
 RDACIDLE idacidle 0 12k
+RSTRINGIDLE istringidle 0 9.1k
 RIIF iif 0 1k
 RILO ilo 0 4k
 RICMP vdd icmp 10k
@@ -15,18 +16,18 @@ RICMP vdd icmp 10k
 * OPENED REFERENCE
 * A copy of the reference runs from the bias generator's own gates and drives the loads as built.
 * VINJ carries the voltage test signal and IINJ the current one, both at the pass gate.
-XOPEN iref xbias.pgatea ampout pass idac ishift vdd 0 bias_ref
+XOPEN iref xbias.pgatea ampout pass idac istring ishift vdd 0 bias_ref
 VINJ pass ampout DC 0 AC 0
 IINJ 0 pass DC 0 AC 0
 
 * LOADS AS BUILT
-* The DAC takes idac, and the level shift in the core takes ishift into VG
+* The DAC takes idac and istring, and the level shift in the core takes ishift into VG
 VB4 b4 0 {vdd}
 VB3 b3 0 0
 VB2 b2 0 0
 VB1 b1 0 0
 VB0 b0 0 0
-XDAC b4 b3 b2 b1 b0 vg idac vdd 0 bias_dac
+XDAC b4 b3 b2 b1 b0 vg idac istring vdd 0 bias_dac
 XCORE rf lop lon d1 d2 base coll balin vg irepcore irefcore ishift clk cmp icmpcore vdd 0 vmix_core
 XBALUN balin lop lon vg 0 lo_balun
 IREPCORE 0 irepcore 200u

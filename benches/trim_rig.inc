@@ -7,12 +7,13 @@ VDD vdd 0 {vdd}
 IREF 0 iref PWL(0 0 {t_iref_ramp} 50u)
 
 * BIAS
-* The replica, reference, level-shift and DAC currents pass through ammeters
-XBIAS iref irepsrc irefsrc ishiftsrc idacsrc iif ilo icmp vdd 0 bias_gen
+* The replica, reference, level-shift, DAC bias and string currents pass through ammeters
+XBIAS iref irepsrc irefsrc ishiftsrc idacsrc istringsrc iif ilo icmp vdd 0 bias_gen
 VSENSEREP irepsrc irep 0
 VSENSEREF irefsrc irefr 0
 VSENSESHIFT ishiftsrc ishift 0
 VSENSEDAC idacsrc idac 0
+VSENSESTRING istringsrc istring 0
 
 * CORE
 XCORE rf lop lon d1 d2 base coll balin vg irep irefr ishift strobe cmp icmp vdd 0 vmix_core
@@ -26,7 +27,7 @@ RRF rf 0 50
 RLOAD ifp ifn 100
 
 * GATE-BIAS DAC
-XDAC b4 b3 b2 b1 b0 vg idac vdd 0 bias_dac
+XDAC b4 b3 b2 b1 b0 vg idac istring vdd 0 bias_dac
 
 * VOV - VDS PROBE
 * A copy of the replica FET at the replica's gate and drain voltages, outside the core, so that its

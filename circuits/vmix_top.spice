@@ -1,7 +1,7 @@
 .subckt vmix_top rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp vdd vss
 
 * BIAS
-XBIAS iref irep irefr ishift idac iif ilo icmp vdd vss bias_gen
+XBIAS iref irep irefr ishift idac istring iif ilo icmp vdd vss bias_gen
 
 * CORE
 XCORE rf lop lon d1 d2 base coll balin vg irep irefr ishift strobe cmp icmp vdd vss vmix_core
@@ -11,16 +11,16 @@ XLOBUF lo base coll ilo vdd vss lo_buffer
 XBALUN balin lop lon vg vss lo_balun
 
 * GATE BIAS
-XDAC b4 b3 b2 b1 b0 vg idac vdd vss bias_dac
+XDAC b4 b3 b2 b1 b0 vg idac istring vdd vss bias_dac
 
 * IF
 XIF d1 d2 ifp ifn iif vdd vss if_amp
 
 * ROUTES
-XWIRES rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac iif ilo vss vmix_wires
+XWIRES rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac istring iif ilo vss vmix_wires
 .ends vmix_top
 
-.subckt vmix_wires rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac iif ilo vss
+.subckt vmix_wires rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac istring iif ilo vss
 
 * WIRE LOADS
 * Routes between the blocks, outside the core
@@ -40,6 +40,7 @@ CIREP irep vss 9.4f        ; 120 um x 0.5 um Metal2
 CIREFR irefr vss 9.4f      ; 120 um x 0.5 um Metal2
 CISHIFT ishift vss 9.4f    ; 120 um x 0.5 um Metal2
 CIDAC idac vss 11.8f       ; 150 um x 0.5 um Metal2
+CISTRING istring vss 11.8f ; 150 um x 0.5 um Metal2
 CIIF iif vss 11.8f         ; 150 um x 0.5 um Metal2
 CILO ilo vss 11.8f         ; 150 um x 0.5 um Metal2
 CIREF iref vss 4.7f        ; 60 um x 0.5 um Metal2
