@@ -152,9 +152,9 @@ CWVG vg vss 30f                     ; 200 um to the balun centre tap and the cor
 .subckt dac_amp inp fbin fbout vg ibias vdd vss
 
 * BIAS MIRRORS
-* The 50 uA from ibias is turned around once, so the tail and second stage hang off one pMOS diode
+* The 25 uA from ibias is doubled and turned around once, so the tail and second stage hang off one pMOS diode
 XMN0 ibias ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
-XMN1 pbias ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
+XMN1 pbias ibias vss vss sg13_lv_nmos w=8u l=2u ng=4             ; 50 uA
 XMP0 pbias pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 XMPT tail pbias vdd vdd sg13_lv_pmos w=2u l=1u             ; 10 uA tail
 XMPO out pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=2        ; 50 uA output stage

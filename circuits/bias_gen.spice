@@ -87,7 +87,7 @@ XSS sense copy vss vss sg13_lv_nmos w=2u l=2u ng=2            ; two thirds of th
 XSU pass sense vss vss sg13_lv_nmos w=1u l=0.5u
 
 * OUTPUTS
-XPDAC idac pass vdd vdd sg13_lv_pmos w=50u l=2u ng=10         ; 50 uA
+XPDAC idac pass vdd vdd sg13_lv_pmos w=25u l=2u ng=5          ; 25 uA, so that the string feed adds no gate to the pass node
 XPSH ishift pass vdd vdd sg13_lv_pmos w=20u l=2u ng=4         ; 20 uA
 
 * DAC STRING FEED
