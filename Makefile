@@ -32,8 +32,9 @@ plot: layout
 	$(KLAYOUT) -zz -r layout/plot.py
 
 # SIMULATION
+# One whole-chip run without the isolation samples, which stay in make check
 sim: rtl layout
-	$(SIGNOFF) sim $(CONFIG) chip --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) chip --corner $(CORNER) --samples 0
 
 bench: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -98,9 +99,9 @@ GAIN_CODES := 0,4,8,12,16,20,24,28,31
 SPEC ?= build/signoff/downmixer/spec
 RUN ?=
 
-.PHONY: records record-gain-code record-chip record-trim record-dac-transfer record-if-response datasheet-plots datasheet-table
+.PHONY: records record-gain-code record-chip record-trim record-dac-transfer record-if-response record-settling datasheet-plots datasheet-table
 
-records: record-gain-code record-chip record-trim record-dac-transfer record-if-response
+records: record-gain-code record-chip record-trim record-dac-transfer record-if-response record-settling
 
 record-gain-code: rtl layout
 	$(SIGNOFF) sim $(RECORDS) gaincode --corner $(RECORD_CORNERS) --at code=$(GAIN_CODES) -j $(RECORD_JOBS) --out $(RECORDS_OUT)/gaincode
@@ -118,6 +119,11 @@ record-trim: rtl layout
 record-dac-transfer: rtl layout
 	$(SIGNOFF) sim $(RECORDS) dactransfer --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out $(RECORDS_OUT)/dactransfer
 	$(PYTHON) scripts/records.py dac-transfer $(RECORDS_OUT)/dactransfer --target $@ --output doc/records/dac_transfer.csv
+
+# 60 ns after the LO start at tt on a 0.5 ps grid, about 20 minutes on one core
+record-settling: rtl layout
+	$(SIGNOFF) sim $(RECORDS) settling --corner tt --samples 0 --out $(RECORDS_OUT)/settling
+	$(PYTHON) scripts/records.py settling $(RECORDS_OUT)/settling --target $@ --output doc/records/settling.csv
 
 record-if-response: rtl layout
 	$(SIGNOFF) sim $(RECORDS) ifbw --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out $(RECORDS_OUT)/ifbw

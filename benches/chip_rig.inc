@@ -32,7 +32,8 @@ RLOAD ifp ifn 100
 .option method=trap
 
 * STEP GRID
-* Breakpoints every 0.5 ps hold the step inside the IF window only. ngspice shortens the step after
-* every breakpoint, so a grid from the LO start would cost four times the points of the window itself.
-VGRID grid 0 PULSE(0 1 {t_window} 0.5p 0.5p 0.5p 2p)
+* Breakpoints every 0.5 ps hold the step in the IF window and the nanosecond before it, so that the
+* settling check compares two windows on the same grid. ngspice shortens the step after every
+* breakpoint, so a grid from the LO start would cost four times the points of the windows themselves.
+VGRID grid 0 PULSE(0 1 {t_window - 1e-9} 0.5p 0.5p 0.5p 2p)
 RGRID grid 0 1k

@@ -16,8 +16,11 @@ XCACP filtp basep cap_cmim w=18.2u l=18.2u
 XCACN filtn basen cap_cmim w=18.2u l=18.2u
 
 * BASE BIAS
-XRBP ibias basep vss rppd w=1u l=11.4u     ; 3 kohm
-XRBN ibias basen vss rppd w=1u l=11.4u
+* 2 kohm, so that the bases recover from the drains' shift at the LO start about twice as fast as
+* with 3 kohm, which left the IF 0.016 dB below its final value 8 ns after the start at tt. The
+* shunt costs about 0.2 dB of gain.
+XRBP ibias basep vss rppd w=1u l=7.6u      ; 2 kohm
+XRBN ibias basen vss rppd w=1u l=7.6u
 
 * BIAS REFERENCE
 * One emitter and one degeneration unit at the pair's density, fed by ibias.
@@ -28,16 +31,16 @@ XRBN ibias basen vss rppd w=1u l=11.4u
 * frequency, because without it the string and the base capacitance ring with the bias node.
 XQREF ibias baseref emitref vss npn13G2 Nx=1
 XREREF emitref vss vss rppd w=5u l=0.5u
-XRX1 ibias string1 vss rppd w=1u l=11.4u
-XRX2 string1 string2 vss rppd w=1u l=11.4u
-XRX3 string2 string3 vss rppd w=1u l=11.4u
-XRX4 string3 string4 vss rppd w=1u l=11.4u
-XRX5 string4 string5 vss rppd w=1u l=11.4u
-XRX6 string5 string6 vss rppd w=1u l=11.4u
-XRX7 string6 string7 vss rppd w=1u l=11.4u
-XRX8 string7 string8 vss rppd w=1u l=11.4u
-XRX9 string8 string9 vss rppd w=1u l=11.4u
-XRX10 string9 baseref vss rppd w=1u l=11.4u
+XRX1 ibias string1 vss rppd w=1u l=7.6u
+XRX2 string1 string2 vss rppd w=1u l=7.6u
+XRX3 string2 string3 vss rppd w=1u l=7.6u
+XRX4 string3 string4 vss rppd w=1u l=7.6u
+XRX5 string4 string5 vss rppd w=1u l=7.6u
+XRX6 string5 string6 vss rppd w=1u l=7.6u
+XRX7 string6 string7 vss rppd w=1u l=7.6u
+XRX8 string7 string8 vss rppd w=1u l=7.6u
+XRX9 string8 string9 vss rppd w=1u l=7.6u
+XRX10 string9 baseref vss rppd w=1u l=7.6u
 XCX ibias baseref cap_cmim w=26u l=26u
 
 * AMPLIFYING PAIR

@@ -10,6 +10,9 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:
 RUN_NAME = re.compile(r"^(?P<corner>[a-z_]+?)(?:_sample_(?P<sample>\d+))?(?:_(?P<name>[a-z]+)_(?P<value>[-+0-9.e]+))?$")
 TONE_LINE = re.compile(r"^IF tone at (?P<ghz>[0-9.]+) GHz: (?P<dbm>[-+0-9.e]+) dBm, gain (?P<gain>[-+0-9.e]+) dB$")
 SERIES_LINE = re.compile(r"^IF power from (?P<ns>[-+0-9.e]+) ns: (?P<dbm>[-+0-9.e]+) dBm$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SETTLING_LINE = re.compile(rf"^settling (?P<ns>\d+) ns: vg (?P<vg>{NUMBER}) V, drains (?P<drains>{NUMBER}) V, bases (?P<bases>{NUMBER}) V, "
+                           rf"bias (?P<bias>{NUMBER}) V, baseref (?P<baseref>{NUMBER}) V, q1 (?P<q1>{NUMBER}) mA$")
 DAC_LINE = re.compile(r"^DAC code (?P<code>\d+): vg (?P<vg>\S+) V, replica gate (?P<gate>\S+) V, replica minus reference (?P<margin>\S+) mV$")
 
 
@@ -142,6 +145,33 @@ def trim(out, samples):
     return ["corner", "sample", *names], rows
 
 
+def settling(out, corners=("tt",)):
+    """IF power and node averages in each nanosecond after the LO start, with the IF power's distance from its last value."""
+    runs = bench_runs(out, "settling", corners)
+    rows = []
+    for corner in corners:
+        key = (corner, 0, None)
+        if key not in runs:
+            raise RecordError(f"settling: no run at {corner} without mismatch")
+        series = sorted((float(match["ns"]), float(match["dbm"])) for match in map(SERIES_LINE.match, runs[key]) if match)
+        nodes = {}
+        for line in runs[key]:
+            match = SETTLING_LINE.match(line.strip())
+            if match:
+                nodes[int(match["ns"])] = [float(match[name]) for name in ("vg", "drains", "bases", "bias", "baseref", "q1")]
+        if not series or not nodes:
+            raise RecordError(f"settling: {corner} printed {len(series)} IF windows and {len(nodes)} node lines")
+        if sorted(nodes) != list(range(len(nodes))) or len(series) != len(nodes):
+            raise RecordError(f"settling: {corner} printed {len(series)} IF windows against nanoseconds {sorted(nodes)}")
+        start = series[0][0]
+        final = series[-1][1]
+        for index, (begin, level) in enumerate(series):
+            if abs(begin - start - index) > 1e-3:
+                raise RecordError(f"settling: {corner} IF window at {begin:g} ns is not {index} ns after the first")
+            rows.append([corner, index, level, level - final, *nodes[index]])
+    return ["corner", "ns_after_lo", "if_dbm", "from_final_db", "vg_v", "drains_v", "bases_v", "bias_v", "baseref_v", "q1_ma"], rows
+
+
 def dac_transfer(out):
     runs = bench_runs(out, "dactransfer")
     rows = []
@@ -203,7 +233,7 @@ def copy_touchstone(out, bench, first_line, pattern, folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="CSV records of the datasheet from a signoff sim output folder")
-    parser.add_argument("record", choices=["gain-code", "chip", "trim", "dac-transfer", "if-response"])
+    parser.add_argument("record", choices=["gain-code", "chip", "trim", "dac-transfer", "if-response", "settling"])
     parser.add_argument("out", help="output folder of signoff sim (its --out)")
     parser.add_argument("--target", required=True, help="make target named on the first line")
     parser.add_argument("--output", required=True, help="CSV file to write")
@@ -222,6 +252,8 @@ def main(arguments=None):
             header, rows = trim(options.out, options.samples)
         elif options.record == "dac-transfer":
             header, rows = dac_transfer(options.out)
+        elif options.record == "settling":
+            header, rows = settling(options.out)
         else:
             header, rows = if_response(options.out)
         first_line = f"written by make {options.target} (scripts/records.py {options.record}), {kind}"

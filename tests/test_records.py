@@ -156,3 +156,40 @@ def test_run_without_netlist_fails(tmp_path):
     out = signoff_out(tmp_path / "out", "chip", chip_runs())
     (out / "netlists" / "vmix_core.spice").unlink()
     assert records.main(["chip", str(out), "--target", "record-chip", "--output", str(tmp_path / "chip.csv")]) == 1
+
+
+def settling_runs(levels, nodes=None):
+    """One tt run whose nanosecond n prints IF power levels[n] and node averages with VG = 0.6 + n mV."""
+    nodes = range(len(levels)) if nodes is None else nodes
+    series = "".join(f"IF power from {5 + index:.3f} ns: {level} dBm\n" for index, level in enumerate(levels))
+    lines = "".join(f"settling {index} ns: vg {0.6 + 1e-3 * index:g} V, drains -0.039 V, bases 0.86 V, bias 0.88 V, "
+                    f"baseref 0.86 V, q1 4.7 mA\n" for index in nodes)
+    return {"tt": (lines, series)}
+
+
+def test_settling_record_measures_from_the_last_window(tmp_path):
+    out = signoff_out(tmp_path, "settling", settling_runs([-31.0, -29.0, -28.6, -28.5]))
+    assert records.main(["settling", str(out), "--target", "record-settling", "--output", str(tmp_path / "settling.csv")]) == 0
+    rows = record_rows(tmp_path / "settling.csv")
+    assert [row["ns_after_lo"] for row in rows] == ["0", "1", "2", "3"]
+    assert [float(row["from_final_db"]) for row in rows] == pytest.approx([-2.5, -0.5, -0.1, 0.0])
+    assert float(rows[2]["vg_v"]) == pytest.approx(0.602)
+
+
+def test_settling_record_with_a_missing_nanosecond_fails(tmp_path):
+    out = signoff_out(tmp_path, "settling", settling_runs([-31.0, -29.0, -28.6, -28.5], nodes=[0, 1, 3]))
+    with pytest.raises(RecordError, match="nanoseconds"):
+        records.settling(out)
+
+
+def test_settling_record_with_a_garbled_line_fails(tmp_path):
+    out = signoff_out(tmp_path, "settling", {"tt": ("settling 0 ns: vg nonsense\n", "IF power from 5.000 ns: -28.5 dBm\n")})
+    with pytest.raises(RecordError):
+        records.settling(out)
+
+
+def test_settling_record_with_a_word_for_a_number_fails(tmp_path):
+    lines = "settling 0 ns: vg nan V, drains -0.039 V, bases 0.86 V, bias 0.88 V, baseref 0.86 V, q1 4.7 mA\n"
+    out = signoff_out(tmp_path, "settling", {"tt": (lines, "IF power from 5.000 ns: -28.5 dBm\n")})
+    with pytest.raises(RecordError):
+        records.settling(out)
