@@ -1,4 +1,4 @@
-comparator input-referred offset by a slow ramp under continuous strobes
+comparator input-referred offset from a coarse and a fine ramp under continuous strobes
 
 * SUPPLY AND COMPARATOR BIAS
 VDD vdd 0 {vdd}
@@ -13,12 +13,15 @@ RILO ilo 0 4k
 
 * CORE WITH THE REPLICA OFF
 * The replica gate is held at VSS, so the replica input is set by a bench rppd of the reference's
-* size. Its current ramps from 8 mV below the reference drop to 8 mV above it over 2 us.
+* size. Its current is 200 uA plus vcentre and vspan times the ramp, read as microamperes.
 XCORE rf vss0 vss0 d1 d2 base coll balin vss0 irep irefr vss0 clk cmp icmp vdd 0 vmix_core
 VSS0 vss0 0 0
 IREFR 0 irefr 200u
-IREP 0 irep PWL(0 186.3u 0.2u 186.3u 2.2u 213.7u)
+BREP 0 irep I = 200u + 1u * (v(centre) + v(span) * v(ramp))
 XRREP irep 0 0 rppd w=2u l=4.22u
+VCENTRE centre 0 0
+VSPAN span 0 26
+VRAMP ramp 0 PWL(0 -1 {t_start} -1 {t_start + strobes * 20n} 1)
 RRF rf 0 50
 RD1 d1 0 50
 RD2 d2 0 50
@@ -27,25 +30,76 @@ RCOLL vdd coll 100
 RBAL balin 0 50
 
 * STROBES
+.param t_start=100n strobes=30
 VCLK clk 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 
-.save v(irep) v(irefr) v(cmp) v(clk) v(vdd)
-
-.tran 50p 2.2u
+.save v(irep) v(irefr) v(cmp) v(clk) v(vdd) v(ramp) v(centre) v(span) v(xcore.xcmp.pa) v(xcore.xcmp.pb)
 
 .control
-run
-let vhalf = v(vdd)[0] / 2
-let gap = v(irep) - v(irefr)
+* t_start and strobes as in the deck
+let t_start = 100n
+let strobes = 30
+let coarse_span = 26
+let fine_span = 1.7
 
-* The answer falls once the replica reads above the reference; the offset is the difference at
-* the first low answer read 15 ns after a strobe edge, less half the ramp step between strobes
-meas tran flip when v(cmp)=vhalf fall=1 from=0.25u
-let strobe_count = floor((flip - 10n) / 20n)
-let strobe_time = 10n + 20n * strobe_count
-meas tran gap_at_flip find gap at=$&strobe_time
-let step = 16m / 100
-let offset_mv = (gap_at_flip - step / 2) * 1000
-echo "comparator_offset_mv = $&offset_mv"
+* COARSE AND FINE RAMPS
+* The coarse ramp spans about 15 mV either side in steps of 1 mV, the fine ramp one coarse step
+* either side of the coarse flip in steps of about 0.08 mV
+* Vectors belong to the plot of each run, so what a later run needs is kept in variables
+foreach pass 1 2
+  tran 100p 0.7u
+  let vhalf = v(vdd)[0] / 2
+  let gap = v(irep) - v(irefr)
+  let first = t_start - 10n
+  meas tran start_answer find v(cmp) at=$&first
+  if start_answer lt vhalf
+    echo "error: the answer is already low at the start of ramp $pass"
+    quit 1
+  end
+  let flip = -1
+  meas tran flip when v(cmp)=vhalf fall=1 from=$&t_start
+  if flip lt 0
+    echo "error: the answer never fell within ramp $pass"
+    quit 1
+  end
+
+  * The answer falls 1 to 2 ns after the strobe that made it. The threshold lies between the
+  * differences at that strobe and at the one before.
+  let strobe_time = 10n + 20n * floor((flip - 10n) / 20n)
+  let before_time = strobe_time - 20n
+  meas tran gap_at_flip find gap at=$&strobe_time
+  meas tran gap_before find gap at=$&before_time
+  meas tran ramp_at_flip find v(ramp) at=$&strobe_time
+  let offset_mv = (gap_at_flip + gap_before) / 2 * 1000
+  let step_mv = (gap_at_flip - gap_before) * 1000
+  echo "ramp $pass: flip at $&strobe_time s, offset $&offset_mv mV, step $&step_mv mV"
+
+  * next ramp centred on the threshold
+  let threshold = v(centre)[0] + v(span)[0] * (ramp_at_flip - 1 / strobes)
+  let centre_low = threshold - 1
+  let centre_high = threshold + 1
+  set centre_low = "$&centre_low"
+  set centre_high = "$&centre_high"
+  set offset_mv = "$&offset_mv"
+  set step_mv = "$&step_mv"
+  alter vcentre dc = $&threshold
+  alter vspan dc = $&fine_span
+end
+echo "comparator_offset_mv = $offset_mv"
+echo "ramp_step_mv = $step_mv"
+
+* PREAMPLIFIER GAIN
+* Operating points with the clock low, 1 uA either side of the threshold
+alter vspan dc = 0
+alter vcentre dc = $centre_low
+op
+let gap_low = v(irep) - v(irefr)
+let out_low = v(xcore.xcmp.pb) - v(xcore.xcmp.pa)
+set gap_low = "$&gap_low"
+set out_low = "$&out_low"
+alter vcentre dc = $centre_high
+op
+let preamp_gain = (v(xcore.xcmp.pb) - v(xcore.xcmp.pa) - ($out_low)) / (v(irep) - v(irefr) - ($gap_low))
+echo "preamp_gain = $&preamp_gain"
 .endc
 .end

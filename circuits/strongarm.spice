@@ -3,20 +3,23 @@
 * CLOCK
 * The reset switches let go about 0.2 ns after the tail turns on. Released together, the input
 * pair drew its channel charge from x1 and x2 and pulled them 0.6 V below VSS.
+* Every clock device is drawn as two mirrored halves of at least 0.3 um. XMDP and XMDN were
+* widened from 0.5u/0.5u and 0.3u/0.5u at the same W/L, which keeps the delay.
 XMCP clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMCN clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMDP clkd clkb vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-XMDN clkd clkb vss vss sg13_lv_nmos w=0.3u l=0.5u
+XMCN clkb clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMDP clkd clkb vdd vdd sg13_lv_pmos w=0.6u l=0.6u
+XMDN clkd clkb vss vss sg13_lv_nmos w=0.6u l=1u
 XMRP clkr clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMRN clkr clkd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMRN clkr clkd vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * PREAMPLIFIER
-* Always on. pMOS pair with its well on the tail, since both inputs sit near 0.12 V. The rppd
-* loads hold the outputs near 0.36 V, where the StrongARM pair still has 0.7 V of VSG at 1.08 V.
+* Always on. The rppd loads hold the outputs near 0.36 V, where the StrongARM pair still has 0.7 V
+* of VSG at 1.08 V. The inputs sit near 0.12 V, so the pair's wells are on VDD: with them on the
+* tail the pair kept only 60 mV across it at fast_hot and fell into triode (gain 1.8).
 XMPB ibias ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 XMPT ptail ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2          ; 37.5 uA
-XMPA pa inp ptail ptail sg13_lv_pmos w=24u l=1u ng=4          ; 24 um2 each
-XMPN pb inn ptail ptail sg13_lv_pmos w=24u l=1u ng=4
+XMPA pa inp ptail vdd sg13_lv_pmos w=48u l=0.5u ng=8          ; 24 um2 each, wide for gm
+XMPN pb inn ptail vdd sg13_lv_pmos w=48u l=0.5u ng=8
 XRLA pa vss vss rppd w=0.5u l=37.5u                           ; 19 kohm
 XRLB pb vss vss rppd w=0.5u l=37.5u
 

@@ -286,6 +286,9 @@ def tap(model, x, edge, net, pins):
     return x + 1.0
 
 
+RESISTORS = []  # near and far pins of each resistor drawn
+
+
 def resistor(x, edge, near, far, w, l, pins):
     """An rppd standing up from a pMOS-side edge. The far head reaches the channel beside the body."""
     body = place("rppd", x + 0.2, edge + 0.48, w=f"{w}u", l=f"{l}u")
@@ -295,12 +298,14 @@ def resistor(x, edge, near, far, w, l, pins):
     side = x + 0.2 + w + 0.6
     rect("metal1", head.left, head.bottom, side + 0.135, head.top)
     pins.append((far, side, (side - 0.135, head.bottom, side + 0.135, head.top)))
+    RESISTORS.append(pins[-2:])
     return side + 0.3
 
 
-def row(model, x, edge, devices, pins, gap=0.9):
+def row(model, x, edge, devices, pins, gap=0.9, well_from=None):
     """devices: (drain, gate, source, w, l, ng), ("rppd", near, far, w, l), a net name alone for a
-    substrate or well tap, or "|" to start a new well."""
+    substrate or well tap, or "|" to start a new well. well_from pulls the first well's left edge
+    out to that x."""
     groups, start, tall = [], x, 0.0
     for device in devices + ["|"]:
         if device == "|":
@@ -321,8 +326,9 @@ def row(model, x, edge, devices, pins, gap=0.9):
 
     # one well for each group that holds a pMOS or a well tap
     if model == "pmos":
-        for left, right, height in groups:
+        for index, (left, right, height) in enumerate(groups):
             if height:
+                left = well_from + 0.2 if index == 0 and well_from is not None else left
                 rect("nwell", left - 0.2, edge - 1.0, right + 0.2, edge + height + 0.6)
     return x - 2.5
 
@@ -356,131 +362,157 @@ def channel(nets, bottom, low_pins, high_pins, ends):
 
 
 # COMPARATOR
-# The input pair is split in halves and placed A B B A, so each side's centroid sits in the middle.
+# One half is drawn right of the axis and mirrored about it, so every net of that half has its
+# twin in the other (x1 and x2, pa and pb) and every clock net is its own mirror image. The rows
+# list the right half from the axis outwards. Nets that have pins in both halves change tracks
+# with their twin at the axis.
+AXIS_X = 94.5
+AXIS_GAP = 1.5  # from the axis to the first device of each row
 PMOS_ROW = [
     "vdd",
-    ("clkb", "clk", "vdd", 1, 0.13, 1),
-    ("clkd", "clkb", "vdd", 0.5, 0.5, 1),
-    ("clkr", "clkd", "vdd", 1, 0.13, 1),
-    ("ibias", "ibias", "vdd", 10, 1, 2),
-    ("ptail", "ibias", "vdd", 10, 1, 2),
-    ("tail", "clkb", "vdd", 4, 0.13, 1),
-    "vdd",
-    ("x1", "pb", "tail", 2, 1, 1),
-    ("x2", "pa", "tail", 2, 1, 1),
-    ("x2", "pa", "tail", 2, 1, 1),
-    ("x1", "pb", "tail", 2, 1, 1),
+    ("clkb", "clk", "vdd", 0.5, 0.13, 1),
+    ("clkd", "clkb", "vdd", 0.3, 0.6, 1),
+    ("clkr", "clkd", "vdd", 0.5, 0.13, 1),
+    ("tail", "clkb", "vdd", 2, 0.13, 1),
+    ("x1", "pb", "tail", 4, 1, 2),
     ("outp", "outn", "x1", 2, 0.5, 1),
-    ("outn", "outp", "x2", 2, 0.5, 1),
     "vdd",
     ("outpb", "outp", "vdd", 1, 0.13, 1),
-    ("outnb", "outn", "vdd", 1, 0.13, 1),
     ("qi", "outpb", "vdd", 1, 0.13, 1),
     ("qi", "qbi", "vdd", 1, 0.13, 1),
-    ("qbi", "outnb", "vdd", 1, 0.13, 1),
-    ("qbi", "qi", "vdd", 1, 0.13, 1),
-    ("q", "qbi", "vdd", 1, 0.13, 1),
     ("qb", "qi", "vdd", 1, 0.13, 1),
+    ("ibias", "ibias", "vdd", 5, 1, 1),
+    ("ptail", "ibias", "vdd", 5, 1, 1),
+    "vdd",
+    # B A A B here and A B B A in the mirror give both sides one centroid on the axis
+    ("pb", "inn", "ptail", 12, 0.5, 2),
+    ("pa", "inp", "ptail", 12, 0.5, 2),
+    ("pa", "inp", "ptail", 12, 0.5, 2),
+    ("pb", "inn", "ptail", 12, 0.5, 2),
     "vdd",
     "|",
-    "ptail",
-    ("pa", "inp", "ptail", 12, 1, 2),
-    ("pb", "inn", "ptail", 12, 1, 2),
-    ("pb", "inn", "ptail", 12, 1, 2),
-    ("pa", "inp", "ptail", 12, 1, 2),
-    "ptail",
-    "|",
     ("rppd", "pa", "vss", 0.5, 37.5),
-    ("rppd", "pb", "vss", 0.5, 37.5),
 ]
 NMOS_ROW = [
     "vss",
-    ("clkb", "clk", "vss", 0.5, 0.13, 1),
-    ("clkd", "clkb", "vss", 0.3, 0.5, 1),
-    ("clkr", "clkd", "vss", 0.5, 0.13, 1),
+    ("clkb", "clk", "vss", 0.3, 0.13, 1),
+    ("clkd", "clkb", "vss", 0.3, 1, 1),
+    ("clkr", "clkd", "vss", 0.3, 0.13, 1),
     ("x1", "clkr", "vss", 1, 0.13, 1),
-    ("x2", "clkr", "vss", 1, 0.13, 1),
     ("outp", "clkr", "vss", 1, 0.13, 1),
-    ("outn", "clkr", "vss", 1, 0.13, 1),
-    "vss",
     ("outp", "outn", "vss", 1, 0.5, 1),
-    ("outn", "outp", "vss", 1, 0.5, 1),
+    "vss",
     ("outpb", "outp", "vss", 0.5, 0.13, 1),
-    ("outnb", "outn", "vss", 0.5, 0.13, 1),
     ("qi", "outpb", "la1", 1, 0.13, 1),
     ("la1", "qbi", "vss", 1, 0.13, 1),
-    "vss",
-    ("qbi", "outnb", "lb1", 1, 0.13, 1),
-    ("lb1", "qi", "vss", 1, 0.13, 1),
-    ("q", "qbi", "vss", 0.5, 0.13, 1),
     ("qb", "qi", "vss", 0.5, 0.13, 1),
     "vss",
 ]
-TRACKS = ["clk", "clkb", "clkd", "clkr", "vss", "inp", "pa", "x1", "outp", "outpb", "qi", "la1", "ptail", "ibias", "tail",
-          "lb1", "qbi", "outnb", "outn", "x2", "pb", "inn", "vdd", "q", "qb"]
-PORTS = {"inp": "irep", "inn": "iref", "clk": "clk", "q": "cmp", "ibias": "icmp", "vdd": "vdd"}
-CAPACITORS = [("pa", "vss", 11), ("pb", "vss", 11)]  # top plate, bottom plate, side in um
-COMPARATOR_X, NMOS_EDGE = 27.0, 7.0
+# Tracks from the nMOS row up, named as in the right half. A net alone on its own track stays in
+# one half and shares the track with its twin. The clock and bias tracks run across the axis.
+TRACKS = ["vss", "clkd", "clk", "clkb", "clkr", "la1", "qbi", "qi", "qb", "outpb", "outn", "outp", "x1", "tail",
+          "vdd", "ibias", "pb", "pa", "ptail", "inn", "inp"]
+SHARED = ["vss", "vdd", "clk", "clkb", "clkd", "clkr", "tail", "ibias", "ptail"]
+CROSSING = [("qbi", "qi"), ("outn", "outp"), ("pb", "pa"), ("inn", "inp")]  # lower track first
+CROSS_END = 0.3  # from the axis to the end of a crossing track
+# q is the left half's twin of qb, and the inputs are fed from the left on their left-half tracks
+PORTS = {"clk": "clk", "ibias": "icmp", "vdd": "vdd"}
+CAPACITORS = [("pa", "vss", 11)]  # top plate, bottom plate, side in um
+NMOS_EDGE = 7.0
+SENSOR_CLEARANCE = 25.0  # the comparator's left end stays right of the replica's shift resistor
 
 
 def comparator(sensor):
+    global TOP
+    core, TOP = TOP, LAYOUT.create_cell("comparator_half")
     low, high = [], []
-    right = max(row("nmos", COMPARATOR_X, NMOS_EDGE, NMOS_ROW, low),
-                COMPARATOR_X)
+    start = AXIS_X + AXIS_GAP
+    nmos_end = row("nmos", start, NMOS_EDGE, NMOS_ROW, low)
     bottom = NMOS_EDGE + 1.0
     pmos_edge = bottom + PITCH * len(TRACKS) + 0.9
-    right = max(right, row("pmos", COMPARATOR_X, pmos_edge, PMOS_ROW, high))
-    left = COMPARATOR_X - 1.0
-    ends = {net: [left] for net in [*PORTS, "vss"]}
-    x = right + 1.0
-    for top_net, bottom_net, size in CAPACITORS:
-        ends[top_net] = ends.get(top_net, []) + [x]
-        ends[bottom_net] = ends.get(bottom_net, []) + [x + 3.5]
-        x += size + 3.0
+    right = max(nmos_end, row("pmos", start, pmos_edge, PMOS_ROW, high, well_from=AXIS_X))
+    crossing = {net for pair in CROSSING for net in pair}
+    ends = {net: [AXIS_X] for net in SHARED}
+    ends.update({net: [AXIS_X + CROSS_END + 0.3] for net in crossing})
+    drop = nmos_end + 1.0
+    ends["vss"].append(drop)
     track = channel(TRACKS, bottom, low, high, ends)
+    capacitors(pmos_edge)
+
+    # VSS track down to the rail beyond the nMOS row
+    rect("metal4", drop - 0.25, VSS_BUS[0], drop + 0.25, track["vss"] + 0.15)
+    cut(2, drop, track["vss"])
+    stack(drop - 0.75, VSS_BUS[0], drop + 0.75, VSS_BUS[1], 1, 3)
+
+    # right half and its mirror image
+    half, TOP = TOP, core
+    for transform in (pya.DTrans(), pya.DTrans(pya.DTrans.M90, pya.DVector(2 * AXIS_X, 0))):
+        TOP.insert(pya.DCellInstArray(half.cell_index(), transform)).flatten(1)
+    LAYOUT.delete_cell(half.cell_index())
+    left = 2 * AXIS_X - right
+    if left < SENSOR_CLEARANCE:
+        raise SystemExit(f"error: the comparator reaches x = {left:.2f} um, move AXIS_X right")
+    for lower, upper in CROSSING:
+        crossover(track[lower], track[upper])
+
     for net, port in PORTS.items():
-        if net not in ("inp", "inn"):
-            label(port, "metal3", left + 0.3, track[net])
+        label(port, "metal3", AXIS_X, track[net])
+    qb = min(x for net, x, pad in low + high if net == "qb")
+    label("cmp", "metal3", 2 * AXIS_X - qb, track["qb"])
 
-    # replica drain and reference onto the input tracks
+    # replica drain and reference onto their left-half tracks
+    def outer(net):
+        return 2 * AXIS_X - max(x for name, x, pad in high if name == net) + 0.3
+
     (bus_left, bus_right), bus_top = sensor["irep"]
-    rect("metal4", bus_left + 0.5, bus_top - 1.0, bus_left + 1.0, track["inp"] + 0.15)
-    cut(2, bus_left + 0.75, track["inp"])
-    rect("metal3", bus_left + 0.5, track["inp"] - 0.15, left, track["inp"] + 0.15)
-    label("irep", "metal3", bus_left + 1.5, track["inp"])
+    y = track["inn"]
+    rect("metal4", bus_left + 0.5, bus_top - 1.0, bus_left + 1.0, y + 0.15)
+    cut(2, bus_left + 0.75, y)
+    rect("metal3", bus_left + 0.5, y - 0.15, outer("inn"), y + 0.15)
+    label("irep", "metal3", bus_left + 1.5, y)
     head = sensor["iref"]
+    y = track["inp"]
     stack(head.left, head.bottom, head.right, head.top + 0.5, 0, 3)
-    rect("metal4", head.left + 0.5, head.bottom, head.left + 1.0, track["inn"] + 0.15)
-    cut(2, head.left + 0.75, track["inn"])
-    rect("metal3", head.left + 0.5, track["inn"] - 0.15, left, track["inn"] + 0.15)
-    label("iref", "metal3", head.left + 1.5, track["inn"])
-
-    # VSS track down to the rail
-    rect("metal4", left - 2.0, VSS_BUS[0], left - 1.5, track["vss"] + 0.15)
-    rect("metal3", left - 2.0, track["vss"] - 0.15, left, track["vss"] + 0.15)
-    cut(2, left - 1.75, track["vss"])
-    stack(left - 2.5, VSS_BUS[0], left - 1.0, VSS_BUS[1], 1, 3)
-
-    return capacitors(track, right)
+    rect("metal4", head.left + 0.5, head.bottom, head.left + 1.0, y + 0.15)
+    cut(2, head.left + 0.75, y)
+    rect("metal3", head.left + 0.5, y - 0.15, outer("inp"), y + 0.15)
+    label("iref", "metal3", head.left + 1.5, y)
+    return right
 
 
-def capacitors(track, right):
-    """MIMs in a line right of the rows, fed from the tracks by Metal4 risers."""
-    bottom = max(track.values()) + 4.0
-    x = right + 1.0
+def crossover(lower, upper):
+    """Swap two twin nets between their tracks at the axis. Both jogs have the same outline, one on
+    Metal4 and one on Metal2, so the twins see the same track lengths on either side."""
+    jog = CROSS_END + 0.2
+    middle = (lower + upper) / 2
+    for metal, via, start, end in (("metal4", 2, lower, upper), ("metal2", 1, upper, lower)):
+        cut(via, AXIS_X - jog, start)
+        cut(via, AXIS_X + jog, end)
+        rect(metal, AXIS_X - jog - 0.105, start, AXIS_X - jog + 0.105, middle)
+        rect(metal, AXIS_X - jog - 0.105, middle - 0.105, AXIS_X + jog + 0.105, middle + 0.105)
+        rect(metal, AXIS_X + jog - 0.105, middle, AXIS_X + jog + 0.105, end)
+        # ends past the vias
+        for x, y in ((AXIS_X - jog, start), (AXIS_X + jog, end)):
+            rect(metal, x - 0.105, y - 0.15, x + 0.105, y + 0.15)
+
+
+def capacitors(edge):
+    """A MIM above the pMOS row over each load resistor. Its top plate rises on Metal4 from the
+    resistor's foot, and its bottom plate sits on the far head's Metal4 drop."""
+    bottom = edge + 8.0
     for top_net, bottom_net, size in CAPACITORS:
-        riser = x + 3.5
-        rect("metal4", x - 0.15, track[top_net] - 0.15, x + 0.15, bottom - 3.0)
-        cut(2, x, track[top_net])
-        stack(x - 0.82, bottom - 3.5, x + 0.82, bottom - 1.86, 3, 5)
-        rect("topmetal1", x - 0.82, bottom - 3.5, x + 0.82, bottom + 2.0)
-        rect("metal4", riser - 0.15, track[bottom_net] - 0.15, riser + 0.15, bottom - 1.0)
-        cut(2, riser, track[bottom_net])
-        stack(riser - 0.4, bottom - 1.9, riser + 0.4, bottom - 1.0, 3, 4)
-        rect("metal5", riser - 0.4, bottom - 1.9, riser + 0.4, bottom)
-        place("cmim", x - 1.0, bottom, w=f"{size}u", l=f"{size}u")
-        x += size + 3.0
-    return x
+        (near, x, foot), (far, side, head) = next(pins for pins in RESISTORS if pins[0][0] == top_net)
+        if far != bottom_net:
+            raise SystemExit(f"error: the resistor on {top_net} ends on {far}, not on {bottom_net}")
+        place("cmim", side - size, bottom, w=f"{size}u", l=f"{size}u")
+
+        # top plate, landed left of the drop to keep Metal4 clear of it
+        rect("metal4", x - 0.105, foot[3], x + 0.105, bottom - 3.0)
+        stack(x - 1.4, bottom - 3.5, x + 0.5, bottom - 1.86, 3, 5)
+        rect("topmetal1", x - 1.4, bottom - 3.5, x + 0.5, bottom + 2.0)
+
+        # bottom plate onto the drop
+        stack(side - 0.25, bottom + 1.0, side + 0.25, bottom + 3.0, 3, 4)
 
 
 # CORE
