@@ -366,8 +366,8 @@ def channel(nets, bottom, low_pins, high_pins, ends):
 # twin in the other (x1 and x2, pa and pb) and every clock net is its own mirror image. The rows
 # list the right half from the axis outwards. Nets that have pins in both halves change tracks
 # with their twin at the axis.
-AXIS_X = 94.5
-AXIS_GAP = 1.5  # from the axis to the first device of each row
+AXIS_X = 96.0
+AXIS_GAP = 3.0  # from the axis to the first device of each row
 PMOS_ROW = [
     "vdd",
     ("clkb", "clk", "vdd", 0.5, 0.13, 1),
@@ -415,6 +415,7 @@ TRACKS = ["vss", "clkd", "clk", "clkb", "clkr", "la1", "qbi", "qi", "qb", "outpb
 SHARED = ["vss", "vdd", "clk", "clkb", "clkd", "clkr", "tail", "ibias", "ptail"]
 CROSSING = [("qbi", "qi"), ("outn", "outp"), ("pb", "pa"), ("inn", "inp")]  # lower track first
 CROSS_END = 0.3  # from the axis to the end of a crossing track
+BALANCED = {"outn": 1.1}  # stub under the lower pair's track, in um, see crossover
 # q is the left half's twin of qb, and the inputs are fed from the left on their left-half tracks
 PORTS = {"clk": "clk", "ibias": "icmp", "vdd": "vdd"}
 CAPACITORS = [("pa", "vss", 11)]  # top plate, bottom plate, side in um
@@ -453,7 +454,7 @@ def comparator(sensor):
     if left < SENSOR_CLEARANCE:
         raise SystemExit(f"error: the comparator reaches x = {left:.2f} um, move AXIS_X right")
     for lower, upper in CROSSING:
-        crossover(track[lower], track[upper])
+        crossover(track[lower], track[upper], BALANCED.get(lower, 0))
 
     for net, port in PORTS.items():
         label(port, "metal3", AXIS_X, track[net])
@@ -480,7 +481,7 @@ def comparator(sensor):
     return right
 
 
-def crossover(lower, upper):
+def crossover(lower, upper, stub):
     """Swap two twin nets between their tracks at the axis. Both jogs have the same outline, one on
     Metal4 and one on Metal2, so the twins see the same track lengths on either side."""
     jog = CROSS_END + 0.2
@@ -494,6 +495,13 @@ def crossover(lower, upper):
         # ends past the vias
         for x, y in ((AXIS_X - jog, start), (AXIS_X + jog, end)):
             rect(metal, x - 0.105, y - 0.15, x + 0.105, y + 0.15)
+
+    # The Metal2 jog sits nearer the substrate. A stub of Metal2 under the other net's own track
+    # gives that net the same capacitance to VSS. Only the regeneration nodes need one, and the
+    # stubs of other pairs coupled to them from one side only.
+    if stub:
+        rect("metal2", AXIS_X - jog - 0.35 - stub, lower - 0.105, AXIS_X - jog - 0.35, lower + 0.105)
+        cut(1, AXIS_X - jog - 0.5, lower)
 
 
 def capacitors(edge):
