@@ -1,0 +1,2 @@
+.subckt vmix_core xcmp_x1 xcmp_tail
+Cw0 xcmp_x1 xcmp_tail 1f
