@@ -72,7 +72,8 @@ foreach pass 1 2
   meas tran ramp_at_flip find v(ramp) at=$&strobe_time
   let offset_mv = (gap_at_flip + gap_before) / 2 * 1000
   let step_mv = (gap_at_flip - gap_before) * 1000
-  echo "ramp $pass: flip at $&strobe_time s, offset $&offset_mv mV, step $&step_mv mV"
+  let decision_ns = (flip - strobe_time) * 1e9
+  echo "ramp $pass: flip at $&strobe_time s, offset $&offset_mv mV, step $&step_mv mV, answer after $&decision_ns ns"
 
   * next ramp centred on the threshold
   let threshold = v(centre)[0] + v(span)[0] * (ramp_at_flip - 1 / strobes)
@@ -82,11 +83,13 @@ foreach pass 1 2
   set centre_high = "$&centre_high"
   set offset_mv = "$&offset_mv"
   set step_mv = "$&step_mv"
+  set decision_ns = "$&decision_ns"
   alter vcentre dc = $&threshold
   alter vspan dc = $&fine_span
 end
 echo "comparator_offset_mv = $offset_mv"
 echo "ramp_step_mv = $step_mv"
+echo "decision_ns = $decision_ns"
 
 * PREAMPLIFIER GAIN
 * Operating points with the clock low, 1 uA either side of the threshold
@@ -99,7 +102,12 @@ set gap_low = "$&gap_low"
 set out_low = "$&out_low"
 alter vcentre dc = $centre_high
 op
-let preamp_gain = (v(xcore.xcmp.pb) - v(xcore.xcmp.pa) - ($out_low)) / (v(irep) - v(irefr) - ($gap_low))
+let out_high = v(xcore.xcmp.pb) - v(xcore.xcmp.pa)
+let preamp_gain = (out_high - ($out_low)) / (v(irep) - v(irefr) - ($gap_low))
 echo "preamp_gain = $&preamp_gain"
+
+* The preamplifier's output difference at the threshold is the StrongARM's own offset
+let latch_offset_mv = (($out_low) + preamp_gain * ($offset_mv / 1000 - ($gap_low))) * 1000
+echo "latch_offset_mv = $&latch_offset_mv"
 .endc
 .end

@@ -370,20 +370,20 @@ AXIS_X = 96.0
 AXIS_GAP = 3.0  # from the axis to the first device of each row
 PMOS_ROW = [
     "vdd",
-    ("clkb", "clk", "vdd", 0.5, 0.13, 1),
-    ("clkd", "clkb", "vdd", 0.3, 0.6, 1),
-    ("clkr", "clkd", "vdd", 0.5, 0.13, 1),
-    ("tail", "clkb", "vdd", 2, 0.13, 1),
+    ("tail", "clkb", "vdd", 0.5, 1, 1),
     ("x1", "pb", "tail", 4, 1, 2),
     ("outp", "outn", "x1", 2, 0.5, 1),
-    "vdd",
     ("outpb", "outp", "vdd", 1, 0.13, 1),
+    "vdd",
     ("qi", "outpb", "vdd", 1, 0.13, 1),
     ("qi", "qbi", "vdd", 1, 0.13, 1),
     ("qb", "qi", "vdd", 1, 0.13, 1),
+    ("clkb", "clk", "vdd", 0.5, 0.13, 1),
+    ("clkd", "clkb", "vdd", 0.3, 0.6, 1),
+    ("clkr", "clkd", "vdd", 0.5, 0.13, 1),
+    "vdd",
     ("ibias", "ibias", "vdd", 5, 1, 1),
     ("ptail", "ibias", "vdd", 5, 1, 1),
-    "vdd",
     # B A A B here and A B B A in the mirror give both sides one centroid on the axis
     ("pb", "inn", "ptail", 12, 0.5, 2),
     ("pa", "inp", "ptail", 12, 0.5, 2),
@@ -395,25 +395,27 @@ PMOS_ROW = [
 ]
 NMOS_ROW = [
     "vss",
-    ("clkb", "clk", "vss", 0.3, 0.13, 1),
-    ("clkd", "clkb", "vss", 0.3, 1, 1),
-    ("clkr", "clkd", "vss", 0.3, 0.13, 1),
     ("x1", "clkr", "vss", 1, 0.13, 1),
     ("outp", "clkr", "vss", 1, 0.13, 1),
     ("outp", "outn", "vss", 1, 0.5, 1),
-    "vss",
     ("outpb", "outp", "vss", 0.5, 0.13, 1),
+    "vss",
     ("qi", "outpb", "la1", 1, 0.13, 1),
     ("la1", "qbi", "vss", 1, 0.13, 1),
     ("qb", "qi", "vss", 0.5, 0.13, 1),
+    ("clkb", "clk", "vss", 0.3, 0.13, 1),
+    ("clkd", "clkb", "vss", 0.3, 1, 1),
+    ("clkr", "clkd", "vss", 0.3, 0.13, 1),
     "vss",
 ]
 # Tracks from the nMOS row up, named as in the right half. A net alone on its own track stays in
 # one half and shares the track with its twin. The clock and bias tracks run across the axis.
-TRACKS = ["vss", "clkd", "clk", "clkb", "clkr", "la1", "qbi", "qi", "qb", "outpb", "outn", "outp", "x1", "tail",
-          "vdd", "ibias", "pb", "pa", "ptail", "inn", "inp"]
+TRACKS = ["vss", "clkd", "clk", "clkb", "clkr", "la1", "qbi", "qi", "qb", "outpb", "outn", "vdd", "outp", "x1",
+          "tail", "ibias", "pb", "pa", "ptail", "inn", "inp"]
 SHARED = ["vss", "vdd", "clk", "clkb", "clkd", "clkr", "tail", "ibias", "ptail"]
-CROSSING = [("qbi", "qi"), ("outn", "outp"), ("pb", "pa"), ("inn", "inp")]  # lower track first
+# Twins that change tracks, lower track first. VDD runs between outn and outp, because the two
+# regeneration nodes side by side coupled by 8.7 fF and slowed the decision.
+CROSSING = [("qbi", "qi"), ("outn", "outp"), ("pb", "pa"), ("inn", "inp")]
 CROSS_END = 0.3  # from the axis to the end of a crossing track
 BALANCED = {"outn": 1.1}  # stub under the lower pair's track, in um, see crossover
 # q is the left half's twin of qb, and the inputs are fed from the left on their left-half tracks
