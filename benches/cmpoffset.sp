@@ -84,12 +84,19 @@ foreach pass 1 2
   set offset_mv = "$&offset_mv"
   set step_mv = "$&step_mv"
   set decision_ns = "$&decision_ns"
+
+  * kick on the sensor nodes over the last strobe, less the ramp's own step
+  meas tran kick_rep pp v(irep) from=0.68u to=0.7u
+  meas tran kick_ref pp v(irefr) from=0.68u to=0.7u
+  let kick_mv = max(kick_rep - abs(step_mv) / 1000, kick_ref) * 1000
+  set kick_mv = "$&kick_mv"
   alter vcentre dc = $&threshold
   alter vspan dc = $&fine_span
 end
 echo "comparator_offset_mv = $offset_mv"
 echo "ramp_step_mv = $step_mv"
 echo "decision_ns = $decision_ns"
+echo "sensor_kick_mv = $kick_mv"
 
 * PREAMPLIFIER GAIN
 * Operating points with the clock low, 1 uA either side of the threshold
