@@ -33,8 +33,8 @@ XCPB pb vss cap_cmim w=11u l=11u
 * A lower inp raises pa and lowers pb, so pb drives the side that wins outp
 * The tail switch is narrow and long, so it also limits the pair's current. As a 4u/0.13u switch it
 * left the pair at about 0.6 V of overdrive at fast_hot, and the StrongARM's own offset had a sigma
-* of 12.6 mV there, against 4.0 mV with this one.
-XMT tail clkb vdd vdd sg13_lv_pmos w=1u l=1u
+* of 12.6 mV there (schematic, 10 samples).
+XMT tail clkb vdd vdd sg13_lv_pmos w=1u l=0.5u
 XM1 x1 pb tail vdd sg13_lv_pmos w=4u l=1u ng=2
 XM2 x2 pa tail vdd sg13_lv_pmos w=4u l=1u ng=2
 

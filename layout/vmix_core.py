@@ -370,7 +370,7 @@ AXIS_X = 96.0
 AXIS_GAP = 3.0  # from the axis to the first device of each row
 PMOS_ROW = [
     "vdd",
-    ("tail", "clkb", "vdd", 0.5, 1, 1),
+    ("tail", "clkb", "vdd", 0.5, 0.5, 1),
     ("x1", "pb", "tail", 4, 1, 2),
     ("outp", "outn", "x1", 2, 0.5, 1),
     ("outpb", "outp", "vdd", 1, 0.13, 1),
