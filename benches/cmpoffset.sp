@@ -36,16 +36,16 @@ VCLK clk 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 .save v(irep) v(irefr) v(cmp) v(clk) v(vdd) v(ramp) v(centre) v(span) v(xcore.xcmp.pa) v(xcore.xcmp.pb)
 
 .control
-* t_start and strobes as in the deck
+* t_start and strobes as in the deck, and each run ends with the last strobe period (0.7 us).
+* The coarse span is VSPAN's own value.
 let t_start = 100n
 let strobes = 30
-let coarse_span = 26
 let fine_span = 1.7
 
 * COARSE AND FINE RAMPS
 * The coarse ramp spans about 15 mV either side in steps of 1 mV, the fine ramp one coarse step
-* either side of the coarse flip in steps of about 0.08 mV
-* Vectors belong to the plot of each run, so what a later run needs is kept in variables
+* either side of the coarse flip in steps of about 0.07 mV. Vectors belong to the plot of each
+* run, so what a later run needs is kept in variables.
 foreach pass 1 2
   tran 100p 0.7u
   let vhalf = v(vdd)[0] / 2
@@ -63,8 +63,8 @@ foreach pass 1 2
     quit 1
   end
 
-  * The answer falls 1 to 2 ns after the strobe that made it. The threshold lies between the
-  * differences at that strobe and at the one before.
+  * The answer falls within the strobe that made it, at most about 10 ns after its edge at
+  * slow_cold. The threshold lies between the differences at that strobe and at the one before.
   let strobe_time = 10n + 20n * floor((flip - 10n) / 20n)
   let before_time = strobe_time - 20n
   meas tran gap_at_flip find gap at=$&strobe_time
@@ -90,6 +90,7 @@ foreach pass 1 2
   meas tran kick_ref pp v(irefr) from=0.68u to=0.7u
   let kick_mv = max(kick_rep - abs(step_mv) / 1000, kick_ref) * 1000
   set kick_mv = "$&kick_mv"
+
   alter vcentre dc = $&threshold
   alter vspan dc = $&fine_span
 end

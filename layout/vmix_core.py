@@ -417,7 +417,7 @@ SHARED = ["vss", "vdd", "clk", "clkb", "clkd", "clkr", "tail", "ibias", "ptail"]
 # regeneration nodes side by side coupled by 8.7 fF and slowed the decision.
 CROSSING = [("qbi", "qi"), ("outn", "outp"), ("pb", "pa"), ("inn", "inp")]
 CROSS_END = 0.3  # from the axis to the end of a crossing track
-BALANCED = {"outn": 1.1}  # stub under the lower pair's track, in um, see crossover
+BALANCED = {"outn": 1.1}  # Metal2 stub in um for the pair named by its lower track, see crossover
 # q is the left half's twin of qb, and the inputs are fed from the left on their left-half tracks
 PORTS = {"clk": "clk", "ibias": "icmp", "vdd": "vdd"}
 CAPACITORS = [("pa", "vss", 11)]  # top plate, bottom plate, side in um
