@@ -23,10 +23,13 @@ $(VVP): $(wildcard rtl/*.sv)
 	iverilog -g2012 -s trim_ctrl_cosim -o $@ $^
 
 # LAYOUT
-# Always redrawn, because a planted layout fault patches the script in place
+# Always redrawn, because a planted layout fault patches the script in place. KLayout exits 0 when
+# the script stops on an error, so the old GDS is removed first and a missing one fails the target.
 layout:
 	mkdir -p $(dir $(GDS))
+	rm -f $(GDS)
 	$(KLAYOUT) -zz -r layout/vmix_core.py
+	test -f $(GDS) || { echo "error: layout/vmix_core.py wrote no $(GDS)" >&2; exit 1; }
 
 plot: layout
 	$(KLAYOUT) -zz -r layout/plot.py
