@@ -5,7 +5,7 @@ gate-bias trim search from power-up with the replica sensor and comparator
 
 .save v(vdd) v(vg) v(irep) v(irefr) v(ishift) i(vsenserep) i(vsenseref) v(strobe) v(cmp) v(rstn)
 + v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(range) v(probedrain) @n.xmprobe.nsg13_lv_nmos[vth]
-+ v(xcore.xcmp.x1) v(xcore.xcmp.x2) v(xcore.xcmp.pa) v(xcore.xcmp.pb)
++ v(xcore.xcmp.x1) v(xcore.xcmp.x2) v(xcore.xcmp.pa) v(xcore.xcmp.pb) @n.xbias.xref.xpa.nsg13_lv_pmos[ids]
 
 * Steps of at most 100 ps: the truncation error shortens them through each decision, and runs of
 * a tt and a fast_hot sample gave the same answers with the comparator's inputs within 0.1 uV of
@@ -74,6 +74,15 @@ let done_us = tdone * 1e6
 let release_us = release * 1e6
 let vg_final = v(vg)[last]
 let headroom = v(ishift)[last] - @n.xmprobe.nsg13_lv_nmos[vth][last] - v(irep)[last]
+
+* TARGET AND ITS CURRENTS
+* The branch current is one branch pMOS of the drop reference, read by its device probe (positive
+* for a pMOS in these models). The reference is meant to carry 19.5 times it.
+let drop_mv = v(irefr)[last] * 1000
+let replica_ua = i(vsenserep)[last] * 1e6
+let reference_ua = i(vsenseref)[last] * 1e6
+let branch_ua = @n.xbias.xref.xpa.nsg13_lv_pmos[ids][last] * 1e6
+let ratio = reference_ua / branch_ua
 echo "replica_error_pct = $&error_pct"
 echo "replica_ohm = $&replica_ohm"
 echo "reference_ohm = $&reference_ohm"
@@ -83,5 +92,10 @@ echo "release_us = $&release_us"
 echo "done_us = $&done_us"
 echo "vg_v = $&vg_final"
 echo "vov_minus_vds = $&headroom"
+echo "reference_drop_mv = $&drop_mv"
+echo "replica_current_ua = $&replica_ua"
+echo "reference_current_ua = $&reference_ua"
+echo "branch_current_ua = $&branch_ua"
+echo "reference_ratio = $&ratio"
 .endc
 .end

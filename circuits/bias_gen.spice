@@ -1,24 +1,49 @@
 .subckt bias_gen iref irep irefr ishift idac iif ilo icmp vdd vss
 
 * NMOS INPUT MIRROR
-* The 4 kohm drops hold the sinks near the input diode's own VDS, which removes
+* The 4 kohm drop holds the amplifier sink near the input diode's own VDS, which removes
 * most of the DIBL error between them.
 XMN0 iref iref vss vss sg13_lv_nmos w=40u l=4u ng=4
-XMNA sinka iref vss vss sg13_lv_nmos w=40u l=4u ng=4
+XMNA casna iref vss vss sg13_lv_nmos w=40u l=4u ng=4
 XMNB sinkb iref vss vss sg13_lv_nmos w=40u l=4u ng=4
-XRSA pgatea sinka vss rppd w=0.5u l=7.4u
 XRSB pgateb sinkb vss rppd w=0.5u l=7.4u
 
 * COMPARATOR BIAS
 XMNC icmp iref vss vss sg13_lv_nmos w=30u l=4u ng=3          ; 37.5 uA sunk from the preamplifier
 
-* TRIM MIRRORS
-* 5u/2u fingers at 5 uA each, so ratios are finger counts. The replica and reference outputs
-* are twins and meet the same drain voltage where the comparator flips, so the short channel
-* costs nothing there. L = 4 um put 4000 um2 of gate on pgatea and took 500 ns to settle.
-XMPA pgatea pgatea vdd vdd sg13_lv_pmos w=50u l=2u ng=10
-XMPREP irep pgatea vdd vdd sg13_lv_pmos w=200u l=2u ng=40     ; 200 uA
-XMPREF irefr pgatea vdd vdd sg13_lv_pmos w=200u l=2u ng=40    ; 200 uA
+* REPLICA SINK
+* XMNA drains through a cascode into pgatea, and the cascode's gate sits on a stack of one XMN0
+* finger under one cascode finger, so XMNA works at the input diode's own VDS. Fed through the
+* old 4 kohm drop instead, it ran 4 % low at slow_cold and 7 % high at fast_hot. The stack's
+* feed is 0.88 of nominal because the pgateb mirror runs high at the fast corners.
+XMNAC pgatea vcn casna vss sg13_lv_nmos w=320u l=4u ng=4      ; W/L 20, saturated at 0.13 V
+XPVCN vcn pgateb vdd vdd sg13_lv_pmos w=22u l=2u ng=4         ; 11 uA
+XNVCN vcn vcn nstack vss sg13_lv_nmos w=80u l=4u
+XNSTACK nstack nstack vss vss sg13_lv_nmos w=10u l=4u
+
+* REPLICA MIRROR
+* 10u/2u fingers at 5 uA each. Their lower VSG is what leaves the sink cascode its 0.13 V at
+* 1.08 V and -20 C. L = 4 um put 4000 um2 of gate on pgatea and took 500 ns to settle.
+XMPA casa pgatea vdd vdd sg13_lv_pmos w=100u l=2u ng=10
+XMPREP casrep pgatea vdd vdd sg13_lv_pmos w=400u l=2u ng=40   ; 200 uA
+
+* REPLICA CASCODES
+* Both sides sit at about 0.2 V of VSD whatever the replica drain does
+XMPAC pgatea pcas casa vdd sg13_lv_pmos w=50u l=1u ng=10
+XMPREPC irep pcas casrep vdd sg13_lv_pmos w=200u l=1u ng=40
+XPCAS pdiode pdiode vdd vdd sg13_lv_pmos w=25u l=2u           ; XMPA's density
+XRCAS pdiode pcas vss rppd w=0.5u l=30u                       ; 0.2 V
+XNCAS pcas iref vss vss sg13_lv_nmos w=10u l=4u               ; 12.5 uA
+
+* REFERENCE CURRENT
+* 39 fingers against the two of a drop reference branch. The drain must sit where the branch
+* drains do, at VBE, to keep the ratio. A wide nMOS diode and an rppd in series lift it from the
+* reference node by about 0.57 V, within 20 mV of VBE at every corner. A pMOS diode did as well
+* at the corners but fell only 0.3 mV/K against VBE's 1.2 mV/K, and the ratio moved 0.5 % over
+* temperature.
+XMPREF casref pass vdd vdd sg13_lv_pmos w=195u l=2u ng=39     ; 19.5 branch currents
+XRREFS casref refs vss rppd w=2u l=11u                        ; 0.3 V, scales with the drop
+XMNREFD refs refs irefr vss sg13_lv_nmos w=400u l=2u ng=40    ; weak inversion, -0.55 mV/K
 
 * DROP REFERENCE
 XREF iref pgatea pass pass idac ishift vdd vss bias_ref
@@ -35,9 +60,17 @@ XMPLO ilo pgateb vdd vdd sg13_lv_pmos w=400u l=2u ng=40       ; 200 uA
 CWCMP icmp vss 23f                  ; 150 um to the core; the other routes between blocks are in vmix_top
 CWPGA pgatea vss 9f                 ; 60 um along the trim mirror row
 CWPGB pgateb vss 12f                ; 80 um along the amplifier mirror row
-CWSINKA sinka vss 3f                ; 20 um
 CWSINKB sinkb vss 3f                ; 20 um
-CWPASS pass vss 6f                  ; 40 um along the reference mirror row
+CWCASNA casna vss 2f                ; 10 um
+CWVCN vcn vss 5f                    ; 30 um to the sink cascode
+CWNSTACK nstack vss 2f              ; 10 um
+CWCASA casa vss 2f                  ; 10 um
+CWCASREP casrep vss 5f              ; 30 um along the replica mirror
+CWPCAS pcas vss 8f                  ; 50 um along the replica cascodes
+CWPDIODE pdiode vss 2f              ; 10 um
+CWPASS pass vss 24f                 ; 160 um along the reference mirror rows
+CWCASREF casref vss 5f              ; 30 um along the reference mirror
+CWREFS refs vss 2f                  ; 10 um
 .ends bias_gen
 
 .subckt bias_ref ngate pgate ampout pass idac ishift vdd vss
@@ -80,11 +113,14 @@ XM4 ampout odiode vdd vdd sg13_lv_pmos w=5u l=2u
 * two thirds of it against a 5 uA pull-up from pgate, so XSU pulls the pass gate down until the
 * branches carry three quarters of nominal. Released at a VBE on nodea, it let go where both nodes
 * still sat on R1 alone, and a 1 mV amplifier offset then held the loop at 39 % of its current.
-XSP sense pgate vdd vdd sg13_lv_pmos w=5u l=2u                ; 5 uA
+* XSU is a stack of two, because a single device leaked 180 nA into pass at fast_hot with sense
+* at 0.11 V, and that lifted the branch current by 1.6 %.
+XSP sense pgate vdd vdd sg13_lv_pmos w=10u l=2u               ; 5 uA, one replica mirror finger
 XSC copy pass vdd vdd sg13_lv_pmos w=10u l=2u ng=2            ; branch current copy
 XSD copy copy vss vss sg13_lv_nmos w=3u l=2u ng=3
 XSS sense copy vss vss sg13_lv_nmos w=2u l=2u ng=2            ; two thirds of the copy
-XSU pass sense vss vss sg13_lv_nmos w=1u l=0.5u
+XSU pass sense sustack vss sg13_lv_nmos w=1u l=0.5u
+XSUB sustack sense vss vss sg13_lv_nmos w=1u l=0.5u
 
 * OUTPUTS
 XPDAC idac pass vdd vdd sg13_lv_pmos w=50u l=2u ng=10         ; 50 uA
@@ -97,4 +133,5 @@ CWEMITB emitb vss 3f                ; 20 um across the eight emitters
 CWODIODE odiode vss 2f              ; 10 um
 CWSENSE sense vss 2f                ; 10 um
 CWCOPY copy vss 2f                  ; 10 um
+CWSUSTACK sustack vss 1f            ; 5 um
 .ends bias_ref

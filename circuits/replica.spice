@@ -10,7 +10,7 @@ XMR vrep ishift vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 XRS ishift vg vss rppd w=0.5u l=19u
 
 * REFERENCE
-* 579 ohm at tt. Its corners span 526 to 643 ohm for 583 at tt, so 579 centres that spread on
-* 600 ohm less half the largest DAC step (6.4 % at slow_cold), because the search lands above it.
+* 579 ohm at tt. It carries 19.5 drop reference branch currents, each inversely proportional to
+* the rppd corner, so its drop (118 mV at tt) does not follow that corner.
 XRR vref vss vss rppd w=2u l=4.22u
 .ends replica
