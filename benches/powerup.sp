@@ -13,6 +13,7 @@ VSTROBE strobe 0 0
 
 .save v(vdd) v(vg) v(irep) v(irefr) v(xbias.pgatea) v(xbias.pgateb) v(ishift) v(idac)
 + i(vsenseshift) i(vsensedac) v(xbias.pass) v(xbias.xref.otail) v(xbias.xref.nodea) v(xbias.xref.nodeb)
++ v(xbias.vcn) v(xbias.pcas)
 
 .control
 tran 1n 3u
@@ -36,9 +37,9 @@ echo "amp_input_error_mv = $&branch_mismatch_mv"
 
 * LAST TIME EACH NODE LEFT ITS BAND
 * Bands: 1 mV on a node, 0.5 mV on the comparator's input difference (about 0.4 % of the replica)
-set names = ( pgatea pgateb pass vg irep irefr ishift difference )
+set names = ( pgatea pgateb pass vg irep irefr ishift difference vcn pcas )
 let index = 1
-foreach wave v(xbias.pgatea) v(xbias.pgateb) v(xbias.pass) v(vg) v(irep) v(irefr) v(ishift) difference
+foreach wave v(xbias.pgatea) v(xbias.pgateb) v(xbias.pass) v(vg) v(irep) v(irefr) v(ishift) difference v(xbias.vcn) v(xbias.pcas)
   let trace = $wave
   let band = 1m
   if index eq 8

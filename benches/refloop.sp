@@ -20,7 +20,8 @@ VINJ pass ampout DC 0 AC 0
 IINJ 0 pass DC 0 AC 0
 
 * LOADS AS BUILT
-* The DAC takes idac, and the level shift in the core takes ishift into VG
+* The DAC takes idac, the level shift in the core takes ishift into VG, and the core's reference
+* rppd takes the reference current
 VB4 b4 0 {vdd}
 VB3 b3 0 0
 VB2 b2 0 0
@@ -30,7 +31,12 @@ XDAC b4 b3 b2 b1 b0 vg idac vdd 0 bias_dac
 XCORE rf lop lon d1 d2 base coll balin vg irepcore irefcore ishift clk cmp icmpcore vdd 0 vmix_core
 XBALUN balin lop lon vg 0 lo_balun
 IREPCORE 0 irepcore 200u
-IREFCORE 0 irefcore 200u
+
+* REFERENCE MIRROR ON THE OPENED PASS GATE
+* A copy of the reference current output of bias_gen, which hangs on the pass gate, into the core
+XMPREFOPEN casrefopen pass vdd vdd sg13_lv_pmos w=195u l=2u ng=39
+XRREFSOPEN casrefopen refsopen 0 rppd w=2u l=11u
+XMNREFDOPEN refsopen refsopen irefcore 0 sg13_lv_nmos w=400u l=2u ng=40
 RICMPCORE vdd icmpcore 10k
 VCLK clk 0 0
 RRF rf 0 50

@@ -1,4 +1,4 @@
-replica gate voltage for 600 ohm at 200 uA, and the reference rppd at the same current
+replica gate voltage for 600 ohm at 200 uA, and for the reference drop
 
 * CORE WITH THE REPLICA GATE DRIVEN
 * VG and the level-shift node are held at one voltage, so no current flows in the level shift
@@ -7,7 +7,16 @@ VGATE gate 0 0.7
 XCORE rf gate gate d1 d2 base coll balin gate irep iref gate clk cmp icmp vdd 0 vmix_core
 IICMP icmp 0 37.5u
 IREP 0 irep 200u
-IREFR 0 iref 200u
+
+* REFERENCE CURRENT FROM THE BIAS GENERATOR
+IREF 0 irefin 50u
+XBIAS irefin irepidle iref shiftidle dacidle iifidle iloidle icmpidle vdd 0 bias_gen
+RREPIDLE irepidle 0 600
+RSHIFTIDLE shiftidle 0 40k
+RDACIDLE dacidle 0 12k
+RIIFIDLE iifidle 0 1k
+RILOIDLE iloidle 0 4k
+RICMPIDLE vdd icmpidle 10k
 VCLK clk 0 0
 RRF rf 0 50
 RD1 d1 0 50
@@ -24,9 +33,9 @@ XQBE be be 0 0 npn13G2 Nx=1
 
 .control
 op
-let ref_ohm = v(iref) / 200u
+let drop_mv = v(iref) * 1000
 let vbe_mv = v(be) * 1000
-echo "reference_ohm = $&ref_ohm"
+echo "reference_drop_mv = $&drop_mv"
 echo "vbe_10u_mv = $&vbe_mv"
 let ref_v = v(iref)
 set ref_text = "$&ref_v"

@@ -13,7 +13,7 @@ VB1 b1 0 0
 VB0 b0 0 0
 VSTROBE strobe 0 0
 
-.save v(xbias.pass) v(xbias.xref.sense) i(vsenseshift) i(vsensedac) v(iref)
+.save v(xbias.pass) v(xbias.xref.sense) i(vsenseshift) i(vsensedac) i(vsenserep) i(vsenseref) v(iref)
 
 .control
 tran 100n 250u
@@ -25,6 +25,10 @@ meas tran iref_half when v(iref)=0.3 rise=1
 let ramp_check_us = iref_half * 1e6
 echo "startup_ishift_ua = $&ishift_ua"
 echo "startup_idac_ua = $&idac_ua"
+let irep_ua = i(vsenserep)[last] * 1e6
+let irefr_ua = i(vsenseref)[last] * 1e6
+echo "startup_replica_ua = $&irep_ua"
+echo "startup_reference_ua = $&irefr_ua"
 echo "startup_sense_v = $&sense_v"
 echo "iref_node_up_us = $&ramp_check_us"
 .endc

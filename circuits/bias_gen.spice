@@ -16,9 +16,9 @@ XMNC icmp iref vss vss sg13_lv_nmos w=30u l=4u ng=3          ; 37.5 uA sunk from
 * finger under one cascode finger, so XMNA works at the input diode's own VDS. Fed through the
 * old 4 kohm drop instead, it ran 4 % low at slow_cold and 7 % high at fast_hot. The stack's
 * feed is 0.88 of nominal because the pgateb mirror runs high at the fast corners.
-XMNAC pgatea vcn casna vss sg13_lv_nmos w=320u l=4u ng=4      ; W/L 20, saturated at 0.13 V
+XMNAC pgatea vcn casna vss sg13_lv_nmos w=80u l=1u ng=4       ; W/L 20, small gate for the start
 XPVCN vcn pgateb vdd vdd sg13_lv_pmos w=22u l=2u ng=4         ; 11 uA
-XNVCN vcn vcn nstack vss sg13_lv_nmos w=80u l=4u
+XNVCN vcn vcn nstack vss sg13_lv_nmos w=20u l=1u
 XNSTACK nstack nstack vss vss sg13_lv_nmos w=10u l=4u
 
 * REPLICA MIRROR
@@ -101,12 +101,15 @@ XR1B2 r1b vss vss rppd w=0.5u l=90.1u
 * AMPLIFIER
 * nMOS pair, because both inputs sit at VBE, at W/L = 1 so that the tail sits low enough for the
 * pass gate at 1.08 V and -20 C. The mirror diode is on the nodeb side, so a rising
-* nodeb lifts the pass gate and closes the loop through the higher-impedance branch.
-XMT otail ngate vss vss sg13_lv_nmos w=10u l=4u                ; 12.5 uA from IREF
-XM1 odiode nodeb otail vss sg13_lv_nmos w=4u l=4u
-XM2 ampout nodea otail vss sg13_lv_nmos w=4u l=4u
-XM3 odiode odiode vdd vdd sg13_lv_pmos w=5u l=2u
-XM4 ampout odiode vdd vdd sg13_lv_pmos w=5u l=2u
+* nodeb lifts the pass gate and closes the loop through the higher-impedance branch. Every device
+* is three fingers at 37.5 uA, because the reference current's 39 fingers tripled the gate on
+* pass. At 12.5 uA the loop's unity gain fell to 2 MHz, and from power-up the comparator's
+* inputs settled at 610 ns instead of 315 ns at slow_cold.
+XMT otail ngate vss vss sg13_lv_nmos w=30u l=4u ng=3           ; 37.5 uA from IREF
+XM1 odiode nodeb otail vss sg13_lv_nmos w=12u l=4u ng=3
+XM2 ampout nodea otail vss sg13_lv_nmos w=12u l=4u ng=3
+XM3 odiode odiode vdd vdd sg13_lv_pmos w=15u l=2u ng=3
+XM4 ampout odiode vdd vdd sg13_lv_pmos w=15u l=2u ng=3
 
 * START-UP
 * The start-up watches the branch current itself, not nodea. A copy of the branch current sinks
@@ -130,7 +133,7 @@ XPSH ishift pass vdd vdd sg13_lv_pmos w=20u l=2u ng=4         ; 20 uA
 CWNODEA nodea vss 5f                ; 30 um around the R1 meander
 CWNODEB nodeb vss 5f                ; 30 um around the R1 meander
 CWEMITB emitb vss 3f                ; 20 um across the eight emitters
-CWODIODE odiode vss 2f              ; 10 um
+CWODIODE odiode vss 3f              ; 20 um
 CWSENSE sense vss 2f                ; 10 um
 CWCOPY copy vss 2f                  ; 10 um
 CWSUSTACK sustack vss 1f            ; 5 um
