@@ -16,7 +16,9 @@ VSTROBE strobe 0 0
 .save v(xbias.pass) v(xbias.xref.sense) i(vsenseshift) i(vsensedac) i(vsenserep) i(vsenseref) v(iref)
 
 .control
-tran 100n 250u
+* Steps of at most 20 ns. Near half of IREF the reference leaves its low-current state within
+* about 1 us, and 100 ns steps stopped there at slow_cold with the timestep too small.
+tran 20n 250u 0 20n
 let last = length(time) - 1
 let ishift_ua = i(vsenseshift)[last] * 1e6
 let idac_ua = i(vsensedac)[last] * 1e6
