@@ -25,11 +25,18 @@ RBASE base 0 1k
 RCOLL vdd coll 100
 RBAL balin 0 50
 
+* VOV - VDS PROBE
+* A copy of the replica FET at the replica's gate and drain voltages, outside the core, so that its
+* threshold can be read when the core is extracted
+EPROBE probesource 0 irep 0 1
+RPROBE probesource probedrain 10
+XMPROBE probedrain gate 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+
 * VBE OF A DIODE-CONNECTED NPN13G2
 IBE 0 be 10u
 XQBE be be 0 0 npn13G2 Nx=1
 
-.save v(irep) v(iref) v(gate) v(be) @n.xcore.xrep.xmr.nsg13_lv_nmos[vth]
+.save v(irep) v(iref) v(gate) v(be) @n.xmprobe.nsg13_lv_nmos[vth]
 
 .control
 op
@@ -45,7 +52,7 @@ meas dc gate_600 when v(irep)=0.12 fall=1
 meas dc gate_ref when v(irep)=$ref_text fall=1
 meas dc gate_lo when v(irep)=0.1272 fall=1
 meas dc gate_hi when v(irep)=0.1128 fall=1
-let vov_vds = v(gate) - @n.xcore.xrep.xmr.nsg13_lv_nmos[vth] - v(irep)
+let vov_vds = v(gate) - @n.xmprobe.nsg13_lv_nmos[vth] - v(irep)
 meas dc headroom find vov_vds at=gate_600
 let gate_mv = gate_600 * 1000
 let gate_ref_mv = gate_ref * 1000
