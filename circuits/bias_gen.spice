@@ -22,7 +22,7 @@ XNVCN vcn vcn nstack vss sg13_lv_nmos w=20u l=1u
 XNSTACK nstack nstack vss vss sg13_lv_nmos w=10u l=4u
 
 * REPLICA MIRROR
-* 10u/2u fingers at 5 uA each. Their lower VSG is what leaves the sink cascode its 0.13 V at
+* 10u/2u fingers at 5 uA each. Their lower VSG is what leaves the sink cascode its 0.15 V at
 * 1.08 V and -20 C. L = 4 um put 4000 um2 of gate on pgatea and took 500 ns to settle.
 XMPA casa pgatea vdd vdd sg13_lv_pmos w=100u l=2u ng=10
 XMPREP casrep pgatea vdd vdd sg13_lv_pmos w=400u l=2u ng=40   ; 200 uA
