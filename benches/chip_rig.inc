@@ -1,4 +1,4 @@
-* The whole mixer as the chip, ifbw and gaincode benches drive it: LO from t_rf, IF into 100 ohm
+* The whole mixer as the chip, ifbw, gaincode and settling benches drive it: LO from t_rf, IF into 100 ohm
 .include ../circuits/vmix_top.spice
 .include timing.inc
 
@@ -6,15 +6,14 @@
 .param lo_emf={2*sqrt(2*50*1m*pwr(10, lo_dbm/10))}
 
 * DUT
-* The blocks are wired as in vmix_top, with a sense source in the replica's feed
-XBIAS iref irepfeed irefr ishift idac istring iif ilo icmp vdd 0 bias_gen
-VSENSE irepfeed irep 0
-XCORE rf lop lon d1 d2 base coll balin vg irep irefr ishift strobe cmp icmp vdd 0 vmix_core
-XLOBUF lo base coll ilo vdd 0 lo_buffer
-XBALUN balin lop lon vg 0 lo_balun
-XDAC b4 b3 b2 b1 b0 vg idac istring vdd 0 bias_dac
-XIF d1 d2 ifp ifn iif vdd 0 if_amp
-XWIRES rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac istring iif ilo 0 vmix_wires
+XTOP rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp vdd 0 vmix_top
+
+* VOV - VDS PROBE
+* A copy of the replica FET at the replica's gate and drain voltages, outside the core, so that its
+* threshold can be read when the core is extracted. It carries its own mismatch draw.
+EPROBE probesource 0 xtop.irep 0 1
+RPROBE probesource probedrain 10
+XMPROBE probedrain xtop.ishift 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}

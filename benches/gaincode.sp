@@ -17,7 +17,7 @@ VSTROBE strobe 0 0
 VRF rfsource 0 SIN(0 {rf_emf} 60G {t_rf})
 RRF rfsource rf 50
 
-.save v(ifp) v(ifn) v(rf) v(rfsource) i(vdd) v(vg) v(vdd) v(b4) v(b3) v(b2) v(b1) v(b0)
+.save v(ifp) v(ifn) v(rf) v(rfsource) i(vdd) v(xtop.vg) v(vdd) v(b4) v(b3) v(b2) v(b1) v(b0)
 
 .control
 * IREF is at its full value from the operating point on, so nothing starts up before the LO.
@@ -37,8 +37,8 @@ echo "code = $&forced"
 * VG FROM THE OPERATING POINT TO THE LO START
 * A drift here means that the operating point did not converge and ngspice fell back to a transient one
 let settled_from = t_rf - 50e-9
-meas tran vg_start find v(vg) at=0
-meas tran vg_before_lo avg v(vg) from=$&settled_from to=$&t_rf
+meas tran vg_start find v(xtop.vg) at=0
+meas tran vg_before_lo avg v(xtop.vg) from=$&settled_from to=$&t_rf
 let vg_drift = (vg_before_lo - vg_start) * 1000
 echo "vg_v = $&vg_before_lo"
 echo "vg_drift_mv = $&vg_drift"

@@ -14,14 +14,8 @@ VB1 b1 0 {vdd*bit1}
 VB0 b0 0 {vdd*bit0}
 
 * DUT
-* Wired as in vmix_top. The comparator stays in reset with its strobe low, as after the search.
-XBIAS iref irep irefr ishift idac istring iif ilo icmp vdd 0 bias_gen
-XCORE rf lop lon d1 d2 base coll balin vg irep irefr ishift strobe cmp icmp vdd 0 vmix_core
-XLOBUF lo base coll ilo vdd 0 lo_buffer
-XBALUN balin lop lon vg 0 lo_balun
-XDAC b4 b3 b2 b1 b0 vg idac istring vdd 0 bias_dac
-XIF d1 d2 ifp ifn iif vdd 0 if_amp
-XWIRES rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac istring iif ilo 0 vmix_wires
+* The comparator stays in reset with its strobe low, as after the search
+XTOP rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp vdd 0 vmix_top
 VSTROBE strobe 0 0
 
 * SUPPLY AND REFERENCE
@@ -44,13 +38,13 @@ RLOAD ifp ifn 100
 
 .option method=trap
 
-.save v(ifp) v(ifn) v(rf) v(d1) v(d2) v(lop) v(lon) v(vg) v(rfstep) i(vdd) v(xif.basep) v(xif.basen) v(xif.emitp1) v(xif.emitn1)
+.save v(ifp) v(ifn) v(rf) v(xtop.d1) v(xtop.d2) v(xtop.lop) v(xtop.lon) v(xtop.vg) v(rfstep) i(vdd) v(xtop.xif.basep) v(xtop.xif.basen) v(xtop.xif.emitp1) v(xtop.xif.emitn1)
 
 .control
 tran 0.5p $&t_chain_stop
 set wr_singlescale
 set wr_vecnames
-wrdata chain.dat v(ifp) v(ifn) v(rf) v(d1) v(d2) v(lop) v(lon) v(vg) v(rfstep) i(vdd) v(xif.basep) v(xif.basen)
+wrdata chain.dat v(ifp) v(ifn) v(rf) v(xtop.d1) v(xtop.d2) v(xtop.lop) v(xtop.lon) v(xtop.vg) v(rfstep) i(vdd) v(xtop.xif.basep) v(xtop.xif.basen)
 let last = length(time) - 1
 echo "points = $&last"
 rusage time

@@ -19,7 +19,7 @@ VSTROBE strobe 0 0
 VRF rfsource 0 SIN(0 {rf_emf} 60G {t_rf})
 RRF rfsource rf 50
 
-.save v(ifp) v(ifn) v(rf) v(vg) v(d1) v(d2) v(xif.basep) v(xif.basen) v(iif) v(xif.baseref) v(vdd) l.xlobuf.lc#branch
+.save v(ifp) v(ifn) v(rf) v(xtop.vg) v(xtop.d1) v(xtop.d2) v(xtop.xif.basep) v(xtop.xif.basen) v(xtop.iif) v(xtop.xif.baseref) v(vdd) l.xtop.xlobuf.lc#branch
 
 .control
 * The bias is complete from the operating point on, so the LO and RF start 5 ns after it instead of
@@ -32,21 +32,21 @@ alter @vrf[sin] = [ 0 $&rf_emf 60G $&t_lo ]
 tran 0.5p 65n 0 0.5p
 set wr_singlescale
 set wr_vecnames
-let drains = (v(d1) + v(d2)) / 2
-let bases = (v(xif.basep) + v(xif.basen)) / 2
-let q1 = l.xlobuf.lc#branch
-wrdata settling.dat v(ifp) v(ifn) v(rf) v(vg) drains bases v(iif) v(xif.baseref) q1
+let drains = (v(xtop.d1) + v(xtop.d2)) / 2
+let bases = (v(xtop.xif.basep) + v(xtop.xif.basen)) / 2
+let q1 = l.xtop.xlobuf.lc#branch
+wrdata settling.dat v(ifp) v(ifn) v(rf) v(xtop.vg) drains bases v(xtop.iif) v(xtop.xif.baseref) q1
 
 * EVERY NANOSECOND
 let k = 0
 while k lt 60
   let from = t_lo + k * 1n
   let to = from + 1n
-  meas tran vg_ns avg v(vg) from=$&from to=$&to
+  meas tran vg_ns avg v(xtop.vg) from=$&from to=$&to
   meas tran drains_ns avg drains from=$&from to=$&to
   meas tran bases_ns avg bases from=$&from to=$&to
-  meas tran bias_ns avg v(iif) from=$&from to=$&to
-  meas tran baseref_ns avg v(xif.baseref) from=$&from to=$&to
+  meas tran bias_ns avg v(xtop.iif) from=$&from to=$&to
+  meas tran baseref_ns avg v(xtop.xif.baseref) from=$&from to=$&to
   meas tran q1_ns avg q1 from=$&from to=$&to
   let q1_ma = q1_ns * 1000
   echo "settling $&k ns: vg $&vg_ns V, drains $&drains_ns V, bases $&bases_ns V, bias $&bias_ns V, baseref $&baseref_ns V, q1 $&q1_ma mA"

@@ -159,19 +159,19 @@ def run_chain(bench, code, levels, first, dwell, window):
     extra = [code_bits(code), f".param t_chain_stop={windows[-1][1] + STOP_MARGIN:.9e}", ".csparam t_chain_stop={t_chain_stop}",
              pwl_line("VRFSTEP", "rfstep", points)]
     bench.run("benches/model_chain.sp", "chain", extra)
-    wave = read_wrdata(bench.folder / "chain.dat", ["v(ifp)", "v(ifn)", "v(rf)", "v(d1)", "v(d2)", "v(lop)", "v(lon)", "v(vg)", "i(vdd)"])
+    wave = read_wrdata(bench.folder / "chain.dat", ["v(ifp)", "v(ifn)", "v(rf)", "v(xtop.d1)", "v(xtop.d2)", "v(xtop.lop)", "v(xtop.lon)", "v(xtop.vg)", "i(vdd)"])
     rows = []
     for level, emf, span in zip(levels, emfs, windows):
         if_dbm = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], IF_HZ, *span, LOAD_OHMS)
-        rows.append({"rf_dbm": level, "port_peak_v": emf / 2, "drain_peak_v": window_peak(wave, "v(d1)", "v(d2)", IF_HZ, span),
+        rows.append({"rf_dbm": level, "port_peak_v": emf / 2, "drain_peak_v": window_peak(wave, "v(xtop.d1)", "v(xtop.d2)", IF_HZ, span),
                      "if_dbm": if_dbm, "gain_db": if_dbm - level})
     first_window = windows[0]
     summary = {
         "lo_rf_isolation_db": isolation_db(wave["time"], wave["v(rf)"], LO_HZ, *first_window, 0.0),
-        "gate_peak_v": 0.5 * (window_peak(wave, "v(lop)", None, LO_HZ, first_window) + window_peak(wave, "v(lon)", None, LO_HZ, first_window)),
-        "lop_peak_v": window_half_swing(wave, "v(lop)", first_window),
-        "lon_peak_v": window_half_swing(wave, "v(lon)", first_window),
-        "vg_v": window_means(wave, "v(vg)", first_window),
+        "gate_peak_v": 0.5 * (window_peak(wave, "v(xtop.lop)", None, LO_HZ, first_window) + window_peak(wave, "v(xtop.lon)", None, LO_HZ, first_window)),
+        "lop_peak_v": window_half_swing(wave, "v(xtop.lop)", first_window),
+        "lon_peak_v": window_half_swing(wave, "v(xtop.lon)", first_window),
+        "vg_v": window_means(wave, "v(xtop.vg)", first_window),
         "supply_ma": -1e3 * window_means(wave, "i(vdd)", first_window),
     }
     return rows, summary
@@ -196,18 +196,18 @@ def run_tones(bench, code, if_frequencies, level_dbm, settle, window):
     extra = [code_bits(code), f".param t_tones_stop={settle + window + STOP_MARGIN:.9e}", ".csparam t_tones_stop={t_tones_stop}",
              *tone_sources([LO_HZ + frequency for frequency in if_frequencies], level_dbm)]
     bench.run("benches/model_tones.sp", "tones", extra)
-    wave = read_wrdata(bench.folder / "tones.dat", ["v(ifp)", "v(ifn)", "v(d1)", "v(d2)", "v(lop)", "v(lon)"])
+    wave = read_wrdata(bench.folder / "tones.dat", ["v(ifp)", "v(ifn)", "v(xtop.d1)", "v(xtop.d2)", "v(xtop.lop)", "v(xtop.lon)"])
     port_peak = emf_peak(level_dbm) / 2
     rows = []
     for frequency in if_frequencies:
         row = {"if_hz": frequency}
         for key, span in (("", (settle, settle + window)), ("early_", (settle - window, settle))):
-            drain = window_peak(wave, "v(d1)", "v(d2)", frequency, span)
+            drain = window_peak(wave, "v(xtop.d1)", "v(xtop.d2)", frequency, span)
             row[key + "mixer_db"] = 20 * math.log10(drain / port_peak)
             row[key + "chain_db"] = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], frequency, *span, LOAD_OHMS) - level_dbm
         rows.append(row)
     span = (settle, settle + window)
-    gate_peak = 0.5 * (window_peak(wave, "v(lop)", None, LO_HZ, span) + window_peak(wave, "v(lon)", None, LO_HZ, span))
+    gate_peak = 0.5 * (window_peak(wave, "v(xtop.lop)", None, LO_HZ, span) + window_peak(wave, "v(xtop.lon)", None, LO_HZ, span))
     return rows, gate_peak
 
 
