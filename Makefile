@@ -102,9 +102,9 @@ GAIN_CODES := 0,4,8,12,16,20,24,28,31
 SPEC ?= build/signoff/downmixer/spec
 RUN ?=
 
-.PHONY: records record-gain-code record-chip record-trim record-dac-transfer record-if-response record-settling datasheet-plots datasheet-table
+.PHONY: records record-gain-code record-chip record-trim record-trim-iref record-dac-transfer record-if-response record-settling datasheet-plots datasheet-table
 
-records: record-gain-code record-chip record-trim record-dac-transfer record-if-response record-settling
+records: record-gain-code record-chip record-trim record-trim-iref record-dac-transfer record-if-response record-settling
 
 record-gain-code: rtl layout
 	$(SIGNOFF) sim $(RECORDS) gaincode --corner $(RECORD_CORNERS) --at code=$(GAIN_CODES) -j $(RECORD_JOBS) --out $(RECORDS_OUT)/gaincode
@@ -118,6 +118,10 @@ record-chip: rtl layout
 record-trim: rtl layout
 	$(SIGNOFF) sim $(RECORDS) trim --corner $(RECORD_CORNERS) --samples 10 -j $(RECORD_JOBS) --out $(RECORDS_OUT)/trim
 	$(PYTHON) scripts/records.py trim $(RECORDS_OUT)/trim --samples 10 --target $@ --output doc/records/trim_samples.csv
+
+record-trim-iref: rtl layout
+	$(SIGNOFF) sim $(RECORDS) trim --corner tt --samples 0 --at iref=47.5,50,52.5 -j $(RECORD_JOBS) --out $(RECORDS_OUT)/trim_iref
+	$(PYTHON) scripts/records.py trim-iref $(RECORDS_OUT)/trim_iref --irefs 47.5,50,52.5 --target $@ --output doc/records/trim_iref.csv
 
 record-dac-transfer: rtl layout
 	$(SIGNOFF) sim $(RECORDS) dactransfer --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out $(RECORDS_OUT)/dactransfer

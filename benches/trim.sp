@@ -3,6 +3,12 @@ gate-bias trim search from power-up with the replica sensor and comparator
 .include trim_rig.inc
 .include controller.inc
 
+* IREF ACCURACY
+* The target scales as 1/IREF, so the records also run the search with IREF 5 % either side of 50 uA
+.param iref=50
+.csparam iref_peak={iref*1u}
+.csparam t_iref_ramp={t_iref_ramp}
+
 .save v(vdd) v(vg) v(irep) v(irefr) v(ishift) i(vsenserep) i(vsenseref) v(strobe) v(cmp) v(rstn)
 + v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(range) v(probedrain) @n.xmprobe.nsg13_lv_nmos[vth]
 + v(xcore.xcmp.x1) v(xcore.xcmp.x2) v(xcore.xcmp.pa) v(xcore.xcmp.pb) @n.xbias.xref.xpa.nsg13_lv_pmos[ids]
@@ -13,6 +19,7 @@ gate-bias trim search from power-up with the replica sensor and comparator
 .tran 20p {t_release + 0.8u} 0 100p
 
 .control
+alter @iref[pwl] = [ 0 0 $&t_iref_ramp $&iref_peak ]
 run
 let last = length(time) - 1
 let vhalf = v(vdd)[0] / 2

@@ -71,8 +71,8 @@ Trim path
 - The loop benches took the phase margin as 180 deg plus the phase at unity, so a loop that leads at unity read as a margin near 296 deg. A Miller capacitor tied to the mirror's diode side is such a loop, and it passed. The phase is now wrapped into -180 to 180 deg first, which reads 5 to 21 deg for that slip, and the slip is kept as a planted fault.
 - The comparator's offset, from a slow ramp under continuous strobes (``signoff sim crossings/trim.toml cmpoffset --samples 10``, extracted core), is -0.25 to 3.49 mV at tt (sigma 1.02 mV) and -1.13 to 2.23 mV at slow_cold (sigma 0.97 mV). At fast_hot 4 of 10 samples never flipped within the ramp, so their offset lies beyond it, which agrees with the wrong answers seen there. The 3 sigma budget of 3 mV is not met, and the ramp must widen before fast_hot can be measured.
 - A bench copy of the replica (for VOV-VDS without a probe inside the core) driven from an ideal source stopped a 5 ps-step run with "timestep too small". A 10 ohm series resistor cured it.
-- Open: in CI's trim run (extracted core) 9 of 10 fast_hot samples answered "below" with the replica 0.9 to 8.5 mV above the reference, and none answered the other way, while at tt and slow_cold no such answer went beyond 1.7 mV. The comparator's offset at fast_hot is systematic, not mismatch, and it pushes the fast_hot codes down (replica errors -13.2 to -0.5 %). Its cause is not found yet.
-- Open: the DAC's string current is a mirror of dac_amp's pbias, whose channel-length modulation makes it depend on supply and process. The replica gate at code 0 spans 0.674 V (ss, 85 C, 1.08 V) to 0.753 V (ff, -20 C, 1.32 V), so some crossings land within two codes of a rail. A string current taken straight from ``bias_ref`` would remove most of this.
+- In CI's trim run of the first drawn comparator (extracted core) 9 of 10 fast_hot samples answered "below" with the replica 0.9 to 8.5 mV above the reference, and none answered the other way. The offset was in the drawing, and its cause and cure are in the comparator's second pass below.
+- The DAC's string current was a mirror of dac_amp's pbias, whose channel-length modulation made it depend on supply and process. The replica gate at code 0 spanned 0.674 V (ss, 85 C, 1.08 V) to 0.753 V (ff, -20 C, 1.32 V). The string is now fed from ``bias_ref`` (see the range below).
 
 LO path and IF amplifier, second pass
 -------------------------------------
@@ -241,3 +241,110 @@ Controller and its flow
 - The trim bench's transient first stopped before the extra strobe. It now runs to 0.8 us after the release of reset.
 - At the crossing ff, wcs, 85 C, 1.08 V, VG settles towards code 0 with a time constant of about 30 ns, where the DAC buffer's loop gain is lowest. The extra strobe read the replica 7.47 mV below the reference there, so RANGE_ERR is set and DONE comes at 1.011 us (``make crossings``).
 - The flow's ``make lvs`` exits 0 but only writes "LVS not supported on this platform". It is not run as LVS, and ``signoff`` runs its own checks.
+
+Trim target and its currents
+----------------------------
+
+The reference rppd used to carry a twin of the replica's 200 uA, so the search landed where the replica equalled an rppd, and the rppd corner (-11 % to +6 %) was the largest term of the error. The reference now carries 19.5 branch currents of ``bias_ref`` (XMPREF, 39 fingers on the pass gate against a branch's two). Its drop is a ratio of matched rppds times a VBE-based voltage, about 118 mV at tt, and the target is that drop over the replica's 200 uA from IREF. Figures below come from the ``trim`` bench with the core extracted unless they say otherwise.
+
+- The replica still ran 4 % low at slow_cold and 7 % high at fast_hot with its pMOS mirror cascoded. The nMOS sink XMNA sat at the 4 kohm drop below pgatea, and the L = 4 um nMOS has about 32 %/V of output conductance. A low-voltage cascode on the IREF input left that cascode in triode at ff and 85 C. XMNA alone is now cascoded, with the cascode's gate on a stack of one XMN0 finger under one cascode finger, so it works at the input diode's own VDS.
+- A pMOS diode in series with the reference mirror's drain held it within 25 mV of VBE at the corners, but it fell 0.3 mV/K against VBE's 1.2 mV/K, and the ratio moved 0.55 % over temperature. A wide nMOS diode (-0.55 mV/K) and a 0.3 V rppd drop halved that drift.
+- The start-up pull-down XSU leaked 180 nA into the pass gate at fast_hot and lifted the branch current by 1.6 %. It is a stack of two devices now.
+- The 39 reference fingers tripled the gate on the pass gate, the loop's unity gain fell to 2 MHz, and from power-up the comparator's inputs settled at 610 ns at slow_cold. Every device of the amplifier is now three fingers at 37.5 uA. Tripling the tail alone gave -8 mV of systematic offset at tt and lost the loop at slow_cold.
+- The ``startup`` bench stopped with "timestep too small" at slow_cold. Through the slow IREF ramp the reference stays at about 42 % of its current until IREF is near half, then leaves that state within about 1 us, as the old amplifier did at about 100 us. The bench steps at 20 ns at most.
+- The replica and reference currents are within 1 % of 200 uA and of 19.5 branch currents at tt, slow_cold, fast_hot and the seven crossings of ``crossings/trim.toml`` (nominal runs, extracted core): replica 198.7 to 201.3 uA, ratio 19.43 to 19.63.
+- IREF sets the target. At tt, IREF 5 % low gave the replica 190.05 uA, code 10 and +6.5 %, and 5 % high gave 209.88 uA, code 12 and -0.4 %, against +3.0 % at nominal (copies of the ``trim`` deck, extracted core, no mismatch). The replica error moves by about -1 % for every +1 % of IREF, so IREF must come from a precise resistor off chip.
+
+Comparator, second pass
+-----------------------
+
+The drawn comparator had a systematic offset that the schematic did not (``signoff sim crossings/trim.toml cmpoffset --samples 0``): +1.43 mV at tt and +4.92 mV at fast_hot with the core extracted, -0.01 and -0.002 mV on the schematic. We printed the capacitance of each pair of twin nets to the clocks and to VSS from the extracted netlist (``python3 scripts/pair_caps.py build/extracted/vmix_core.spice``, after ``signoff extract signoff/vmix_core.toml vmix_core``) before changing anything. A netlist check gave the scale: 0.1 fF more on one regeneration node moves the input offset by about 1 mV. Cells of the table that are zero in both drawings are left out. inp and inn are the core's irep and iref.
+
+.. list-table:: Capacitance of twin nets, fF, first net / second net / difference
+   :header-rows: 1
+
+   * - Pair
+     - To
+     - First drawing
+     - Mirrored drawing
+   * - x1 / x2
+     - clkb
+     - 0.106 / 0.056 / +0.051
+     - 0.077 / 0.077 / 0
+   * - x1 / x2
+     - tail
+     - 1.054 / 0.887 / +0.168
+     - 1.645 / 1.645 / 0
+   * - x1 / x2
+     - VSS
+     - 1.668 / 1.846 / -0.178
+     - 1.054 / 1.053 / +0.001
+   * - outp / outn
+     - clkb
+     - 0.071 / 0.075 / -0.004
+     - 0.190 / 0.182 / +0.009
+   * - outp / outn
+     - clkr
+     - 0.388 / 0.392 / -0.004
+     - 0.648 / 0.648 / 0
+   * - outp / outn
+     - tail
+     - 0.000 / 0.512 / -0.512
+     - 0.259 / 0.257 / +0.002
+   * - outp / outn
+     - VSS
+     - 3.423 / 4.130 / -0.707
+     - 3.056 / 3.061 / -0.005
+   * - pa / pb
+     - tail
+     - 0.906 / 0.358 / +0.547
+     - 0.790 / 0.789 / +0.001
+   * - pa / pb
+     - VSS
+     - 7.585 / 6.801 / +0.784
+     - 5.748 / 5.680 / +0.069
+   * - inp / inn
+     - tail
+     - 0.000 / 0.146 / -0.146
+     - 0.182 / 0.182 / 0
+   * - inp / inn
+     - VSS
+     - 18.535 / 3.572 / +14.962
+     - 4.785 / 3.703 / +1.081
+   * - outpb / outnb
+     - tail
+     - 0.002 / 0.180 / -0.179
+     - 0 / 0 / 0
+   * - outpb / outnb
+     - VSS
+     - 1.848 / 2.054 / -0.206
+     - 1.322 / 1.322 / 0
+   * - qi / qbi
+     - clkb
+     - 0 / 0 / 0
+     - 0.265 / 0.251 / +0.013
+   * - qi / qbi
+     - VSS
+     - 2.430 / 2.265 / +0.166
+     - 2.050 / 2.114 / -0.063
+
+- The channel ran its 25 tracks in one order across the whole comparator, and an nMOS pin's Metal2 riser crosses every track below its own, so twin nets crossed different tracks. outn carried 0.51 fF more to the tail and 0.71 fF more to VSS than outp. The comparator is now drawn as one half and its mirror image about an axis. Shared clock and bias nets cross the axis on Metal3, and twins with pins in both halves swap tracks at the axis.
+- At the crossover, the twin that jogs on Metal2 sits nearer the substrate, and outn had 0.085 fF more to VSS than outp (about +0.18 mV at fast_hot). A 1.1 um Metal2 stub under outp's own track balances it. Stubs on every crossing pair coupled to outp from one side only and gave -0.30 mV, so only the outp and outn pair keeps one. Magic's figures move by 0.01 to 0.04 fF when unrelated shapes change, which bounds how fine this balance can be.
+- The inp and inn difference that is left comes from the sensor feeds outside the comparator and sits on 600 ohm nodes. The pa and pb difference sits on 200 fF nodes. 0.1 fF added to qbi moved nothing.
+- With the preamplifier's wells on its tail, its pair kept only 60 mV across it at fast_hot and fell into triode, with a gain of 1.8 to 2.6. The pair is 48u/0.5u (still 24 um2 a side) with its wells on VDD, and its gain is 6.3 at tt, 7.5 at slow_cold and 5.1 at fast_hot (``cmpoffset``, extracted).
+- The 4u/0.13u tail switch gave the StrongARM pair about 0.6 V of overdrive at fast_hot, and the StrongARM's own offset had a sigma of 12.6 mV there (schematic, 10 samples), which the preamplifier did not hide: 3 of 10 extracted samples lay beyond 3 mV. A current-limiting 1u/1u switch cut it to 4.0 mV sigma on the schematic.
+- With 1u/1u the answer came 11.3 ns after the strobe at slow_cold, past the 9.9 ns high time of the offset bench's clock. The switch is 1u/0.5u, and the answer comes 10.1 ns after the edge at the threshold itself at slow_cold (6.2 ns at tt, 5.8 ns at fast_hot). The controller holds its strobe high for a whole 20 ns clock, so the search has twice that time.
+- outn and outp on adjacent tracks coupled by 8.7 fF. VDD now runs between them, and they couple by 3.9 fF.
+- Load resistors four times larger did not change the fast_hot sigma (0.78 against 0.79 mV), so the loads are not the main mismatch term.
+- The offset bench now finds the flip with a coarse ramp of 1 mV steps over about 30 mV and then a fine ramp of about 0.07 mV steps around it, and a run in which the answer starts low or never falls stops with an error. Its offsets are -0.065, -0.071 and -0.181 mV at tt, slow_cold and fast_hot extracted, against -0.0003, -0.0002 and -0.0013 mV on the schematic, and -1.57 to +1.25, -1.48 to +1.00 and -1.93 to +1.70 mV in 10 extracted samples (``signoff sim crossings/trim.toml cmpoffset``). The kick on the sensor nodes over one strobe is 7.4, 4.5 and 10.8 mV peak to peak against 13.9 mV for the first comparator at tt.
+- ``make layout`` reported success when the drawing script stopped on an error, because ``klayout -zz -r`` exits 0 then and the old GDS stayed in place. The target now removes the GDS first and fails when none is written.
+
+IF settling after the LO start
+------------------------------
+
+The chip bench read the IF 0.058 dB higher in its window than in the nanosecond before it. A record run (``make record-settling``) now drives the whole mixer at a forced code from its operating point, starts LO and RF 5 ns later, caps every step at 0.5 ps and prints, for each nanosecond of the 60 ns that follow, the IF power, VG, the drains' average, the IF pair's bases, its bias node and reference base, and Q1's average current (through the collector coil). One run at tt takes 131 k points and 9 minutes of CPU.
+
+- Most of the 0.058 dB was the step grid. The chip bench's 0.5 ps breakpoints covered only its window, and the nanosecond before it ran on coarser steps chosen by the truncation error. On one step limit the IF at tt rose 0.010 dB from 7 to 8 ns after the LO start, 0.014 dB at slow_cold and 0.008 dB at fast_hot, and stood 0.016, 0.022 and 0.020 dB below its final value.
+- The slow node is the IF pair's bases. The LO pulls the drains about 39 mV below VSS, the coupling capacitors carry the step to the bases, and the bases recover through their bias resistors with about 2.2 ns. The bias node and the reference base settle within 2 ns, and the VG filter and the IF bias reference, which we had suspected, move the IF by less than 0.003 dB. Q1's average current rises from 4.40 to 4.73 mA with about 5 ns, and its share is small.
+- The base-bias resistors went from 3 to 2 kohm (the reference string with them, so that the base-current error still cancels). At tt the IF then rises 0.004 dB in the window's last nanosecond and stands 0.007 dB below its final value, and the gain falls by 0.23 dB from the shunt (record runs at code 13).
+- The chip bench's grid now starts 1 ns before the window, so its settling figure compares two windows on the same grid. It became a row of our own (``if_settling``, within 0.02 dB at every corner). The window stays 8 ns after the LO start.

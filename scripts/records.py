@@ -172,6 +172,19 @@ def settling(out, corners=("tt",)):
     return ["corner", "ns_after_lo", "if_dbm", "from_final_db", "vg_v", "drains_v", "bases_v", "bias_v", "baseref_v", "q1_ma"], rows
 
 
+def trim_iref(out, currents):
+    """Search at each IREF in uA at tt: code, replica error, replica current and reference drop."""
+    names = ["code", "replica_error_pct", "replica_current_ua", "reference_drop_mv", "range_err"]
+    runs = bench_runs(out, "trim", ("tt",))
+    rows = []
+    for current in currents:
+        key = ("tt", 0, current)
+        if key not in runs:
+            raise RecordError(f"trim: no run at tt with IREF at {current:g} uA")
+        rows.append([current, *need(read_figures(runs[key]), names, where(*key))])
+    return ["iref_ua", *names], rows
+
+
 def dac_transfer(out):
     runs = bench_runs(out, "dactransfer")
     rows = []
@@ -233,12 +246,13 @@ def copy_touchstone(out, bench, first_line, pattern, folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="CSV records of the datasheet from a signoff sim output folder")
-    parser.add_argument("record", choices=["gain-code", "chip", "trim", "dac-transfer", "if-response", "settling"])
+    parser.add_argument("record", choices=["gain-code", "chip", "trim", "trim-iref", "dac-transfer", "if-response", "settling"])
     parser.add_argument("out", help="output folder of signoff sim (its --out)")
     parser.add_argument("--target", required=True, help="make target named on the first line")
     parser.add_argument("--output", required=True, help="CSV file to write")
     parser.add_argument("--codes", default="0,4,8,12,16,20,24,28,31")
     parser.add_argument("--samples", type=int, default=10)
+    parser.add_argument("--irefs", default="47.5,50,52.5", help="IREF values in uA of the trim-iref record")
     parser.add_argument("--touchstone", help="write each corner's rf_port.s1p beside the CSV under this name, with {corner}")
     options = parser.parse_args(arguments)
 
@@ -252,6 +266,8 @@ def main(arguments=None):
             header, rows = trim(options.out, options.samples)
         elif options.record == "dac-transfer":
             header, rows = dac_transfer(options.out)
+        elif options.record == "trim-iref":
+            header, rows = trim_iref(options.out, [float(word) for word in options.irefs.split(",")])
         elif options.record == "settling":
             header, rows = settling(options.out)
         else:

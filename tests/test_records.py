@@ -193,3 +193,26 @@ def test_settling_record_with_a_word_for_a_number_fails(tmp_path):
     out = signoff_out(tmp_path, "settling", {"tt": (lines, "IF power from 5.000 ns: -28.5 dBm\n")})
     with pytest.raises(RecordError):
         records.settling(out)
+
+
+def trim_iref_runs(currents):
+    runs = {}
+    for index, current in enumerate(currents):
+        text = f"code = {10 + index}\nreplica_error_pct = {3.0 - 3.0 * index}\nreplica_current_ua = {4 * current}\nreference_drop_mv = 118.4\nrange_err = 0\n"
+        runs[f"tt_iref_{current:g}"] = (text, None)
+    return runs
+
+
+def test_trim_iref_record_keeps_each_current(tmp_path):
+    out = signoff_out(tmp_path, "trim", trim_iref_runs([47.5, 50, 52.5]))
+    assert records.main(["trim-iref", str(out), "--target", "record-trim-iref", "--output", str(tmp_path / "trim_iref.csv")]) == 0
+    rows = record_rows(tmp_path / "trim_iref.csv")
+    assert [float(row["iref_ua"]) for row in rows] == [47.5, 50, 52.5]
+    assert [float(row["replica_error_pct"]) for row in rows] == [3.0, 0.0, -3.0]
+    assert float(rows[2]["replica_current_ua"]) == 210
+
+
+def test_trim_iref_record_without_a_current_fails(tmp_path):
+    out = signoff_out(tmp_path, "trim", trim_iref_runs([47.5, 50]))
+    with pytest.raises(RecordError, match="52.5"):
+        records.trim_iref(out, [47.5, 50, 52.5])
