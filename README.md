@@ -2,7 +2,7 @@
 
 A 60 GHz singly balanced resistive downconversion mixer, a hard macro for IHP SG13G2. A single-ended V-band RF input is converted to a differential 1 GHz IF that drives 100 ohm. Two sg13_lv nMOS are pumped in the ohmic region by an npn13G2 LO buffer through a lumped balun. Their drains carry no DC bias, so the mixer itself draws no current and adds little flicker noise. A resistively loaded npn13G2 pair amplifies the IF.
 
-The gate bias VG sets the channel resistance and so the conversion gain. A production trim holds it: a StrongARM comparator compares a replica FET at 200 uA with the drop on a 600 ohm rppd reference, and a SystemVerilog binary search steps a 5-bit rppd DAC until the comparator flips. The search runs once after reset, before LO and RF are applied.
+The gate bias VG sets the channel resistance and so the conversion gain. A production trim holds it: a StrongARM comparator compares a replica FET at 200 uA with the drop on an rppd reference, and a SystemVerilog binary search steps a 5-bit rppd DAC until the comparator flips. The reference carries a current from an on-chip drop reference, so its drop (about 118 mV) is free of the resistor corner, and the target, that drop over the replica's current, is about 600 ohm at every corner. The replica's 200 uA comes from IREF, so the target scales as 1/IREF, and IREF must be set by a precise resistor off chip. The search runs once after reset, before LO and RF are applied.
 
 ## Block diagram
 
@@ -20,7 +20,7 @@ The gate bias VG sets the channel resistance and so the conversion gain. A produ
 
 The drawn core `vmix_core` holds the mixer pair, the coupling and tie capacitors, the RF bleed resistor, the replica with its reference, the comparator and Q1. It is drawn by `layout/vmix_core.py` from the PDK's device cells and measures 205 x 72 um. The coils and the balun are lumped models with Q of 10 at 60 GHz outside the core (ideal L with its series loss, because the PDK has no inductor model).
 
-The comparator is an always-on pMOS preamplifier ahead of a small StrongARM. The DAC string current and the replica's level-shift current come from a drop reference (`bias_ref` in `circuits/bias_gen.spice`) whose current is dVBE over one rppd plus VBE over another, so every drop on a matched rppd is free of the resistor corner and nearly flat in temperature. Reset is released 300 ns after power-up, the search ends at 0.89 us, and LO and RF start at 1.2 us.
+The comparator is an always-on pMOS preamplifier ahead of a small StrongARM, drawn as one half and its mirror image about its axis. The drop reference (`bias_ref` in `circuits/bias_gen.spice`) carries dVBE over one rppd plus VBE over another in each branch. The comparator's reference and the DAC string each take a copy of that current through a mirror whose drain is held at the branches' own voltage, and the replica's level shift takes a plain copy, so every drop on a matched rppd is free of the resistor corner. Reset is released 300 ns after power-up, the search ends at 0.89 us, and LO and RF start at 1.2 us.
 
 ![vmix_core layout](doc/vmix_core_layout.png)
 
@@ -92,13 +92,13 @@ The project needs these tools on the PATH, as installed on the `chip` machines:
 Two commands do all the set-up on a fresh machine:
 
 ```
-make sim      # draws the core, then the whole-chip bench at the typical corner, printing its figures
+make sim      # draws the core, then one whole-chip run at the typical corner, printing its figures
 make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make bench BENCH=trim CORNER=slow_cold` runs any one bench at one corner. `make crossings` runs the block benches at the crossings of the specification's ranges (outside CI) and writes `build/crossings/table.md`. `make plot` redraws `doc/vmix_core_layout.png`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+`make sim` runs the chip bench once, without its eight isolation samples, which stay in `make check`; it takes about 5 minutes on one core (55 k points, 247 s of ngspice analysis at tt, extracted core). `make bench BENCH=trim CORNER=slow_cold` runs any one bench at one corner. `make crossings` runs the block benches at the crossings of the specification's ranges (outside CI) and writes `build/crossings/table.md`. `make plot` redraws `doc/vmix_core_layout.png`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
-The datasheet's records are made outside CI and committed under `doc/records/`, each naming on its first line the target that wrote it: `make compression` and `make ifgain` drive the fitted model over the whole compression curve and the IF band, and `make records` runs the forced-code gain, chip, trim, DAC transfer and IF response records at the three corners. `make datasheet-plots` draws the curves from them, and `make datasheet-table RUN="..."` writes the table of a `signoff run` into the datasheet.
+The datasheet's records are made outside CI and committed under `doc/records/`, each naming on its first line the target that wrote it: `make compression` and `make ifgain` drive the fitted model over the whole compression curve and the IF band, and `make records` runs the forced-code gain, chip, trim, DAC transfer and IF response records at the three corners, the search at IREF 5 % either side of nominal (`make record-trim-iref`) and the IF's settling over 60 ns after the LO start at tt (`make record-settling`). `make datasheet-plots` draws the curves from them, and `make datasheet-table RUN="..."` writes the table of a `signoff run` into the datasheet.
 
 There are two configurations. `signoff/downmixer.toml` (kind models) holds every row of the specification and simulates the extracted core with the other blocks as schematics; its `model` bench fits and runs the Verilog-A model, `ctrl` runs the controller's Icarus benches and `flow` the OpenROAD flow. `signoff/vmix_core.toml` (kind analog) checks the drawn core alone: DRC, LVS, capacitance extraction and the core's own LO-to-RF isolation.
 
