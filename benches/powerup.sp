@@ -11,23 +11,23 @@ VB1 b1 0 0
 VB0 b0 0 0
 VSTROBE strobe 0 0
 
-.save v(vdd) v(vg) v(irep) v(irefr) v(xbias.pgatea) v(xbias.pgateb) v(ishift) v(idac)
-+ i(vsenseshift) i(vsensedac) v(xbias.pass) v(xbias.xref.otail) v(xbias.xref.nodea) v(xbias.xref.nodeb)
-+ v(xbias.vcn) v(xbias.pcas)
+.save v(vdd) v(xtop.vg) v(xtop.irep) v(xtop.irefr) v(xtop.xbias.pgatea) v(xtop.xbias.pgateb) v(xtop.ishift) v(xtop.idac)
++ @n.xtop.xbias.xref.xpsh.nsg13_lv_pmos[ids] @n.xtop.xbias.xref.xpdac.nsg13_lv_pmos[ids] v(xtop.xbias.pass) v(xtop.xbias.xref.otail) v(xtop.xbias.xref.nodea) v(xtop.xbias.xref.nodeb)
++ v(xtop.xbias.vcn) v(xtop.xbias.pcas)
 
 .control
 tran 1n 3u
 let last = length(time) - 1
-let difference = v(irep) - v(irefr)
+let difference = v(xtop.irep) - v(xtop.irefr)
 
 * DROP REFERENCE AT THE END
 * The pass gate must stay above the amplifier's tail by a saturation voltage
-let ishift_ua = i(vsenseshift)[last] * 1e6
-let idac_ua = i(vsensedac)[last] * 1e6
-let pass_v = v(xbias.pass)[last]
-let amp_headroom = v(xbias.pass)[last] - v(xbias.xref.otail)[last]
-let nodea_mv = v(xbias.xref.nodea)[last] * 1000
-let branch_mismatch_mv = (v(xbias.xref.nodea)[last] - v(xbias.xref.nodeb)[last]) * 1000
+let ishift_ua = @n.xtop.xbias.xref.xpsh.nsg13_lv_pmos[ids][last] * 1e6
+let idac_ua = @n.xtop.xbias.xref.xpdac.nsg13_lv_pmos[ids][last] * 1e6
+let pass_v = v(xtop.xbias.pass)[last]
+let amp_headroom = v(xtop.xbias.pass)[last] - v(xtop.xbias.xref.otail)[last]
+let nodea_mv = v(xtop.xbias.xref.nodea)[last] * 1000
+let branch_mismatch_mv = (v(xtop.xbias.xref.nodea)[last] - v(xtop.xbias.xref.nodeb)[last]) * 1000
 echo "ishift_ua = $&ishift_ua"
 echo "idac_ua = $&idac_ua"
 echo "pass_gate_v = $&pass_v"
@@ -39,7 +39,7 @@ echo "amp_input_error_mv = $&branch_mismatch_mv"
 * Bands: 1 mV on a node, 0.5 mV on the comparator's input difference (about 0.4 % of the replica)
 set names = ( pgatea pgateb pass vg irep irefr ishift difference vcn pcas )
 let index = 1
-foreach wave v(xbias.pgatea) v(xbias.pgateb) v(xbias.pass) v(vg) v(irep) v(irefr) v(ishift) difference v(xbias.vcn) v(xbias.pcas)
+foreach wave v(xtop.xbias.pgatea) v(xtop.xbias.pgateb) v(xtop.xbias.pass) v(xtop.vg) v(xtop.irep) v(xtop.irefr) v(xtop.ishift) difference v(xtop.xbias.vcn) v(xtop.xbias.pcas)
   let trace = $wave
   let band = 1m
   if index eq 8

@@ -13,22 +13,22 @@ VB1 b1 0 0
 VB0 b0 0 0
 VSTROBE strobe 0 0
 
-.save v(xbias.pass) v(xbias.xref.sense) i(vsenseshift) i(vsensedac) i(vsenserep) i(vsenseref) v(iref)
+.save v(xtop.xbias.pass) v(xtop.xbias.xref.sense) @n.xtop.xbias.xref.xpsh.nsg13_lv_pmos[ids] @n.xtop.xbias.xref.xpdac.nsg13_lv_pmos[ids] @n.xtop.xbias.xmprepc.nsg13_lv_pmos[ids] @n.xtop.xbias.xmnrefd.nsg13_lv_nmos[ids] v(iref)
 
 .control
 * Steps of at most 20 ns. Near half of IREF the reference leaves its low-current state within
 * about 1 us, and 100 ns steps stopped there at slow_cold with the timestep too small.
 tran 20n 250u 0 20n
 let last = length(time) - 1
-let ishift_ua = i(vsenseshift)[last] * 1e6
-let idac_ua = i(vsensedac)[last] * 1e6
-let sense_v = v(xbias.xref.sense)[last]
+let ishift_ua = @n.xtop.xbias.xref.xpsh.nsg13_lv_pmos[ids][last] * 1e6
+let idac_ua = @n.xtop.xbias.xref.xpdac.nsg13_lv_pmos[ids][last] * 1e6
+let sense_v = v(xtop.xbias.xref.sense)[last]
 meas tran iref_half when v(iref)=0.3 rise=1
 let ramp_check_us = iref_half * 1e6
 echo "startup_ishift_ua = $&ishift_ua"
 echo "startup_idac_ua = $&idac_ua"
-let irep_ua = i(vsenserep)[last] * 1e6
-let irefr_ua = i(vsenseref)[last] * 1e6
+let irep_ua = @n.xtop.xbias.xmprepc.nsg13_lv_pmos[ids][last] * 1e6
+let irefr_ua = @n.xtop.xbias.xmnrefd.nsg13_lv_nmos[ids][last] * 1e6
 echo "startup_replica_ua = $&irep_ua"
 echo "startup_reference_ua = $&irefr_ua"
 echo "startup_sense_v = $&sense_v"

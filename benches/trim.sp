@@ -9,9 +9,9 @@ gate-bias trim search from power-up with the replica sensor and comparator
 .csparam iref_peak={iref*1u}
 .csparam t_iref_ramp={t_iref_ramp}
 
-.save v(vdd) v(vg) v(irep) v(irefr) v(ishift) i(vsenserep) i(vsenseref) v(strobe) v(cmp) v(rstn)
+.save v(vdd) v(xtop.vg) v(xtop.irep) v(xtop.irefr) v(xtop.ishift) @n.xtop.xbias.xmprepc.nsg13_lv_pmos[ids] @n.xtop.xbias.xmnrefd.nsg13_lv_nmos[ids] v(strobe) v(cmp) v(rstn)
 + v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(range) v(probedrain) @n.xmprobe.nsg13_lv_nmos[vth]
-+ v(xcore.xcmp.x1) v(xcore.xcmp.x2) v(xcore.xcmp.pa) v(xcore.xcmp.pb) @n.xbias.xref.xpa.nsg13_lv_pmos[ids]
++ v(xtop.xcore.xcmp_x1) v(xtop.xcore.xcmp_x2) v(xtop.xcore.xcmp_pa) v(xtop.xcore.xcmp_pb) @n.xtop.xbias.xref.xpa.nsg13_lv_pmos[ids]
 
 * Steps of at most 100 ps: the truncation error shortens them through each decision, and runs of
 * a tt and a fast_hot sample gave the same answers with the comparator's inputs within 0.1 uV of
@@ -38,7 +38,7 @@ meas tran tdone when v(done)=vhalf rise=1
 let high = v(strobe) gt vhalf
 let rises = high[1,last] gt high[0,last-1]
 let strobes = floor(mean(rises) * last + 0.5)
-let gap = v(irep) - v(irefr)
+let gap = v(xtop.irep) - v(xtop.irefr)
 let wrong = 0
 let wrong_coarse = 0
 let k = 1
@@ -64,31 +64,34 @@ echo "wrong_decisions = $&wrong"
 echo "wrong_decisions_10mv = $&wrong_coarse"
 
 * COMPARATOR NODES DURING THE SEARCH
-meas tran x1_min min v(xcore.xcmp.x1) from=$&release to=$&tdone
-meas tran x2_min min v(xcore.xcmp.x2) from=$&release to=$&tdone
-meas tran preamp_min min v(xcore.xcmp.pa) from=$&release to=$&tdone
-meas tran preamp_max max v(xcore.xcmp.pa) from=$&release to=$&tdone
-meas tran preampb_min min v(xcore.xcmp.pb) from=$&release to=$&tdone
-meas tran preampb_max max v(xcore.xcmp.pb) from=$&release to=$&tdone
+* Named as in the extracted core, whose nets are flattened (xcmp_x1). A run with --schematic needs
+* the hierarchical names (xtop.xcore.xcmp.x1), because signoff maps a schematic path only when it
+* starts at the deck's own instance of the cell.
+meas tran x1_min min v(xtop.xcore.xcmp_x1) from=$&release to=$&tdone
+meas tran x2_min min v(xtop.xcore.xcmp_x2) from=$&release to=$&tdone
+meas tran preamp_min min v(xtop.xcore.xcmp_pa) from=$&release to=$&tdone
+meas tran preamp_max max v(xtop.xcore.xcmp_pa) from=$&release to=$&tdone
+meas tran preampb_min min v(xtop.xcore.xcmp_pb) from=$&release to=$&tdone
+meas tran preampb_max max v(xtop.xcore.xcmp_pb) from=$&release to=$&tdone
 
 * AFTER THE SEARCH
 let code = 16*(v(b4)[last] gt vhalf) + 8*(v(b3)[last] gt vhalf) + 4*(v(b2)[last] gt vhalf) + 2*(v(b1)[last] gt vhalf) + (v(b0)[last] gt vhalf)
-let replica_ohm = v(irep)[last] / i(vsenserep)[last]
-let reference_ohm = v(irefr)[last] / i(vsenseref)[last]
+let replica_ohm = v(xtop.irep)[last] / @n.xtop.xbias.xmprepc.nsg13_lv_pmos[ids][last]
+let reference_ohm = v(xtop.irefr)[last] / @n.xtop.xbias.xmnrefd.nsg13_lv_nmos[ids][last]
 let error_pct = 100 * (replica_ohm - 600) / 600
 let flag = v(range)[last] gt vhalf
 let done_us = tdone * 1e6
 let release_us = release * 1e6
-let vg_final = v(vg)[last]
-let headroom = v(ishift)[last] - @n.xmprobe.nsg13_lv_nmos[vth][last] - v(irep)[last]
+let vg_final = v(xtop.vg)[last]
+let headroom = v(xtop.ishift)[last] - @n.xmprobe.nsg13_lv_nmos[vth][last] - v(xtop.irep)[last]
 
 * TARGET AND ITS CURRENTS
 * The branch current is one branch pMOS of the drop reference, read by its device probe (positive
 * for a pMOS in these models). The reference is meant to carry 19.5 times it.
-let drop_mv = v(irefr)[last] * 1000
-let replica_ua = i(vsenserep)[last] * 1e6
-let reference_ua = i(vsenseref)[last] * 1e6
-let branch_ua = @n.xbias.xref.xpa.nsg13_lv_pmos[ids][last] * 1e6
+let drop_mv = v(xtop.irefr)[last] * 1000
+let replica_ua = @n.xtop.xbias.xmprepc.nsg13_lv_pmos[ids][last] * 1e6
+let reference_ua = @n.xtop.xbias.xmnrefd.nsg13_lv_nmos[ids][last] * 1e6
+let branch_ua = @n.xtop.xbias.xref.xpa.nsg13_lv_pmos[ids][last] * 1e6
 let ratio = reference_ua / branch_ua
 echo "replica_error_pct = $&error_pct"
 echo "replica_ohm = $&replica_ohm"
