@@ -15,9 +15,10 @@ VSTROBE strobe 0 0
 let supply = 0
 let code = 0
 let needed = -1
-* The search ends where the replica reads 117 mV at 200 uA. The replica's own resistance is
-* compared with that, so that a replica current off its nominal does not move the needed code.
-let target = 585
+* The search ends where the replica reads the reference drop. The target is that drop over the
+* nominal 200 uA, and the replica's own resistance is compared with it, so that a replica current
+* off its nominal does not move the needed code.
+let target = 0
 let vg_codes = vector(32)
 let gate_codes = vector(32)
 let ohm_codes = vector(32)
@@ -26,6 +27,9 @@ let margin_codes = vector(32)
 alter @iref[pwl] = [ 0 50u 1 50u ]
 op
 let supply = v(vdd)
+let target = v(irefr) / 200u
+let target_now = target
+echo "target_ohm = $&target_now"
 
 * STRING CURRENT AGAINST THE DROP REFERENCE BRANCH
 let string_now = i(vsensestring) * 1e6

@@ -5,43 +5,45 @@
 XAMP sel fb fb vg ibias vdd vss dac_amp
 
 * TAP STRING
-* 6.2 kohm foot puts tap 0 near 162 mV and 95 ohm segments give 2.5 mV steps (6.1 mV at the
-* replica gate), so the top tap stays below 0.25 V. The string current comes from the drop
-* reference, so every tap is a fixed fraction of its voltage whatever the rppd corner. The
-* segments are wide because the contact heads follow neither the sheet corner nor its temperature
-* coefficient; at 10 um they are 7 % of a step.
-XRB t0 vss vss rppd w=1u l=23.8u
-XRS0 t0 t1 vss rppd w=10u l=3.38u
-XRS1 t1 t2 vss rppd w=10u l=3.38u
-XRS2 t2 t3 vss rppd w=10u l=3.38u
-XRS3 t3 t4 vss rppd w=10u l=3.38u
-XRS4 t4 t5 vss rppd w=10u l=3.38u
-XRS5 t5 t6 vss rppd w=10u l=3.38u
-XRS6 t6 t7 vss rppd w=10u l=3.38u
-XRS7 t7 t8 vss rppd w=10u l=3.38u
-XRS8 t8 t9 vss rppd w=10u l=3.38u
-XRS9 t9 t10 vss rppd w=10u l=3.38u
-XRS10 t10 t11 vss rppd w=10u l=3.38u
-XRS11 t11 t12 vss rppd w=10u l=3.38u
-XRS12 t12 t13 vss rppd w=10u l=3.38u
-XRS13 t13 t14 vss rppd w=10u l=3.38u
-XRS14 t14 t15 vss rppd w=10u l=3.38u
-XRS15 t15 t16 vss rppd w=10u l=3.38u
-XRS16 t16 t17 vss rppd w=10u l=3.38u
-XRS17 t17 t18 vss rppd w=10u l=3.38u
-XRS18 t18 t19 vss rppd w=10u l=3.38u
-XRS19 t19 t20 vss rppd w=10u l=3.38u
-XRS20 t20 t21 vss rppd w=10u l=3.38u
-XRS21 t21 t22 vss rppd w=10u l=3.38u
-XRS22 t22 t23 vss rppd w=10u l=3.38u
-XRS23 t23 t24 vss rppd w=10u l=3.38u
-XRS24 t24 t25 vss rppd w=10u l=3.38u
-XRS25 t25 t26 vss rppd w=10u l=3.38u
-XRS26 t26 t27 vss rppd w=10u l=3.38u
-XRS27 t27 t28 vss rppd w=10u l=3.38u
-XRS28 t28 t29 vss rppd w=10u l=3.38u
-XRS29 t29 t30 vss rppd w=10u l=3.38u
-XRS30 t30 t31 vss rppd w=10u l=3.38u
+* 6.1 kohm foot puts tap 0 near 158 mV and 112 ohm segments give 2.9 mV steps (7.0 mV at the
+* replica gate, 6.6 mV at 1.08 V), so the top tap stays near 0.25 V. The 2.5 mV steps of 95 ohm
+* segments could not hold the required gate over the crossings (0.73 V at ff, wcs, 85 C to 0.86 V
+* at ss, bcs, -20 C) within codes 4 to 27. The string current comes from the drop reference, so
+* every tap is a fixed fraction of its voltage whatever the rppd corner. The segments are wide
+* because the contact heads follow neither the sheet corner nor its temperature coefficient; at
+* 10 um they are 6 % of a step.
+XRB t0 vss vss rppd w=1u l=23.45u
+XRS0 t0 t1 vss rppd w=10u l=4.04u
+XRS1 t1 t2 vss rppd w=10u l=4.04u
+XRS2 t2 t3 vss rppd w=10u l=4.04u
+XRS3 t3 t4 vss rppd w=10u l=4.04u
+XRS4 t4 t5 vss rppd w=10u l=4.04u
+XRS5 t5 t6 vss rppd w=10u l=4.04u
+XRS6 t6 t7 vss rppd w=10u l=4.04u
+XRS7 t7 t8 vss rppd w=10u l=4.04u
+XRS8 t8 t9 vss rppd w=10u l=4.04u
+XRS9 t9 t10 vss rppd w=10u l=4.04u
+XRS10 t10 t11 vss rppd w=10u l=4.04u
+XRS11 t11 t12 vss rppd w=10u l=4.04u
+XRS12 t12 t13 vss rppd w=10u l=4.04u
+XRS13 t13 t14 vss rppd w=10u l=4.04u
+XRS14 t14 t15 vss rppd w=10u l=4.04u
+XRS15 t15 t16 vss rppd w=10u l=4.04u
+XRS16 t16 t17 vss rppd w=10u l=4.04u
+XRS17 t17 t18 vss rppd w=10u l=4.04u
+XRS18 t18 t19 vss rppd w=10u l=4.04u
+XRS19 t19 t20 vss rppd w=10u l=4.04u
+XRS20 t20 t21 vss rppd w=10u l=4.04u
+XRS21 t21 t22 vss rppd w=10u l=4.04u
+XRS22 t22 t23 vss rppd w=10u l=4.04u
+XRS23 t23 t24 vss rppd w=10u l=4.04u
+XRS24 t24 t25 vss rppd w=10u l=4.04u
+XRS25 t25 t26 vss rppd w=10u l=4.04u
+XRS26 t26 t27 vss rppd w=10u l=4.04u
+XRS27 t27 t28 vss rppd w=10u l=4.04u
+XRS28 t28 t29 vss rppd w=10u l=4.04u
+XRS29 t29 t30 vss rppd w=10u l=4.04u
+XRS30 t30 t31 vss rppd w=10u l=4.04u
 XRT t31 istring vss rppd w=4u l=0.5u
 
 * BIT INVERTERS

@@ -75,18 +75,28 @@ CWREFS refs vss 2f                  ; 10 um
 
 .subckt bias_ref ngate pgate ampout pass idac istring ishift vdd vss
 
-* Two equal branches hold a diode and an eight-emitter diode behind R0 at one voltage, so each
-* carries dVBE/R0 plus VBE/R1. R1/R0 = 4.8 lets the drops fall slightly with temperature, as the
-* replica's required gate does (7.2 made them rise 0.05 %/K), and every drop made from it on a
-* matched rppd is independent of the rppd corner.
+* Two equal branches hold eight diodes and sixty-four diodes behind R0 at one voltage, so each
+* carries dVBE/R0 plus VBE/R1, and every drop made from it on a matched rppd is independent of the
+* rppd corner. The kit draws the area mismatch of each npn13G2 instance whatever its Nx, so only
+* repeated instances average it: one and eight devices gave the drop a sigma of about 3 %, eight
+* and sixty-four about half of that.
+* R1/R0 = 7.0 lets the drop fall about 0.018 %/K. Flat at 7.9, it left the code at ff, wcs, 85 C
+* and 1.08 V at 2.6 and at ss, bcs, -20 C at 25.3, and the slight fall brings both a code inward.
 
 * BRANCHES
 XPA nodea pass vdd vdd sg13_lv_pmos w=10u l=2u ng=2           ; 10 uA
 XPB nodeb pass vdd vdd sg13_lv_pmos w=10u l=2u ng=2
-XQA nodea nodea vss vss npn13G2 Nx=1
-XR1A1 nodea r1a vss rppd w=0.5u l=90.1u
-XR1A2 r1a vss vss rppd w=0.5u l=90.1u
-XR0 nodeb emitb vss rppd w=0.5u l=37.7u                ; 19.3 kohm
+XQA1 nodea nodea vss vss npn13G2 Nx=1
+XQA2 nodea nodea vss vss npn13G2 Nx=1
+XQA3 nodea nodea vss vss npn13G2 Nx=1
+XQA4 nodea nodea vss vss npn13G2 Nx=1
+XQA5 nodea nodea vss vss npn13G2 Nx=1
+XQA6 nodea nodea vss vss npn13G2 Nx=1
+XQA7 nodea nodea vss vss npn13G2 Nx=1
+XQA8 nodea nodea vss vss npn13G2 Nx=1
+XR1A1 nodea r1a vss rppd w=0.5u l=97.9u
+XR1A2 r1a vss vss rppd w=0.5u l=97.9u
+XR0 nodeb emitb vss rppd w=0.5u l=28.17u               ; 14.7 kohm
 XQB1 emitb emitb vss vss npn13G2 Nx=1
 XQB2 emitb emitb vss vss npn13G2 Nx=1
 XQB3 emitb emitb vss vss npn13G2 Nx=1
@@ -95,8 +105,64 @@ XQB5 emitb emitb vss vss npn13G2 Nx=1
 XQB6 emitb emitb vss vss npn13G2 Nx=1
 XQB7 emitb emitb vss vss npn13G2 Nx=1
 XQB8 emitb emitb vss vss npn13G2 Nx=1
-XR1B1 nodeb r1b vss rppd w=0.5u l=90.1u
-XR1B2 r1b vss vss rppd w=0.5u l=90.1u
+XQB9 emitb emitb vss vss npn13G2 Nx=1
+XQB10 emitb emitb vss vss npn13G2 Nx=1
+XQB11 emitb emitb vss vss npn13G2 Nx=1
+XQB12 emitb emitb vss vss npn13G2 Nx=1
+XQB13 emitb emitb vss vss npn13G2 Nx=1
+XQB14 emitb emitb vss vss npn13G2 Nx=1
+XQB15 emitb emitb vss vss npn13G2 Nx=1
+XQB16 emitb emitb vss vss npn13G2 Nx=1
+XQB17 emitb emitb vss vss npn13G2 Nx=1
+XQB18 emitb emitb vss vss npn13G2 Nx=1
+XQB19 emitb emitb vss vss npn13G2 Nx=1
+XQB20 emitb emitb vss vss npn13G2 Nx=1
+XQB21 emitb emitb vss vss npn13G2 Nx=1
+XQB22 emitb emitb vss vss npn13G2 Nx=1
+XQB23 emitb emitb vss vss npn13G2 Nx=1
+XQB24 emitb emitb vss vss npn13G2 Nx=1
+XQB25 emitb emitb vss vss npn13G2 Nx=1
+XQB26 emitb emitb vss vss npn13G2 Nx=1
+XQB27 emitb emitb vss vss npn13G2 Nx=1
+XQB28 emitb emitb vss vss npn13G2 Nx=1
+XQB29 emitb emitb vss vss npn13G2 Nx=1
+XQB30 emitb emitb vss vss npn13G2 Nx=1
+XQB31 emitb emitb vss vss npn13G2 Nx=1
+XQB32 emitb emitb vss vss npn13G2 Nx=1
+XQB33 emitb emitb vss vss npn13G2 Nx=1
+XQB34 emitb emitb vss vss npn13G2 Nx=1
+XQB35 emitb emitb vss vss npn13G2 Nx=1
+XQB36 emitb emitb vss vss npn13G2 Nx=1
+XQB37 emitb emitb vss vss npn13G2 Nx=1
+XQB38 emitb emitb vss vss npn13G2 Nx=1
+XQB39 emitb emitb vss vss npn13G2 Nx=1
+XQB40 emitb emitb vss vss npn13G2 Nx=1
+XQB41 emitb emitb vss vss npn13G2 Nx=1
+XQB42 emitb emitb vss vss npn13G2 Nx=1
+XQB43 emitb emitb vss vss npn13G2 Nx=1
+XQB44 emitb emitb vss vss npn13G2 Nx=1
+XQB45 emitb emitb vss vss npn13G2 Nx=1
+XQB46 emitb emitb vss vss npn13G2 Nx=1
+XQB47 emitb emitb vss vss npn13G2 Nx=1
+XQB48 emitb emitb vss vss npn13G2 Nx=1
+XQB49 emitb emitb vss vss npn13G2 Nx=1
+XQB50 emitb emitb vss vss npn13G2 Nx=1
+XQB51 emitb emitb vss vss npn13G2 Nx=1
+XQB52 emitb emitb vss vss npn13G2 Nx=1
+XQB53 emitb emitb vss vss npn13G2 Nx=1
+XQB54 emitb emitb vss vss npn13G2 Nx=1
+XQB55 emitb emitb vss vss npn13G2 Nx=1
+XQB56 emitb emitb vss vss npn13G2 Nx=1
+XQB57 emitb emitb vss vss npn13G2 Nx=1
+XQB58 emitb emitb vss vss npn13G2 Nx=1
+XQB59 emitb emitb vss vss npn13G2 Nx=1
+XQB60 emitb emitb vss vss npn13G2 Nx=1
+XQB61 emitb emitb vss vss npn13G2 Nx=1
+XQB62 emitb emitb vss vss npn13G2 Nx=1
+XQB63 emitb emitb vss vss npn13G2 Nx=1
+XQB64 emitb emitb vss vss npn13G2 Nx=1
+XR1B1 nodeb r1b vss rppd w=0.5u l=97.9u
+XR1B2 r1b vss vss rppd w=0.5u l=97.9u
 
 * AMPLIFIER
 * nMOS pair, because both inputs sit at VBE, at W/L = 1 so that the tail sits low enough for the
@@ -139,9 +205,9 @@ XNFOL vdd nodea casgate vss sg13_lv_nmos w=1.5u l=1u          ; sized so that it
 XNSNK casgate ngate vss vss sg13_lv_nmos w=10u l=4u           ; 12.5 uA
 
 * WIRE LOADS
-CWNODEA nodea vss 5f                ; 30 um around the R1 meander
+CWNODEA nodea vss 8f                ; 50 um around the R1 meander and the eight diodes
 CWNODEB nodeb vss 5f                ; 30 um around the R1 meander
-CWEMITB emitb vss 3f                ; 20 um across the eight emitters
+CWEMITB emitb vss 12f               ; 80 um across the sixty-four emitters
 CWODIODE odiode vss 3f              ; 20 um
 CWSENSE sense vss 2f                ; 10 um
 CWCOPY copy vss 2f                  ; 10 um
