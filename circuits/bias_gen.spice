@@ -78,8 +78,8 @@ CWREFS refs vss 2f                  ; 10 um
 * Two equal branches hold eight diodes and sixty-four diodes behind R0 at one voltage, so each
 * carries dVBE/R0 plus VBE/R1, and every drop made from it on a matched rppd is independent of the
 * rppd corner. The kit draws the area mismatch of each npn13G2 instance whatever its Nx, so only
-* repeated instances average it: one and eight devices gave the drop a sigma of about 3 %, eight
-* and sixty-four about half of that.
+* repeated instances average it. With one and eight devices the drop had a sigma of 2.4 to 3.3 %,
+* with eight and sixty-four 1.2 to 1.4 % at tt, slow_cold and fast_hot.
 * R1/R0 = 7.0 lets the drop fall about 0.018 %/K. Flat at 7.9, it left the code at ff, wcs, 85 C
 * and 1.08 V at 2.6 and at ss, bcs, -20 C at 25.3, and the slight fall brings both a code inward.
 
@@ -94,6 +94,10 @@ XQA5 nodea nodea vss vss npn13G2 Nx=1
 XQA6 nodea nodea vss vss npn13G2 Nx=1
 XQA7 nodea nodea vss vss npn13G2 Nx=1
 XQA8 nodea nodea vss vss npn13G2 Nx=1
+* The capacitor lets nodea rise no faster than nodeb with the sixty-four emitters behind R0. Without
+* it nodea led by up to 0.1 V at start-up, the amplifier pulled the pass gate down, and at slow_cold
+* the drop overshot to 170 mV and VG to 0.92 V before settling.
+XCNODEA nodea vss cap_cmim w=14u l=14u                     ; 0.3 pF
 XR1A1 nodea r1a vss rppd w=0.5u l=97.9u
 XR1A2 r1a vss vss rppd w=0.5u l=97.9u
 XR0 nodeb emitb vss rppd w=0.5u l=28.17u               ; 14.7 kohm
