@@ -94,10 +94,6 @@ XQA5 nodea nodea vss vss npn13G2 Nx=1
 XQA6 nodea nodea vss vss npn13G2 Nx=1
 XQA7 nodea nodea vss vss npn13G2 Nx=1
 XQA8 nodea nodea vss vss npn13G2 Nx=1
-* The capacitor lets nodea rise no faster than nodeb with the sixty-four emitters behind R0. Without
-* it nodea led by up to 0.1 V at start-up, the amplifier pulled the pass gate down, and at slow_cold
-* the drop overshot to 170 mV and VG to 0.92 V before settling.
-XCNODEA nodea vss cap_cmim w=14u l=14u                     ; 0.3 pF
 XR1A1 nodea r1a vss rppd w=0.5u l=97.9u
 XR1A2 r1a vss vss rppd w=0.5u l=97.9u
 XR0 nodeb emitb vss rppd w=0.5u l=28.17u               ; 14.7 kohm
