@@ -8,7 +8,7 @@ RREPIDLE irepidle 0 600
 RREFIDLE irefidle 0 600
 RSHIFTIDLE ishiftidle 0 30k
 RDACIDLE idacidle 0 12k
-RSTRINGIDLE istringidle 0 9.1k
+RSTRINGIDLE istringidle 0 9.6k
 RIIF iif 0 1k
 RILO ilo 0 4k
 

@@ -27,15 +27,15 @@ let margin_codes = vector(32)
 alter @iref[pwl] = [ 0 50u 1 50u ]
 op
 let supply = v(vdd)
-let target = v(irefr) / 200u
+let target = v(xtop.irefr) / 200u
 let target_now = target
 echo "target_ohm = $&target_now"
 
 * STRING CURRENT AGAINST THE DROP REFERENCE BRANCH
-let string_now = i(vsensestring) * 1e6
-let branch_now = @n.xbias.xref.xpa.nsg13_lv_pmos[ids] * 1e6
+let string_now = @n.xtop.xbias.xref.xpcas.nsg13_lv_pmos[ids] * 1e6
+let branch_now = @n.xtop.xbias.xref.xpa.nsg13_lv_pmos[ids] * 1e6
 let string_ratio_now = string_now / branch_now
-let top_now = v(istring)
+let top_now = v(xtop.istring)
 echo "string_ua = $&string_now"
 echo "branch_ua = $&branch_now"
 echo "string_ratio = $&string_ratio_now"
@@ -58,14 +58,14 @@ while code lt 32
   alter vb1 dc = $&level1
   alter vb0 dc = $&level0
   op
-  let vg_codes[code] = v(vg)
-  let gate_codes[code] = v(ishift)
-  let ohm_codes[code] = v(irep) / i(vsenserep)
+  let vg_codes[code] = v(xtop.vg)
+  let gate_codes[code] = v(xtop.ishift)
+  let ohm_codes[code] = v(xtop.irep) / @n.xtop.xbias.xmprepc.nsg13_lv_pmos[ids]
   let margin_codes[code] = ohm_codes[code] - target
-  let vg_now = v(vg)
-  let gate_now = v(ishift)
+  let vg_now = v(xtop.vg)
+  let gate_now = v(xtop.ishift)
   let ohm_now = ohm_codes[code]
-  let rep_now = i(vsenserep) * 1e6
+  let rep_now = @n.xtop.xbias.xmprepc.nsg13_lv_pmos[ids] * 1e6
   echo "DAC code $&code: vg $&vg_now V, replica gate $&gate_now V, replica $&ohm_now ohm at $&rep_now uA"
   let code = code + 1
 end
