@@ -2,7 +2,7 @@
 
 * CLOCK AND RESET
 * Reset is held while the bias generator and VG start up from zero IREF
-.param t_release=360n
+.param t_release=380n
 VCLK clk 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 VRSTN rstn 0 PWL(0 0 {t_release} 0 {t_release + 0.1n} {vdd})
 
