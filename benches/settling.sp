@@ -1,7 +1,7 @@
 settling of the whole mixer after the LO start, at a forced trim code with steps capped at 0.5 ps
 .include chip_rig.inc
 
-.param code=13
+.param code=15
 .param rf_dbm=-30
 .param rf_emf={2*sqrt(2*50*1m*pwr(10, rf_dbm/10))}
 .csparam lo_emf={lo_emf}
