@@ -348,3 +348,80 @@ The chip bench read the IF 0.058 dB higher in its window than in the nanosecond 
 - The slow node is the IF pair's bases. The LO pulls the drains about 39 mV below VSS, the coupling capacitors carry the step to the bases, and the bases recover through their bias resistors with about 2.2 ns. The bias node and the reference base settle within 2 ns, and the VG filter and the IF bias reference, which we had suspected, move the IF by less than 0.003 dB. Q1's average current rises from 4.40 to 4.73 mA with about 5 ns, and its share is small.
 - The base-bias resistors went from 3 to 2 kohm (the reference string with them, so that the base-current error still cancels). At tt the IF then rises 0.004 dB in the window's last nanosecond and stands 0.007 dB below its final value, and the gain falls by 0.23 dB from the shunt (record runs at code 13).
 - The chip bench's grid now starts 1 ns before the window, so its settling figure compares two windows on the same grid. It became a row of our own (``if_settling``, within 0.02 dB at every corner). The window stays 8 ns after the LO start.
+
+DAC string and trim range
+-------------------------
+
+The string used to be fed by a pMOS copy of dac_amp's pbias, itself an nMOS and then a pMOS copy of the 50 uA from ``bias_ref``. Three mirrors with unmatched VDS made the string current follow supply and process, and a quarter of the fast_hot parts ended at code 0. The string is now fed from the pass gate by its own 25 uA mirror (XPSTR), whose drain a cascode holds near the branches' VBE. The cascode's gate comes from an nMOS follower off nodea. Over the corners the string keeps 2.50 branch currents within -0.09 % and +0.22 % (``dactransfer``, extracted core). The buffer's own bias still comes from XPDAC, now 25 uA, doubled inside dac_amp.
+
+- A cascode drawn as one wide finger set the feed mirror's drain 0.2 V above the branches and pushed the mirror into triode at slow_cold, where the ratio fell to 2.17. Fingers of 5 um and a resized follower cured it.
+- At a buffer gain of 3.5 the taps sat near 0.115 V, the buffer's input pair ran short of headroom, and its offset moved VG by 1.4 to 8.4 mV between corners. The gain is 2.5 (15 k over 10 k), and the taps run 0.16 to 0.25 V. At code 31 and slow_cold the input pair keeps 0.28 V of VSD against 0.11 V needed.
+- The string feed first added 50 um2 of gate to the pass gate, and the comparator's inputs then settled at 306 ns at slow_cold, after the reset release of that time. Halving XPDAC restored the load.
+- The kit's rppd model gives the contact heads neither the sheet corner nor its temperature coefficient, so narrow segments would carry a head share that follows neither. The segments are 10 um wide, where the heads are about 6 % of a step.
+- The drop reference's diodes were one and eight npn13G2 instances. In 10 samples the drop had a sigma of 2.4 to 3.3 % (``trim``, extracted core), because the kit gives every instance its own 10 % area factor whatever its Nx. A DC run with the mismatch of QA and QB switched off cut the branch current's sigma from 3.5 % to 1.3 %. With eight and sixty-four instances the drop's sigma is 1.2 to 1.4 %.
+- The larger diodes have a lower VBE, and with R1/R0 = 4.8 the drop then fell 6.4 % from -20 to 85 C. The drop is flat at R1/R0 = 7.9. We chose 7.0 (a fall of about 0.018 %/K), because the slight fall brings the two extreme crossings about a code inward. In DC runs on the schematic the drop at tt moves +0.65 % and -0.84 % at -20 and 85 C, and at most +0.65 % and -1.1 % at any MOS corner.
+- The required replica gate spans 0.73 to 0.86 V over the crossings, and the DAC's code-0 gate sits 21 mV higher at the low end than at the high end, so the 2.5 mV taps could not hold every crossing within codes 4 to 27. The taps are 2.9 mV (112 ohm segments on a 6.1 kohm foot), about 7.0 mV a code at the replica gate. Half a step is at most about 3.2 % of replica resistance (at ff, -20 C, 1.32 V).
+- From power-up at slow_cold nodeb lags nodea behind the sixty-four emitters, and the drop overshoots to 170 mV and VG to 0.92 V before they settle. A 0.3 pF capacitor on nodea removed the overshoot but did not bring the settling forward, so it was taken out. The comparator's input difference settles at 350 ns at slow_cold in the whole mixer (``powerup``, extracted core), so reset is now released at 380 ns and the first strobe comes at 471 ns. The search ends at 0.97 us, or at about 1.09 us when it ends at code 0 and strobes it once more, which leaves VG 110 ns to settle before the LO start at 1.2 us.
+- The level-shift mirror XPSH has only 0.169 V of VSD at code 31 at slow_cold against 0.187 V needed, so it leaves saturation above about code 25 and delivers about 5.5 % less at code 31 (DC runs on the schematic). The search is not disturbed, because the replica sees its own gate, but the replica's gate then sits up to about 11 mV below VG plus 0.2 V. The case stays in ``signoff/pending``.
+
+The replica error in the 30 mismatch samples of the trim bench (extracted core) took three attempts to bring within +-10 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Replica error, 30 samples
+     - What limited it
+   * - Reference fed from ``bias_ref``, old DAC and comparator
+     - -10.4 to +12.2 %
+     - drop mismatch (sigma 2.4 to 3.3 %), two fast_hot samples at code 0 with range_err, the drawn comparator's offset at fast_hot
+   * - With the redrawn comparator and the string fed from ``bias_ref``
+     - -7.1 to +10.6 %
+     - drop mismatch, one fast_hot sample at code 0 with range_err
+   * - With eight and sixty-four diodes, R1/R0 = 7.0 and the larger step
+     - -5.1 to +6.5 % (CI run at 6a8b9ca)
+     - quantisation, half a step of up to 3.2 %
+
+The budget of the target after these changes, from the runs named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Measured
+     - Run
+   * - Centring of the drop below 600 ohm at 200 uA
+     - -2.6 % (116.8 mV at tt)
+     - ``trim``, tt, nominal
+   * - Drop over corners and temperature
+     - -1.6 / +1.1 %
+     - DC runs on the schematic and ``trim`` at every crossing
+   * - Quantisation, one step above the target
+     - 3.6 to 6.3 % a step
+     - ``dactransfer``, ``landing_step_pct``
+   * - Drop mismatch
+     - sigma 1.2 to 1.4 %
+     - ``trim``, 10 samples a corner
+   * - Reference ratio
+     - within 1 % of 19.5 over the corners, sigma about 0.5 % in mismatch
+     - ``trim``
+   * - Replica current
+     - within 1 % of 200 uA over the corners, sigma about 0.35 % in mismatch
+     - ``trim`` and ``chip``
+   * - Comparator offset
+     - -0.18 to -0.07 mV without mismatch, sigma 0.8 to 1.1 mV at 0.6 to 0.9 %/mV
+     - ``cmpoffset``
+   * - IREF
+     - -1 % of target for every +1 % of IREF
+     - ``make record-trim-iref``
+
+With the bounded terms added and the random ones (3 sigma) as a root sum of squares, the worst crossing comes to about -9.8 % and +10.4 %, and the three corners of the specification to within +-10 %.
+
+Top-level wiring and the main command
+-------------------------------------
+
+- The chip bench's rig repeated vmix_top's wiring to put an ammeter in the replica's feed, so vmix_top itself was simulated by no bench and a wiring change had to be made twice. Every whole-mixer bench (chip, ifbw, gaincode, settling, the noise search, trim, dactransfer, powerup, startup and the model's chain and tones runs) now instantiates vmix_top, and currents are read from the device probes of the schematic bias generator. The noise bench and the model's drain-impedance run drive the gates from the bench in place of the balun, so they keep wiring of their own. The comparator's inner nodes in the trim bench are named as in the extracted core (xcmp_x1), because signoff maps a schematic path to its extracted name only when the path starts at the deck's own instance of the cell. A ``--schematic`` run of the trim bench needs the hierarchical names instead.
+- The trim rig had no routes between the blocks. With vmix_top's wire loads the comparator's inputs settle later from power-up, which is one reason for the later reset release.
+- ``make sim`` ran the chip bench with its eight isolation samples, nine whole-chip runs. It now runs the chip once, about 5 minutes on one core (55 k points, 247 s of analysis at tt, extracted core), and the samples stay in ``make check``.
+
+- In the chip, ifbw and trim runs at slow_cold the operating point at zero IREF converges only by ngspice's transient fallback. The same happens with the design before these changes (``trim`` at slow_cold on the old circuits). The search is held in reset until the bias has settled, and no decision in CI's run went against its input.

@@ -228,3 +228,55 @@ The redesign then took a reference flat in temperature, which was a further chan
      - The reset switches let go about 0.2 ns after the tail turns on, and 0.2 pF on each preamplifier output absorbs the tail edge.
      - ``trim`` prints the lowest x1, x2, pa and pb during the search in every sample.
      - x1 and x2 stay above -0.045 V and the preamplifier outputs above 0.012 V during every search (``trim``, 30 samples, CI run, extracted core).
+
+Third round, the second phase
+-----------------------------
+
+Every row of the specification was met with the core extracted when one reviewer read the specification, the whole plan with its second phase, the circuits as built, the README and the datasheet, and worked the cases below by hand from the netlists, the kit's corner files and its Liberty. The plan was changed for each. Cases 32 and 33 belong to the power-down and low-gain modes, which are not built yet, and case 30 to the LO trap, which has not been changed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 22 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 29
+     - A reference current taken straight off the drop reference's pass gate keeps the mirror error that the replica has: the branch pMOS drains sit at VBE and the reference near 0.12 V, so at about 12 %/V the current runs 7 to 9 % high. The drop reference's amplifier offset adds about 2 % at 3 sigma.
+     - serious
+     - The reference mirror's drain is lifted to VBE by an rppd drop and a wide nMOS diode in series, and the replica's sink and pMOS mirror are cascoded.
+     - ``chip`` and ``trim`` print the replica and reference currents, their ratio and the drop at the final code; rows of our own ``chip_replica_current`` (within 1 % of 200 uA) and ``chip_reference_drop`` (within 3 % of nominal); ``trim`` with 10 samples at each corner and at the crossings.
+     - Replica current 199.97, 198.74 and 201.28 uA, reference drop 116.83, 117.55 and 116.23 mV at tt, slow_cold and fast_hot (``chip``, CI run at 6a8b9ca, extracted core). The reference carries 19.4 to 19.6 branch currents at every corner and crossing of ``crossings/trim.toml`` (``trim``, nominal).
+   * - 30
+     - The series LO trap notches where its own L and C put it, so cap_cmim's corners move it to 63.2 GHz (bcs) and 57.2 GHz (wcs), and the LO reaches the IF port at -36.6 dBm at fast_hot.
+     - serious
+     - Lower the trap's impedance at the same Q or add a pole ahead of the pair. Not built yet.
+     - ``chip`` prints ``lo_if_dbm`` at the three corners; ``ifbw`` at slow_cold.
+     - LO at the IF port -42.4, -43.8 and -36.6 dBm (``chip``, CI run at 6a8b9ca). Unchanged, and left for the RF-port work.
+   * - 31
+     - Moving the IF window to let the IF settle costs about 5 k points and 16 CPU-seconds a nanosecond of LO in each of the 14 or more CI runs that share it, 25 to 80 minutes more CI.
+     - serious
+     - The slow node was found and cured at its node, and the window stays 8 ns after the LO start. The settling is a record made outside CI on one step limit.
+     - ``make record-settling``; ``chip`` row of our own ``if_settling`` (two 1 ns windows on the same grid, within 0.02 dB); the chip bench's point count and CI's wall time.
+     - The slow node is the IF pair's bases (about 2.2 ns); the 0.058 dB was mostly a change of step size. With 2 kohm base resistors ``if_settling`` is -0.0095, +0.0027 and -0.0079 dB (CI run at 6a8b9ca). The chip bench took 54,781 points at tt, and the CI script 29 min 57 s.
+   * - 32
+     - A standby limit of 10 uA misses the controller's clock: its 16 flops at 50 MHz draw about 25 uA at 1.32 V by the fast Liberty, which d_cosim does not show.
+     - serious
+     - Gate the clock in power-down and after DONE, and add the flow's power report of the held state. Not built yet.
+     - The ``standby`` bench and the flow's power report, with the modes.
+     - Not built yet.
+   * - 33
+     - In a low-gain mode the off FET's drain swings about 0.31 V at +4 dBm of RF and conducts while its gate is above 0.19 V, so the mixer pair, not the IF amplifier, compresses.
+     - serious
+     - Sweep the pair alone to +8 dBm first, and reduce the RF at the drains if it limits. Not built yet.
+     - The model bench in the low-gain mode, with the modes.
+     - Not built yet.
+   * - 34
+     - With the reference drop made by the drop reference, the target is that drop over the replica's IREF-derived current, so an IREF 5 % high lands the replica 5 % low, and an IREF made on the chip from a bandgap over an rppd brings the rppd corner back.
+     - serious
+     - The datasheet asks for an IREF set by a precise resistor off chip and states the accuracy that the trim needs.
+     - ``make record-trim-iref`` (the search at IREF 47.5, 50 and 52.5 uA at tt).
+     - At tt (extracted core, before the last DAC change) IREF 5 % low gave +6.5 % and 5 % high -0.4 %, against +3.0 % at nominal. The record target was started on the final design but its result is not committed.
