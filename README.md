@@ -20,7 +20,7 @@ The gate bias VG sets the channel resistance and so the conversion gain. A produ
 
 The drawn core `vmix_core` holds the mixer pair, the coupling and tie capacitors, the RF bleed resistor, the replica with its reference, the comparator and Q1. It is drawn by `layout/vmix_core.py` from the PDK's device cells and measures 205 x 72 um. The coils and the balun are lumped models with Q of 10 at 60 GHz outside the core (ideal L with its series loss, because the PDK has no inductor model).
 
-The comparator is an always-on pMOS preamplifier ahead of a small StrongARM, drawn as one half and its mirror image about its axis. The drop reference (`bias_ref` in `circuits/bias_gen.spice`) carries dVBE over one rppd plus VBE over another in each branch. The comparator's reference and the DAC string each take a copy of that current through a mirror whose drain is held at the branches' own voltage, and the replica's level shift takes a plain copy, so every drop on a matched rppd is free of the resistor corner. Reset is released 300 ns after power-up, the search ends at 0.89 us, and LO and RF start at 1.2 us.
+The comparator is an always-on pMOS preamplifier ahead of a small StrongARM, drawn as one half and its mirror image about its axis. The drop reference (`bias_ref` in `circuits/bias_gen.spice`) carries dVBE over one rppd plus VBE over another in each branch. The comparator's reference and the DAC string each take a copy of that current through a mirror whose drain is held at the branches' own voltage, and the replica's level shift takes a plain copy, so every drop on a matched rppd is free of the resistor corner. Reset is released 380 ns after power-up, the search ends at 0.97 us, and LO and RF start at 1.2 us.
 
 ![vmix_core layout](doc/vmix_core_layout.png)
 
@@ -40,6 +40,8 @@ The comparator is an always-on pMOS preamplifier ahead of a small StrongARM, dra
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone at commit 972df98 (the commit after it changes only this file), with the core extracted and the other blocks as schematics, except the three rows marked model, which come from the Verilog-A model fitted in the same run, and the logic rows. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers. The datasheet (`doc/datasheet.md`) lists every row at each corner, with its curves and the figures an integrator needs beyond the rows.
+
+The table below is still that of the run at 972df98. The circuits have changed since, and CI's script on a clean clone of 6a8b9ca (29 min 57 s on 8 cores, empty HOME, both configurations SIGNOFF PASS, extracted core) gave these figures instead: conversion gain 1.35, 1.58 and 0.53 dB at tt, slow_cold and fast_hot; IF bandwidth 3.27, 3.02 and 3.50 GHz, so the 3 GHz stretch row is now met; replica error -1.3 to +3.1 %, -2.4 to +6.5 % and -5.1 to +1.0 % in 10 samples each, with no answer against more than 3 mV and no RANGE_ERR; replica current 199.97, 198.74 and 201.28 uA and reference drop 116.8, 117.5 and 116.2 mV at the chip's own code; comparator offset -0.13, -0.07 and -0.18 mV without mismatch and -1.75 to +2.25 mV in 10 samples a corner; IF settling -0.010, +0.003 and -0.008 dB; input compression -1.50, -2.63 and +0.12 dBm (model); supply power 19.42 mW at tt; noise-figure estimate 17.1 to 20.1 dB.
 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
