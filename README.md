@@ -76,7 +76,7 @@ The table below is still that of the run at 972df98. The circuits have changed s
 
 The search ends 0.89 us after power-up, or 1.01 us when it ends at code 0 and strobes it once more. The whole CI script took 20 min 34 s of wall time on 8 cores from a clean clone with an empty HOME (25 min 17 s in a run at b18ebfb, whose figures were the same), and both configurations ended SIGNOFF PASS. The cases in `signoff/pending` are open items of the design that no row fails, and two stretch rows (the IF bandwidth at slow_cold and the noise figure) are missed. The drawn core is clean in DRC, matches in LVS, and carries 358 fF of extracted wiring capacitance (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin`, two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement`, and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
 
-`signoff/pending` lists every open item with its reason, and CI prints that list. The trim range sits too high at the fast corners: three of the ten fast_hot trim samples end at code 0, and two of them set RANGE_ERR after the extra strobe, although their replica error stays within the limit. The IF power still moves slightly before its window, the comparator's offset exceeds its budget, and the noise-figure estimate misses its stretch limit at every corner.
+`signoff/pending` lists every open item with its reason, and CI prints that list. One case is open: at 1.08 V the level-shift mirror leaves saturation above about code 25. The noise-figure estimate misses its stretch limit at every corner.
 
 ## Tools
 
