@@ -144,14 +144,10 @@ The curves come from the ifbw run (`make record-if-response`), whose -40 dBm ton
 
 ## Open items
 
-The first three stand in `signoff/pending`, which CI prints. The last two are stretch limits, which `signoff` reports as missed without failing.
+The specification table and the curves above are from the run at b18ebfb and its records, before the trim's reference, DAC range, comparator drawing and IF base bias were changed; they have not been rerun. The README gives the figures of CI's run at 6a8b9ca. The one case in `signoff/pending` is the level-shift mirror, which leaves saturation above about code 25 at 1.08 V. The noise figure is an estimate from `.noise` at frozen-LO operating points and misses its stretch limit at every corner.
 
-- The trim range sits too high at the fast corners, so some fast_hot parts end at code 0 and assert RANGE_ERR (see the replica error curve).
-- The IF power still moves by about 0.06 dB in the last nanosecond before the IF window (see the note on settling below).
-- The comparator's offset sigma is about 1 mV at tt and slow_cold against a 3 sigma budget of 3 mV, and at fast_hot it answers "below" with the replica up to 8.5 mV above the reference, which pushes the fast_hot codes down.
-- The noise figure is an estimate from `.noise` at frozen-LO operating points and misses its stretch limit at every corner.
-- The IF bandwidth at slow_cold misses the 3 GHz stretch limit.
+The trim's target is the reference drop over the replica's current, and the replica's 200 uA comes from IREF, so the target scales as 1/IREF: an IREF 1 % high lands the replica about 1 % low. IREF must be set by a precise resistor off chip, within 1 % of 50 uA, and not made on the chip from a bandgap over an rppd, which would bring the rppd corner back into the target.
 
-### A note on settling
+### A note on settling (run at b18ebfb)
 
 The chip bench compares the IF power in its window with the 1 ns before it (`if_settle_db`, 0.057 dB at tt). The window has a 0.5 ps breakpoint grid and the time before it does not, so the two differ in step size as well as in time. In the forced-code runs the steps before the window were about twice as long as in the chip bench (median 0.65 ps against 0.33 ps), and the same figure rose to 0.21 dB at code 12 while the window's own gain stayed within 0.01 dB of the chip bench. More than half of the 0.057 dB is therefore step size, and the IF moves by about 0.02 dB per nanosecond when the step is unchanged.
