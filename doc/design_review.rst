@@ -279,4 +279,4 @@ Every row of the specification was met with the core extracted when one reviewer
      - serious
      - The datasheet asks for an IREF set by a precise resistor off chip and states the accuracy that the trim needs.
      - ``make record-trim-iref`` (the search at IREF 47.5, 50 and 52.5 uA at tt).
-     - At tt (extracted core, before the last DAC change) IREF 5 % low gave +6.5 % and 5 % high -0.4 %, against +3.0 % at nominal. The record target was started on the final design but its result is not committed.
+     - IREF 47.5, 50 and 52.5 uA give codes 14, 15 and 16 and replica errors +3.18, -0.37 and -3.78 % at tt (``make record-trim-iref``, ``doc/records/trim_iref.csv``, extracted core), about -0.7 % for every +1 % of IREF. The datasheet asks for IREF within 1 %.
