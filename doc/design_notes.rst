@@ -253,7 +253,7 @@ The reference rppd used to carry a twin of the replica's 200 uA, so the search l
 - The 39 reference fingers tripled the gate on the pass gate, the loop's unity gain fell to 2 MHz, and from power-up the comparator's inputs settled at 610 ns at slow_cold. Every device of the amplifier is now three fingers at 37.5 uA. Tripling the tail alone gave -8 mV of systematic offset at tt and lost the loop at slow_cold.
 - The ``startup`` bench stopped with "timestep too small" at slow_cold. Through the slow IREF ramp the reference stays at about 42 % of its current until IREF is near half, then leaves that state within about 1 us, as the old amplifier did at about 100 us. The bench steps at 20 ns at most.
 - The replica and reference currents are within 1 % of 200 uA and of 19.5 branch currents at tt, slow_cold, fast_hot and the seven crossings of ``crossings/trim.toml`` (nominal runs, extracted core): replica 198.7 to 201.3 uA, ratio 19.43 to 19.63.
-- IREF sets the target. At tt, IREF 5 % low gave the replica 190.05 uA, code 10 and +6.5 %, and 5 % high gave 209.88 uA, code 12 and -0.4 %, against +3.0 % at nominal (copies of the ``trim`` deck, extracted core, no mismatch). The replica error moves by about -1 % for every +1 % of IREF, so IREF must come from a precise resistor off chip.
+- IREF sets the target. At tt, IREF 5 % low gave the replica 190.05 uA, code 14 and +3.18 %, and 5 % high gave 209.89 uA, code 16 and -3.78 %, against 199.97 uA, code 15 and -0.37 % at nominal (``make record-trim-iref``, ``doc/records/trim_iref.csv``, extracted core, no mismatch). The replica error moves by about -0.7 % for every +1 % of IREF, because the code steps by whole codes, so IREF must come from a precise resistor off chip.
 
 Comparator, second pass
 -----------------------
@@ -412,7 +412,7 @@ The budget of the target after these changes, from the runs named:
      - -0.18 to -0.07 mV without mismatch, sigma 0.8 to 1.1 mV at 0.6 to 0.9 %/mV
      - ``cmpoffset``
    * - IREF
-     - -1 % of target for every +1 % of IREF
+     - about -0.7 % of replica error for every +1 % of IREF (target -1 % for every +1 %)
      - ``make record-trim-iref``
 
 With the bounded terms added and the random ones (3 sigma) as a root sum of squares, the worst crossing comes to about -9.8 % and +10.4 %, and the three corners of the specification to within +-10 %.

@@ -83,6 +83,25 @@ def input_compression(rf_dbm, if_dbm, small_signal_points=3):
     raise PlotError(f"the gain stays within 1 dB up to {rf[-1]:g} dBm")
 
 
+# SETTLING
+
+def settling_time(time, error, band):
+    """Time after which the error stays within +-band, interpolated on the last crossing of the band."""
+    order = np.argsort(time)
+    time = np.asarray(time, dtype=float)[order]
+    error = np.abs(np.asarray(error, dtype=float)[order])
+    if len(time) < 2:
+        raise PlotError("a settling curve needs two points or more")
+    outside = np.flatnonzero(error > band)
+    if len(outside) == 0:
+        return time[0]
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise PlotError(f"the error is still beyond {band:g} at the last point")
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    return time[last] + share * (time[last + 1] - time[last])
+
+
 # PLOTS
 
 def new_axes(xlabel, ylabel):
@@ -177,6 +196,22 @@ def plot_dac_transfer(records, output):
     save(figure, output / "dac_transfer.png")
 
 
+def plot_settling(records, output):
+    rows = read_record(records / "settling.csv", ["corner", "ns_after_lo", "from_final_db"])
+    figure, axes = new_axes("time after the LO start (ns)", "IF power from its final value (dB)")
+    for corner, (time, error) in by_corner(rows, "ns_after_lo", "from_final_db").items():
+        settled = settling_time(time, error, 0.1)
+        axes.plot(time, error, "o-", color=COLOURS.get(corner), linewidth=1.2, markersize=2.5,
+                  label=f"{corner}, within 0.1 dB after {settled:.1f} ns")
+    for band in (-0.1, 0.1):
+        axes.axhline(band, color="grey", linewidth=0.8, linestyle="--")
+    axes.axvline(8, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_xlim(0, 20)
+    axes.set_ylim(-0.6, 0.1)
+    axes.legend(fontsize=7, loc="lower right")
+    save(figure, output / "if_settling.png")
+
+
 def read_touchstone(path):
     """Frequencies in GHz and return loss in dB of a one-port Touchstone file."""
     import skrf
@@ -212,6 +247,7 @@ PLOTS = {
     "replica-error": plot_replica_error,
     "dac-transfer": plot_dac_transfer,
     "return-loss": plot_return_loss,
+    "settling": plot_settling,
 }
 
 

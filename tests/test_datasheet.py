@@ -178,3 +178,39 @@ def test_return_loss_of_a_touchstone_record(tmp_path):
         read_touchstone(tmp_path / "port.s1p")
     with pytest.raises(PlotError, match="no such record"):
         read_touchstone(tmp_path / "absent.s1p")
+
+
+# SETTLING
+
+def test_settling_time_of_a_known_exponential():
+    from datasheet_plots import settling_time
+
+    time = np.arange(0.0, 30.0, 0.1)
+    error = -2.0 * np.exp(-time / 1.5)
+    expected = 1.5 * np.log(2.0 / 0.1)
+    assert settling_time(time, error, 0.1) == pytest.approx(expected, abs=0.01)
+    assert settling_time(time[::-1], error[::-1], 0.1) == pytest.approx(expected, abs=0.01)
+    assert settling_time(time, -error, 0.1) == pytest.approx(expected, abs=0.01)
+
+
+def test_settling_time_takes_the_last_crossing():
+    from datasheet_plots import settling_time
+
+    time = [0, 1, 2, 3, 4, 5]
+    error = [-1.0, -0.05, 0.3, 0.05, 0.0, 0.0]
+    assert settling_time(time, error, 0.1) == pytest.approx(2 + 0.2 / 0.25)
+
+
+def test_curve_that_never_settles_fails():
+    from datasheet_plots import settling_time
+
+    with pytest.raises(PlotError, match="still beyond"):
+        settling_time([0, 1, 2], [-1.0, -0.5, -0.2], 0.1)
+
+
+def test_settling_plot_from_a_record(tmp_path):
+    lines = ["# made up for a test", "corner,ns_after_lo,from_final_db"]
+    lines += [f"tt,{time},{-2 * np.exp(-time / 1.5):.4f}" for time in range(40)]
+    (tmp_path / "settling.csv").write_text("\n".join(lines) + "\n")
+    assert datasheet_plots.main(["settling", "--records", str(tmp_path), "--output", str(tmp_path)]) == 0
+    assert (tmp_path / "if_settling.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
