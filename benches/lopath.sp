@@ -8,7 +8,7 @@ XBAL balin lop lon vg 0 lo_balun
 
 * ROUTES
 * Pins that this bench leaves out are tied to ground
-XWIRES rf lo 0 0 0 0 0 0 0 0 clk cmp lop lon d1 d2 base coll balin vg irep iref ishift 0 0 ibias 0 vmix_wires
+XWIRES rf lo 0 0 0 0 0 0 0 0 clk cmp lop lon d1 d2 base coll balin vg irep iref ishift 0 0 0 ibias 0 vmix_wires
 
 * SUPPLIES
 * The LO buffer has its own source, so its current is read apart from the trim sensor's

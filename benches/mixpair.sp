@@ -5,7 +5,7 @@ mixer pair with an ideal antiphase LO on its gates
 .param rf_emf={2*sqrt(2*50*1m*pwr(10, -30/10))}
 .include ../circuits/vmix_top.spice
 XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp icmp vdd 0 vmix_core
-XWIRES rf 0 0 0 0 0 0 0 0 0 clk cmp lop lon d1 d2 base coll balin vg irep iref ishift 0 0 0 0 vmix_wires
+XWIRES rf 0 0 0 0 0 0 0 0 0 clk cmp lop lon d1 d2 base coll balin vg irep iref ishift 0 0 0 0 0 vmix_wires
 VDD vdd 0 {vdd}
 VLOP lop 0 SIN({vgate} {lo_peak} 59G 0 0 0)
 VLON lon 0 SIN({vgate} {lo_peak} 59G 0 0 180)

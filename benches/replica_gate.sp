@@ -10,10 +10,11 @@ IREP 0 irep 200u
 
 * REFERENCE CURRENT FROM THE BIAS GENERATOR
 IREF 0 irefin 50u
-XBIAS irefin irepidle iref shiftidle dacidle iifidle iloidle icmpidle vdd 0 bias_gen
+XBIAS irefin irepidle iref shiftidle dacidle stringidle iifidle iloidle icmpidle vdd 0 bias_gen
 RREPIDLE irepidle 0 600
 RSHIFTIDLE shiftidle 0 40k
 RDACIDLE dacidle 0 12k
+RSTRINGIDLE stringidle 0 10k
 RIIFIDLE iifidle 0 1k
 RILOIDLE iloidle 0 4k
 RICMPIDLE vdd icmpidle 10k

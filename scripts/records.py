@@ -13,7 +13,7 @@ SERIES_LINE = re.compile(r"^IF power from (?P<ns>[-+0-9.e]+) ns: (?P<dbm>[-+0-9.
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SETTLING_LINE = re.compile(rf"^settling (?P<ns>\d+) ns: vg (?P<vg>{NUMBER}) V, drains (?P<drains>{NUMBER}) V, bases (?P<bases>{NUMBER}) V, "
                            rf"bias (?P<bias>{NUMBER}) V, baseref (?P<baseref>{NUMBER}) V, q1 (?P<q1>{NUMBER}) mA$")
-DAC_LINE = re.compile(r"^DAC code (?P<code>\d+): vg (?P<vg>\S+) V, replica gate (?P<gate>\S+) V, replica minus reference (?P<margin>\S+) mV$")
+DAC_LINE = re.compile(r"^DAC code (?P<code>\d+): vg (?P<vg>\S+) V, replica gate (?P<gate>\S+) V, replica (?P<ohm>\S+) ohm at (?P<current>\S+) uA$")
 
 
 class RecordError(ValueError):
@@ -196,11 +196,11 @@ def dac_transfer(out):
         for line in runs[key]:
             match = DAC_LINE.match(line.strip())
             if match:
-                found[int(match["code"])] = [float(match["vg"]), float(match["gate"]), float(match["margin"])]
+                found[int(match["code"])] = [float(match[name]) for name in ("vg", "gate", "ohm", "current")]
         if sorted(found) != list(range(32)):
             raise RecordError(f"dactransfer: {corner} printed codes {sorted(found)}, not 0 to 31")
         rows += [[corner, code, *found[code]] for code in range(32)]
-    return ["corner", "code", "vg_v", "replica_gate_v", "replica_minus_reference_mv"], rows
+    return ["corner", "code", "vg_v", "replica_gate_v", "replica_ohm", "replica_ua"], rows
 
 
 def if_response(out):

@@ -130,13 +130,13 @@ def test_trim_record_keeps_every_sample(tmp_path):
 
 
 def test_dac_transfer_needs_all_32_codes(tmp_path):
-    lines = "".join(f"DAC code {code}: vg {0.55 + 0.007 * code:e} V, replica gate {0.72 + 0.007 * code:e} V, replica minus reference {30 - 2 * code:e} mV\n"
+    lines = "".join(f"DAC code {code}: vg {0.55 + 0.007 * code:e} V, replica gate {0.72 + 0.007 * code:e} V, replica {900 - 10 * code:e} ohm at {199 + 0.01 * code:e} uA\n"
                     for code in range(32))
     out = signoff_out(tmp_path / "out", "dactransfer", {corner: (lines, None) for corner in CORNERS})
     header, rows = records.dac_transfer(out)
     assert len(rows) == 96
     assert rows[31][0] == "tt"
-    assert rows[31][1:] == pytest.approx([31, 0.767, 0.937, -32.0])
+    assert rows[31][1:] == pytest.approx([31, 0.767, 0.937, 590.0, 199.31])
     short = signoff_out(tmp_path / "short", "dactransfer", {corner: (lines.replace("DAC code 17:", "DAC code x:"), None) for corner in CORNERS})
     with pytest.raises(RecordError, match="not 0 to 31"):
         records.dac_transfer(short)
