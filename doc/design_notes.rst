@@ -421,6 +421,7 @@ Top-level wiring and the main command
 -------------------------------------
 
 - The chip bench's rig repeated vmix_top's wiring to put an ammeter in the replica's feed, so vmix_top itself was simulated by no bench and a wiring change had to be made twice. Every whole-mixer bench (chip, ifbw, gaincode, settling, the noise search, trim, dactransfer, powerup, startup and the model's chain and tones runs) now instantiates vmix_top, and currents are read from the device probes of the schematic bias generator. The noise bench and the model's drain-impedance run drive the gates from the bench in place of the balun, so they keep wiring of their own. The comparator's inner nodes in the trim bench are named as in the extracted core (xcmp_x1), because signoff maps a schematic path to its extracted name only when the path starts at the deck's own instance of the cell. A ``--schematic`` run of the trim bench needs the hierarchical names instead.
+- When vmix_wires and bias_gen gained the string feed's pin, the lopath, mixpair and replica gate benches kept their old instance lines. No row reads them, so CI did not run them, and ``make crossings`` found lopath and mixpair stopping on "Too few parameters" at every crossing. Their instances now carry the new pin, and ``tests/test_decks.py`` checks that every instance of a project sub-circuit in ``benches/`` and ``circuits/`` gives it as many nodes as it has pins. The DAC transfer record stopped too, because the bench now prints the replica's resistance and current in place of the old comparator margin, and ``scripts/records.py`` reads the new line.
 - The trim rig had no routes between the blocks. With vmix_top's wire loads the comparator's inputs settle later from power-up, which is one reason for the later reset release.
 - ``make sim`` ran the chip bench with its eight isolation samples, nine whole-chip runs. It now runs the chip once, about 5 minutes on one core (55 k points, 247 s of analysis at tt, extracted core), and the samples stay in ``make check``.
 
