@@ -426,3 +426,55 @@ Top-level wiring and the main command
 - ``make sim`` ran the chip bench with its eight isolation samples, nine whole-chip runs. It now runs the chip once, about 5 minutes on one core (55 k points, 247 s of analysis at tt, extracted core), and the samples stay in ``make check``.
 
 - In the chip, ifbw and trim runs at slow_cold the operating point at zero IREF converges only by ngspice's transient fallback. The same happens with the design before these changes (``trim`` at slow_cold on the old circuits). The search is held in reset until the bias has settled, and no decision in CI's run went against its input.
+
+Extracted core against its schematic
+------------------------------------
+
+Every bench that the trim and settling work touched was run at tt, slow_cold and fast_hot on the schematic core (``signoff sim signoff/downmixer.toml chip ifbw dactransfer powerup startup refloop dacloop cmpoffset --schematic --samples 0``, and ``trim --schematic``) and compared with the same bench on the extracted core (``make record-chip``, ``make record-if-response``, ``make record-dac-transfer``, ``make record-trim`` for its nominal runs, ``signoff sim ... powerup``, and CI's run for the loops, the start-up and the offset). The other blocks are schematics in both.
+
+.. list-table:: Schematic core / extracted core
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Code and replica error, % (chip)
+     - 15, -0.37 / 15, -0.37
+     - 23, +2.18 / 23, +2.18
+     - 7, -2.60 / 7, -2.60
+   * - Conversion gain, dB (chip)
+     - 2.42 / 1.35
+     - 2.75 / 1.58
+     - 1.43 / 0.53
+   * - Gate swing p / n, V (chip)
+     - 0.42 / 0.43, 0.67 / 0.69
+     - 0.41 / 0.42, 0.66 / 0.68
+     - 0.41 / 0.41, 0.64 / 0.66
+   * - IF -3 dB bandwidth, GHz (ifbw)
+     - 2.75 / 3.27
+     - 2.46 / 3.02
+     - 3.10 / 3.50
+   * - LO at the IF port, dBm (chip)
+     - -47.1 / -42.4
+     - -48.6 / -43.8
+     - -40.9 / -36.6
+   * - Supply power, mW (chip)
+     - 20.85 / 19.42
+     - 17.23 / 16.04
+     - 24.03 / 22.46
+   * - IF settling, dB (chip)
+     - -0.004 / -0.010
+     - +0.005 / +0.003
+     - +0.002 / -0.008
+   * - Needed code, no mismatch (dactransfer)
+     - 15.44 / 15.44
+     - 23.73 / 23.73
+     - 7.13 / 7.13
+   * - Comparator input settled after power-up, ns (powerup)
+     - 176 / 177
+     - 342 / 350
+     - 220 / 220
+
+- The trim is the same on both netlists. In the nominal trim runs every strobe took the same decision on the same replica-minus-reference difference within 0.02 mV at each corner. A ``--schematic`` trim run ends with errors on its comparator probes (their names are the extracted ones), but the search, its strobes and the final code are printed before that.
+- The signal path is not compared like for like. The balun was retuned to the extracted gates (7.6 fF to VSS and 2.1 fF to the drain each), so on the schematic core it is off tune and the gates swing 0.41 to 0.43 V instead of 0.64 to 0.69 V. Even so the schematic converts with 0.9 to 1.2 dB more gain, so the extracted parasitics (the drains' 16 fF each and the finger-by-finger gates) cost more than the larger swing gives back. With the smaller swing the FETs conduct for less of the cycle, their average resistance is higher, and the drain pole and with it the IF bandwidth fall by about 0.5 GHz. The LO at the IF port follows the swing. Q1 draws about 1.2 mA more into the detuned load.
