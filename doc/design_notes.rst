@@ -477,4 +477,4 @@ Every bench that the trim and settling work touched was run at tt, slow_cold and
      - 220 / 220
 
 - The trim is the same on both netlists. In the nominal trim runs every strobe took the same decision on the same replica-minus-reference difference within 0.02 mV at each corner. A ``--schematic`` trim run ends with errors on its comparator probes (their names are the extracted ones), but the search, its strobes and the final code are printed before that.
-- The signal path is not compared like for like. The balun was retuned to the extracted gates (7.6 fF to VSS and 2.1 fF to the drain each), so on the schematic core it is off tune and the gates swing 0.41 to 0.43 V instead of 0.64 to 0.69 V. Even so the schematic converts with 0.9 to 1.2 dB more gain, so the extracted parasitics (the drains' 16 fF each and the finger-by-finger gates) cost more than the larger swing gives back. With the smaller swing the FETs conduct for less of the cycle, their average resistance is higher, and the drain pole and with it the IF bandwidth fall by about 0.5 GHz. The LO at the IF port follows the swing. Q1 draws about 1.2 mA more into the detuned load.
+- The signal path is not compared like for like. The balun was retuned to the extracted gates (7.6 fF to VSS and 2.1 fF to the drain each), so on the schematic core it is off tune and the gates swing 0.41 to 0.43 V instead of 0.64 to 0.69 V. Even so the schematic converts with 0.9 to 1.2 dB more gain, so the extracted parasitics (the drains' 16 fF each and the finger-by-finger gates) cost more than the larger swing gives back. With the smaller swing the FETs conduct for less of the cycle, their average resistance is higher, and the drain pole and with it the IF bandwidth fall by about 0.5 GHz. The LO at the IF port follows the swing. The supply current is about 1.2 mA higher on the schematic, which we did not trace to a device.
