@@ -96,71 +96,81 @@ Layout
 Crossings
 ---------
 
-The shortest bench of each block was run once at the crossings of the specification's ranges (``crossings/crossings.toml``, run by ``make crossings``, not part of CI). The lopath, dacloop and trim figures below come from ``signoff sim crossings/crossings.toml trim lopath --samples 0`` and ``... dacloop`` of this revision, with the core extracted and no mismatch. The IF amplifier and mixer-pair benches met their figures at every crossing in an earlier run on the schematic core with the 0.1 pF filter (IF amplifier gain 4.3 to 6.6 dB, bandwidth 5.6 to 7.3 GHz, least VCE 0.49 V). They were not run again.
+The shortest bench of each block was run once at the crossings of the specification's ranges by ``make crossings`` (``crossings/crossings.toml``, outside CI), end to end on the final design, with the core extracted and no mismatch. Every row of that configuration is met at every crossing, and the trim's nominal search lands within codes 4 to 25.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Gate swing p / n, V
-     - Q1 peak VCE, V
-     - Q1 least VCB, V
+     - Q1 peak VCE / least VCB, V
      - DAC phase margin, deg
+     - IF amplifier gain, dB / bandwidth, GHz / least VCE, V
      - Trim code
      - Replica error, %
+     - Replica current, uA / reference ratio
    * - ss, bcs, -20 C, 1.08 V
-     - 0.833 / 0.857
-     - 1.133
-     - -0.354
-     - 75.1
+     - 0.833 / 0.858
+     - 1.133 / -0.355
+     - 70.1
+     - 6.31 / 7.43 / 0.54
      - 25
-     - -8.8
+     - -0.1
+     - 198.9 / 19.42
    * - ff, wcs, 85 C, 1.08 V
      - 0.471 / 0.477
-     - 1.076
-     - -0.082
-     - 78.3
-     - 0, range_err
-     - 0.7
+     - 1.076 / -0.081
+     - 73.8
+     - 4.30 / 5.69 / 0.49
+     - 4
+     - +1.8
+     - 200.2 / 19.46
    * - ff, -20 C, 1.32 V
-     - 0.710 / 0.723
-     - 1.335
-     - -0.071
-     - 76.2
-     - 1
-     - -1.0
+     - 0.709 / 0.723
+     - 1.335 / -0.071
+     - 73.4
+     - 6.32 / 6.44 / 0.69
+     - 7
+     - +2.7
+     - 200.8 / 19.54
    * - ss, wcs, 85 C, 1.08 V
      - 0.532 / 0.544
-     - 1.101
-     - -0.114
-     - 77.7
+     - 1.101 / -0.114
+     - 73.0
+     - 4.16 / 5.73 / 0.51
      - 24
-     - 12.1
+     - -1.9
+     - 199.1 / 19.38
    * - ff, bcs, -20 C, 1.08 V
-     - 0.791 / 0.810
-     - 1.121
-     - -0.333
-     - 75.9
-     - 5
-     - -8.7
+     - 0.791 / 0.811
+     - 1.121 / -0.333
+     - 71.2
+     - 6.47 / 7.39 / 0.52
+     - 8
+     - -0.5
+     - 199.9 / 19.56
    * - tt, bcs, 27 C, 1.2 V
-     - 0.729 / 0.750
-     - 1.247
-     - -0.131
-     - 74.5
-     - 15
-     - -10.4
+     - 0.730 / 0.749
+     - 1.247 / -0.131
+     - 70.8
+     - 6.02 / 7.45 / 0.63
+     - 16
+     - -2.4
+     - 200.1 / 19.46
    * - tt, wcs, 27 C, 1.2 V
      - 0.590 / 0.602
-     - 1.212
-     - -0.087
-     - 76.6
-     - 9
-     - 10.9
+     - 1.212 / -0.087
+     - 73.7
+     - 5.09 / 5.73 / 0.59
+     - 14
+     - +0.6
+     - 199.9 / 19.48
 
-- At ff, wcs, 85 C, 1.08 V the search ends at code 0 and sets range_err, although the replica lands within 1 % of 600 ohm. The needed code there is about 2 at nominal, and mismatch moves it by about 3 codes, so some parts will sit at the rail. The cause is the DAC's string mirror (see the trim path above). The case stays in ``signoff/pending``.
-- The lopath bench at three bcs crossings first stopped on a log10 of a negative number before the core was extracted in this configuration. With the extracted core it runs at every crossing.
-- The chip at ff, wcs, 85 C, 1.08 V, where the gate swing had fallen to 0.42 V before the retunes, converts with -0.34 dB of gain (-30.34 dBm of IF) at a gate swing of 0.50 and 0.51 V, with its search at code 0 and the replica 0.9 % from 600 ohm (``signoff sim crossings/crossings.toml chip --corner ff_wcs_hot_low --samples 0``, extracted core, 46,347 points).
+- Every search took its five decisions in the direction of its input, and none set RANGE_ERR. The codes span 4 (ff, wcs, 85 C, 1.08 V) to 25 (ss, bcs, -20 C, 1.08 V), where the first pass of this table had code 0 with RANGE_ERR and code 25 at the two ends.
+- At ss, bcs, -20 C, 1.08 V the first strobe (code 16) sees the replica 245 mV above the reference. The preamplifier is then driven hard to one side, and the StrongARM's strobe kicks its low output to -78 mV for a moment. The answer is right, and the later strobes see small differences.
+- The mixer pair alone (``mixpair``, gates driven from an ideal antiphase source) gives -34.4 to -33.6 dBm of IF through its drain filter from -30 dBm of RF at every crossing.
+- The whole chip at ff, wcs, 85 C, 1.08 V, where the gate swing is lowest, converts with -0.54 dB of gain at code 4, with gate swings of 0.50 and 0.51 V, the replica 1.8 % from 600 ohm, the LO at the IF port at -47.2 dBm and an IF settling figure of +0.020 dB, at the edge of its row (run by ``make crossings``, extracted core, 53,210 points).
+- In the first run of ``make crossings`` on this design lopath and mixpair stopped on their instance of vmix_wires (see the top-level wiring below), and the target failed. The table above is from the second, whole run.
 
 DAC transfer and power-up
 -------------------------

@@ -1,6 +1,6 @@
 # vmix: trimmed 60 GHz resistive downconversion mixer
 
-vmix converts a single-ended 60 GHz RF input to a differential 1 GHz IF on IHP SG13G2. Two sg13_lv nMOS are pumped in the ohmic region by an npn13G2 LO buffer through a lumped balun, and their drains carry no DC bias, so the mixer itself draws no current. A resistively loaded npn13G2 pair amplifies the IF into 100 ohm. The gate bias VG sets the channel resistance and so the gain. After reset a binary search steps a 5-bit rppd DAC until a replica FET at 200 uA matches a 600 ohm rppd reference, and then holds the code. The drawn core (mixer pair, coupling capacitors, replica, comparator and the LO buffer transistor) measures 205 x 72 um.
+vmix converts a single-ended 60 GHz RF input to a differential 1 GHz IF on IHP SG13G2. Two sg13_lv nMOS are pumped in the ohmic region by an npn13G2 LO buffer through a lumped balun, and their drains carry no DC bias, so the mixer itself draws no current. A resistively loaded npn13G2 pair amplifies the IF into 100 ohm. The gate bias VG sets the channel resistance and so the gain. After reset a binary search steps a 5-bit rppd DAC until a replica FET at 200 uA matches the drop on an rppd reference, and then holds the code. The reference carries a current from an on-chip drop reference, so its drop (about 117 mV) is free of the resistor corner, and the target is about 584 ohm at every corner. The drawn core (mixer pair, coupling capacitors, replica, comparator and the LO buffer transistor) measures 205 x 72 um.
 
 ![vmix_core layout](vmix_core_layout.png)
 
@@ -27,9 +27,9 @@ vmix converts a single-ended 60 GHz RF input to a differential 1 GHz IF on IHP S
 | RF input | 60 GHz, -30 dBm available from 50 ohm unless stated |
 | LO input | 59 GHz (low-side), 0 dBm available from 50 ohm |
 | IF load | 100 ohm differential |
-| Reference and clock | IREF 50 uA, CLK 50 MHz |
+| Reference and clock | IREF 50 uA within 1 %, from a precise resistor off chip; CLK 50 MHz |
 
-The bias must settle before RSTN is released. Our benches ramp IREF from zero in 10 ns and release RSTN 300 ns after power-up, and DONE is asserted at 0.89 us, or at about 1.01 us when the search ends at code 0 and strobes it once more. LO and RF are applied only after DONE. Every bench starts them at 1.2 us and reads the IF 8 ns later, and no run has searched with the LO on.
+The bias must settle before RSTN is released. Our benches ramp IREF from zero in 10 ns and release RSTN 380 ns after power-up, and DONE is asserted at 0.97 us, or at about 1.09 us when the search ends at code 0 and strobes it once more. The comparator's input difference settles 350 ns after power-up at slow_cold (`powerup`, extracted core). LO and RF are applied only after DONE. Every bench starts them at 1.2 us and reads the IF 8 ns later, and no run has searched with the LO on.
 
 We simulate at three corners:
 
@@ -84,40 +84,42 @@ Each curve is drawn by `scripts/datasheet_plots.py` (`make datasheet-plots`) fro
 
 ![conversion gain against trim code](gain_vs_trim_code.png)
 
-The code was forced on the DAC inputs with no search (`make record-gain-code`, bench `gaincode`, every fourth code and code 31). The gain falls as the code rises at every corner, by 1.7 dB at tt from code 0 to 31. The stars are the codes that the chip bench's own search found, and each lies within 0.02 dB of the forced-code curve.
+The code was forced on the DAC inputs with no search (`make record-gain-code`, bench `gaincode`, every fourth code and code 31, extracted core). The gain falls as the code rises at every corner, by 1.36 dB at tt from code 0 to 31. The stars are the codes that the chip bench's own search found (15, 23 and 7), and each lies within 0.02 dB of the forced-code curve.
 
 - Each forced run starts from its operating point with IREF at its full value, so no power-up is simulated. VG stays within 0.1 uV of its operating point until the LO starts, which shows that the operating point converged.
-- The IF power in the two 1 ns windows before the IF window differs by at most 0.035 dB. The `if_settle_db` figure of these runs (up to 0.27 dB) is larger mainly because the IF window has a finer step grid than the time before it (see the note on settling below).
+- These runs cap the step at 100 ps before the last 2 ns, as the chip bench does. Their IF window differs from the nanosecond before it by -0.12 to +0.11 dB over the codes, against -0.010 to +0.003 dB in the chip bench at its own codes. See the note on settling below.
 
 ### Gain against IF frequency
 
 ![conversion gain against IF frequency](gain_vs_if_frequency.png)
 
-Eight RF tones at -40 dBm each were converted at once after the search (`make record-if-response`, bench `ifbw`, extracted core). The dashed curves are the Verilog-A model at its fit of each corner with -30 dBm of RF (`make ifgain`, record `doc/records/ifgain.csv`), whose -3 dB points are 3.13, 2.91 and 3.27 GHz. The -3 dB point is taken against the highest gain at or below 1 GHz, which is the 0.5 GHz tone at every corner. The gain already falls by 0.2 dB from 0.5 to 1 GHz at tt. Each bandwidth agrees with the CI run.
+Eight RF tones at -40 dBm each were converted at once after the search (`make record-if-response`, bench `ifbw`, extracted core). The -3 dB points are 3.27, 3.02 and 3.50 GHz at tt, slow_cold and fast_hot. The dashed curves are the Verilog-A model at its fit of each corner with -30 dBm of RF (`make ifgain`, record `doc/records/ifgain.csv`). The -3 dB point is taken against the highest gain at or below 1 GHz, which is the 0.5 GHz tone at every corner.
 
 ### Replica error of the mismatch samples
 
 ![replica error of ten mismatch samples at each corner](replica_error_samples.png)
 
-The trim bench was run with 10 fixed-seed mismatch samples at each corner (`make record-trim`), and every sample gives the same figure as CI. Crosses mark samples whose search ended with RANGE_ERR asserted. The dashed lines are the limit of ±20 %. The codes found are 6 to 14 at tt, 13 to 20 at slow_cold and 0 to 6 at fast_hot. Three fast_hot samples end at code 0. The extra strobe at code 0 sets RANGE_ERR in two of them (samples 3 and 7) and leaves it clear in sample 8, and all three replica errors stay within the limit. In sample 8 the strobe at code 1 answered "below" with the replica 4.6 mV above the reference, inside the comparator's open offset item, and the strobe at code 0 then read 10.1 mV above. In sample 3 the comparator answered "below" at codes 1 and 0 with the replica 3.7 and 8.5 mV above the reference, again inside the offset item, and in sample 7 the replica is still 2.3 mV below the reference at code 0, so its RANGE_ERR is right.
+The trim bench was run with 10 fixed-seed mismatch samples at each corner (`make record-trim`, extracted core), the samples of CI's run. The dashed lines are the limit of ±20 %. The replica lands within -1.3 to +3.1 % of 600 ohm at tt, -2.4 to +6.5 % at slow_cold and -5.1 to +1.0 % at fast_hot, at codes 10 to 19, 18 to 28 and 2 to 11. No sample asserts RANGE_ERR, and no strobe of any sample answers against its input difference.
 
 ### DAC transfer
 
 ![VG and replica gate against code](dac_transfer.png)
 
-Every code was forced by DC levels at the DAC inputs and solved as an operating point (`make record-dac-transfer`, bench `dactransfer`). The replica gate is VG plus the level shift. The transfer is monotonic at each corner.
+Every code was forced by DC levels at the DAC inputs and solved as an operating point (`make record-dac-transfer`, bench `dactransfer`, extracted core). The replica gate is VG plus the level shift. The transfer is monotonic at each corner.
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Smallest and largest step of VG | mV | 7.02 / 7.18 | 6.31 / 7.00 | 6.61 / 7.54 |
-| VG at code 0 and 31 | V | 0.516 / 0.737 | 0.516 / 0.727 | 0.526 / 0.753 |
-| Code where the replica meets the reference, no mismatch | | 12.5 | 19.6 | 4.7 |
+| Smallest and largest step of VG | mV | 7.07 / 7.17 | 6.68 / 7.18 | 7.10 / 7.22 |
+| VG at code 0 and 31 | V | 0.494 / 0.715 | 0.499 / 0.718 | 0.488 / 0.710 |
+| Level shift at code 0 and 31 | mV | 201.9 / 198.0 | 204.5 / 193.2 | 200.2 / 198.0 |
+| Target, reference drop over the replica's current | ohm | 584.1 | 587.7 | 581.1 |
+| Code where the replica meets the reference, no mismatch | | 15.4 | 23.7 | 7.1 |
 
 ### Compression
 
 ![IF power against RF power from the Verilog-A model](if_power_vs_rf_power.png)
 
-The Verilog-A model (`model/vmix.va`), fitted by the model bench at each corner, was swept from -40 to +10 dBm of RF at 60 GHz in steps of 0.5 dB (`make compression`, record `doc/records/compression.csv`). The fits come from the model bench of `signoff/downmixer.toml` with the core extracted, and the model's own 1 dB points in that run are -1.88 dBm at tt, -3.05 dBm at slow_cold and -0.85 dBm at fast_hot. The points on the curves are taken from this record's coarser grid. The transistors' whole chain in the same bench compresses at -2.16, -2.97 and -0.64 dBm. The dashed line is the -8 dBm limit.
+The Verilog-A model (`model/vmix.va`), fitted by the model bench at each corner, was swept from -40 to +10 dBm of RF at 60 GHz in steps of 0.5 dB (`make compression`, record `doc/records/compression.csv`). The fits come from the model bench of `signoff/downmixer.toml` with the core extracted, and the model's own 1 dB points in that run are -1.50 dBm at tt, -2.63 dBm at slow_cold and +0.12 dBm at fast_hot. The points on the curves are found on this record's 0.5 dB grid (-1.47, -2.61 and +0.13 dBm), a few hundredths of a dB from the bench's own figures. The transistors' whole chain in the same bench compresses at -1.98, -2.83 and -0.47 dBm. The dashed line is the -8 dBm limit.
 
 ## Further figures
 
@@ -125,13 +127,15 @@ These come from the chip bench of `signoff/downmixer.toml` at each corner withou
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Trim code found by the search |  | 12 | 19 | 3 |
-| LO at the IF port | dBm | -42.5 | -43.8 | -36.6 |
-| LO at the RF port (59 GHz) | dBm | -50.9 | -50.7 | -51.7 |
-| LO second harmonic at the RF port (118 GHz) | dBm | -24.1 | -23.7 | -25.0 |
-| Supply current | mA | 16.13 | 14.74 | 16.97 |
-| Supply power | mW | 19.36 | 15.92 | 22.40 |
-| RF return loss at 60 GHz | dB | 3.19 | 3.21 | 3.10 |
+| Trim code found by the search |  | 15 | 23 | 7 |
+| Replica current at that code | uA | 199.97 | 198.74 | 201.28 |
+| Reference drop at that code | mV | 116.83 | 117.55 | 116.23 |
+| LO at the IF port | dBm | -42.4 | -43.8 | -36.6 |
+| LO at the RF port (59 GHz) | dBm | -50.9 | -51.0 | -51.5 |
+| LO second harmonic at the RF port (118 GHz) | dBm | -24.1 | -24.0 | -24.8 |
+| Supply current | mA | 16.19 | 14.85 | 17.02 |
+| Supply power | mW | 19.42 | 16.04 | 22.46 |
+| RF return loss at 60 GHz | dB | 3.19 | 3.24 | 3.10 |
 
 - The LO at the IF port is the 59 GHz tone in the 100 ohm load.
 - The LO second harmonic at the RF port is the 118 GHz power delivered into the 50 ohm source. The antiphase drive cancels the fundamental at the RF port but not the even harmonics, so this tone is about 27 dB above the 59 GHz leakage. No row of the specification covers it.
