@@ -372,7 +372,8 @@ The string used to be fed by a pMOS copy of dac_amp's pbias, itself an nMOS and 
 - The larger diodes have a lower VBE, and with R1/R0 = 4.8 the drop then fell 6.4 % from -20 to 85 C. The drop is flat at R1/R0 = 7.9. We chose 7.0 (a fall of about 0.018 %/K), because the slight fall brings the two extreme crossings about a code inward. In DC runs on the schematic the drop at tt moves +0.65 % and -0.84 % at -20 and 85 C, and at most +0.65 % and -1.1 % at any MOS corner.
 - The required replica gate spans 0.73 to 0.86 V over the crossings, and the DAC's code-0 gate sits 21 mV higher at the low end than at the high end, so the 2.5 mV taps could not hold every crossing within codes 4 to 27. The taps are 2.9 mV (112 ohm segments on a 6.1 kohm foot), about 7.0 mV a code at the replica gate. Half a step is at most about 3.2 % of replica resistance (at ff, -20 C, 1.32 V).
 - From power-up at slow_cold nodeb lags nodea behind the sixty-four emitters, and the drop overshoots to 170 mV and VG to 0.92 V before they settle. A 0.3 pF capacitor on nodea removed the overshoot but did not bring the settling forward, so it was taken out. The comparator's input difference settles at 350 ns at slow_cold in the whole mixer (``powerup``, extracted core), so reset is now released at 380 ns and the first strobe comes at 471 ns. The search ends at 0.97 us, or at about 1.09 us when it ends at code 0 and strobes it once more, which leaves VG 110 ns to settle before the LO start at 1.2 us.
-- The level-shift mirror XPSH has only 0.169 V of VSD at code 31 at slow_cold against 0.187 V needed, so it leaves saturation above about code 25 and delivers about 5.5 % less at code 31 (DC runs on the schematic). The search is not disturbed, because the replica sees its own gate, but the replica's gate then sits up to about 11 mV below VG plus 0.2 V. The case stays in ``signoff/pending``.
+- The level-shift mirror XPSH has only 0.169 V of VSD at code 31 at slow_cold against 0.187 V needed, so it leaves saturation above about code 25 and delivers about 5.5 % less at code 31 (DC runs on the schematic). In the DAC transfer (``make record-dac-transfer``, extracted core) the shift at slow_cold falls from 204.5 mV at code 0 to 199.3 mV at code 23, the nominal code there, 196.2 mV at code 28, the highest code of CI's samples, and 193.2 mV at code 31. At tt it falls only from 201.9 to 198.0 mV over the whole range, which is the mirror's channel-length modulation. The search is not disturbed, because the replica sees its own gate, but VG then sits 3.8 mV (code 28) and 6.8 mV (code 31) above the replica's gate less 200 mV, and 8.3 and 11.3 mV above where the code-0 shift of the same corner would put it. The gain falls about 7 dB a volt of VG at the top codes (``make record-gain-code``), so this costs 0.03 to 0.08 dB, at 1.08 V only.
+- We did not mend it. The mirror's VSD,sat is set by the pass gate's own overdrive, which every device on that gate shares, so XPSH can't be resized alone. A separate low-density diode fed through an nMOS copy of the branch current would add two mirror errors of about 1 to 2 % each at every code, about 4 mV of shift, to remove an error that is there only at the top codes at 1.08 V. Lowering the whole pass gate's density doubles its gate area, and the loop's settling from power-up was already the limit for the reset release. The case stays in ``signoff/pending`` with these figures.
 
 The replica error in the 30 mismatch samples of the trim bench (extracted core) took three attempts to bring within +-10 %:
 
