@@ -359,6 +359,8 @@ The chip bench read the IF 0.058 dB higher in its window than in the nanosecond 
 - The base-bias resistors went from 3 to 2 kohm (the reference string with them, so that the base-current error still cancels). At tt the IF then rises 0.004 dB in the window's last nanosecond and stands 0.007 dB below its final value, and the gain falls by 0.23 dB from the shunt (record runs at code 13).
 - The chip bench's grid now starts 1 ns before the window, so its settling figure compares two windows on the same grid. It became a row of our own (``if_settling``, within 0.02 dB at every corner). The window stays 8 ns after the LO start.
 
+- The forced-code runs of the gain curve (``make record-gain-code``, extracted core) read -0.12 to +0.11 dB between the window and the nanosecond before it, smoothly in code, from -0.10 at code 0 to +0.05 at code 31 at tt. The settling run with its 0.5 ps cap at the two extremes (slow_cold at code 0, fast_hot at code 31) gives +0.004 and +0.005 dB across the same two windows, with the IF 0.013 and 0.026 dB below its final value. The large figures are numerical: those runs step at up to 100 ps until the grid starts 1 ns before the window, and the IF of the first grid nanosecond still carries the coarse steps' error. The window's own gain agrees with the capped runs within 0.013 dB. The chip bench's ``if_settling`` row has the same weakness: it reads -0.010 to +0.003 dB at the three corners and +0.020 dB at ff, wcs, 85 C, 1.08 V, but the capped settling run, not that row, is the measure of the circuit.
+
 DAC string and trim range
 -------------------------
 

@@ -146,12 +146,16 @@ These come from the chip bench of `signoff/downmixer.toml` at each corner withou
 
 The curves come from the ifbw run (`make record-if-response`), whose -40 dBm tones give the reflection from 59.5 to 67 GHz (`doc/records/rf_port_sweep_CORNER.s1p`). The stars are the chip bench's figure at -30 dBm. At 60 GHz the two runs give the same reflection coefficient within 0.001. The return loss stays between 2.9 and 3.4 dB over the band.
 
+## Settling after the LO start
+
+![IF power after the LO start](if_settling.png)
+
+The whole mixer was held at code 15 from its operating point, LO and RF were started 5 ns later, and every step was capped at 0.5 ps for the 60 ns that followed (`make record-settling`, tt, extracted core). The IF is within 0.1 dB of its final value 3.4 ns after the LO start and within 0.007 dB 8 ns after it, when the chip bench's window opens. The slow part is the IF pair's bases, which the LO's pull on the drains (about 39 mV below VSS) reaches through the coupling capacitors and which recover with about 2.2 ns.
+
+The same run at the extreme forced codes (`signoff sim records/records.toml settling --at code=0 --corner slow_cold` and `--at code=31 --corner fast_hot`) puts the IF within 0.013 and 0.026 dB of its final value at the window, and it rises by 0.004 and 0.005 dB across the window's nanosecond. The forced-code runs of the gain curve read -0.12 to +0.11 dB across the same nanosecond, which comes from their 100 ps step limit before the window's 0.5 ps grid and not from the circuit. Their gain in the window agrees with these runs within 0.013 dB.
+
 ## Open items
 
-The specification table and the curves above are from the run at b18ebfb and its records, before the trim's reference, DAC range, comparator drawing and IF base bias were changed; they have not been rerun. The README gives the figures of CI's run at 6a8b9ca. The one case in `signoff/pending` is the level-shift mirror, which leaves saturation above about code 25 at 1.08 V. The noise figure is an estimate from `.noise` at frozen-LO operating points and misses its stretch limit at every corner.
+The one case in `signoff/pending` is the level-shift mirror, which leaves saturation above about code 25 at 1.08 V. At slow_cold the shift falls from 204.5 mV at code 0 to 196.2 mV at code 28 and 193.2 mV at code 31, so VG sits up to 6.8 mV higher than intended and the gain moves by 0.03 to 0.08 dB there. The noise figure is an estimate from `.noise` at frozen-LO operating points and misses its stretch limit at every corner.
 
-The trim's target is the reference drop over the replica's current, and the replica's 200 uA comes from IREF, so the target scales as 1/IREF: an IREF 1 % high lands the replica about 1 % low. IREF must be set by a precise resistor off chip, within 1 % of 50 uA, and not made on the chip from a bandgap over an rppd, which would bring the rppd corner back into the target.
-
-### A note on settling (run at b18ebfb)
-
-The chip bench compares the IF power in its window with the 1 ns before it (`if_settle_db`, 0.057 dB at tt). The window has a 0.5 ps breakpoint grid and the time before it does not, so the two differ in step size as well as in time. In the forced-code runs the steps before the window were about twice as long as in the chip bench (median 0.65 ps against 0.33 ps), and the same figure rose to 0.21 dB at code 12 while the window's own gain stayed within 0.01 dB of the chip bench. More than half of the 0.057 dB is therefore step size, and the IF moves by about 0.02 dB per nanosecond when the step is unchanged.
+The trim's target is the reference drop over the replica's current, and the replica's 200 uA comes from IREF, so the target scales as 1/IREF. At tt, IREF 47.5, 50 and 52.5 uA gave codes 14, 15 and 16 and replica errors of +3.18, -0.37 and -3.78 % (`make record-trim-iref`, extracted core). IREF must be set by a precise resistor off chip, within 1 % of 50 uA, and not made on the chip from a bandgap over an rppd, which would bring the rppd corner back into the target.
