@@ -13,12 +13,15 @@ def simulation_seconds(folder):
 
     A command bench writes one deck a simulation (name.sp and name.log), a plain deck is run.sp
     with run.log.cmd written at its start. Each ngspice run is on one thread, so on a core of its
-    own the time is also its CPU time."""
+    own the time is also its CPU time. A command that runs no deck (the logic's benches and flow)
+    counts from its command line to its log's last line."""
     folder = Path(folder)
     if (folder / "run.log.cmd").is_file():
         starts = {"run": folder / "run.log.cmd"}
     else:
         starts = {deck.stem: deck for deck in folder.glob("*.sp")}
+    if not starts and (folder / "command.log.cmd").is_file():
+        starts = {"command": folder / "command.log.cmd"}
     if not starts:
         raise CostError(f"{folder}: no deck")
     total = 0.0

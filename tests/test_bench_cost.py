@@ -36,6 +36,12 @@ def test_command_bench_adds_its_simulations(tmp_path):
     assert simulation_seconds(folder) == pytest.approx(300)
 
 
+def test_command_without_decks_counts_its_own_log(tmp_path):
+    touch(tmp_path / "command.log.cmd", 1000)
+    touch(tmp_path / "command.log", 1075)
+    assert simulation_seconds(tmp_path) == pytest.approx(75)
+
+
 def test_benches_are_keyed_by_group_and_bench(tmp_path):
     plain_run(tmp_path / "spec" / "chip" / "tt", 1000, 300)
     plain_run(tmp_path / "spec" / "chip" / "tt_sample_1", 1000, 100)
