@@ -243,6 +243,8 @@ The model bench (``signoff sim signoff/downmixer.toml model``, extracted core) f
 - The first CI run with the model bench took 31 min 5 s of wall time, over its 30 minutes. The bench took 280 s a corner, of which the chain run took 156 s, and the planted fault of the model ran it at three corners two at a time (567 s). The chain run now goes on beside the tones, impedance and IF amplifier runs, each ngspice run on one thread, and the chain steps through -30, -10, -6, -3, 0 and 2 dBm without the -40 and -20 dBm levels. A corner takes 195 s (``signoff sim signoff/downmixer.toml model --corner tt``). The drain impedance is now taken at the tones run's gate swing (0.6435 V against 0.6487 V in the chain at tt), and the model's gain at tt moved by 0.004 dB.
 - No slip of the IF amplifier that we tried moved the chain's 1 dB point below -8 dBm. The closest, collector loads of half width, gave -7.96 dBm at slow_cold. The planted fault of the model is the IF pair's base-bias resistors drawn ten times too long. The pair then runs at about a third of its current and its bases recover from the LO start ten times more slowly, so in the IF window the chain sits below the gain that the amplifier shows when it is run alone, from which the model is fitted, and ``model_agreement`` fails by 1.4 to 2.0 dB.
 
+- Since the base-bias resistors went from 3 to 2 kohm, the planted fault of the model moves ``model_agreement`` by less: +1.10, +1.24 and +0.93 dB at tt, slow_cold and fast_hot in CI's run, against +1.38 to +1.96 dB before. It is still caught at two of the three corners, and the design was not changed to widen that margin.
+
 Controller and its flow
 -----------------------
 
@@ -491,3 +493,11 @@ Every bench that the trim and settling work touched was run at tt, slow_cold and
 
 - The trim is the same on both netlists. In the nominal trim runs every strobe took the same decision on the same replica-minus-reference difference within 0.02 mV at each corner. A ``--schematic`` trim run ends with errors on its comparator probes (their names are the extracted ones), but the search, its strobes and the final code are printed before that.
 - The signal path is not compared like for like. The balun was retuned to the extracted gates (7.6 fF to VSS and 2.1 fF to the drain each), so on the schematic core it is off tune and the gates swing 0.41 to 0.43 V instead of 0.64 to 0.69 V. Even so the schematic converts with 0.9 to 1.2 dB more gain, so the extracted parasitics (the drains' 16 fF each and the finger-by-finger gates) cost more than the larger swing gives back. With the smaller swing the FETs conduct for less of the cycle, their average resistance is higher, and the drain pole and with it the IF bandwidth fall by about 0.5 GHz. The LO at the IF port follows the swing. The supply current is about 1.2 mA higher on the schematic, which we did not trace to a device.
+
+CI cost
+-------
+
+CI's script on a clean clone with an empty HOME takes CI_WALL of wall time and CI_CPU CPU-minutes (user plus system) on 8 cores, over the project's budget of 25 minutes and 180 CPU-minutes, so no bench may add CPU until the cost is cut. The table gives each bench's runs in that run and the ngspice seconds of each, from its deck's writing to its log's last line (``python3 scripts/bench_cost.py build/signoff/downmixer build/signoff/vmix_core`` after ``.ci/run``). Each ngspice run is on one thread, so the seconds are close to its CPU time while no more runs than cores go at once. A fault's runs are those of the benches that its patched copy reruns.
+
+CI_TABLE
+The rest of CI's CPU is pytest (about 30 s), the layout, its extraction and LVS, and signoff's own work. The chip bench's eight isolation samples (about 2,300 s), the trim's thirty samples and the offset bench's thirty-three runs are most of it.

@@ -39,44 +39,46 @@ The comparator is an always-on pMOS preamplifier ahead of a small StrongARM, dra
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone at commit 972df98 (the commit after it changes only this file), with the core extracted and the other blocks as schematics, except the three rows marked model, which come from the Verilog-A model fitted in the same run, and the logic rows. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers. The datasheet (`doc/datasheet.md`) lists every row at each corner, with its curves and the figures an integrator needs beyond the rows.
-
-The table below is still that of the run at 972df98. The circuits have changed since, and CI's script on a clean clone of 6a8b9ca (29 min 57 s on 8 cores, empty HOME, both configurations SIGNOFF PASS, extracted core) gave these figures instead: conversion gain 1.35, 1.58 and 0.53 dB at tt, slow_cold and fast_hot; IF bandwidth 3.27, 3.02 and 3.50 GHz, so the 3 GHz stretch row is now met; replica error -1.3 to +3.1 %, -2.4 to +6.5 % and -5.1 to +1.0 % in 10 samples each, with no answer against more than 3 mV and no RANGE_ERR; replica current 199.97, 198.74 and 201.28 uA and reference drop 116.8, 117.5 and 116.2 mV at the chip's own code; comparator offset -0.13, -0.07 and -0.18 mV without mismatch and -1.75 to +2.25 mV in 10 samples a corner; IF settling -0.010, +0.003 and -0.008 dB; input compression -1.50, -2.63 and +0.12 dBm (model); supply power 19.42 mW at tt; noise-figure estimate 17.1 to 20.1 dB.
+Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone at commit e9372ac, with the core extracted and the other blocks as schematics, except the rows marked model, which come from the Verilog-A model fitted in the same run, and the logic rows. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers. The datasheet (`doc/datasheet.md`) lists every row at each corner, with its curves and the figures an integrator needs beyond the rows.
 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| IF power from -30 dBm RF, dBm (chip) | at least -34 | -28.42 | -28.15 | -29.25 |
-| Conversion gain, dB (chip) | at least -4 | 1.58 | 1.86 | 0.75 |
-| Gain spread across corners, dB (chip) | at most 3 | 1.11 | | |
-| Input 1 dB compression, dBm (model: Verilog-A model) | at least -8 | -1.88 | -3.05 | -0.85 |
-| Model gain less the transistors' chain gain at -30 dBm, dB (model) | within +-1 | -0.01 | -0.02 | 0.07 |
-| LO-to-RF isolation, dB (chip; 8 mismatch samples at tt) | at least 25 | 48.2 to 52.7 | 50.7 | 51.7 |
-| Supply power, mW (chip) | at most 28 at tt | 19.36 | 15.92 | 22.40 |
-| IF -3 dB bandwidth, GHz (ifbw) | at least 2 | 3.11 | 2.81 | 3.33 |
-| Replica error, 10 mismatch samples, % (trim) | within +-20 | -1.9 to 3.5 | 7.2 to 14.3 | -13.2 to -0.5 |
-| Answers against more than 10 mV, 10 samples (trim) | 0 | 0 | 0 | 0 |
-| Trim code, 10 samples (trim) | | 6 to 14 | 13 to 20 | 0 to 6 |
-| Replica error at the chip's own search, % (chip) | within +-20 | -0.5 | 9.2 | -5.6 |
-| Gate swing, peak, V (chip) | | 0.67 / 0.69 | 0.67 / 0.68 | 0.64 / 0.66 |
+| IF power from -30 dBm RF, dBm (chip) | at least -34 | -28.65 | -28.42 | -29.47 |
+| Conversion gain, dB (chip) | at least -4 | 1.35 | 1.58 | 0.53 |
+| Gain spread across corners, dB (chip) | at most 3 | 1.04 | | |
+| Input 1 dB compression, dBm (model: Verilog-A model) | at least -8 | -1.50 | -2.63 | 0.12 |
+| Model gain less the transistors' chain gain at -30 dBm, dB (model) | within +-1 | -0.01 | -0.03 | 0.01 |
+| LO-to-RF isolation, dB (chip; 8 mismatch samples at tt) | at least 25 | 48.0 to 52.6 | | |
+| Supply power, mW (chip) | at most 28 at tt | 19.42 | 16.04 | 22.46 |
+| IF -3 dB bandwidth, GHz (ifbw) | at least 2, stretch 3 | 3.27 | 3.02 | 3.50 |
+| Replica error, 10 mismatch samples, % (trim) | within +-20 | -1.3 to 3.1 | -2.4 to 6.5 | -5.1 to 1.0 |
+| Trim code, 10 samples (trim) | | 10 to 19 | 18 to 28 | 2 to 11 |
+| Answers against more than 3 mV, 10 samples (trim) | 0 | 0 | 0 | 0 |
+| Replica error at the chip's own search, % (chip) | within +-20 | -0.37 | 2.18 | -2.60 |
+| Trim code of the chip's own search (chip) | | 15 | 23 | 7 |
+| Replica current at that code, uA (chip) | 198 to 202 | 199.97 | 198.74 | 201.28 |
+| Reference drop at that code, mV (chip) | 113.3 to 120.3 | 116.83 | 117.55 | 116.23 |
+| IF in its window less the nanosecond before, dB (chip) | within +-0.02 | -0.010 | 0.003 | -0.008 |
+| Comparator offset without mismatch, mV (cmpoffset) | within +-0.3 | -0.13 | -0.07 | -0.18 |
+| Comparator offset, 10 mismatch samples, mV (cmpoffset) | within +-3 | -1.24 to 2.05 | -1.20 to 1.95 | -1.75 to 2.25 |
 | Q1 peak VCE, V (chip) | at most 1.4 | 1.22 | 1.09 | 1.35 |
 | Q1 least VCB, V (chip) | at least -0.4 | -0.12 | -0.30 | 0.09 |
-| LO at the IF port, dBm (chip) | | -42.5 | -43.8 | -36.6 |
-| DAC buffer phase margin, deg (dacloop) | at least 45 | 75.7 | 77.3 | 75.3 |
-| Drop reference phase margin, deg (refloop) | at least 45 | 79.7 | 77.4 | 87.9 |
-| Level-shift current after a 200 us IREF ramp, uA (startup) | 15 to 27 | 20.7 | 19.4 | 22.8 |
-| SSB noise figure, estimate from frozen-LO .noise, dB (noise) | at most 16 (stretch) | 17.8 | 16.6 | 19.4 |
-| Core LO-to-RF isolation, 8 samples, dB (core, vmix_core alone) | at least 25 | 47.2 to 50.4 | | |
+| DAC buffer phase margin, deg (dacloop) | at least 45 | 72.4 | 73.2 | 70.8 |
+| Drop reference phase margin, deg (refloop) | at least 45 | 75.7 | 71.3 | 80.1 |
+| Level-shift current after a 200 us IREF ramp, uA (startup) | 15 to 27 | 20.5 | 18.9 | 22.3 |
+| SSB noise figure, estimate from frozen-LO .noise, dB (noise) | at most 16 (stretch) | 18.5 | 17.1 | 20.1 |
+| Core LO-to-RF isolation, 8 samples, dB (core, vmix_core alone) | at least 25 | 47.3 to 49.2 | | |
 
 | Logic figure (bench) | Limit | Value |
 |---|---|---|
-| Failed checks of the controller's two Icarus benches (ctrl) | 0 | 0 of 1971 |
+| Failed checks of the controller's two Icarus benches (ctrl) | 0 | 0 |
 | DRC and antenna violations after routing (flow) | 0 | 0 |
 | Setup slack at 50 MHz, slow corner, 5 % derate, ns (flow) | at least 0 | 14.58 |
 | Hold slack, fast corner, 5 % derate, ns (flow) | at least 0 | 0.176 |
 
-The search ends 0.89 us after power-up, or 1.01 us when it ends at code 0 and strobes it once more. The whole CI script took 20 min 34 s of wall time on 8 cores from a clean clone with an empty HOME (25 min 17 s in a run at b18ebfb, whose figures were the same), and both configurations ended SIGNOFF PASS. The cases in `signoff/pending` are open items of the design that no row fails, and two stretch rows (the IF bandwidth at slow_cold and the noise figure) are missed. The drawn core is clean in DRC, matches in LVS, and carries 358 fF of extracted wiring capacitance (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin`, two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement`, and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
+The search ends 0.97 us after power-up, or about 1.09 us when it ends at code 0 and strobes it once more. The whole CI script took CI_WALL of wall time and CI_CPU CPU-minutes (user plus system) on 8 cores from a clean clone with an empty HOME, and both configurations ended SIGNOFF PASS. That is over the project's budget of 25 minutes and 180 CPU-minutes, and the design notes keep each bench's runs and seconds. The drawn core is clean in DRC, matches in LVS, and is simulated from its extracted netlist (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin` (19.7 deg at fast_hot), two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement` (+1.10, +1.24 and +0.93 dB at tt, slow_cold and fast_hot), and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
 
-`signoff/pending` lists every open item with its reason, and CI prints that list. One case is open: at 1.08 V the level-shift mirror leaves saturation above about code 25. The noise-figure estimate misses its stretch limit at every corner.
+`signoff/pending` lists every open item with its reason, and CI prints that list. One case is open: at 1.08 V the level-shift mirror leaves saturation above about code 25, which moves the gain by 0.03 to 0.08 dB at the top codes. The noise-figure estimate misses its stretch limit at every corner.
 
 ## Tools
 
