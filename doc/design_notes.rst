@@ -79,6 +79,7 @@ LO path and IF amplifier, second pass
 
 - The wire loads (about 6 fF a gate) dropped the gate swing from 0.705 to 0.375 V at tt. Retuning the secondary alone raised Q1's peak VCE to 1.378 V at fast_hot, because the voltage ratio fell with it. The primary was scaled with the secondary (131 pH a half and 17 pH).
 - On the extracted core the gate swing fell again, to about 0.28 V. Each gate carries 7.6 fF to VSS and 2.1 fF to its drain, and the extracted transistors are simulated finger by finger. Shorter gate feeds and no guard ring gained only 0.03 V. The balun was retuned to the extracted gates from a sweep of the secondary in ``lopath``: 37 pH a section (111 pH a half) with a 14.3 pH primary gives 0.66 and 0.68 V at tt, 0.61 and 0.62 V at fast_hot with Q1's VCE at 1.352 V, and 0.68 and 0.69 V at slow_cold with VCB at -0.30 V.
+- The LO swing is larger than VG, so the gates' troughs sit 77 and 82 mV below VSS at tt, 11 and 12 mV at slow_cold and 109 and 118 mV at fast_hot (``chip``, extracted core). The gate node joins no junction (the balun's secondary, the gate oxide and the centre-tap bypass), so nothing conducts there.
 - The LO reached the IF port at -25.4 dBm, above the IF. A series trap tuned to 59 GHz across the IF collectors (cap_cmim and a Q 10 coil) brings it to about -43 dBm. A plain capacitor would have cut the IF bandwidth too far. The trap's centre had no DC path at first, the operating point fell back to a transient one, and the noise search ended at code 24. A 10 kohm rppd from the centre to VSS cured it.
 - The wire loads cut the IF bandwidth to 2.85 GHz at slow_cold. Cin went from 0.1 pF to 80 fF and the coupling capacitors from 1 pF to 0.5 pF, which gave 3.09 GHz on the schematic core. The smaller coupling capacitors also let the IF pair's bias recover from the LO start sooner: with 1 pF the IF power was still 0.10 dB below its settled value in the window.
 - The noise bench failed at fast_hot because ngspice wrote a note on standard error into the middle of an echoed line. The script now keeps the two streams apart.
