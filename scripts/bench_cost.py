@@ -36,18 +36,25 @@ def simulation_seconds(folder):
     return total
 
 
+def run_folders(spec):
+    marks = ("run.log", "run.log.cmd", "command.log", "command.log.cmd")
+    return sorted({path.parent for path in spec.rglob("*") if path.name in marks})
+
+
 def bench_costs(out):
-    """Runs and seconds of each bench under a signoff output folder, keyed by group/bench."""
+    """Runs and seconds of each bench under a signoff output folder, keyed by spec/BENCH or faults/FAULT.
+
+    A fault's own log spans its whole rerun, so only the runs of its patched copy count."""
     out = Path(out)
-    groups = [group for group in sorted(out.iterdir()) if group.is_dir() and group.name in ("spec", "faults")] if out.is_dir() else []
-    if not groups:
-        raise CostError(f"{out}: no spec or faults folder")
+    places = []
+    if (out / "spec").is_dir():
+        places += [(out / "spec", folder, "spec/" + folder.relative_to(out / "spec").parts[0]) for folder in run_folders(out / "spec")]
+    if (out / "faults").is_dir():
+        for fault in sorted(path for path in (out / "faults").iterdir() if (path / "run" / "spec").is_dir()):
+            places += [(fault, folder, f"faults/{fault.name}") for folder in run_folders(fault / "run" / "spec")]
     costs = {}
-    for group in groups:
-        marks = ("run.log", "run.log.cmd", "command.log", "command.log.cmd")
-        for folder in sorted({path.parent for path in group.rglob("*") if path.name in marks}):
-            bench = folder.relative_to(group).parts[0]
-            costs.setdefault(f"{group.name}/{bench}", []).append(simulation_seconds(folder))
+    for _, folder, key in places:
+        costs.setdefault(key, []).append(simulation_seconds(folder))
     if not costs:
         raise CostError(f"{out}: no runs")
     return costs

@@ -46,7 +46,8 @@ def test_benches_are_keyed_by_group_and_bench(tmp_path):
     plain_run(tmp_path / "spec" / "chip" / "tt", 1000, 300)
     plain_run(tmp_path / "spec" / "chip" / "tt_sample_1", 1000, 100)
     plain_run(tmp_path / "spec" / "trim" / "tt", 1000, 60)
-    plain_run(tmp_path / "faults" / "slip" / "dacloop" / "tt", 1000, 5)
+    plain_run(tmp_path / "faults" / "slip" / "run" / "spec" / "dacloop" / "tt", 1000, 5)
+    plain_run(tmp_path / "faults" / "slip", 990, 400)
     costs = bench_costs(tmp_path)
     assert sorted(costs) == ["faults/slip", "spec/chip", "spec/trim"]
     assert sorted(costs["spec/chip"]) == pytest.approx([100, 300])
