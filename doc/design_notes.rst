@@ -498,7 +498,77 @@ Every bench that the trim and settling work touched was run at tt, slow_cold and
 CI cost
 -------
 
-CI's script on a clean clone with an empty HOME takes CI_WALL of wall time and CI_CPU CPU-minutes (user plus system) on 8 cores, over the project's budget of 25 minutes and 180 CPU-minutes, so no bench may add CPU until the cost is cut. The table gives each bench's runs in that run and the ngspice seconds of each, from its deck's writing to its log's last line (``python3 scripts/bench_cost.py build/signoff/downmixer build/signoff/vmix_core`` after ``.ci/run``). Each ngspice run is on one thread, so the seconds are close to its CPU time while no more runs than cores go at once. A fault's runs are those of the benches that its patched copy reruns.
+CI's script on a clean clone with an empty HOME took 31 min 1 s of wall time and 186 CPU-minutes (user plus system) on 8 cores at e9372ac, with two record runs on the machine for its first 9 minutes, and 45 min 26 s and 269 CPU-minutes at 9521cc8 with nothing else running, for the same work and the same values. Both are over the project's budget of 25 minutes and 180 CPU-minutes, so no bench may add CPU until the cost is cut. The table gives each bench's runs in the run at e9372ac and the ngspice seconds of each, from its deck's writing to its log's last line (``python3 scripts/bench_cost.py build/signoff/downmixer build/signoff/vmix_core`` after ``.ci/run``). Each ngspice run is on one thread, so the seconds are close to its CPU time while no more runs than cores go at once. The model and noise benches run several decks at once inside one of signoff's slots, so the total (about 200 minutes) is more than the CPU that CI's script used. A fault's runs are those of the benches that its patched copy reruns. In the run at 9521cc8 every bench took 1.2 to 1.6 times as long (16,974 s in all).
 
-CI_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Median s a run
+     - Total s
+   * - downmixer chip
+     - 11
+     - 283
+     - 3466
+   * - downmixer trim
+     - 30
+     - 72
+     - 2290
+   * - downmixer cmpoffset
+     - 33
+     - 53
+     - 1814
+   * - downmixer model
+     - 3
+     - 416
+     - 1287
+   * - downmixer ifbw
+     - 3
+     - 421
+     - 1255
+   * - downmixer fault if_base_bias_long
+     - 3
+     - 346
+     - 1046
+   * - downmixer noise
+     - 3
+     - 135
+     - 416
+   * - downmixer startup
+     - 3
+     - 53
+     - 163
+   * - vmix_core core
+     - 8
+     - 19
+     - 157
+   * - downmixer flow
+     - 1
+     - 59
+     - 59
+   * - downmixer dacloop
+     - 3
+     - 6
+     - 17
+   * - downmixer fault dac_miller_on_diode
+     - 3
+     - 4
+     - 11
+   * - downmixer refloop
+     - 3
+     - 2
+     - 6
+   * - downmixer ctrl
+     - 1
+     - 0
+     - 0
+   * - downmixer fault range_err_from_register
+     - 1
+     - 0
+     - 0
+   * - all
+     - 109
+     -
+     - 11987
 The rest of CI's CPU is pytest (about 30 s), the layout, its extraction and LVS, and signoff's own work. The chip bench's eight isolation samples (about 2,300 s), the trim's thirty samples and the offset bench's thirty-three runs are most of it.

@@ -249,19 +249,19 @@ Every row of the specification was met with the core extracted when one reviewer
      - serious
      - The reference mirror's drain is lifted to VBE by an rppd drop and a wide nMOS diode in series, and the replica's sink and pMOS mirror are cascoded.
      - ``chip`` and ``trim`` print the replica and reference currents, their ratio and the drop at the final code; rows of our own ``chip_replica_current`` (within 1 % of 200 uA) and ``chip_reference_drop`` (within 3 % of nominal); ``trim`` with 10 samples at each corner and at the crossings.
-     - Replica current 199.97, 198.74 and 201.28 uA, reference drop 116.83, 117.55 and 116.23 mV at tt, slow_cold and fast_hot (``chip``, CI run at CIREF, extracted core). The reference carries 19.38 to 19.56 branch currents and the replica 198.9 to 200.8 uA at the seven crossings of ``make crossings`` (``trim``, nominal, extracted core).
+     - Replica current 199.97, 198.74 and 201.28 uA, reference drop 116.83, 117.55 and 116.23 mV at tt, slow_cold and fast_hot (``chip``, CI run at 9521cc8, extracted core). The reference carries 19.38 to 19.56 branch currents and the replica 198.9 to 200.8 uA at the seven crossings of ``make crossings`` (``trim``, nominal, extracted core).
    * - 30
      - The series LO trap notches where its own L and C put it, so cap_cmim's corners move it to 63.2 GHz (bcs) and 57.2 GHz (wcs), and the LO reaches the IF port at -36.6 dBm at fast_hot.
      - serious
      - Lower the trap's impedance at the same Q or add a pole ahead of the pair. Not built yet.
      - ``chip`` prints ``lo_if_dbm`` at the three corners; ``ifbw`` at slow_cold.
-     - LO at the IF port -42.4, -43.8 and -36.6 dBm (``chip``, CI run at CIREF, extracted core). Unchanged, and left for the RF-port work.
+     - LO at the IF port -42.4, -43.8 and -36.6 dBm (``chip``, CI run at 9521cc8, extracted core). Unchanged, and left for the RF-port work.
    * - 31
      - Moving the IF window to let the IF settle costs about 5 k points and 16 CPU-seconds a nanosecond of LO in each of the 14 or more CI runs that share it, 25 to 80 minutes more CI.
      - serious
      - The slow node was found and cured at its node, and the window stays 8 ns after the LO start. The settling is a record made outside CI on one step limit.
      - ``make record-settling``; ``chip`` row of our own ``if_settling`` (two 1 ns windows on the same grid, within 0.02 dB); the chip bench's point count and CI's wall time.
-     - The slow node is the IF pair's bases (about 2.2 ns); the 0.058 dB was mostly a change of step size. With 2 kohm base resistors ``if_settling`` is -0.0095, +0.0027 and -0.0079 dB (CI run at CIREF, extracted core), and the capped record puts the IF within 0.1 dB of final 3.4 ns after the LO start and within 0.007 dB at the window. The chip bench took 54,872 points at tt, and the CI script CI_WALL and CI_CPU CPU-minutes.
+     - The slow node is the IF pair's bases (about 2.2 ns); the 0.058 dB was mostly a change of step size. With 2 kohm base resistors ``if_settling`` is -0.0095, +0.0027 and -0.0079 dB (CI run at 9521cc8, extracted core), and the capped record puts the IF within 0.1 dB of final 3.4 ns after the LO start and within 0.007 dB at the window. The chip bench took 54,872 points at tt, and the CI script 31 min 1 s and 186 CPU-minutes at e9372ac (45 min 26 s and 269 CPU-minutes at 9521cc8, on a machine that ran every bench about 40 % slower).
    * - 32
      - A standby limit of 10 uA misses the controller's clock: its 16 flops at 50 MHz draw about 25 uA at 1.32 V by the fast Liberty, which d_cosim does not show.
      - serious
