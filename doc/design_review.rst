@@ -261,7 +261,7 @@ Every row of the specification was met with the core extracted when one reviewer
      - serious
      - The slow node was found and cured at its node, and the window stays 8 ns after the LO start. The settling is a record made outside CI on one step limit.
      - ``make record-settling``; ``chip`` row of our own ``if_settling`` (two 1 ns windows on the same grid, within 0.02 dB); the chip bench's point count and CI's wall time.
-     - The slow node is the IF pair's bases (about 2.2 ns); the 0.058 dB was mostly a change of step size. With 2 kohm base resistors ``if_settling`` is -0.0095, +0.0027 and -0.0079 dB (CI run at 9521cc8, extracted core), and the capped record puts the IF within 0.1 dB of final 3.4 ns after the LO start and within 0.007 dB at the window. The chip bench took 54,872 points at tt, and the CI script 31 min 1 s and 186 CPU-minutes at e9372ac (45 min 26 s and 269 CPU-minutes at 9521cc8, on a machine that ran every bench about 40 % slower).
+     - The slow node is the IF pair's bases (about 2.2 ns); the 0.058 dB was mostly a change of step size. With 2 kohm base resistors ``if_settling`` is -0.0095, +0.0027 and -0.0079 dB (CI run at 9521cc8, extracted core), and the capped record puts the IF within 0.1 dB of final 3.4 ns after the LO start and within 0.007 dB at the window. The chip bench took 54,872 points at tt, and the CI script 31 min 1 s and 186 CPU-minutes at e9372ac (45 min 26 s and 269 CPU-minutes at 9521cc8 and 36 min 8 s and 226 CPU-minutes at f0ab2f6, the same work on a machine that ran slower).
    * - 32
      - A standby limit of 10 uA misses the controller's clock: its 16 flops at 50 MHz draw about 25 uA at 1.32 V by the fast Liberty, which d_cosim does not show.
      - serious
