@@ -79,7 +79,7 @@ LO path and IF amplifier, second pass
 
 - The wire loads (about 6 fF a gate) dropped the gate swing from 0.705 to 0.375 V at tt. Retuning the secondary alone raised Q1's peak VCE to 1.378 V at fast_hot, because the voltage ratio fell with it. The primary was scaled with the secondary (131 pH a half and 17 pH).
 - On the extracted core the gate swing fell again, to about 0.28 V. Each gate carries 7.6 fF to VSS and 2.1 fF to its drain, and the extracted transistors are simulated finger by finger. Shorter gate feeds and no guard ring gained only 0.03 V. The balun was retuned to the extracted gates from a sweep of the secondary in ``lopath``: 37 pH a section (111 pH a half) with a 14.3 pH primary gives 0.66 and 0.68 V at tt, 0.61 and 0.62 V at fast_hot with Q1's VCE at 1.352 V, and 0.68 and 0.69 V at slow_cold with VCB at -0.30 V.
-- The LO swing is larger than VG, so the gates' troughs sit 77 and 82 mV below VSS at tt, 11 and 12 mV at slow_cold and 109 and 118 mV at fast_hot (``chip``, extracted core). The gate node joins no junction (the balun's secondary, the gate oxide and the centre-tap bypass), so nothing conducts there.
+- The LO swing is larger than VG, so the gates' troughs sit 77 and 82 mV below VSS at tt, 11 and 12 mV at slow_cold and 109 and 118 mV at fast_hot (``chip``, extracted core). The gate nodes carry only the balun's secondary and the FET gates, so no junction conducts there.
 - The LO reached the IF port at -25.4 dBm, above the IF. A series trap tuned to 59 GHz across the IF collectors (cap_cmim and a Q 10 coil) brings it to about -43 dBm. A plain capacitor would have cut the IF bandwidth too far. The trap's centre had no DC path at first, the operating point fell back to a transient one, and the noise search ended at code 24. A 10 kohm rppd from the centre to VSS cured it.
 - The wire loads cut the IF bandwidth to 2.85 GHz at slow_cold. Cin went from 0.1 pF to 80 fF and the coupling capacitors from 1 pF to 0.5 pF, which gave 3.09 GHz on the schematic core. The smaller coupling capacitors also let the IF pair's bias recover from the LO start sooner: with 1 pF the IF power was still 0.10 dB below its settled value in the window.
 - The noise bench failed at fast_hot because ngspice wrote a note on standard error into the middle of an echoed line. The script now keeps the two streams apart.
@@ -378,7 +378,7 @@ The string used to be fed by a pMOS copy of dac_amp's pbias, itself an nMOS and 
 - The required replica gate spans 0.73 to 0.86 V over the crossings, and the DAC's code-0 gate sits 21 mV higher at the low end than at the high end, so the 2.5 mV taps could not hold every crossing within codes 4 to 27. The taps are 2.9 mV (112 ohm segments on a 6.1 kohm foot), about 7.0 mV a code at the replica gate. Half a step is at most about 3.2 % of replica resistance (at ff, -20 C, 1.32 V).
 - From power-up at slow_cold nodeb lags nodea behind the sixty-four emitters, and the drop overshoots to 170 mV and VG to 0.92 V before they settle. A 0.3 pF capacitor on nodea removed the overshoot but did not bring the settling forward, so it was taken out. The comparator's input difference settles at 350 ns at slow_cold in the whole mixer (``powerup``, extracted core), so reset is now released at 380 ns and the first strobe comes at 471 ns. The search ends at 0.97 us, or at about 1.09 us when it ends at code 0 and strobes it once more, which leaves VG 110 ns to settle before the LO start at 1.2 us.
 - The level-shift mirror XPSH has only 0.169 V of VSD at code 31 at slow_cold against 0.187 V needed, so it leaves saturation above about code 25 and delivers about 5.5 % less at code 31 (DC runs on the schematic). In the DAC transfer (``make record-dac-transfer``, extracted core) the shift at slow_cold falls from 204.5 mV at code 0 to 199.3 mV at code 23, the nominal code there, 196.2 mV at code 28, the highest code of CI's samples, and 193.2 mV at code 31. At tt it falls only from 201.9 to 198.0 mV over the whole range, which is the mirror's channel-length modulation. The search is not disturbed, because the replica sees its own gate, but VG then sits 3.8 mV (code 28) and 6.8 mV (code 31) above the replica's gate less 200 mV, and 8.3 and 11.3 mV above where the code-0 shift of the same corner would put it. The gain falls about 7 dB a volt of VG at the top codes (``make record-gain-code``), so this costs 0.03 to 0.08 dB, at 1.08 V only.
-- We did not mend it. The mirror's VSD,sat is set by the pass gate's own overdrive, which every device on that gate shares, so XPSH can't be resized alone. A separate low-density diode fed through an nMOS copy of the branch current would add two mirror errors of about 1 to 2 % each at every code, about 4 mV of shift, to remove an error that is there only at the top codes at 1.08 V. Lowering the whole pass gate's density doubles its gate area, and the loop's settling from power-up was already the limit for the reset release. The case stays in ``signoff/pending`` with these figures.
+- We did not mend it. The mirror's VSD,sat is set by the pass gate's own overdrive, which every device on that gate shares, so XPSH can't be resized alone. A separate low-density diode fed through an nMOS copy of the branch current would add two mirror errors at every code, by our estimate 1 to 2 % each (about 4 mV of shift, not simulated), to remove an error that is there only at the top codes at 1.08 V. Halving the whole pass gate's density doubles its gate area, and the loop's settling from power-up was already the limit for the reset release. The case stays in ``signoff/pending`` with these figures.
 
 The replica error in the 30 mismatch samples of the trim bench (extracted core) took three attempts to bring within +-10 %:
 
@@ -571,4 +571,4 @@ CI's script on a clean clone with an empty HOME took 31 min 1 s of wall time and
      - 109
      -
      - 11987
-The rest of CI's CPU is pytest (about 30 s), the layout, its extraction and LVS, and signoff's own work. The chip bench's eight isolation samples (about 2,300 s), the trim's thirty samples and the offset bench's thirty-three runs are most of it.
+Outside the table, CI's CPU goes to pytest (about 30 s), the layout, its extraction and LVS, and signoff's own work. Within it, the chip bench's eight isolation samples (about 2,300 s), the trim's thirty samples and the offset bench's thirty-three runs take about half.
