@@ -498,7 +498,7 @@ Every bench that the trim and settling work touched was run at tt, slow_cold and
 CI cost
 -------
 
-CI's script on a clean clone with an empty HOME took 31 min 1 s of wall time and 186 CPU-minutes (user plus system) on 8 cores at e9372ac, with two record runs on the machine for its first 9 minutes, 45 min 26 s and 269 CPU-minutes at 9521cc8 with nothing else running, and 36 min 8 s and 226 CPU-minutes at f0ab2f6, for the same work and the same values. All are over the project's budget of 25 minutes and 180 CPU-minutes, so no bench may add CPU until the cost is cut. The table gives each bench's runs in the run at e9372ac and the ngspice seconds of each, from its deck's writing to its log's last line (``python3 scripts/bench_cost.py build/signoff/downmixer build/signoff/vmix_core`` after ``.ci/run``). Each ngspice run is on one thread, so the seconds are close to its CPU time while no more runs than cores go at once. The model and noise benches run several decks at once inside one of signoff's slots, so the total (about 200 minutes) is more than the CPU that CI's script used. A fault's runs are those of the benches that its patched copy reruns. In the run at 9521cc8 every bench took 1.2 to 1.6 times as long (16,974 s in all), and in the run at f0ab2f6 14,229 s in all, so the machine's speed moved CI's time by half between runs of the same work.
+CI's script on a clean clone with an empty HOME took 31 min 1 s of wall time and 186 CPU-minutes (user plus system) on 8 cores at e9372ac, with two record runs on the machine for its first 9 minutes, 45 min 26 s and 269 CPU-minutes at 9521cc8 with nothing else running, 36 min 8 s and 226 CPU-minutes at f0ab2f6, and 37 min 50 s and 236 CPU-minutes at a980910, for the same work and the same values. All are over the project's budget of 25 minutes and 180 CPU-minutes, so no bench may add CPU until the cost is cut. The table gives each bench's runs in the run at e9372ac and the ngspice seconds of each, from its deck's writing to its log's last line (``python3 scripts/bench_cost.py build/signoff/downmixer build/signoff/vmix_core`` after ``.ci/run``). Each ngspice run is on one thread, so the seconds are close to its CPU time while no more runs than cores go at once. The model and noise benches run several decks at once inside one of signoff's slots, so the total (about 200 minutes) is more than the CPU that CI's script used. A fault's runs are those of the benches that its patched copy reruns. In the run at 9521cc8 every bench took 1.2 to 1.6 times as long (16,974 s in all), and in the run at f0ab2f6 14,229 s in all, so the machine's speed moved CI's time by half between runs of the same work.
 
 .. list-table::
    :header-rows: 1

@@ -76,7 +76,7 @@ Every figure below comes from the `signoff run` of both configurations in CI's s
 | Setup slack at 50 MHz, slow corner, 5 % derate, ns (flow) | at least 0 | 14.58 |
 | Hold slack, fast corner, 5 % derate, ns (flow) | at least 0 | 0.176 |
 
-The search ends 0.97 us after power-up, or about 1.09 us when it ends at code 0 and strobes it once more. The whole CI script, on a clean clone with an empty HOME on 8 cores, took 31 min 1 s of wall time and 186 CPU-minutes (user plus system) at e9372ac, while two record runs shared the machine for its first 9 minutes. At 9521cc8, alone on the machine, it took 45 min 26 s and 269 CPU-minutes for the same work and the same values, because every bench ran about 40 % slower that hour, and at f0ab2f6 (later commits change only documents) 36 min 8 s and 226 CPU-minutes. Every run ended SIGNOFF PASS on both configurations with the same values. All are over the project's budget of 25 minutes and 180 CPU-minutes and over the 30 minutes that CI aims at, and the design notes keep each bench's runs and seconds. The drawn core is clean in DRC, matches in LVS, and is simulated from its extracted netlist (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin` (19.7 deg at fast_hot), two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement` (+1.10, +1.24 and +0.93 dB at tt, slow_cold and fast_hot), and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
+The search ends 0.97 us after power-up, or about 1.09 us when it ends at code 0 and strobes it once more. The whole CI script, on a clean clone with an empty HOME on 8 cores, took 31 min 1 s of wall time and 186 CPU-minutes (user plus system) at e9372ac, while two record runs shared the machine for its first 9 minutes. At 9521cc8, alone on the machine, it took 45 min 26 s and 269 CPU-minutes for the same work and the same values, because every bench ran about 40 % slower that hour, at f0ab2f6 36 min 8 s and 226 CPU-minutes, and at a980910 (later commits change only documents) 37 min 50 s and 236 CPU-minutes. Every run ended SIGNOFF PASS on both configurations with the same values. All are over the project's budget of 25 minutes and 180 CPU-minutes and over the 30 minutes that CI aims at, and the design notes keep each bench's runs and seconds. The drawn core is clean in DRC, matches in LVS, and is simulated from its extracted netlist (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin` (19.7 deg at fast_hot), two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement` (+1.10, +1.24 and +0.93 dB at tt, slow_cold and fast_hot), and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
 
 `signoff/pending` lists every open item with its reason, and CI prints that list. One case is open: at 1.08 V the level-shift mirror leaves saturation above about code 25, which moves the gain by 0.03 to 0.08 dB at the top codes. The noise-figure estimate misses its stretch limit at every corner.
 
