@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from vmix_measure import MeasureError, bandwidth, if_power_dbm, read_timing, read_wrdata, reflection, resolve_time, write_touchstone
+from vmix_measure import (MeasureError, bandwidth, if_power_dbm, read_timing, read_wrdata, reflection, resolve_time, return_loss_db,
+                          write_touchstone)
 
 
 def main(arguments=None):
@@ -17,6 +18,7 @@ def main(arguments=None):
     parser.add_argument("--rf-dbm", type=float, help="available power of each RF tone, to print each tone's gain")
     parser.add_argument("--touchstone", help="write the RF port's reflection at each RF tone to this file")
     parser.add_argument("--lo-ghz", type=float, default=59.0, help="LO frequency, for the RF tones of the reflection")
+    parser.add_argument("--lower-ghz", help="IFs of the tones below the LO, comma separated, read for the reflection only")
     options = parser.parse_args(arguments)
 
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / options.file
@@ -25,12 +27,15 @@ def main(arguments=None):
         start = resolve_time(options.start, times)
         stop = resolve_time(options.stop, times)
         tones = [float(word) * 1e9 for word in options.tones_ghz.split(",")]
+        lower = [float(word) * 1e9 for word in options.lower_ghz.split(",")] if options.lower_ghz else []
+        if set(lower) & set(tones):
+            raise MeasureError("a tone below the LO shares its IF with a tone above it")
         wave = read_wrdata(path, ["v(ifp)", "v(ifn)"])
         levels = [if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], tone, start, stop) for tone in tones]
         width = bandwidth(tones, levels, options.reference_ghz * 1e9)
         if options.touchstone:
             port = read_wrdata(path, ["v(rf)", "v(rfsource)"])
-            carriers = [options.lo_ghz * 1e9 + tone for tone in tones]
+            carriers = [options.lo_ghz * 1e9 - tone for tone in lower] + [options.lo_ghz * 1e9 + tone for tone in tones]
             gammas = [reflection(port["time"], port["v(rf)"], port["v(rfsource)"], carrier, start, stop) for carrier in carriers]
     except (MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -40,6 +45,8 @@ def main(arguments=None):
         gain = f", gain {level - options.rf_dbm:.3f} dB" if options.rf_dbm is not None else ""
         print(f"IF tone at {tone / 1e9:g} GHz: {level:.3f} dBm{gain}")
     if options.touchstone:
+        for carrier, gamma in sorted(zip(carriers, gammas), key=lambda pair: pair[0]):
+            print(f"RF tone at {carrier / 1e9:g} GHz: return loss {return_loss_db(gamma):.2f} dB")
         corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
         write_touchstone(path.parent / options.touchstone, carriers, gammas,
                          comments=[f"RF port with the LO on at {options.lo_ghz:g} GHz, tones converted at once, {corner}",

@@ -377,6 +377,36 @@ def test_ifbw_post_prints_each_tone_gain_and_writes_reflection(tmp_path, monkeyp
     assert complex(float(rows[1][1]), float(rows[1][2])) == pytest.approx(-0.4j, abs=2e-3)
 
 
+def test_ifbw_post_reads_tones_below_the_lo(tmp_path, monkeypatch, capsys):
+    time = uneven_time(start=846e-9, stop=855e-9)
+    differential = 0.01 * np.sin(2 * math.pi * 1e9 * time) + 0.005 * np.sin(2 * math.pi * 2e9 * time)
+    source_high, port_high = port_wave(time, 0.1, frequency=60e9)
+    source_low, port_low = port_wave(time, 0.5j, frequency=57.5e9)
+    write_wave(tmp_path / "ifbw.dat", time, {"v(ifp)": differential / 2, "v(ifn)": -differential / 2,
+                                             "v(rf)": port_high + port_low, "v(rfsource)": source_high + source_low})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert ifbw_post.main(["--start", "851e-9", "--stop", "855e-9", "--tones-ghz", "1,2", "--lower-ghz", "1.5",
+                           "--touchstone", "port.s1p"]) == 0
+    rows = [line.split() for line in (tmp_path / "port.s1p").read_text().splitlines() if line[0].isdigit()]
+    assert [row[0] for row in rows] == ["57.5", "60", "61"]
+    assert complex(float(rows[0][1]), float(rows[0][2])) == pytest.approx(0.5j, abs=2e-3)
+    assert complex(float(rows[1][1]), float(rows[1][2])) == pytest.approx(0.1, abs=2e-3)
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("RF tone")]
+    # |gamma| of 0.5 and 0.1 are 6.02 and 20.00 dB of return loss
+    assert lines[:2] == ["RF tone at 57.5 GHz: return loss 6.02 dB", "RF tone at 60 GHz: return loss 20.00 dB"]
+
+
+def test_ifbw_post_refuses_a_lower_tone_on_a_used_if(tmp_path, monkeypatch):
+    time = uneven_time(start=846e-9, stop=855e-9)
+    differential = 0.01 * np.sin(2 * math.pi * 1e9 * time)
+    source, port = port_wave(time, 0.1, frequency=60e9)
+    write_wave(tmp_path / "ifbw.dat", time, {"v(ifp)": differential / 2, "v(ifn)": -differential / 2, "v(rf)": port, "v(rfsource)": source})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert ifbw_post.main(["--start", "851e-9", "--stop", "855e-9", "--tones-ghz", "1,2", "--lower-ghz", "1",
+                           "--touchstone", "port.s1p"]) == 1
+    assert not (tmp_path / "port.s1p").exists()
+
+
 def test_ifbw_post_reflection_needs_the_source(tmp_path, monkeypatch):
     time = uneven_time(start=846e-9, stop=855e-9)
     differential = 0.01 * np.sin(2 * math.pi * 1e9 * time) + 0.002 * np.sin(2 * math.pi * 3e9 * time)
