@@ -3,8 +3,11 @@
 * BIAS
 XBIAS iref irep irefr ishift idac istring iif ilo icmp vdd vss bias_gen
 
+* RF MATCH
+XMATCH rf rfcore vss rf_match
+
 * CORE
-XCORE rf lop lon d1 d2 base coll balin vg irep irefr ishift strobe cmp icmp vdd vss vmix_core
+XCORE rfcore lop lon d1 d2 base coll balin vg irep irefr ishift strobe cmp icmp vdd vss vmix_core
 
 * LO PATH
 XLOBUF lo base coll ilo vdd vss lo_buffer

@@ -9,16 +9,16 @@ The gate bias VG sets the channel resistance and so the conversion gain. A produ
 ```
  LO ──► lo_buffer (50 ohm rppd, tap, VBE bias, coil) ──► Q1 ──► Cb ──► lo_balun ══► gates of M1, M2
                                                        (core)            │ centre tap = VG
- RF ──► Crf ──┬── Ctie1 ── M1 drain ──┐
-      (core)  │                       ├──► if_amp (Rt, Cin, npn pair) ──► IFP, IFN (100 ohm diff)
-       Rbleed └── Ctie2 ── M2 drain ──┘
+ RF ──► rf_match ──► Crf ──┬── Ctie1 ── M1 drain ──┐
+                   (core)  │                       ├──► if_amp (Rt, Cin, npn pair) ──► IFP, IFN (100 ohm diff)
+                    Rbleed └── Ctie2 ── M2 drain ──┘
  IREF ──► bias_gen ──► replica, reference, level shift, DAC string, IF and LO biases
  CLK, RSTN ──► trim_ctrl ── b[4:0], strobe ──► bias_dac ──► VG
                    ▲
                    └── cmp ◄── strongarm ◄── replica drain against the reference drop
 ```
 
-The drawn core `vmix_core` holds the mixer pair, the coupling and tie capacitors, the RF bleed resistor, the replica with its reference, the comparator and Q1. It is drawn by `layout/vmix_core.py` from the PDK's device cells and measures 205 x 72 um. The coils and the balun are lumped models with Q of 10 at 60 GHz outside the core (ideal L with its series loss, because the PDK has no inductor model).
+The drawn core `vmix_core` holds the mixer pair, the coupling and tie capacitors, the RF bleed resistor, the replica with its reference, the comparator and Q1. It is drawn by `layout/vmix_core.py` from the PDK's device cells and measures 205 x 72 um. The coils, the balun and the RF match `rf_match` (a shunt coil, a series coil and a 118 GHz trap) are lumped models with Q of 10 at 60 GHz outside the core (ideal L with its series loss, because the PDK has no inductor model).
 
 The comparator is an always-on pMOS preamplifier ahead of a small StrongARM, drawn as one half and its mirror image about its axis. The drop reference (`bias_ref` in `circuits/bias_gen.spice`) carries dVBE over one rppd plus VBE over another in each branch. The comparator's reference and the DAC string each take a copy of that current through a mirror whose drain is held at the branches' own voltage, and the replica's level shift takes a plain copy, so every drop on a matched rppd is free of the resistor corner. Reset is released 380 ns after power-up, the search ends at 0.97 us, and LO and RF start at 1.2 us.
 
