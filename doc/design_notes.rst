@@ -572,3 +572,120 @@ CI's script on a clean clone with an empty HOME took 31 min 1 s of wall time and
      -
      - 11987
 Outside the table, CI's CPU goes to pytest (about 30 s), the layout, its extraction and LVS, and signoff's own work. Within it, the chip bench's eight isolation samples (about 2,300 s), the trim's thirty samples and the offset bench's thirty-three runs take about half.
+
+RF match
+--------
+
+The RF port of the extracted core is about 12 - j28 ohm at 60 GHz with the LO on, a return loss near 3.2 dB. ``rf_match`` sits between the RF pin and the core's rf pin, outside the drawn core, and holds every part of the match, so the core's layout is unchanged. The pin's wire load stays in vmix_wires on the pin side. The coils are ideal inductors with the series resistance of Q 10 at 60 GHz, as in the balun, and each large coil carries a 1.6 um cap_cmim to VSS at its middle for its ground capacitance.
+
+- A shunt coil of 198 pH at the core's rf pin cancels part of the port's capacitance.
+- A series coil of 138 pH runs from there to the pin.
+- A series trap at the pin (65 pH and 28.4 fF of cap_cmim, 117 GHz) is the shunt capacitor that the match needs at 60 GHz and shorts the second LO harmonic at 118 GHz.
+
+The design was done on port impedances from a scratch deck that is not in the repository. It is the ifbw rig with the code forced to the chip bench's codes (15, 23 and 7), the LO started from the operating point, and eight tones at 57, 57.5, 58.5, 60, 62, 63, 64 and 65 GHz (IFs 2, 1.5, 0.5, 1, 3, 4, 5 and 6 GHz), read over a 2 ns window 8 ns after the LO start, with the core extracted. Without the match it gives the chip bench's figures at 60 GHz (3.19 dB and 12.04 - j27.85 ohm at tt), and 4.05 dB at 57 GHz. Values were fitted to these impedances by a short script, which treats the port as a fixed impedance at each tone.
+
+- A single shunt coil of about 85 pH at the pin would match the port to 14 dB or better over 57 to 64 GHz for about 1 dB of loss, because the port's parallel resistance (about 77 ohm) is already close to 50 ohm. It does nothing for the second LO harmonic. From the scratch deck at tt with and without a 10 ohm shunt at the pin, the port's source impedance at 118 GHz is about 8 - j13 ohm, so a trap at the pin must stay near 1.5 ohm to take off the 16 dB needed. A trap at 118 GHz folded into the shunt coil does that at tt, but the cap_cmim corners (±10 %) move its notch by 5 %, and the harmonic then falls only 6 to 12 dB by the same calculation. A trap with a low enough impedance at both capacitor corners would cost about 2.5 dB at 60 GHz. We therefore put a series coil between the core and the trap. At 118 GHz it is about 100 ohm, against which the trap's few ohms are enough at either capacitor corner.
+- The first tuning of that network (132 pH in series, 166 pH in shunt, 61 pH and 30.4 fF in the trap) gave only 11.2 dB of return loss at 58.5 GHz at slow_cold (scratch deck, extracted core). The core's port had moved to about 12.9 - j29.7 ohm at 60 GHz once the match was in place, because a resistive mixer's input depends on how its image frequency is terminated. We took the port impedance back through the known match at each tone and tuned again on it, which gave the values above.
+
+.. list-table:: Chip bench with rf_match, extracted core (``signoff sim signoff/downmixer.toml chip --corner CORNER --samples 0``); figures before the match from ``make record-chip``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - RF return loss at 60 GHz, dB (3.19, 3.24 and 3.10 before)
+     - 16.50
+     - 15.45
+     - 16.88
+   * - Second LO harmonic at the RF pin, dBm (-24.1, -24.0 and -24.8 before)
+     - -52.3
+     - -45.9
+     - -47.3
+   * - Conversion gain, dB (1.35, 1.58 and 0.53 before)
+     - 2.62
+     - 2.71
+     - 1.98
+   * - LO-to-RF isolation without mismatch, dB (50.9, 51.0 and 51.5 before)
+     - 48.9
+     - 49.0
+     - 49.5
+   * - LO at the IF port, dBm (-42.4, -43.8 and -36.6 before)
+     - -42.3
+     - -43.7
+     - -36.5
+   * - Supply power, mW (19.42, 16.04 and 22.46 before)
+     - 19.42
+     - 16.03
+     - 22.45
+   * - Gate swing p / n, V
+     - 0.67 / 0.69
+     - 0.67 / 0.68
+     - 0.64 / 0.66
+   * - Points of the run (about 48 k to 55 k at tt before)
+     - 98,024
+     - 75,381
+     - 73,377
+
+The gain rose by 1.3, 1.1 and 1.4 dB, against about 2.8 dB of mismatch loss recovered, so the match itself loses about 1.4 to 1.7 dB. The LO now leaves the RF pin about 2 dB stronger, because the pin is matched at 59 GHz too, and isolation stays far above its row. The core's rf node carries 27 to 28 mV of the 118 GHz harmonic against about 20 mV before, because the series coil lifts the node's impedance at 118 GHz (scratch deck).
+
+The ifbw bench now reads the port at ten tones, two of them below the LO. Its return loss with the match (``signoff sim signoff/downmixer.toml ifbw --corner CORNER --samples 0``, extracted core, read back with scikit-rf) is at least 14.4 dB from 56.5 to 67 GHz at every corner. The scratch deck adds 57 and 58.5 GHz, where slow_cold reads 14.7 and 14.1 dB and fast_hot 16.9 and 16.4 dB.
+
+.. list-table:: RF return loss with the LO on, dB (ifbw, extracted core)
+   :header-rows: 1
+
+   * - RF tone, GHz
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 56.5
+     - 16.5
+     - 15.0
+     - 17.1
+   * - 57.5
+     - 15.9
+     - 14.4
+     - 16.7
+   * - 59.5
+     - 15.9
+     - 14.8
+     - 16.5
+   * - 60
+     - 16.5
+     - 15.5
+     - 16.9
+   * - 61
+     - 18.2
+     - 17.4
+     - 18.1
+   * - 62
+     - 20.7
+     - 19.9
+     - 19.8
+   * - 63
+     - 23.9
+     - 22.5
+     - 21.8
+   * - 64
+     - 28.7
+     - 24.3
+     - 24.3
+   * - 65
+     - 37.8
+     - 24.1
+     - 27.1
+   * - 67
+     - 26.9
+     - 19.9
+     - 28.8
+
+The IF bandwidth in the same runs is 3.33, 3.07 and 3.54 GHz, against 3.27, 3.02 and 3.50 GHz before (``make record-if-response``), so the match does not narrow it.
+
+- Each chip or ifbw run now takes about 1.8 times the points at tt (98 k against 55 k in the chip bench, 113 k against 65 k in ifbw), nearly all of them in the 7 ns between the LO start and the fixed step grid. In 4 ns scratch runs at tt the match took the LO part from 6.2 k to 10.8 k points. Without the two mid-coil capacitors it took 8.9 k, and replacing the trap by a plain capacitor changed nothing more, so the coils themselves set most of the extra steps. The bench cost table above predates the match.
+
+Not done with the match in place:
+
+- The model bench lists its cells without rf_match, while its chain and tones decks instantiate vmix_top, so those runs will stop on an unknown subcircuit. Its drain-impedance deck also ends the core's rf pin in 50 ohm, where the core now sees the match. The model bench was not run.
+- The noise bench's frozen-LO deck drives vmix_core directly, so its noise figure leaves the match out. It was not run.
+- The chip bench's eight isolation samples and the crossings were not run.
+- The datasheet and ``doc/records`` still describe the port before the match, until ``make record-chip`` and ``make record-if-response`` are run again.
