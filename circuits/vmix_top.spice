@@ -27,7 +27,7 @@ XWIRES rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll bali
 
 * WIRE LOADS
 * Routes between the blocks, outside the core
-CRF rf vss 3.8f            ; 40 um x 10 um TopMetal2, pin to Crf
+CRF rf vss 3.8f            ; 40 um x 10 um TopMetal2, pin to rf_match
 CLO lo vss 3.8f            ; 40 um x 10 um TopMetal2, pin to the termination
 CBASE base vss 2.3f        ; 25 um x 3 um TopMetal1, tap to Q1
 CCOLL coll vss 2.0f        ; 25 um x 5 um TopMetal2, Q1 to the collector coil
