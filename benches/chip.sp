@@ -15,7 +15,8 @@ RRF rfsource rf 50
 + @n.xtop.xbias.xmprepc.nsg13_lv_pmos[ids] @n.xtop.xbias.xmnrefd.nsg13_lv_nmos[ids] @n.xtop.xbias.xref.xpa.nsg13_lv_pmos[ids]
 
 .control
-tran 100p $&t_chip_stop
+* Steps of at most 1 ns before the LO starts, as in the trim bench; the clock's edges are breakpoints
+tran 100p $&t_chip_stop 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata chip.dat v(ifp) v(ifn) v(rf) v(rfsource) i(vdd)

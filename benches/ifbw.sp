@@ -19,7 +19,8 @@ RRF rfsource rf 50
 
 .save v(ifp) v(ifn) v(rf) v(rfsource) v(done) v(vdd)
 .control
-tran 100p $&t_ifbw_stop
+* Steps of at most 1 ns before the LO starts, as in the chip bench
+tran 100p $&t_ifbw_stop 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata ifbw.dat v(ifp) v(ifn) v(rf) v(rfsource)

@@ -8,3 +8,13 @@
 .csparam t_window={t_window}
 .csparam t_chip_stop={t_chip_stop}
 .csparam t_ifbw_stop={t_ifbw_stop}
+
+* CODE SET BY OPERATING POINTS
+* The LO and RF start just after the operating point. The LO at the RF port follows Q1's mean
+* current, which is within 2 % of its final value 3 ns after the LO start.
+.param t_fixed_rf=20e-12
+.param t_isolation={t_fixed_rf + 3e-9}
+.param t_isolation_stop={t_isolation + 1e-9}
+.csparam t_fixed_rf={t_fixed_rf}
+.csparam t_isolation={t_isolation}
+.csparam t_isolation_stop={t_isolation_stop}

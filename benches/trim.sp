@@ -9,14 +9,28 @@ gate-bias trim search from power-up with the replica sensor and comparator
 .csparam iref_peak={iref*1u}
 .csparam t_iref_ramp={t_iref_ramp}
 
+* COMPARATOR PROBES
+* Each probe joins a comparator node under its schematic name and under the flat name that the
+* extracted core gives it (xcmp_x1). A netlist holds only one of them, and the other is a new node
+* that hangs from its resistor alone, so the probe reads the node on both netlists and loads neither.
+RX1SCH xtop.xcore.xcmp.x1 x1probe 1meg
+RX1EXT xtop.xcore.xcmp_x1 x1probe 1meg
+RX2SCH xtop.xcore.xcmp.x2 x2probe 1meg
+RX2EXT xtop.xcore.xcmp_x2 x2probe 1meg
+RPASCH xtop.xcore.xcmp.pa paprobe 1meg
+RPAEXT xtop.xcore.xcmp_pa paprobe 1meg
+RPBSCH xtop.xcore.xcmp.pb pbprobe 1meg
+RPBEXT xtop.xcore.xcmp_pb pbprobe 1meg
+
 .save v(vdd) v(xtop.vg) v(xtop.irep) v(xtop.irefr) v(xtop.ishift) @n.xtop.xbias.xmprepc.nsg13_lv_pmos[ids] @n.xtop.xbias.xmnrefd.nsg13_lv_nmos[ids] v(strobe) v(cmp) v(rstn)
 + v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(range) v(probedrain) @n.xmprobe.nsg13_lv_nmos[vth]
-+ v(xtop.xcore.xcmp_x1) v(xtop.xcore.xcmp_x2) v(xtop.xcore.xcmp_pa) v(xtop.xcore.xcmp_pb) @n.xtop.xbias.xref.xpa.nsg13_lv_pmos[ids]
++ v(x1probe) v(x2probe) v(paprobe) v(pbprobe) @n.xtop.xbias.xref.xpa.nsg13_lv_pmos[ids]
 
-* Steps of at most 100 ps: the truncation error shortens them through each decision, and runs of
-* a tt and a fast_hot sample gave the same answers with the comparator's inputs within 0.1 uV of
-* runs held to 20 ps, in about a quarter of the time
-.tran 20p {t_release + 0.8u} 0 100p
+* Steps of at most 1 ns. The truncation error shortens them through each decision and the clock's
+* edges are breakpoints, so the cap acts only between edges. At tt a run took a quarter of the points
+* of one held to 100 ps and half its time, with the same answers and the comparator's inputs within
+* 0.1 uV at the last strobe and 9 uV at the others.
+.tran 20p {t_release + 0.7u} 0 1n
 
 .control
 alter @iref[pwl] = [ 0 0 $&t_iref_ramp $&iref_peak ]
@@ -64,15 +78,12 @@ echo "wrong_decisions = $&wrong"
 echo "wrong_decisions_10mv = $&wrong_coarse"
 
 * COMPARATOR NODES DURING THE SEARCH
-* Named as in the extracted core, whose nets are flattened (xcmp_x1). A run with --schematic needs
-* the hierarchical names (xtop.xcore.xcmp.x1), because signoff maps a schematic path only when it
-* starts at the deck's own instance of the cell.
-meas tran x1_min min v(xtop.xcore.xcmp_x1) from=$&release to=$&tdone
-meas tran x2_min min v(xtop.xcore.xcmp_x2) from=$&release to=$&tdone
-meas tran preamp_min min v(xtop.xcore.xcmp_pa) from=$&release to=$&tdone
-meas tran preamp_max max v(xtop.xcore.xcmp_pa) from=$&release to=$&tdone
-meas tran preampb_min min v(xtop.xcore.xcmp_pb) from=$&release to=$&tdone
-meas tran preampb_max max v(xtop.xcore.xcmp_pb) from=$&release to=$&tdone
+meas tran x1_min min v(x1probe) from=$&release to=$&tdone
+meas tran x2_min min v(x2probe) from=$&release to=$&tdone
+meas tran preamp_min min v(paprobe) from=$&release to=$&tdone
+meas tran preamp_max max v(paprobe) from=$&release to=$&tdone
+meas tran preampb_min min v(pbprobe) from=$&release to=$&tdone
+meas tran preampb_max max v(pbprobe) from=$&release to=$&tdone
 
 * AFTER THE SEARCH
 let code = 16*(v(b4)[last] gt vhalf) + 8*(v(b3)[last] gt vhalf) + 4*(v(b2)[last] gt vhalf) + 2*(v(b1)[last] gt vhalf) + (v(b0)[last] gt vhalf)

@@ -20,6 +20,8 @@ def main(arguments=None):
     parser.add_argument("--touchstone", default="rf_port.s1p", help="reflection at the RF port, written when the file holds v(rfsource)")
     parser.add_argument("--rf-dbm", type=float, required=True, help="available RF power")
     parser.add_argument("--lo-dbm", type=float, required=True, help="available LO power")
+    parser.add_argument("--rf-port-only", action="store_true",
+                        help="print only the LO leaving the RF port, for a window that the IF has not settled in")
     options = parser.parse_args(arguments)
 
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / options.file
@@ -43,6 +45,11 @@ def main(arguments=None):
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    if options.rf_port_only:
+        print(f"lo_rf_isolation_db = {isolation:.4f}")
+        print(f"lo2_rf_dbm = {lo2_rf_dbm:.4f}")
+        return 0
 
     for begin, level in series:
         print(f"IF power from {begin * 1e9:.3f} ns: {level:.4f} dBm")

@@ -298,7 +298,7 @@ def parse_levels(text):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Block runs at the searched code, the model's fit and its Verilog-A runs")
-    parser.add_argument("--search", default="benches/noise_search.sp")
+    parser.add_argument("--search", default="benches/code_search.sp")
     parser.add_argument("--rf-dbm", type=float, default=-30.0, help="level of the chain run and of gain_db")
     parser.add_argument("--chain-levels", type=parse_levels, default=parse_levels("-10,-6,-3,0,2"),
                         help="further RF levels of the chain run, dBm")

@@ -91,7 +91,7 @@ def signoff_environment():
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Trim search, then the frozen-LO noise estimate at the code it found")
-    parser.add_argument("--search", default="benches/noise_search.sp")
+    parser.add_argument("--search", default="benches/code_search.sp")
     parser.add_argument("--noise", default="benches/noise.sp")
     parser.add_argument("--start", type=float, required=True, help="IF window of the conversion run, start, s")
     parser.add_argument("--stop", type=float, required=True, help="IF window of the conversion run, stop, s")

@@ -239,6 +239,7 @@ def test_window_comes_from_the_timing_file(tmp_path, monkeypatch, capsys):
 def test_benches_timing_is_in_order():
     times = read_timing(ROOT / "benches" / "timing.inc")
     assert times["t_rf"] < times["t_window"] < times["t_chip_stop"] <= times["t_ifbw_stop"]
+    assert times["t_fixed_rf"] < times["t_isolation"] < times["t_isolation_stop"]
 
 
 def test_times_may_be_sums_of_earlier_times(tmp_path):
