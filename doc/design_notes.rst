@@ -572,3 +572,16 @@ CI's script on a clean clone with an empty HOME took 31 min 1 s of wall time and
      -
      - 11987
 Outside the table, CI's CPU goes to pytest (about 30 s), the layout, its extraction and LVS, and signoff's own work. Within it, the chip bench's eight isolation samples (about 2,300 s), the trim's thirty samples and the offset bench's thirty-three runs take about half.
+
+CI cost, second pass
+--------------------
+
+We cut the simulation time of CI's runs without dropping a row, a sample or a corner. The figures below come from ``signoff sim`` runs of the benches named, with the core extracted, on a machine shared with other runs, so their seconds are upper bounds.
+
+- The eight mismatch samples of the chip bench read only the LO that leaves the RF port, which follows Q1's mean current and needs neither the search nor the IF's 8 ns window. The chip bench is now a command (``scripts/chip_bench.py``). At a corner it runs the whole chip as before. In a sample (signoff sets ``SIGNOFF_SEED`` for samples only) it runs ``benches/isolation.sp``, which sets the code from five operating points (``benches/dc_search.inc``) and reads the RF port 3 to 4 ns after the LO start. A drop reference found in its low-current state at any operating point, or anywhere in the run, fails the run. Two tt samples gave the codes of their whole-chip runs at a980910 (17 and 14) and an isolation of 52.91 and 49.61 dB against 52.58 and 49.15 dB. The short window reads 0.3 to 0.5 dB high because Q1's current is still about 2 % short 3 ns after the LO start, and the row's limit is 25 dB. A sample takes 62 to 64 s of analysis (6,200 points) instead of about 280 s.
+- The noise and model benches searched with a 1.2 us transient of the product's search before their own runs, which start from an operating point. They now take the code from the same five operating points (``benches/code_search.sp``). At tt the code (15), the noise figure (18.45 dB), ICP1 (-1.496 dBm) and the model agreement (-0.0099 dB) are those of the run at a980910, and each run saves 76 to 79 s.
+- The trim bench held every step to 100 ps, and the chip and IF band benches did the same over their search, because a .tran step also caps the step. A 1 ns cap leaves a trim run at tt a quarter of the points (3,477 against 12,384) and half the time (33 against 66 s), because the truncation error still shortens the steps through each decision and the clock's edges are breakpoints. The twenty slow_cold and fast_hot trim samples took the same decisions at every strobe and ended at the same codes as in CI's run at a980910. The difference at every strobe within 10 mV of the threshold moved by at most 10 uV (99 uV at strobes 60 to 100 mV away, where VG was still settling), and the replica errors by at most 0.02 %. The chip at tt kept its gain within 0.0001 dB and its settling figure (-0.0092 against -0.0095 dB) with 44,893 points instead of 54,872. The trim run now ends 0.7 us after the reset release instead of 0.8 us, 109 ns after DONE.
+- The offset bench ramped its input through 60 strobes. It now halves -32 to +32 uA (about 19 mV either side) eleven times. Each trial is a short run of its own from the operating point with two strobes, and the second answer is kept, so it follows a decision on the same input. The product strobes once every six clocks, so its decisions also start from a settled reset. The threshold lies between the last trials answered high and low, 0.017 to 0.020 mV apart. The offsets are -0.099, -0.087 and -0.157 mV at tt, slow_cold and fast_hot against -0.131, -0.071 and -0.181 mV from the ramps at a980910, and ten tt samples agree with the ramps within 0.11 mV. A run takes about 25 s instead of 53 s. A 1 ns step cap there saved nothing and coarsened the decision time, so the trials keep the 100 ps cap.
+- We also tried the operating-point search in the IF band bench. Its bandwidth at slow_cold fell from 3.021 to 2.973 GHz, with the 0.5 GHz tone 0.04 dB higher and the tones from 2 GHz up 0.02 to 0.05 dB lower. The same deck with every step held to 0.25 ps from the LO start gave 3.036 GHz, so the difference came from the integration, not from the start. Placing the 0.5 ps grid at the window instead of 1 ns before it moved the 0.5 GHz tone by 0.17 dB at tt. The bandwidth is therefore uncertain by about 0.05 GHz from the integration alone, which is its whole margin at slow_cold. The IF band bench keeps the product's search with the 1 ns cap (3.0211 GHz at slow_cold against 3.0214 GHz before).
+
+The trim bench read the comparator's inner nodes by the flat names of the extracted core (``xcmp_x1``), because signoff maps a schematic path only when it starts at the deck's own instance of a cell, and the core sits inside ``vmix_top``. Each probe now joins the node under both names through two 1 Mohm resistors. A netlist holds only one of the names, and the other becomes a node that hangs from its resistor alone, so the probe reads the node on both netlists and loads neither. With ``--schematic`` the trim at tt now runs to its end, with the same strobes and code as extracted, and its regeneration nodes dip to -0.146 and -0.119 V against -0.035 and -0.005 V extracted.

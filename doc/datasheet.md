@@ -4,6 +4,10 @@ vmix converts a single-ended 60 GHz RF input to a differential 1 GHz IF on IHP S
 
 ![vmix_core layout](vmix_core_layout.png)
 
+The comparator is drawn as one half and its mirror image about the clock axis, with the twin nets swapped between their tracks at the axis so that each side sees the same wiring.
+
+![comparator layout](comparator_layout.png)
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -29,7 +33,7 @@ vmix converts a single-ended 60 GHz RF input to a differential 1 GHz IF on IHP S
 | IF load | 100 ohm differential |
 | Reference and clock | IREF 50 uA within 1 %, from a precise resistor off chip; CLK 50 MHz |
 
-The bias must settle before RSTN is released. Our benches ramp IREF from zero in 10 ns and release RSTN 380 ns after power-up, and DONE is asserted at 0.97 us, or at about 1.09 us when the search ends at code 0 and strobes it once more. The comparator's input difference settles 350 ns after power-up at slow_cold (`powerup`, extracted core). LO and RF are applied only after DONE. Every bench starts them at 1.2 us and reads the IF 8 ns later, and no run has searched with the LO on.
+The bias must settle before RSTN is released. Our benches ramp IREF from zero in 10 ns and release RSTN 380 ns after power-up, and DONE is asserted at 0.97 us, or at about 1.09 us when the search ends at code 0 and strobes it once more. The comparator's input difference settles 350 ns after power-up at slow_cold (`powerup`, extracted core). LO and RF are applied only after DONE. The chip and IF band benches run the product's search and start them at 1.2 us, and the IF is read 8 ns later. The chip bench's mismatch samples, the noise estimate and the model's block runs set the code from five operating points of their own and start the LO just after, and no run has searched with the LO on.
 
 We simulate at three corners:
 
