@@ -24,7 +24,8 @@ VSTROBE strobe 0 0
 * or above the reference. The comparator's offset and the search's timing are not in these
 * decisions. Each operating point must find the drop reference in its running state, whose
 * level-shift current the start-up row holds at 15 to 27 uA; its low-current state gives about
-* 10 uA and would bias every block wrongly. The pass of weight 0 only sets the final code.
+* 10 uA and would bias every block wrongly, and a failed operating point gives no number. The
+* pass of weight 0 only sets the final code. Each deck terminates the RF port itself.
 set code = 0
 foreach weight 16 8 4 2 1 0
   let trial = $code + $weight
@@ -43,8 +44,9 @@ foreach weight 16 8 4 2 1 0
     let shift_ua = @n.xtop.xbias.xref.xpsh.nsg13_lv_pmos[ids] * 1e6
     let difference_mv = (v(xtop.irep) - v(xtop.irefr)) * 1000
     echo "operating point at code $&trial: replica minus reference $&difference_mv mV, level shift $&shift_ua uA"
-    if shift_ua lt 15
-      echo "error: the drop reference is in its low-current state at code $&trial"
+    let running = shift_ua ge 15
+    if running eq 0
+      echo "error: no operating point with the drop reference running at code $&trial"
       quit 1
     end
     if difference_mv ge 0

@@ -18,7 +18,8 @@ tran 100p $&t_isolation_stop
 let shift_ua = @n.xtop.xbias.xref.xpsh.nsg13_lv_pmos[ids] * 1e6
 let least_shift_ua = vecmin(shift_ua)
 echo "least_shift_ua = $&least_shift_ua"
-if least_shift_ua lt 15
+let running = least_shift_ua ge 15
+if running eq 0
   echo "error: the drop reference left its running state during the run"
   quit 1
 end
