@@ -585,3 +585,79 @@ We cut the simulation time of CI's runs without dropping a row, a sample or a co
 - We also tried the operating-point search in the IF band bench. Its bandwidth at slow_cold fell from 3.021 to 2.973 GHz, with the 0.5 GHz tone 0.04 dB higher and the tones from 2 GHz up 0.02 to 0.05 dB lower. The same deck with every step held to 0.25 ps from the LO start gave 3.036 GHz, so the difference came from the integration, not from the start. Placing the 0.5 ps grid at the window instead of 1 ns before it moved the 0.5 GHz tone by 0.17 dB at tt. The bandwidth is therefore uncertain by about 0.05 GHz from the integration alone, which is its whole margin at slow_cold. The IF band bench keeps the product's search with the 1 ns cap (3.0211 GHz at slow_cold against 3.0214 GHz before).
 
 The trim bench read the comparator's inner nodes by the flat names of the extracted core (``xcmp_x1``), because signoff maps a schematic path only when it starts at the deck's own instance of a cell, and the core sits inside ``vmix_top``. Each probe now joins the node under both names through two 1 Mohm resistors. A netlist holds only one of the names, and the other becomes a node that hangs from its resistor alone, so the probe reads the node on both netlists and loads neither. With ``--schematic`` the trim at tt now runs to its end, with the same strobes and code as extracted, and its regeneration nodes dip to -0.146 and -0.119 V against -0.035 and -0.005 V extracted.
+
+CI's script on a clean clone with an empty HOME then took 22 min 42 s of wall time and 134 CPU-minutes (user plus system) at 5fa1196, alone on 8 cores, and ended SIGNOFF PASS on both configurations. A run at 87d4542 with two other jobs on the machine took 36 min 7 s and 153 CPU-minutes, and its model and noise benches failed at fast_hot, because the search deck left the RF port open and the operating point found no solution there. The search deck now terminates the port, and an operating point that gives no number stops the run with an error. Every value of the run at 5fa1196 equals that of the run at a980910 within 0.1 % (0.001 in its unit for values under 1), except those of the benches changed here: the isolation samples (0.2 to 0.75 dB higher, one 0.43 dB lower), the offsets (within 0.12 mV), the trim samples' replica errors (within 0.02 %) and ``if_settling`` at fast_hot (-0.0047 against -0.0079 dB). The table gives each bench's runs in that run and the ngspice seconds of each, from its deck's writing to its log's last line (``python3 scripts/bench_cost.py build/signoff/downmixer build/signoff/vmix_core``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Median s a run
+     - Total s
+   * - downmixer spec/trim
+     - 30
+     - 25
+     - 1741
+   * - downmixer spec/chip
+     - 11
+     - 72
+     - 1539
+   * - downmixer spec/ifbw
+     - 3
+     - 488
+     - 1433
+   * - downmixer spec/model
+     - 3
+     - 441
+     - 1343
+   * - downmixer faults/if_base_bias_long
+     - 3
+     - 315
+     - 927
+   * - downmixer spec/cmpoffset
+     - 33
+     - 22
+     - 744
+   * - downmixer spec/noise
+     - 3
+     - 114
+     - 341
+   * - downmixer spec/startup
+     - 3
+     - 74
+     - 211
+   * - vmix_core spec/core
+     - 8
+     - 22
+     - 177
+   * - downmixer spec/flow
+     - 1
+     - 75
+     - 75
+   * - downmixer spec/dacloop
+     - 3
+     - 8
+     - 25
+   * - downmixer faults/dac_miller_on_diode
+     - 3
+     - 4
+     - 13
+   * - downmixer spec/refloop
+     - 3
+     - 3
+     - 7
+   * - downmixer spec/ctrl
+     - 1
+     - 0
+     - 0
+   * - downmixer faults/range_err_from_register
+     - 1
+     - 0
+     - 0
+   * - all
+     - 109
+     -
+     - 8578
+
+The planted fault on the model bench runs the whole model bench again at every corner after the specification's runs, and its 5 to 7 minutes are the tail of CI's wall time. The IF band bench (about 490 s a run) is now the longest single run, and the queued work has to fit in the 46 CPU-minutes left under 180.
