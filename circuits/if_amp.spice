@@ -3,10 +3,16 @@
 * INPUT FILTERS
 * 100 ohm into 80 fF, pole near 12 GHz with the drain source. Each drain must look open at 60 GHz
 * while its FET is off, because 20 ohm into 0.4 pF shunted the RF there and cost 8.6 dB of conversion.
+* Cin returns to VSS through a coil, so that it is also a series trap for the LO ahead of the pair.
+* At the IF it is still 80 fF, and the drains still see about 100 ohm at 60 GHz.
 XRTP inp filtp vss rppd w=4u l=1.27u
 XRTN inn filtn vss rppd w=4u l=1.27u
-XCINP filtp vss cap_cmim w=7.2u l=7.2u
-XCINN filtn vss cap_cmim w=7.2u l=7.2u
+XCINP filtp cintp cap_cmim w=7.2u l=7.2u
+RCINP cintp cinrp 3.5       ; Q 10 at 59 GHz, as the LO coils
+LCINP cinrp vss 94.5p       ; 58.3 GHz with Cin, even LO rejection at the bcs and wcs capacitor corners
+XCINN filtn cintn cap_cmim w=7.2u l=7.2u
+RCINN cintn cinrn 3.5
+LCINN cinrn vss 94.5p
 
 * AC COUPLING
 * 0.5 pF, corner near 100 MHz. The LO shifts the drains and the pair's bias when it starts, and
@@ -99,10 +105,10 @@ XRLN vdd outn vss rppd w=20u l=6.7u
 * about a third of the IF bandwidth. The coil is a lumped model with Q 10, as the LO coils are.
 * The rppd gives the node between the capacitors its DC level.
 XCTP outp trapp cap_cmim w=8u l=8u
-LTRAPP trapp trappl 72.5p
-RTRAPP trappl trapmid 2.75
-LTRAPN trapmid trapnl 72.5p
-RTRAPN trapnl trapn 2.75
+LTRAPP trapp trappl 75.2p   ; 58.8 GHz, midway between the notches at the bcs and wcs capacitor corners
+RTRAPP trappl trapmid 2.79  ; Q 10 at 59 GHz
+LTRAPN trapmid trapnl 75.2p
+RTRAPN trapnl trapn 2.79
 XCTN outn trapn cap_cmim w=8u l=8u
 XRTRAP trapmid vss vss rppd w=0.5u l=19u
 
