@@ -84,6 +84,87 @@ LO path and IF amplifier, second pass
 - The wire loads cut the IF bandwidth to 2.85 GHz at slow_cold. Cin went from 0.1 pF to 80 fF and the coupling capacitors from 1 pF to 0.5 pF, which gave 3.09 GHz on the schematic core. The smaller coupling capacitors also let the IF pair's bias recover from the LO start sooner: with 1 pF the IF power was still 0.10 dB below its settled value in the window.
 - The noise bench failed at fast_hot because ngspice wrote a note on standard error into the middle of an echoed line. The script now keeps the two streams apart.
 
+LO traps, third pass
+--------------------
+
+The collector trap notches where its own coil and cap_cmim put it, and cap_cmim's ±10 % corners move the notch from about 60 GHz to 63.2 GHz (bcs) and 57.2 GHz (wcs). The LO then reached the IF port at -42.4, -43.8 and -36.6 dBm at tt, slow_cold and fast_hot (``make record-chip``, extracted core), against the -45 dBm of our row ``lo_at_if_port``. Recentring or widening that trap cannot reach it.
+
+We now trap the LO ahead of the IF pair as well. Cin returns to VSS through a 94.5 pH coil with Q 10 (3.5 ohm), so that it is a series trap at 58.3 GHz. At the IF it is still 80 fF (the coil adds 0.3 % at 3 GHz), and each drain still sees about 100 ohm at 60 GHz, now nearly resistive. The collector trap keeps its capacitors, and its coils went from 72.5 to 75.2 pH (2.79 ohm) so that it notches at 58.8 GHz, midway between its capacitor corners.
+
+- A collector trap of lower impedance at the same Q was weighed first. Halving its impedance gains only about 6 dB at every corner, and the margin at fast_hot needs about a quarter (near 18 pH and 390 fF a side). By hand that capacitance puts a collector pole near 13 GHz and takes about 0.1 GHz from the IF bandwidth at slow_cold, where the 3 GHz stretch row had 0.02 GHz to spare. It was not built.
+- Both centres come from an AC run of the IF amplifier fed from 50 ohm and 20 fF a side (a scratch deck, schematic) at the three corners and the typical crossings with bcs and wcs passives, whose change in 59 GHz gain we added to the chip figures. With the input trap at 58.8 GHz and the collector trap as it was, that estimate left about 3 dB of margin at the bcs corners and 10 dB at the wcs corners. Moving the input trap to 58.3 GHz and the collector trap to 58.8 GHz evens them out at about 5 dB.
+- The first chip run at slow_cold stopped at 7.96 ns after the LO start with "timestep too small" on ``vdd#branch``, 1 ns into the 0.5 ps grid. The same deck with each input trap's resistor and coil swapped (resistor first, coil to VSS), which is the same circuit, ran through, so the stop is numerical. The trap is now drawn in that order, and every figure below is from it.
+
+The chip runs below are ``signoff sim signoff/downmixer.toml chip --corner CORNER --samples 0`` and ``signoff sim crossings/crossings.toml chip --corner CORNER --samples 0``, and the bandwidth is ``ifbw`` at each corner, all with the core extracted. The figures before the change are from ``make record-chip`` and ``make record-if-response`` (extracted core). The crossings were not run before the change, and ``ifbw`` was not run at them.
+
+.. list-table:: Before / after the input trap
+   :header-rows: 1
+
+   * - Corner
+     - LO at the IF port, dBm
+     - Conversion gain, dB
+     - IF -3 dB bandwidth, GHz
+     - Supply power, mW
+     - IF pair's least VCE after, V
+   * - tt
+     - -42.4 / -56.9
+     - 1.35 / 1.63
+     - 3.27 / 3.27
+     - 19.42 / 19.42
+     - 0.713
+   * - slow_cold
+     - -43.8 / -52.2
+     - 1.58 / 1.86
+     - 3.02 / 3.02
+     - 16.04 / 16.04
+     - 0.608
+   * - fast_hot
+     - -36.6 / -51.6
+     - 0.53 / 0.81
+     - 3.50 / 3.50
+     - 22.46 / 22.44
+     - 0.839
+   * - tt, bcs
+     - -49.95
+     - 1.80
+     - not run
+     - 20.43
+     - 0.745
+   * - tt, wcs
+     - -53.2
+     - 1.24
+     - not run
+     - 18.44
+     - 0.685
+
+- The gain rose by 0.28 dB at every corner, and every IF tone of ``ifbw`` rose by the same amount, so the bandwidth moved by less than 0.01 GHz. The amplifier alone is unchanged at 1 GHz in the AC run, so the rise comes from the drains' termination at the RF and image frequencies or from the LO that no longer reaches the pair. We did not separate the two.
+- The IF pair's least VCE with the LO on is 0.61 V at slow_cold, and the IF outputs stay between 0.734 and 0.770 V at tt in the window.
+- ``make crossings`` now runs the chip bench at tt with bcs and wcs passives too, and ``crossings/crossings.toml`` holds ``lo_at_if_port`` there.
+
+The IF amplifier's own bench (``signoff sim signoff/downmixer.toml ifamp``, drains stood in for by 50 ohm a side, schematic) shows the input trap's price. The bias, current, compression and least VCE did not move.
+
+.. list-table:: ``ifamp`` before / after the input trap
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 1 GHz, dB
+     - Bandwidth, GHz
+     - 59 GHz rejection, dB
+   * - tt
+     - 5.58 / 5.58
+     - 6.47 / 6.41
+     - 37.7 / 51.6
+   * - slow_cold
+     - 5.35 / 5.34
+     - 5.71 / 5.66
+     - 37.7 / 46.5
+   * - fast_hot
+     - 5.54 / 5.54
+     - 7.50 / 7.42
+     - 32.8 / 48.1
+
+The bandwidth falls by about 1 % because the coil raises Cin's effective value near this bench's bandwidth (by 1 % at 6 GHz). The crossings table below was not run again, and neither was the model bench. The model fits its drain pole and amplifier from runs of the same ``if_amp``, so it needs no change for the trap, but it has no LO-to-IF term, and the LO at the IF port stays a figure of the transistor benches.
+
 Layout
 ------
 

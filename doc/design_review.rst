@@ -232,7 +232,7 @@ The redesign then took a reference flat in temperature, which was a further chan
 Third round, the second phase
 -----------------------------
 
-Every row of the specification was met with the core extracted when one reviewer read the specification, the whole plan with its second phase, the circuits as built, the README and the datasheet, and worked the cases below by hand from the netlists, the kit's corner files and its Liberty. The plan was changed for each. Cases 32 and 33 belong to the power-down and low-gain modes, which are not built yet, and case 30 to the LO trap, which has not been changed yet.
+Every row of the specification was met with the core extracted when one reviewer read the specification, the whole plan with its second phase, the circuits as built, the README and the datasheet, and worked the cases below by hand from the netlists, the kit's corner files and its Liberty. The plan was changed for each. Cases 32 and 33 belong to the power-down and low-gain modes, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -253,9 +253,9 @@ Every row of the specification was met with the core extracted when one reviewer
    * - 30
      - The series LO trap notches where its own L and C put it, so cap_cmim's corners move it to 63.2 GHz (bcs) and 57.2 GHz (wcs), and the LO reaches the IF port at -36.6 dBm at fast_hot.
      - serious
-     - Lower the trap's impedance at the same Q or add a pole ahead of the pair. Not built yet.
-     - ``chip`` prints ``lo_if_dbm`` at the three corners; ``ifbw`` at slow_cold.
-     - LO at the IF port -42.4, -43.8 and -36.6 dBm (``chip``, CI run at 9521cc8, extracted core). Unchanged, and left for the RF-port work.
+     - Cin returns to VSS through a Q 10 coil, a series trap at 58.3 GHz ahead of the pair that is still 80 fF at the IF, and the collector trap is recentred at 58.8 GHz.
+     - Row of our own ``lo_at_if_port`` (at most -45 dBm at every corner) on ``chip``, the same row at the typical crossings with bcs and wcs passives in ``make crossings``; ``ifbw`` at every corner.
+     - LO at the IF port -56.9, -52.2 and -51.6 dBm at tt, slow_cold and fast_hot, -49.95 and -53.2 dBm at tt with bcs and wcs passives, IF bandwidth 3.27, 3.02 and 3.50 GHz (``signoff sim``, extracted core).
    * - 31
      - Moving the IF window to let the IF settle costs about 5 k points and 16 CPU-seconds a nanosecond of LO in each of the 14 or more CI runs that share it, 25 to 80 minutes more CI.
      - serious
