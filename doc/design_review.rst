@@ -280,3 +280,49 @@ Every row of the specification was met with the core extracted when one reviewer
      - The datasheet asks for an IREF set by a precise resistor off chip and states the accuracy that the trim needs.
      - ``make record-trim-iref`` (the search at IREF 47.5, 50 and 52.5 uA at tt).
      - IREF 47.5, 50 and 52.5 uA give codes 14, 15 and 16 and replica errors +3.18, -0.37 and -3.78 % at tt (``make record-trim-iref``, ``doc/records/trim_iref.csv``, extracted core), about -0.7 % for every +1 % of IREF. The datasheet asks for IREF within 1 %.
+
+Fourth round, quadrature version, CI budget and trim range
+----------------------------------------------------------
+
+The trim was within 10 % in every run measured when one reviewer read the specification, the whole plan with its sections on the trim range under mismatch, the CI budget and the quadrature version, and the design as built, and worked the cases below. The plan was changed for each. Cases 36, 38 and 39 belong to the quadrature version, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 22 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 35
+     - An operating-point search in the isolation samples and the IF band runs saves only the search's third of each run, about 20 to 27 CPU-minutes, while the queued work (power-down wake, low-gain chain, three block configurations, the quadrature version) adds about 110, so CI would reach about 290 CPU-minutes, 2.4 hours on a 2-core machine.
+     - serious
+     - The design notes keep every CI bench's runs and seconds. The isolation samples read the RF port 3 to 4 ns after the LO start at a code set by five operating points, the noise and model benches take their code the same way, every search runs with a 1 ns step limit instead of 100 ps, and the offset bench bisects. The IF band bench keeps the product's search, because its bandwidth moved by 0.05 GHz with the step history alone.
+     - The bench cost table in the design notes (``scripts/bench_cost.py``) and ``time bash .ci/run`` on a clean clone, recorded at every stop.
+     - 22 min 42 s and 134 CPU-minutes at 5fa1196 (both configurations SIGNOFF PASS), against 31 to 45 minutes and 186 to 269 CPU-minutes for the same rows before. About 46 CPU-minutes are left under 180 for the queued work.
+   * - 36
+     - The quadrature hybrid's outputs see the single mixer's LO input (50 ohm of rppd with a 100 fF tap), about 27 - j22 to 39 - j15 ohm. Their equal reflections return from the isolated port into both outputs in the opposite sense and add 1.2 to 2.3 degrees to the hybrid's 2.0.
+     - serious
+     - Resonate each tap branch with a Q 10 coil, simulate the hybrid with both real buffers at the rppd and cap_cmim corners, and raise the LO pin level of the quadrature macro if a path's gate swing falls short. Not built yet.
+     - The lopath bench of the quadrature macro with both buffers at every corner. Belongs to the quadrature version.
+     - Not built yet.
+   * - 37
+     - With the DAC's scatter cut to 5 mV the code sigma is still about 1.5 codes, and nominal codes of 4 and 25 at the extreme crossings plus and minus four sigma need 33 codes of 32. The measured code sigma (2.7 to 2.9 codes, about 20 mV at VG) is also more than the 9 mV that the parts need and the 12 mV of DAC scatter add to, so about 12 mV of sigma has no named source.
+     - serious
+     - Find every term of the code's spread from one group's mismatch at a time and cut the largest, then size the step from the range, (nominal span + 8 sigma) / 31. Not built yet.
+     - Trim bench copies with one group's mismatch at a time; a row of our own ``trim_code_margin`` (codes 2 to 29 in the 10 samples at every corner); the nominal code at each crossing in ``make crossings``.
+     - Not run yet. CI's 30 samples end at codes 2 to 28 (``trim``, CI run at 5fa1196, extracted core).
+   * - 38
+     - An image tone at LO - 1.5 GHz compared with the wanted tone at LO + 1 GHz puts the chain's gain slope between the two IFs into the ratio, so the rejection can read about 1 dB better than it is.
+     - serious
+     - Take each tone's rejection from its own I and Q outputs and name the IF beside each figure; test the script on synthetic I and Q of known imbalance in both sidebands. Not built yet.
+     - The image post script's tests and the image bench. Belongs to the quadrature version.
+     - Not built yet.
+   * - 39
+     - Two centre-tap bypasses on one VG double the VG filter to 32 ns, and bit 3's eight-code step still lags 0.35 code when the controller strobes 100 ns later.
+     - serious
+     - Keep the filter at 16 ns with half the bypass at each centre tap. Not built yet.
+     - The whole-circuit bench of the quadrature macro with the product's search, with a row on VG's drift in the 10 ns before each strobe. Belongs to the quadrature version.
+     - Not built yet.
