@@ -84,6 +84,87 @@ LO path and IF amplifier, second pass
 - The wire loads cut the IF bandwidth to 2.85 GHz at slow_cold. Cin went from 0.1 pF to 80 fF and the coupling capacitors from 1 pF to 0.5 pF, which gave 3.09 GHz on the schematic core. The smaller coupling capacitors also let the IF pair's bias recover from the LO start sooner: with 1 pF the IF power was still 0.10 dB below its settled value in the window.
 - The noise bench failed at fast_hot because ngspice wrote a note on standard error into the middle of an echoed line. The script now keeps the two streams apart.
 
+LO traps, third pass
+--------------------
+
+The collector trap notches where its own coil and cap_cmim put it, and cap_cmim's ±10 % corners move the notch from about 60 GHz to 63.2 GHz (bcs) and 57.2 GHz (wcs). The LO then reached the IF port at -42.4, -43.8 and -36.6 dBm at tt, slow_cold and fast_hot (``make record-chip``, extracted core), against the -45 dBm of our row ``lo_at_if_port``. Recentring or widening that trap cannot reach it.
+
+We now trap the LO ahead of the IF pair as well. Cin returns to VSS through a 94.5 pH coil with Q 10 (3.5 ohm), so that it is a series trap at 58.3 GHz. At the IF it is still 80 fF (the coil adds 0.3 % at 3 GHz), and each drain still sees about 100 ohm at 60 GHz, now nearly resistive. The collector trap keeps its capacitors, and its coils went from 72.5 to 75.2 pH (2.79 ohm) so that it notches at 58.8 GHz, midway between its capacitor corners.
+
+- A collector trap of lower impedance at the same Q was weighed first. Halving its impedance gains only about 6 dB at every corner, and the margin at fast_hot needs about a quarter (near 18 pH and 390 fF a side). By hand that capacitance puts a collector pole near 13 GHz and takes about 0.1 GHz from the IF bandwidth at slow_cold, where the 3 GHz stretch row had 0.02 GHz to spare. It was not built.
+- Both centres come from an AC run of the IF amplifier fed from 50 ohm and 20 fF a side (a scratch deck, schematic) at the three corners and the typical crossings with bcs and wcs passives, whose change in 59 GHz gain we added to the chip figures. With the input trap at 58.8 GHz and the collector trap as it was, that estimate left about 3 dB of margin at the bcs corners and 10 dB at the wcs corners. Moving the input trap to 58.3 GHz and the collector trap to 58.8 GHz evens them out at about 5 dB.
+- The first chip run at slow_cold stopped at 7.96 ns after the LO start with "timestep too small" on ``vdd#branch``, 1 ns into the 0.5 ps grid. The same deck with each input trap's resistor and coil swapped (resistor first, coil to VSS), which is the same circuit, ran through, so the stop is numerical. The trap is now drawn in that order, and every figure below is from it.
+
+The chip runs below are ``signoff sim signoff/downmixer.toml chip --corner CORNER --samples 0`` and ``signoff sim crossings/crossings.toml chip --corner CORNER --samples 0``, and the bandwidth is ``ifbw`` at each corner, all with the core extracted. The figures before the change are from ``make record-chip`` and ``make record-if-response`` (extracted core). The crossings were not run before the change, and ``ifbw`` was not run at them.
+
+.. list-table:: Before / after the input trap
+   :header-rows: 1
+
+   * - Corner
+     - LO at the IF port, dBm
+     - Conversion gain, dB
+     - IF -3 dB bandwidth, GHz
+     - Supply power, mW
+     - IF pair's least VCE after, V
+   * - tt
+     - -42.4 / -56.9
+     - 1.35 / 1.63
+     - 3.27 / 3.27
+     - 19.42 / 19.42
+     - 0.713
+   * - slow_cold
+     - -43.8 / -52.2
+     - 1.58 / 1.86
+     - 3.02 / 3.02
+     - 16.04 / 16.04
+     - 0.608
+   * - fast_hot
+     - -36.6 / -51.6
+     - 0.53 / 0.81
+     - 3.50 / 3.50
+     - 22.46 / 22.44
+     - 0.839
+   * - tt, bcs
+     - -49.95
+     - 1.80
+     - not run
+     - 20.43
+     - 0.745
+   * - tt, wcs
+     - -53.2
+     - 1.24
+     - not run
+     - 18.44
+     - 0.685
+
+- The gain rose by 0.28 dB at every corner, and every IF tone of ``ifbw`` rose by the same amount, so the bandwidth moved by less than 0.01 GHz. The amplifier alone is unchanged at 1 GHz in the AC run, so the rise comes from the drains' termination at the RF and image frequencies or from the LO that no longer reaches the pair. We did not separate the two.
+- The IF pair's least VCE with the LO on is 0.61 V at slow_cold, and the IF outputs stay between 0.734 and 0.770 V at tt in the window.
+- ``make crossings`` now runs the chip bench at tt with bcs and wcs passives too, and ``crossings/crossings.toml`` holds ``lo_at_if_port`` there.
+
+The IF amplifier's own bench (``signoff sim signoff/downmixer.toml ifamp``, drains stood in for by 50 ohm a side, schematic) shows the input trap's price. The bias, current, compression and least VCE did not move.
+
+.. list-table:: ``ifamp`` before / after the input trap
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 1 GHz, dB
+     - Bandwidth, GHz
+     - 59 GHz rejection, dB
+   * - tt
+     - 5.58 / 5.58
+     - 6.47 / 6.41
+     - 37.7 / 51.6
+   * - slow_cold
+     - 5.35 / 5.34
+     - 5.71 / 5.66
+     - 37.7 / 46.5
+   * - fast_hot
+     - 5.54 / 5.54
+     - 7.50 / 7.42
+     - 32.8 / 48.1
+
+The bandwidth falls by about 1 % because the coil raises Cin's effective value near this bench's bandwidth (by 1 % at 6 GHz). The crossings table below was not run again, and neither was the model bench. The model fits its drain pole and amplifier from runs of the same ``if_amp``, so it needs no change for the trap, but it has no LO-to-IF term, and the LO at the IF port stays a figure of the transistor benches.
+
 Layout
 ------
 
@@ -572,6 +653,95 @@ CI's script on a clean clone with an empty HOME took 31 min 1 s of wall time and
      -
      - 11987
 Outside the table, CI's CPU goes to pytest (about 30 s), the layout, its extraction and LVS, and signoff's own work. Within it, the chip bench's eight isolation samples (about 2,300 s), the trim's thirty samples and the offset bench's thirty-three runs take about half.
+
+CI cost, second pass
+--------------------
+
+We cut the simulation time of CI's runs without dropping a row, a sample or a corner. The figures below come from ``signoff sim`` runs of the benches named, with the core extracted, on a machine shared with other runs, so their seconds are upper bounds.
+
+- The eight mismatch samples of the chip bench read only the LO that leaves the RF port, which follows Q1's mean current and needs neither the search nor the IF's 8 ns window. The chip bench is now a command (``scripts/chip_bench.py``). At a corner it runs the whole chip as before. In a sample (signoff sets ``SIGNOFF_SEED`` for samples only) it runs ``benches/isolation.sp``, which sets the code from five operating points (``benches/dc_search.inc``) and reads the RF port 3 to 4 ns after the LO start. A drop reference found in its low-current state at any operating point, or anywhere in the run, fails the run. Two tt samples gave the codes of their whole-chip runs at a980910 (17 and 14) and an isolation of 52.91 and 49.61 dB against 52.58 and 49.15 dB. The short window reads 0.3 to 0.5 dB high because Q1's current is still about 2 % short 3 ns after the LO start, and the row's limit is 25 dB. A sample takes 62 to 64 s of analysis (6,200 points) instead of about 280 s.
+- The noise and model benches searched with a 1.2 us transient of the product's search before their own runs, which start from an operating point. They now take the code from the same five operating points (``benches/code_search.sp``). At tt the code (15), the noise figure (18.45 dB), ICP1 (-1.496 dBm) and the model agreement (-0.0099 dB) are those of the run at a980910, and each run saves 76 to 79 s.
+- The trim bench held every step to 100 ps, and the chip and IF band benches did the same over their search, because a .tran step also caps the step. A 1 ns cap leaves a trim run at tt a quarter of the points (3,477 against 12,384) and half the time (33 against 66 s), because the truncation error still shortens the steps through each decision and the clock's edges are breakpoints. The twenty slow_cold and fast_hot trim samples took the same decisions at every strobe and ended at the same codes as in CI's run at a980910. The difference at every strobe within 10 mV of the threshold moved by at most 10 uV (99 uV at strobes 60 to 100 mV away, where VG was still settling), and the replica errors by at most 0.02 %. The chip at tt kept its gain within 0.0001 dB and its settling figure (-0.0092 against -0.0095 dB) with 44,893 points instead of 54,872. The trim run now ends 0.7 us after the reset release instead of 0.8 us, 109 ns after DONE.
+- The offset bench ramped its input through 60 strobes. It now halves -32 to +32 uA (about 19 mV either side) eleven times. Each trial is a short run of its own from the operating point with two strobes, and the second answer is kept, so it follows a decision on the same input. The product strobes once every six clocks, so its decisions also start from a settled reset. The threshold lies between the last trials answered high and low, 0.017 to 0.020 mV apart. The offsets are -0.099, -0.087 and -0.157 mV at tt, slow_cold and fast_hot against -0.131, -0.071 and -0.181 mV from the ramps at a980910, and ten tt samples agree with the ramps within 0.11 mV. A run takes about 25 s instead of 53 s. A 1 ns step cap there saved nothing and coarsened the decision time, so the trials keep the 100 ps cap.
+- We also tried the operating-point search in the IF band bench. Its bandwidth at slow_cold fell from 3.021 to 2.973 GHz, with the 0.5 GHz tone 0.04 dB higher and the tones from 2 GHz up 0.02 to 0.05 dB lower. The same deck with every step held to 0.25 ps from the LO start gave 3.036 GHz, so the difference came from the integration, not from the start. Placing the 0.5 ps grid at the window instead of 1 ns before it moved the 0.5 GHz tone by 0.17 dB at tt. The bandwidth is therefore uncertain by about 0.05 GHz from the integration alone, which is its whole margin at slow_cold. The IF band bench keeps the product's search with the 1 ns cap (3.0211 GHz at slow_cold against 3.0214 GHz before).
+
+The trim bench read the comparator's inner nodes by the flat names of the extracted core (``xcmp_x1``), because signoff maps a schematic path only when it starts at the deck's own instance of a cell, and the core sits inside ``vmix_top``. Each probe now joins the node under both names through two 1 Mohm resistors. A netlist holds only one of the names, and the other becomes a node that hangs from its resistor alone, so the probe reads the node on both netlists and loads neither. With ``--schematic`` the trim at tt now runs to its end, with the same strobes and code as extracted, and its regeneration nodes dip to -0.146 and -0.119 V against -0.035 and -0.005 V extracted.
+
+CI's script on a clean clone with an empty HOME then took 22 min 42 s of wall time and 134 CPU-minutes (user plus system) at 5fa1196, alone on 8 cores, and ended SIGNOFF PASS on both configurations. A run at 87d4542 with two other jobs on the machine took 36 min 7 s and 153 CPU-minutes, and its model and noise benches failed at fast_hot, because the search deck left the RF port open and the operating point found no solution there. The search deck now terminates the port, and an operating point that gives no number stops the run with an error. Every value of the run at 5fa1196 equals that of the run at a980910 within 0.1 % (0.001 in its unit for values under 1), except those of the benches changed here: the isolation samples (0.2 to 0.75 dB higher, one 0.43 dB lower), the offsets (within 0.12 mV), the trim samples' replica errors (within 0.02 %) and ``if_settling`` at fast_hot (-0.0047 against -0.0079 dB). The table gives each bench's runs in that run and the ngspice seconds of each, from its deck's writing to its log's last line (``python3 scripts/bench_cost.py build/signoff/downmixer build/signoff/vmix_core``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Median s a run
+     - Total s
+   * - downmixer spec/trim
+     - 30
+     - 25
+     - 1741
+   * - downmixer spec/chip
+     - 11
+     - 72
+     - 1539
+   * - downmixer spec/ifbw
+     - 3
+     - 488
+     - 1433
+   * - downmixer spec/model
+     - 3
+     - 441
+     - 1343
+   * - downmixer faults/if_base_bias_long
+     - 3
+     - 315
+     - 927
+   * - downmixer spec/cmpoffset
+     - 33
+     - 22
+     - 744
+   * - downmixer spec/noise
+     - 3
+     - 114
+     - 341
+   * - downmixer spec/startup
+     - 3
+     - 74
+     - 211
+   * - vmix_core spec/core
+     - 8
+     - 22
+     - 177
+   * - downmixer spec/flow
+     - 1
+     - 75
+     - 75
+   * - downmixer spec/dacloop
+     - 3
+     - 8
+     - 25
+   * - downmixer faults/dac_miller_on_diode
+     - 3
+     - 4
+     - 13
+   * - downmixer spec/refloop
+     - 3
+     - 3
+     - 7
+   * - downmixer spec/ctrl
+     - 1
+     - 0
+     - 0
+   * - downmixer faults/range_err_from_register
+     - 1
+     - 0
+     - 0
+   * - all
+     - 109
+     -
+     - 8578
+
+The planted fault on the model bench runs the whole model bench again at every corner after the specification's runs, and its 5 to 7 minutes are the tail of CI's wall time. The IF band bench (about 490 s a run) is now the longest single run, and the queued work has to fit in the 46 CPU-minutes left under 180.
 
 RF match
 --------
