@@ -12,13 +12,14 @@ VB2 b2 0 {vdd*bit2}
 VB1 b1 0 {vdd*bit1}
 VB0 b0 0 {vdd*bit0}
 
-* BIAS, CORE, LO BUFFER AND GATE BIAS
+* BIAS, RF MATCH, CORE, LO BUFFER AND GATE BIAS
 * The balun secondary is replaced by a 10 ohm source a gate stacked on VG, with the centre tap's
 * bypass, as in the noise bench. The IF amplifier is left out, so the drains see only the pair.
 VDD vdd 0 {vdd}
 IREF 0 iref 50u
 XBIAS iref irep irefr ishift idac istring iif ilo icmp vdd 0 bias_gen
-XCORE rf lop lon d1 d2 base coll balin vg irep irefr ishift strobe cmp icmp vdd 0 vmix_core
+XMATCH rf rfcore 0 rf_match
+XCORE rfcore lop lon d1 d2 base coll balin vg irep irefr ishift strobe cmp icmp vdd 0 vmix_core
 XLOBUF lo base coll ilo vdd 0 lo_buffer
 XDAC b4 b3 b2 b1 b0 vg idac istring vdd 0 bias_dac
 XWIRES rf lo 0 0 iref b4 b3 b2 b1 b0 strobe cmp lop lon d1 d2 base coll balin vg irep irefr ishift idac istring iif ilo 0 vmix_wires

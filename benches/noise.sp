@@ -10,13 +10,14 @@ VB2 b2 0 {vdd*bit2}
 VB1 b1 0 {vdd*bit1}
 VB0 b0 0 {vdd*bit0}
 
-* BIAS, CORE, GATE BIAS AND IF AMPLIFIER
+* BIAS, RF MATCH, CORE, GATE BIAS AND IF AMPLIFIER
 * The gates are driven from the bench, so that the LO can be frozen at any phase. The balun
 * secondary is replaced by a 10 ohm source a gate stacked on VG, with the centre tap's bypass.
 VDD vdd 0 {vdd}
 IREF 0 iref 50u
 XBIAS iref irep irefr ishift idac istring iif ilo icmp vdd 0 bias_gen
-XCORE rf lop lon d1 d2 base coll balin vg irep irefr ishift clk cmp icmp vdd 0 vmix_core
+XMATCH rf rfcore 0 rf_match
+XCORE rfcore lop lon d1 d2 base coll balin vg irep irefr ishift clk cmp icmp vdd 0 vmix_core
 XLOBUF lo base coll ilo vdd 0 lo_buffer
 XDAC b4 b3 b2 b1 b0 vg idac istring vdd 0 bias_dac
 XIF d1 d2 ifp ifn iif vdd 0 if_amp

@@ -1,5 +1,6 @@
-"""Pin counts of the project's own sub-circuits where benches and circuits instantiate them."""
+"""Pin counts of the project's own sub-circuits where benches and circuits instantiate them, and the cell lists that build the whole chip."""
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -73,3 +74,33 @@ def test_a_missing_pin_is_caught(tmp_path):
     found = {name: given for _, name, given, _ in instances(deck, pins)}
     assert pins == {"pair": 3}
     assert found == {"X1": 2, "X2": 3}
+
+
+# CELL LISTS OF THE CONFIGURATIONS
+CONFIGURATIONS = [ROOT / "signoff" / "downmixer.toml", ROOT / "records" / "records.toml", *sorted((ROOT / "crossings").glob("*.toml"))]
+
+
+def top_cells():
+    """Library cells that vmix_top instantiates, those with a file of their own under circuits/."""
+    top = ROOT / "circuits" / "vmix_top.spice"
+    return {subcircuit for _, _, _, subcircuit in instances(top, PINS) if (ROOT / "circuits" / f"{subcircuit}.spice").is_file()}
+
+
+def cell_lists(path):
+    config = tomllib.loads(path.read_text())
+    lists = [("library", config["library"]["cells"])]
+    lists += [(bench["name"], bench["cell"]) for bench in config.get("bench", []) if "cell" in bench]
+    return lists
+
+
+def test_the_top_instantiates_the_match():
+    assert "rf_match" in top_cells()
+
+
+@pytest.mark.parametrize("path", CONFIGURATIONS, ids=lambda path: path.name)
+def test_every_whole_chip_cell_list_holds_the_cells_of_the_top(path):
+    # A list that holds the IF amplifier builds the whole chip, whether from vmix_top or cell by cell
+    for name, cells in cell_lists(path):
+        if "if_amp" in cells:
+            missing = top_cells() - set(cells)
+            assert not missing, f"{path.name}: {name} lacks {sorted(missing)}"
