@@ -746,7 +746,7 @@ The planted fault on the model bench runs the whole model bench again at every c
 RF match
 --------
 
-The RF port of the extracted core is about 12 - j28 ohm at 60 GHz with the LO on, a return loss near 3.2 dB. ``rf_match`` sits between the RF pin and the core's rf pin, outside the drawn core, and holds every part of the match, so the core's layout is unchanged. The pin's wire load stays in vmix_wires on the pin side. The coils are ideal inductors with the series resistance of Q 10 at 60 GHz, as in the balun, and each large coil carries a 1.6 um cap_cmim to VSS at its middle for its ground capacitance.
+The RF port of the extracted core is about 12 - j28 ohm at 60 GHz with the LO on, a return loss near 3.2 dB. ``rf_match`` sits between the RF pin and the core's rf pin, outside the drawn core, and holds every part of the match, so the core's layout is unchanged. The pin's wire load stays in vmix_wires on the pin side. The coils are ideal inductors with the series resistance of Q 10 at 60 GHz, as in the balun. Their ground capacitance and the match's wire loads are lumped at the core's side and at the pin (see the second pass below).
 
 - A shunt coil of 198 pH at the core's rf pin cancels part of the port's capacitance.
 - A series coil of 138 pH runs from there to the pin.
@@ -757,7 +757,7 @@ The design was done on port impedances from a scratch deck that is not in the re
 - A single shunt coil of about 85 pH at the pin would match the port to 14 dB or better over 57 to 64 GHz for about 1 dB of loss, because the port's parallel resistance (about 77 ohm) is already close to 50 ohm. It does nothing for the second LO harmonic. From the scratch deck at tt with and without a 10 ohm shunt at the pin, the port's source impedance at 118 GHz is about 8 - j13 ohm, so a trap at the pin must stay near 1.5 ohm to take off the 16 dB needed. A trap at 118 GHz folded into the shunt coil does that at tt, but the cap_cmim corners (±10 %) move its notch by 5 %, and the harmonic then falls only 6 to 12 dB by the same calculation. A trap with a low enough impedance at both capacitor corners would cost about 2.5 dB at 60 GHz. We therefore put a series coil between the core and the trap. At 118 GHz it is about 100 ohm, against which the trap's few ohms are enough at either capacitor corner.
 - The first tuning of that network (132 pH in series, 166 pH in shunt, 61 pH and 30.4 fF in the trap) gave only 11.2 dB of return loss at 58.5 GHz at slow_cold (scratch deck, extracted core). The core's port had moved to about 12.9 - j29.7 ohm at 60 GHz once the match was in place, because a resistive mixer's input depends on how its image frequency is terminated. We took the port impedance back through the known match at each tone and tuned again on it, which gave the values above.
 
-.. list-table:: Chip bench with rf_match, extracted core (``signoff sim signoff/downmixer.toml chip --corner CORNER --samples 0``); figures before the match from ``make record-chip``
+.. list-table:: Chip bench with the first cut of rf_match (each coil in two halves with a 1.6 um cap_cmim to VSS between them), before main's 1 ns step cap and input LO trap were merged, extracted core (``signoff sim signoff/downmixer.toml chip --corner CORNER --samples 0``); figures before the match from ``make record-chip``
    :header-rows: 1
 
    * - Figure
@@ -851,11 +851,224 @@ The ifbw bench now reads the port at ten tones, two of them below the LO. Its re
 
 The IF bandwidth in the same runs is 3.33, 3.07 and 3.54 GHz, against 3.27, 3.02 and 3.50 GHz before (``make record-if-response``), so the match does not narrow it.
 
-- Each chip or ifbw run now takes about 1.8 times the points at tt (98 k against 55 k in the chip bench, 113 k against 65 k in ifbw), nearly all of them in the 7 ns between the LO start and the fixed step grid. In 4 ns scratch runs at tt the match took the LO part from 6.2 k to 10.8 k points. Without the two mid-coil capacitors it took 8.9 k, and replacing the trap by a plain capacitor changed nothing more, so the coils themselves set most of the extra steps. The bench cost table above predates the match.
+- With the first cut each chip or ifbw run took about 1.8 times the points at tt (98 k against 55 k in the chip bench, 113 k against 65 k in ifbw), nearly all of them in the 7 ns between the LO start and the fixed step grid. In 4 ns scratch runs at tt the match took the LO part from 6.2 k to 10.8 k points. Without the two mid-coil capacitors it took 8.9 k, and replacing the trap by a plain capacitor changed nothing more, so the coils themselves set most of the extra steps. The bench cost table above predates the match.
 
-Not done with the match in place:
+RF match, second pass
+---------------------
 
-- The model bench lists its cells without rf_match, while its chain and tones decks instantiate vmix_top, so those runs will stop on an unknown subcircuit. Its drain-impedance deck also ends the core's rf pin in 50 ohm, where the core now sees the match. The model bench was not run.
-- The noise bench's frozen-LO deck drives vmix_core directly, so its noise figure leaves the match out. It was not run.
-- The chip bench's eight isolation samples and the crossings were not run.
-- The datasheet and ``doc/records`` still describe the port before the match, until ``make record-chip`` and ``make record-if-response`` are run again.
+Main's chip command bench, its operating-point code search and the input LO trap were merged into the match's branch, and the match was redrawn for simulation cost. Its network and values are those of the first cut.
+
+- The shunt coil (198 pH, 7.46 ohm) and the series coil (138 pH, 5.20 ohm) are each one ideal inductor with its series loss.
+- Each coil's ground capacitance (about 4 fF, the 1.6 um cap_cmim of the first cut) is split between its ends and joined to the wire loads there, 5.1 fF at the core's side and 3.1 fF at the pin.
+- The trap is unchanged (65 pH, 2.45 ohm and a 4.3 um cap_cmim).
+- A 10 mA source across each of the three ideal coils circulates a loop current through the coil alone.
+
+The first cut's chip bench took about twice the points of the bench without the match, and the cause was step control. ngspice judges the error of each capacitor's charge and each coil's flux against the larger of that quantity and chgtol (1e-14). The fF loads hold far less charge than chgtol, so they cost almost nothing. The match's coils carry no DC, and their flux from a few tenths of a milliampere of RF is just above it, so their error was judged against that small flux, and the steps were cut to follow the harmonics that the core's switching puts on it. The loop current gives each coil a flux of 0.65 to 2 pWb to scale its error against. A linear coil carries it with no voltage across it, so it changes no other voltage or current, and an ideal current source adds no noise and no AC source. The first cut's mid-coil capacitors also added resonances near 350 and 420 GHz with the coil halves, because cap_cmim has only 55 mohm in series.
+
+The attempts were compared in a scratch deck that is not in the repository, and the best was then run in the chip bench. The deck is the isolation bench's rig (code 15 from operating points, LO from 20 ps) with the ifbw bench's ten tones at -40 dBm each, run to 5.02 ns with the 0.5 ps grid from 3.02 ns, tt, extracted core. Points are counted up to 3.02 ns and the port is read over the 2 ns after.
+
+.. list-table:: Scratch deck at tt, extracted core
+   :header-rows: 1
+
+   * - Match
+     - Points to 3.02 ns
+     - Worst return loss from 57.5 to 64 GHz, dB
+     - Second LO harmonic at the pin, dBm
+   * - Shorted (main's circuit)
+     - 5,300
+     - 3.3
+     - -24.0
+   * - One coil each, no mid-coil capacitors, 1 fF wire loads
+     - 7,186
+     - 16.0
+     - -52.4
+   * - The same without the 1 fF wire loads
+     - 7,199
+     - 16.1
+     - -52.3
+   * - The same as the second row, loop currents in the shunt and series coils
+     - 6,442
+     - 16.0
+     - -52.4
+   * - The same, loop currents in all three coils
+     - 5,449
+     - 16.1
+     - -52.4
+   * - As committed (loop currents, ground capacitance at the coils' ends)
+     - 5,443
+     - 16.7
+     - -52.7
+
+.. list-table:: Chip bench at tt, extracted core
+   :header-rows: 1
+
+   * - Match
+     - Run
+     - Points
+     - Analysis time, s
+     - Return loss at 60 GHz, dB
+     - Second LO harmonic at the pin, dBm
+     - Conversion gain, dB
+   * - Shorted (main's circuit)
+     - scratch copy of the chip deck with rf_match a 0 V source
+     - 49,110
+     - 330
+     - 3.56
+     - -23.9
+     - 1.63
+   * - One coil each, no mid-coil capacitors, 1 fF wire loads
+     - ``signoff sim signoff/downmixer.toml chip --corner tt --samples 0``
+     - 60,012
+     - 423
+     - 17.19
+     - -52.4
+     - 2.62
+   * - As committed (loop currents, lumped ground capacitance)
+     - the same
+     - 49,732
+     - 322
+     - 17.98
+     - -52.7
+     - 2.60
+
+The committed match costs the chip bench 1.3 % more points than the shorted one at tt, or 10.8 % more than the 44,893 points of main before its input LO trap. The seconds come from a machine shared with six to ten other ngspice runs and are upper bounds.
+
+.. list-table:: Chip bench with the committed match, extracted core (``signoff sim signoff/downmixer.toml chip --corner CORNER --samples 0``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Code
+     - 15
+     - 23
+     - 7
+   * - Points
+     - 49,732
+     - 50,555
+     - 49,660
+   * - Analysis time, s
+     - 322
+     - 352
+     - 322
+   * - RF return loss at 60 GHz, dB
+     - 17.98
+     - 15.95
+     - 19.52
+   * - Second LO harmonic at the RF pin, dBm
+     - -52.7
+     - -46.5
+     - -47.8
+   * - Conversion gain, dB
+     - 2.60
+     - 2.69
+     - 1.96
+   * - LO-to-RF isolation without mismatch, dB
+     - 49.1
+     - 49.2
+     - 49.9
+   * - LO at the IF port, dBm
+     - -56.8
+     - -52.1
+     - -51.5
+   * - Supply power, mW
+     - 19.41
+     - 16.03
+     - 22.43
+   * - Gate swing p / n, V
+     - 0.67 / 0.69
+     - 0.67 / 0.68
+     - 0.64 / 0.66
+   * - IF settling, dB
+     - -0.0091
+     - -0.0072
+     - -0.0089
+
+Against main after its input LO trap (1.63, 1.86 and 0.81 dB), the match adds 0.97, 0.83 and 1.15 dB of gain. The LO at the IF port is within 0.2 dB of main's figures at every corner. The return loss at 60 GHz is 0.5 to 2.6 dB higher and the harmonic 0.4 to 0.6 dB lower than in the first cut's runs, which also lacked main's input LO trap. We did not separate the two changes.
+
+The ifbw bench (``signoff sim signoff/downmixer.toml ifbw --corner CORNER --samples 0``, extracted core) took 59,974, 60,736 and 59,773 points at tt, slow_cold and fast_hot, against 113 k at tt with the first cut, and 379, 568 and 445 s from its deck's writing to its log's last line. Its IF bandwidth is 3.32, 3.06 and 3.53 GHz, against 3.27, 3.02 and 3.50 GHz with main's input LO trap and no match. The RF port's return loss is at least 14.6 dB from 56.5 to 67 GHz at every corner, and the worst tone between 57 and 64 GHz is 57.5 GHz (14.6 dB at slow_cold).
+
+.. list-table:: RF return loss with the LO on, dB (ifbw, extracted core)
+   :header-rows: 1
+
+   * - RF tone, GHz
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 56.5
+     - 17.4
+     - 15.3
+     - 19.0
+   * - 57.5
+     - 16.7
+     - 14.6
+     - 18.5
+   * - 59.5
+     - 17.2
+     - 15.2
+     - 18.8
+   * - 60
+     - 18.0
+     - 16.0
+     - 19.5
+   * - 61
+     - 20.2
+     - 17.9
+     - 21.6
+   * - 62
+     - 23.2
+     - 19.8
+     - 24.7
+   * - 63
+     - 26.3
+     - 20.8
+     - 29.5
+   * - 64
+     - 27.4
+     - 20.6
+     - 40.0
+   * - 65
+     - 25.5
+     - 19.4
+     - 37.9
+   * - 67
+     - 20.5
+     - 16.5
+     - 24.9
+
+The noise bench's frozen-LO deck and the model bench's drain-impedance deck now feed the core's rf pin through ``rf_match`` from 50 ohm, and the chip, noise and model benches list ``rf_match`` among their cells. A test holds every whole-chip cell list of the configurations to the cells that ``vmix_top`` instantiates.
+
+.. list-table:: Model and noise benches at tt with the match, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - With the match
+     - Main before its input LO trap (CI run at 5fa1196)
+   * - Model agreement (``model_agreement``), dB
+     - -0.067
+     - -0.010
+   * - Input 1 dB compression of the model (``input_compression``), dBm
+     - -2.67
+     - -1.50
+   * - Input 1 dB compression of the chain run, dBm
+     - -2.73
+     - not read
+   * - Chain gain at -30 dBm, dB
+     - 2.57
+     - not read
+   * - Drain's IF impedance, ohm
+     - 94.1 - j8.7
+     - not read
+   * - SSB noise figure (``noise_figure``, at most 16 dB), dB
+     - 17.25
+     - 18.45
+
+The runs are ``signoff sim signoff/downmixer.toml model --corner tt`` and ``signoff sim signoff/downmixer.toml noise --corner tt``. The compression point falls by 1.2 dB, close to the gain that the match adds in the chip bench at tt (0.97 dB), because the core now takes more of the source's power. The noise figure falls by 1.2 dB, with a frozen gain of 2.78 dB. In this estimate the match's loss enters through the conversion gain of the transient run. The frozen-LO .noise runs at the 1 GHz IF, where the shunt coil nearly shorts the pin's side of Crf, so the match's resistors are not weighed as they are at 60 GHz. The noise figure still misses the stretch row of 16 dB, as on main.
+
+Not done with the second pass:
+
+- The loop currents were checked against the same match without them only in the scratch deck at tt, where the return loss at every tone moved by at most 0.1 dB and the harmonic not at all. In the chip bench the committed match also differs in its lumped ground capacitance, so its 0.02 dB less gain than the run without loop currents is not the loop currents' alone.
+- Main's own chip bench with the input LO trap was not run. Its 49,110 points come from the scratch copy above, whose only difference from main's circuit is the 0 V source.
+- The model and noise benches were run at tt only, and the chip bench's eight isolation samples and the crossings were not run.
+- The datasheet, ``doc/records`` and the bench cost tables above still predate the match, until ``make record-chip``, ``make record-if-response`` and a CI run are made again.
