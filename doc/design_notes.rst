@@ -742,3 +742,77 @@ CI's script on a clean clone with an empty HOME then took 22 min 42 s of wall ti
      - 8578
 
 The planted fault on the model bench runs the whole model bench again at every corner after the specification's runs, and its 5 to 7 minutes are the tail of CI's wall time. The IF band bench (about 490 s a run) is now the longest single run, and the queued work has to fit in the 46 CPU-minutes left under 180.
+
+With the LO trap ahead of the IF pair merged, CI's script took 23 min 10 s and 137 CPU-minutes at 349e087, alone on 8 cores, and ended SIGNOFF PASS on both configurations. The trap raised the chip bench's points at tt from 44,893 to 49,109 and the gain by 0.27 to 0.29 dB at every corner, and put the LO at the IF port at -56.9, -52.2 and -51.6 dBm (``chip``, extracted core). Each bench's runs and seconds in that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Median s a run
+     - Total s
+   * - downmixer spec/chip
+     - 11
+     - 89
+     - 1927
+   * - downmixer spec/ifbw
+     - 3
+     - 579
+     - 1699
+   * - downmixer spec/model
+     - 3
+     - 480
+     - 1418
+   * - downmixer faults/if_base_bias_long
+     - 3
+     - 310
+     - 1016
+   * - downmixer spec/trim
+     - 30
+     - 27
+     - 972
+   * - downmixer spec/cmpoffset
+     - 33
+     - 22
+     - 772
+   * - downmixer spec/noise
+     - 3
+     - 136
+     - 413
+   * - downmixer spec/startup
+     - 3
+     - 77
+     - 242
+   * - vmix_core spec/core
+     - 8
+     - 25
+     - 203
+   * - downmixer spec/flow
+     - 1
+     - 80
+     - 80
+   * - downmixer spec/dacloop
+     - 3
+     - 11
+     - 32
+   * - downmixer faults/dac_miller_on_diode
+     - 3
+     - 4
+     - 12
+   * - downmixer spec/refloop
+     - 3
+     - 4
+     - 10
+   * - downmixer spec/ctrl
+     - 1
+     - 0
+     - 0
+   * - downmixer faults/range_err_from_register
+     - 1
+     - 0
+     - 0
+   * - all
+     - 109
+     -
+     - 8796

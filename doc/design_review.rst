@@ -255,7 +255,7 @@ Every row of the specification was met with the core extracted when one reviewer
      - serious
      - Cin returns to VSS through a Q 10 coil, a series trap at 58.3 GHz ahead of the pair that is still 80 fF at the IF, and the collector trap is recentred at 58.8 GHz.
      - Row of our own ``lo_at_if_port`` (at most -45 dBm at every corner) on ``chip``, the same row at the typical crossings with bcs and wcs passives in ``make crossings``; ``ifbw`` at every corner.
-     - LO at the IF port -56.9, -52.2 and -51.6 dBm at tt, slow_cold and fast_hot, -49.95 and -53.2 dBm at tt with bcs and wcs passives, IF bandwidth 3.27, 3.02 and 3.50 GHz (``signoff sim``, extracted core).
+     - LO at the IF port -56.9, -52.2 and -51.6 dBm at tt, slow_cold and fast_hot and IF bandwidth 3.27, 3.02 and 3.50 GHz (``chip`` and ``ifbw``, CI run at 349e087, extracted core), -49.95 and -53.2 dBm at tt with bcs and wcs passives (``signoff sim crossings/crossings.toml chip``, extracted core).
    * - 31
      - Moving the IF window to let the IF settle costs about 5 k points and 16 CPU-seconds a nanosecond of LO in each of the 14 or more CI runs that share it, 25 to 80 minutes more CI.
      - serious
@@ -301,7 +301,7 @@ The trim was within 10 % in every run measured when one reviewer read the specif
      - serious
      - The design notes keep every CI bench's runs and seconds. The isolation samples read the RF port 3 to 4 ns after the LO start at a code set by five operating points, the noise and model benches take their code the same way, every search runs with a 1 ns step limit instead of 100 ps, and the offset bench bisects. The IF band bench keeps the product's search, because its bandwidth moved by 0.05 GHz with the step history alone.
      - The bench cost table in the design notes (``scripts/bench_cost.py``) and ``time bash .ci/run`` on a clean clone, recorded at every stop.
-     - 22 min 42 s and 134 CPU-minutes at 5fa1196 (both configurations SIGNOFF PASS), against 31 to 45 minutes and 186 to 269 CPU-minutes for the same rows before. About 46 CPU-minutes are left under 180 for the queued work.
+     - 22 min 42 s and 134 CPU-minutes at 5fa1196, and 23 min 10 s and 137 CPU-minutes at 349e087 with the LO trap ahead of the IF pair (both configurations SIGNOFF PASS each time), against 31 to 45 minutes and 186 to 269 CPU-minutes for the same rows before. About 43 CPU-minutes are left under 180 for the queued work.
    * - 36
      - The quadrature hybrid's outputs see the single mixer's LO input (50 ohm of rppd with a 100 fF tap), about 27 - j22 to 39 - j15 ohm. Their equal reflections return from the isolated port into both outputs in the opposite sense and add 1.2 to 2.3 degrees to the hybrid's 2.0.
      - serious

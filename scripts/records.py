@@ -50,13 +50,14 @@ def read_figures(lines):
 
 
 def run_lines(folder):
+    """Log lines of one run: a deck's run.log and post.log, or a command bench's command.log."""
     lines = []
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.is_file():
             lines += path.read_text(errors="replace").splitlines()
     if not lines:
-        raise RecordError(f"{folder}: no run.log or post.log")
+        raise RecordError(f"{folder}: no run.log, post.log or command.log")
     return lines
 
 

@@ -103,6 +103,21 @@ def test_chip_record_and_touchstone(tmp_path):
     assert touchstone[0].startswith("! written by make record-chip") and touchstone[-1] == "60 -0.3 -0.6"
 
 
+def test_chip_record_from_a_command_bench(tmp_path):
+    out = signoff_out(tmp_path / "out", "chip", chip_runs())
+    for corner in CORNERS:
+        folder = out / "spec" / "chip" / corner
+        (folder / "command.log").write_text((folder / "run.log").read_text() + "\n" + (folder / "post.log").read_text())
+        (folder / "run.log").unlink()
+        (folder / "post.log").unlink()
+    target = tmp_path / "chip.csv"
+    assert records.main(["chip", str(out), "--target", "record-chip", "--output", str(target)]) == 0
+    rows = record_rows(target)
+    assert [row["corner"] for row in rows] == list(CORNERS)
+    assert [float(row["code"]) for row in rows] == [10, 11, 12]
+    assert [float(row["gain_db"]) for row in rows] == [1.5, 0.5, -0.5]
+
+
 def test_chip_record_without_a_figure_fails(tmp_path):
     runs = chip_runs()
     runs["fast_hot"] = (runs["fast_hot"][0], runs["fast_hot"][1].replace("lo2_rf_dbm = -24\n", ""))
