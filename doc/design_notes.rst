@@ -741,7 +741,7 @@ CI's script on a clean clone with an empty HOME then took 22 min 42 s of wall ti
      -
      - 8578
 
-The planted fault on the model bench runs the whole model bench again at every corner after the specification's runs, and its 5 to 7 minutes are the tail of CI's wall time. The IF band bench (about 490 s a run) is now the longest single run, and the queued work has to fit in the 46 CPU-minutes left under 180.
+The planted fault on the model bench runs the whole model bench again at every corner after the specification's runs, and its 5 to 7 minutes are the tail of CI's wall time. The IF band bench (about 490 s a run) is now the longest single run, and the queued work has to fit in what is left under 180 CPU-minutes (43 after the LO trap below).
 
 With the LO trap ahead of the IF pair merged, CI's script took 23 min 10 s and 137 CPU-minutes at 349e087, alone on 8 cores, and ended SIGNOFF PASS on both configurations. The trap raised the chip bench's points at tt from 44,893 to 49,109 and the gain by 0.27 to 0.29 dB at every corner, and put the LO at the IF port at -56.9, -52.2 and -51.6 dBm (``chip``, extracted core). Each bench's runs and seconds in that run:
 

@@ -10,7 +10,7 @@ The gate bias VG sets the channel resistance and so the conversion gain. A produ
  LO ──► lo_buffer (50 ohm rppd, tap, VBE bias, coil) ──► Q1 ──► Cb ──► lo_balun ══► gates of M1, M2
                                                        (core)            │ centre tap = VG
  RF ──► Crf ──┬── Ctie1 ── M1 drain ──┐
-      (core)  │                       ├──► if_amp (Rt, Cin, npn pair) ──► IFP, IFN (100 ohm diff)
+      (core)  │                       ├──► if_amp (Rt, Cin LO trap, npn pair) ──► IFP, IFN (100 ohm diff)
        Rbleed └── Ctie2 ── M2 drain ──┘
  IREF ──► bias_gen ──► replica, reference, level shift, DAC string, IF and LO biases
  CLK, RSTN ──► trim_ctrl ── b[4:0], strobe ──► bias_dac ──► VG

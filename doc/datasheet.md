@@ -95,6 +95,8 @@ Each curve is drawn by `scripts/datasheet_plots.py` (`make datasheet-plots`) fro
 
 ![conversion gain against trim code](gain_vs_trim_code.png)
 
+This record was made before the LO trap ahead of the IF pair was added, which raised the gain by 0.27 to 0.29 dB at every corner (chip bench, CI run at 349e087), and it has not been run again.
+
 The code was forced on the DAC inputs with no search (`make record-gain-code`, bench `gaincode`, every fourth code and code 31, extracted core). The gain falls as the code rises at every corner, by 1.36 dB at tt from code 0 to 31. The stars are the codes that the chip bench's own search found (15, 23 and 7), and each lies within 0.02 dB of the forced-code curve.
 
 - Each forced run starts from its operating point with IREF at its full value, so no power-up is simulated. VG stays within 0.1 uV of its operating point until the LO starts, which shows that the operating point converged.
@@ -141,12 +143,12 @@ These come from the chip bench of `signoff/downmixer.toml` at each corner withou
 | Trim code found by the search |  | 15 | 23 | 7 |
 | Replica current at that code | uA | 199.97 | 198.74 | 201.28 |
 | Reference drop at that code | mV | 116.83 | 117.55 | 116.23 |
-| LO at the IF port | dBm | -42.4 | -43.8 | -36.6 |
-| LO at the RF port (59 GHz) | dBm | -50.9 | -51.0 | -51.5 |
-| LO second harmonic at the RF port (118 GHz) | dBm | -24.1 | -24.0 | -24.8 |
-| Supply current | mA | 16.19 | 14.85 | 17.02 |
-| Supply power | mW | 19.42 | 16.04 | 22.46 |
-| RF return loss at 60 GHz | dB | 3.19 | 3.24 | 3.10 |
+| LO at the IF port | dBm | -56.9 | -52.2 | -51.6 |
+| LO at the RF port (59 GHz) | dBm | -50.9 | -50.9 | -51.6 |
+| LO second harmonic at the RF port (118 GHz) | dBm | -23.9 | -23.8 | -24.6 |
+| Supply current | mA | 16.18 | 14.85 | 17.00 |
+| Supply power | mW | 19.42 | 16.04 | 22.44 |
+| RF return loss at 60 GHz | dB | 3.56 | 3.59 | 3.46 |
 
 - The LO at the IF port is the 59 GHz tone in the 100 ohm load.
 - The LO second harmonic at the RF port is the 118 GHz power delivered into the 50 ohm source. The antiphase drive cancels the fundamental at the RF port but not the even harmonics, so this tone is about 27 dB above the 59 GHz leakage. No row of the specification covers it.
@@ -160,6 +162,8 @@ The curves come from the ifbw run (`make record-if-response`), whose -40 dBm ton
 ## Settling after the LO start
 
 ![IF power after the LO start](if_settling.png)
+
+This record was made before the LO trap ahead of the IF pair was added and has not been run again. The chip bench's settling figure with the trap is -0.0035, 0.0037 and -0.0029 dB at tt, slow_cold and fast_hot (CI run at 349e087).
 
 The whole mixer was held at code 15 from its operating point, LO and RF were started 5 ns later, and every step was capped at 0.5 ps for the 60 ns that followed (`make record-settling`, tt, extracted core). The IF is within 0.1 dB of its final value 3.4 ns after the LO start and within 0.007 dB 8 ns after it, when the chip bench's window opens. The slow part is the IF pair's bases, which the LO's pull on the drains (about 39 mV below VSS) reaches through the coupling capacitors and which recover with about 2.2 ns.
 
