@@ -97,7 +97,7 @@ Each curve is drawn by `scripts/datasheet_plots.py` (`make datasheet-plots`) fro
 
 This record was made before the LO trap ahead of the IF pair was added, which raised the gain by 0.27 to 0.29 dB at every corner (chip bench, CI run at 349e087), and it has not been run again.
 
-The code was forced on the DAC inputs with no search (`make record-gain-code`, bench `gaincode`, every fourth code and code 31, extracted core). The gain falls as the code rises at every corner, by 1.36 dB at tt from code 0 to 31. The stars are the codes that the chip bench's own search found (15, 23 and 7), and each lies within 0.02 dB of the forced-code curve.
+The code was forced on the DAC inputs with no search (`make record-gain-code`, bench `gaincode`, every fourth code and code 31, extracted core). The gain falls as the code rises at every corner, by 1.36 dB at tt from code 0 to 31. The stars are the codes that the chip bench's own search found (15, 23 and 7), from the chip record with the trap, so they sit 0.27 to 0.29 dB above the older forced-code curves. Before the trap each lay within 0.02 dB of its curve.
 
 - Each forced run starts from its operating point with IREF at its full value, so no power-up is simulated. VG stays within 0.1 uV of its operating point until the LO starts, which shows that the operating point converged.
 - These runs cap the step at 100 ps before the last 2 ns, as the chip bench does. Their IF window differs from the nanosecond before it by -0.12 to +0.11 dB over the codes, against -0.010 to +0.003 dB in the chip bench at its own codes. See the note on settling below.
@@ -106,7 +106,7 @@ The code was forced on the DAC inputs with no search (`make record-gain-code`, b
 
 ![conversion gain against IF frequency](gain_vs_if_frequency.png)
 
-Eight RF tones at -40 dBm each were converted at once after the search (`make record-if-response`, bench `ifbw`, extracted core). The -3 dB points are 3.27, 3.02 and 3.50 GHz at tt, slow_cold and fast_hot. The dashed curves are the Verilog-A model at its fit of each corner with -30 dBm of RF (`make ifgain`, record `doc/records/ifgain.csv`). The -3 dB point is taken against the highest gain at or below 1 GHz, which is the 0.5 GHz tone at every corner.
+Eight RF tones at -40 dBm each were converted at once after the search (`make record-if-response`, bench `ifbw`, extracted core). The -3 dB points are 3.27, 3.02 and 3.50 GHz at tt, slow_cold and fast_hot. The dashed curves are the Verilog-A model at its fit of each corner with -30 dBm of RF (`make ifgain`, record `doc/records/ifgain.csv`). The -3 dB point is taken against the highest gain at or below 1 GHz, which is the 0.5 GHz tone at tt and slow_cold and the 1 GHz tone at fast_hot.
 
 ### Replica error of the mismatch samples
 
@@ -132,7 +132,7 @@ Every code was forced by DC levels at the DAC inputs and solved as an operating 
 
 ![IF power against RF power from the Verilog-A model](if_power_vs_rf_power.png)
 
-The Verilog-A model (`model/vmix.va`), fitted by the model bench at each corner, was swept from -40 to +10 dBm of RF at 60 GHz in steps of 0.5 dB (`make compression`, record `doc/records/compression.csv`). The fits come from the model bench of `signoff/downmixer.toml` with the core extracted, and the model's own 1 dB points in that run are -1.50 dBm at tt, -2.63 dBm at slow_cold and +0.12 dBm at fast_hot. The points on the curves are found on this record's 0.5 dB grid (-1.47, -2.61 and +0.13 dBm), a few hundredths of a dB from the bench's own figures. The transistors' whole chain in the same bench compresses at -1.98, -2.83 and -0.47 dBm. The dashed line is the -8 dBm limit.
+The Verilog-A model (`model/vmix.va`), fitted by the model bench at each corner, was swept from -40 to +10 dBm of RF at 60 GHz in steps of 0.5 dB (`make compression`, record `doc/records/compression.csv`). The fits come from the model bench of `signoff/downmixer.toml` with the core extracted, and the model's own 1 dB points in that run are -1.68 dBm at tt, -2.84 dBm at slow_cold and -0.05 dBm at fast_hot. The points on the curves are found on this record's 0.5 dB grid (-1.66, -2.83 and -0.05 dBm), within a few hundredths of a dB of the bench's own figures. The transistors' whole chain in the same bench compresses at -1.86, -2.82 and -0.32 dBm. The dashed line is the -8 dBm limit.
 
 ## Further figures
 
@@ -157,7 +157,7 @@ These come from the chip bench of `signoff/downmixer.toml` at each corner withou
 
 ![RF return loss with the LO on](rf_return_loss.png)
 
-The curves come from the ifbw run (`make record-if-response`), whose -40 dBm tones give the reflection from 59.5 to 67 GHz (`doc/records/rf_port_sweep_CORNER.s1p`). The stars are the chip bench's figure at -30 dBm. At 60 GHz the two runs give the same reflection coefficient within 0.001. The return loss stays between 2.9 and 3.4 dB over the band.
+The curves come from the ifbw run (`make record-if-response`), whose -40 dBm tones give the reflection from 59.5 to 67 GHz (`doc/records/rf_port_sweep_CORNER.s1p`). The stars are the chip bench's figure at -30 dBm. At 60 GHz the two runs give the same reflection coefficient within 0.001. The return loss stays between 3.2 and 3.8 dB over the band.
 
 ## Settling after the LO start
 
