@@ -997,6 +997,13 @@ The attempts were compared in a scratch deck that is not in the repository, and 
      - 17.19
      - -52.4
      - 2.62
+   * - As committed without the loop currents
+     - scratch copy of the chip deck
+     - 59,681
+     - 360
+     - 18.00
+     - -52.8
+     - 2.61
    * - As committed (loop currents, lumped ground capacitance)
      - the same
      - 49,732
@@ -1138,10 +1145,10 @@ The noise bench's frozen-LO deck and the model bench's drain-impedance deck now 
      - 17.25
      - 18.45
 
-The runs are ``signoff sim signoff/downmixer.toml model --corner tt`` and ``signoff sim signoff/downmixer.toml noise --corner tt``. The compression point falls by 1.2 dB, close to the gain that the match adds in the chip bench at tt (0.97 dB), because the core now takes more of the source's power. The noise figure falls by 1.2 dB, with a frozen gain of 2.78 dB. In this estimate the match's loss enters through the conversion gain of the transient run. The frozen-LO .noise runs at the 1 GHz IF, where the shunt coil nearly shorts the pin's side of Crf, so the match's resistors are not weighed as they are at 60 GHz. The noise figure still misses the stretch row of 16 dB, as on main.
+The runs are ``signoff sim signoff/downmixer.toml model --corner tt`` and ``signoff sim signoff/downmixer.toml noise --corner tt``. The compression point falls by 1.2 dB, close to the gain that the match adds in the chip bench at tt (0.97 dB), because the core now takes more of the source's power. The noise figure falls by 1.2 dB, with a frozen gain of 2.78 dB. In this estimate the match's loss enters through the conversion gain of the transient run. The frozen-LO .noise runs at the 1 GHz IF, where the shunt coil nearly shorts the pin's side of Crf, so the match's resistors are not weighed as they are at 60 GHz. The noise figure still misses the stretch row of 16 dB, as on main. At slow_cold and fast_hot it is 16.05 and 18.77 dB, with frozen gains of 2.87 and 2.20 dB (``signoff sim signoff/downmixer.toml noise --corner CORNER --samples 0``).
 
 Not done with the second pass:
 
-- The loop currents were checked against the same match without them only in the scratch deck at tt, where the return loss at every tone moved by at most 0.1 dB and the harmonic not at all. In the chip bench the committed match also differs in its lumped ground capacitance, so its 0.02 dB less gain than the run without loop currents is not the loop currents' alone.
-- The model and noise benches were run at tt only, and the chip bench's eight isolation samples and the crossings were not run.
+- The loop currents were compared with the same match without them at tt only. In the chip bench they moved the gain by 0.010 dB, the return loss by 0.02 dB, the harmonic by 0.05 dB and the settling figure from -0.0027 to -0.0091 dB, inside its 0.02 dB row.
+- The model bench was run at tt only, and the chip bench's eight isolation samples and the crossings were not run.
 - The datasheet, ``doc/records`` and the bench cost tables above still predate the match, until ``make record-chip``, ``make record-if-response`` and a CI run are made again.
