@@ -816,3 +816,5 @@ With the LO trap ahead of the IF pair merged, CI's script took 23 min 10 s and 1
      - 109
      -
      - 8796
+
+At e376fa1, which changes only records, documents and a record reader after 349e087, CI's script took 22 min 56 s and 120 CPU-minutes with two other simulations on the machine, ended SIGNOFF PASS on both configurations and gave every value of the run at 349e087. The CPU-minutes of runs of the same work have ranged from 120 to 137 on this machine.
