@@ -652,6 +652,7 @@ CI's script on a clean clone with an empty HOME took 31 min 1 s of wall time and
      - 109
      -
      - 11987
+
 Outside the table, CI's CPU goes to pytest (about 30 s), the layout, its extraction and LVS, and signoff's own work. Within it, the chip bench's eight isolation samples (about 2,300 s), the trim's thirty samples and the offset bench's thirty-three runs take about half.
 
 CI cost, second pass
