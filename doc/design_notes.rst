@@ -818,4 +818,4 @@ With the LO trap ahead of the IF pair merged, CI's script took 23 min 10 s and 1
      -
      - 8796
 
-At e376fa1, which changes only records, documents and a record reader after 349e087, CI's script took 22 min 56 s and 120 CPU-minutes with two other simulations on the machine, ended SIGNOFF PASS on both configurations and gave every value of the run at 349e087. The CPU-minutes of runs of the same work have ranged from 120 to 137 on this machine.
+At e376fa1, which changes only records, documents and a record reader after 349e087, CI's script took 22 min 56 s and 120 CPU-minutes with two other simulations on the machine, ended SIGNOFF PASS on both configurations and gave every value of the run at 349e087. The CPU-minutes of runs of the same work have ranged from 120 to 137 on this machine. At 2f47e4b, alone on the machine, it took 21 min 21 s and 128 CPU-minutes with the same values and verdicts.

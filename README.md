@@ -77,7 +77,7 @@ Every figure below comes from the `signoff run` of both configurations in CI's s
 | Setup slack at 50 MHz, slow corner, 5 % derate, ns (flow) | at least 0 | 14.58 |
 | Hold slack, fast corner, 5 % derate, ns (flow) | at least 0 | 0.176 |
 
-The search ends 0.97 us after power-up, or about 1.09 us when it ends at code 0 and strobes it once more. The whole CI script, on a clean clone with an empty HOME on 8 cores, took 23 min 10 s of wall time and 137 CPU-minutes (user plus system) at 349e087, alone on the machine, and ended SIGNOFF PASS on both configurations (22 min 42 s and 134 CPU-minutes at 5fa1196, before the LO trap ahead of the IF pair). At e376fa1, the last commit of these results, which changes only records, documents and a record reader after 349e087, it took 22 min 56 s and 120 CPU-minutes with two other simulations on the machine, gave the same values and ended SIGNOFF PASS on both configurations. That is within the project's budget of 25 minutes and 180 CPU-minutes. Before the isolation samples, the offset bench and the step limits were made cheaper, the same work took 31 to 45 minutes and 186 to 269 CPU-minutes, and the design notes keep each bench's runs and seconds. The drawn core is clean in DRC, matches in LVS, and is simulated from its extracted netlist (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin` (19.7 deg at fast_hot), two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement` (+1.10, +1.24 and +0.93 dB at tt, slow_cold and fast_hot), and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
+The search ends 0.97 us after power-up, or about 1.09 us when it ends at code 0 and strobes it once more. The whole CI script, on a clean clone with an empty HOME on 8 cores, took 23 min 10 s of wall time and 137 CPU-minutes (user plus system) at 349e087, alone on the machine, and ended SIGNOFF PASS on both configurations (22 min 42 s and 134 CPU-minutes at 5fa1196, before the LO trap ahead of the IF pair). At e376fa1, the last commit of these results, which changes only records, documents and a record reader after 349e087, it took 22 min 56 s and 120 CPU-minutes with two other simulations on the machine, gave the same values and ended SIGNOFF PASS on both configurations. The last run, at 2f47e4b and alone on the machine, took 21 min 21 s and 128 CPU-minutes, ended SIGNOFF PASS on both configurations and gave the same values. That is within the project's budget of 25 minutes and 180 CPU-minutes. Before the isolation samples, the offset bench and the step limits were made cheaper, the same work took 31 to 45 minutes and 186 to 269 CPU-minutes, and the design notes keep each bench's runs and seconds. The drawn core is clean in DRC, matches in LVS, and is simulated from its extracted netlist (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin` (19.7 deg at fast_hot), two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement` (+1.10, +1.24 and +0.93 dB at tt, slow_cold and fast_hot), and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
 
 `signoff/pending` lists every open item with its reason, and CI prints that list. One case is open: at 1.08 V the level-shift mirror leaves saturation above about code 25, which moves the gain by 0.03 to 0.08 dB at the top codes. The noise-figure estimate misses its stretch limit at every corner.
 
