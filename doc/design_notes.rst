@@ -652,6 +652,7 @@ CI's script on a clean clone with an empty HOME took 31 min 1 s of wall time and
      - 109
      -
      - 11987
+
 Outside the table, CI's CPU goes to pytest (about 30 s), the layout, its extraction and LVS, and signoff's own work. Within it, the chip bench's eight isolation samples (about 2,300 s), the trim's thirty samples and the offset bench's thirty-three runs take about half.
 
 CI cost, second pass
@@ -816,6 +817,8 @@ With the LO trap ahead of the IF pair merged, CI's script took 23 min 10 s and 1
      - 109
      -
      - 8796
+
+At e376fa1, which changes only records, documents and a record reader after 349e087, CI's script took 22 min 56 s and 120 CPU-minutes with two other simulations on the machine, ended SIGNOFF PASS on both configurations and gave every value of the run at 349e087. The CPU-minutes of runs of the same work have ranged from 120 to 137 on this machine. At 2f47e4b, alone on the machine, it took 21 min 21 s and 128 CPU-minutes with the same values and verdicts.
 
 RF match
 --------
