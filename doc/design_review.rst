@@ -330,9 +330,7 @@ The trim was within 10 % in every run measured when one reviewer read the specif
 Review of the RF match
 ----------------------
 
-The RF match was reviewed against the specification, the architecture's sections on the matched RF port and the CI budget, the tool notes, ``rf_match``, the benches and scripts that use it and the design notes' two sections on it. The chip bench was run at tt (``signoff sim signoff/downmixer.toml chip --corner tt --samples 0``, extracted core) and gave the notes' figures again: 17.98 dB of return loss, -52.7 dBm of second LO harmonic, 2.60 dB of gain and -0.0091 dB of IF settling. It was also run at the crossing ff, wcs, 85 C, 1.08 V (``signoff sim crossings/crossings.toml chip --corner ff_wcs_hot_low --samples 0``, extracted core), where the return loss at 60 GHz is 14.70 dB, the lowest of any run, the harmonic -49.6 dBm, the gain 0.63 dB and the settling figure +0.0009 dB, so both rows of the match hold there. The other runs are scratch decks outside the repository, described in the rows. A scratch copy of the isolation deck at tt is the tt header and netlist of that chip run with the isolation deck flattened onto them, read by ``scripts/chip_post.py --rf-port-only``. The small deck is ``rf_match`` with an ideal 28.4 fF for cap_cmim, fed from 50 ohm at -30 dBm and 60 GHz, into a core of 250 fF, a 4 kohm bleed and two 50 mS conductances switched by a 59 GHz LO into 400 fF and 60 ohm at each drain, with 0.4 mA of 118 GHz current injected at the pair's node. It runs 9 ns with steps of at most 1 ns, either alone or with the 0.5 ps grid over the last 2 ns, against a reference at 0.02 ps steps and reltol 1e-6. The rows on the trap, the return loss and the noise figure use short calculations on the match's element values.
-
-Note that every deck built on ``mixer_rig.inc`` (chip, ifbw, isolation and the model's chain and tone decks) runs trapezoidal integration, because its ``.option method=trap`` follows the configuration's gear option and overrides it. This was checked on the small deck, whose point count with both options equals that with trap alone. The noise bench and ``model_zsource.sp`` keep gear.
+The RF match was reviewed against the specification, the architecture's sections on the matched RF port and the CI budget, the tool notes, ``rf_match``, the benches and scripts that use it and the design notes' two sections on it. The chip bench was run at tt (``signoff sim signoff/downmixer.toml chip --corner tt --samples 0``, extracted core) and gave the notes' figures again (17.98 dB of return loss, -52.7 dBm of second LO harmonic, 2.60 dB of gain, -0.0091 dB of settling). At the crossing ff, wcs, 85 C, 1.08 V (``signoff sim crossings/crossings.toml chip --corner ff_wcs_hot_low --samples 0``, extracted core) the return loss at 60 GHz is 14.70 dB, the lowest of any run, and the harmonic -49.6 dBm, so both rows of the match hold there. The other runs are scratch decks outside the repository, described in the rows, and short calculations on the match's element values.
 
 .. list-table::
    :header-rows: 1
@@ -348,13 +346,13 @@ Note that every deck built on ``mixer_rig.inc`` (chip, ifbw, isolation and the m
      - The loop currents are inert in op, .ac and .noise, but not in a transient's step control. Each raises the error that ngspice accepts on its coil at every step from trtol times reltol times the larger of the coil's current and chgtol/L (0.07 to 0.2 uA for the 0.1 to 0.3 mA of 60 and 118 GHz current in the coils, and never under 35, 51 and 108 nA for the shunt, series and trap coils) to 7 uA, 30 to 200 times more. A window that is not held on the 0.5 ps grid is then read with a few percent of those currents as step error.
      - minor
      - Read every RF figure on the 0.5 ps grid, or drop the loop currents in decks whose window has none (case 41). Run the chip bench once at tt with steps of at most 0.1 ps from the LO start, to show which settling figure is right (-0.0027 dB without the loops or -0.0091 dB with them).
-     - The small deck, trapezoidal and gear, with and without the loops, with and without the grid.
-     - Without the grid the loops put the 1 GHz IF 0.29 dB (trap) and 0.60 dB (gear) under the reference, and the 118 GHz tone at the pin 12.7 and 13.3 dB over it, against 0.04 and 0.05 dB and 2.0 and 4.8 dB without the loops. On the grid the IF agrees within 0.002 dB with and without them. The settling figure is -0.0007 and -0.0004 dB with trap and -0.0010 and -0.0079 dB with gear, against 0.0000 dB in the reference, so the chip bench's trapezoidal move at tt is not explained by this deck.
+     - A small deck of ``rf_match`` (an ideal 28.4 fF for cap_cmim) fed from 50 ohm at -30 dBm and 60 GHz into a core of 250 fF, a 4 kohm bleed and two 50 mS conductances switched by a 59 GHz LO into 400 fF and 60 ohm at each drain, with 0.4 mA of 118 GHz current at the pair's node. It runs 9 ns with steps of at most 1 ns, alone or with the 0.5 ps grid over the last 2 ns, trapezoidal and gear, with and without the loops, against a reference at 0.02 ps steps and reltol 1e-6.
+     - Without the grid the loops put the 1 GHz IF 0.29 dB (trap) and 0.60 dB (gear) under the reference, and the 118 GHz tone at the pin 12.7 and 13.3 dB over it, against 0.04 and 0.05 dB and 2.0 and 4.8 dB without the loops. On the grid the IF agrees within 0.002 dB with and without them. The settling figure is -0.0007 and -0.0004 dB with trap and -0.0010 and -0.0079 dB with gear, against 0.0000 dB in the reference, Every deck built on ``mixer_rig.inc`` (chip, ifbw, isolation, the model's chain and tone decks) runs trapezoidal, because its ``.option method=trap`` follows the configuration's gear option and wins (the small deck's point count with both options equals that with trap alone). The chip bench's move at tt is therefore not explained by this deck.
    * - 41
-     - The isolation samples read the LO and its harmonic at the RF port from 3.02 to 4.02 ns with no step grid (``tran 100p`` without a step limit), so the figure of the ``lo_rf_isolation`` row carries the looser step control of case 40.
+     - The isolation samples read the LO and its harmonic at the RF port from 3.02 to 4.02 ns with no step grid (``tran 100p`` with ngspice's default step limit), so the figure of the ``lo_rf_isolation`` row carries the looser step control of case 40.
      - minor
      - Add the chip rig's 0.5 ps grid over the isolation window (about 2,000 points a sample), or drop the loop currents in that deck.
-     - Scratch copies of the isolation deck at tt without mismatch, with and without the three loop sources, extracted core.
+     - Scratch copies of the isolation deck at tt without mismatch, on the header and netlist of the chip run at tt, with and without the three loop sources, extracted core, read by ``scripts/chip_post.py --rf-port-only``.
      - LO-to-RF isolation is 49.50 dB with the loops (7,250 points) and 49.36 dB without them (9,716 points), and the harmonic in the same window reads -51.2 and -52.0 dBm. The 25 dB row holds by 24 dB either way. No reference run was made, so it is not known which is nearer.
    * - 42
      - The loops are inert only when the transient starts from an operating point. With ``uic`` each coil starts at zero current, and its 10 mA source drives the node capacitances at the core's pin instead.
@@ -384,7 +382,7 @@ Note that every deck built on ``mixer_rig.inc`` (chip, ifbw, isolation and the m
      - The series and shunt coils join the RF pin to VSS at DC, through 12.66 ohm in the model, where Crf blocked DC before. The datasheet's pin table still calls the RF input AC coupled, so a source or LNA output with a DC level on it is loaded by the coils.
      - minor
      - The pin table gives the RF pin as DC-grounded through the match and asks for a series capacitor with any biased source. The coils' drawn widths must carry the ESD current that now flows through them, which is checked when the match is drawn.
-     - The operating point of the small ``rf_match`` deck (case 42) with 1 V behind 50 ohm at the pin.
+     - The operating point of the ``rf_match`` deck of case 42 with 1 V behind 50 ohm at the pin.
      - 15.96 mA flows into the pin, and the core's side of the match sits at 0.119 V. ESD was not simulated.
    * - 47
      - The plan expected about 2 dB more gain, with 2.8 dB of mismatch loss recovered and 0.8 dB lost in two Q 10 elements. At tt the chip bench gains 0.97 dB. Against main's 3.56 dB return loss only 2.45 dB of mismatch loss is recovered, and the match has three lossy elements with 1.15 dB of available loss, which leaves about 0.3 dB with no named cause. The design notes give the match's loss as 1.4 to 1.7 dB from the first cut's gains, and several of their figures (the fitted port impedances, the scratch table at tt, the 58.5 GHz return loss) come from scratch decks that are not in the repository and cannot be run again.
