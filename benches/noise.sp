@@ -64,7 +64,9 @@ while k lt 8
   let gate_n = -lo_peak * cos(theta)
   alter vgp dc = $&gate_p
   alter vgn dc = $&gate_n
-  noise v(ifp,ifn) vrf lin 1 1G 1G
+  noise v(ifp,ifn) vrf lin 1 1G 1G 1
+  setplot noise1
+  print all > contributions_{$&k}.txt
   let density = onoise_spectrum
   echo "frozen phase $&k output noise $&density V/rtHz"
   destroy all

@@ -46,20 +46,28 @@ XRREFS casref refs vss rppd w=2u l=11u                        ; 0.3 V, scales wi
 XMNREFD refs refs irefr vss sg13_lv_nmos w=400u l=2u ng=40    ; weak inversion, -0.55 mV/K
 
 * DROP REFERENCE
-XREF iref pgatea pass pass idac istring ishift vdd vss bias_ref
+XREF iref pgatea pass pass idac istring ishift ptat vdd vss bias_ref
 
 * AMPLIFIER BIASES
 * Shorter 10u/2u fingers at 5 uA stay close to weak inversion. At 1.08 V and -20 C
 * iif has only 0.15 V across it and still delivers about 92 % of its nominal.
 XMPB pgateb pgateb vdd vdd sg13_lv_pmos w=100u l=2u ng=10
-XMPIF iif pgateb vdd vdd sg13_lv_pmos w=1000u l=2u ng=100     ; 500 uA
 XMPLO ilo pgateb vdd vdd sg13_lv_pmos w=400u l=2u ng=40       ; 200 uA
+
+* IF AMPLIFIER BIAS
+* The drop reference's dVBE share, dVBE/R0, rises with absolute temperature and falls with the
+* rppd corner, so the IF pair's gm times its rppd loads and degeneration holds over both. From a
+* current fixed by IREF the IF gain fell 1.2 dB from -20 to 85 C. The fingers run at the diode's
+* density, about 3.7 uA each at 27 C.
+XMPTD ptat ptat vdd vdd sg13_lv_pmos w=20u l=2u ng=2          ; 7.3 uA from the reference's copies
+XMPIF iif ptat vdd vdd sg13_lv_pmos w=1310u l=2u ng=131       ; 500 uA at 27 C
 
 * WIRE LOADS
 * 0.15 fF/um of Metal2 and Metal3 with fringe, from the floorplan routes
 CWCMP icmp vss 23f                  ; 150 um to the core; the other routes between blocks are in vmix_top
 CWPGA pgatea vss 9f                 ; 60 um along the trim mirror row
-CWPGB pgateb vss 12f                ; 80 um along the amplifier mirror row
+CWPGB pgateb vss 5f                 ; 30 um along the LO mirror row
+CWPTAT ptat vss 12f                 ; 80 um along the IF mirror row
 CWSINKB sinkb vss 3f                ; 20 um
 CWCASNA casna vss 2f                ; 10 um
 CWVCN vcn vss 5f                    ; 30 um to the sink cascode
@@ -73,7 +81,7 @@ CWCASREF casref vss 5f              ; 30 um along the reference mirror
 CWREFS refs vss 2f                  ; 10 um
 .ends bias_gen
 
-.subckt bias_ref ngate pgate ampout pass idac istring ishift vdd vss
+.subckt bias_ref ngate pgate ampout pass idac istring ishift ptat vdd vss
 
 * Two equal branches hold eight diodes and sixty-four diodes behind R0 at one voltage, so each
 * carries dVBE/R0 plus VBE/R1, and every drop made from it on a matched rppd is independent of the
@@ -163,6 +171,26 @@ XQB63 emitb emitb vss vss npn13G2 Nx=1
 XQB64 emitb emitb vss vss npn13G2 Nx=1
 XR1B1 nodeb r1b vss rppd w=0.5u l=97.9u
 XR1B2 r1b vss vss rppd w=0.5u l=97.9u
+
+* DVBE SHARE
+* The eight diodes of branch A carry exactly dVBE/R0, because R1 takes VBE/R1 of each branch alike.
+* Sixteen copies on nodea give twice that to the IF bias, and their base current is 0.1 % of the branch.
+XQC1 ptat nodea vss vss npn13G2 Nx=1
+XQC2 ptat nodea vss vss npn13G2 Nx=1
+XQC3 ptat nodea vss vss npn13G2 Nx=1
+XQC4 ptat nodea vss vss npn13G2 Nx=1
+XQC5 ptat nodea vss vss npn13G2 Nx=1
+XQC6 ptat nodea vss vss npn13G2 Nx=1
+XQC7 ptat nodea vss vss npn13G2 Nx=1
+XQC8 ptat nodea vss vss npn13G2 Nx=1
+XQC9 ptat nodea vss vss npn13G2 Nx=1
+XQC10 ptat nodea vss vss npn13G2 Nx=1
+XQC11 ptat nodea vss vss npn13G2 Nx=1
+XQC12 ptat nodea vss vss npn13G2 Nx=1
+XQC13 ptat nodea vss vss npn13G2 Nx=1
+XQC14 ptat nodea vss vss npn13G2 Nx=1
+XQC15 ptat nodea vss vss npn13G2 Nx=1
+XQC16 ptat nodea vss vss npn13G2 Nx=1
 
 * AMPLIFIER
 * nMOS pair, because both inputs sit at VBE, at W/L = 1 so that the tail sits low enough for the

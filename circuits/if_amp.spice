@@ -1,12 +1,15 @@
 .subckt if_amp inp inn outp outn ibias vdd vss
 
 * INPUT FILTERS
-* 100 ohm into 80 fF, pole near 12 GHz with the drain source. Each drain must look open at 60 GHz
-* while its FET is off, because 20 ohm into 0.4 pF shunted the RF there and cost 8.6 dB of conversion.
+* A 265 pH coil into 80 fF, resonant near 35 GHz. Each drain must look open at 60 GHz while its
+* FET is off, because 20 ohm into 0.4 pF shunted the RF there and cost 8.6 dB of conversion. The
+* coil is about j100 ohm there and passes the IF with only its own loss. A 100 ohm rppd in its
+* place took about 2.8 dB of conversion gain and set a fifth of the output noise.
 * Cin returns to VSS through a coil, so that it is also a series trap for the LO ahead of the pair.
-* At the IF it is still 80 fF, and the drains still see about 100 ohm at 60 GHz.
-XRTP inp filtp vss rppd w=4u l=1.27u
-XRTN inn filtn vss rppd w=4u l=1.27u
+LINP inp inlp 265p
+RINP inlp filtp 10.0        ; Q 10 at 60 GHz
+LINN inn inln 265p
+RINN inln filtn 10.0
 XCINP filtp cintp cap_cmim w=7.2u l=7.2u
 RCINP cintp cinrp 3.5       ; Q 10 at 59 GHz, as the LO coils
 LCINP cinrp vss 94.5p       ; 58.3 GHz with Cin, even LO rejection at the bcs and wcs capacitor corners
@@ -36,7 +39,7 @@ XRBN ibias basen vss rppd w=1u l=7.6u
 * The capacitor across the string turns the reference into a plain diode at high
 * frequency, because without it the string and the base capacitance ring with the bias node.
 XQREF ibias baseref emitref vss npn13G2 Nx=1
-XREREF emitref vss vss rppd w=5u l=0.5u
+XREREF emitref vss vss rppd w=5u l=1.26u
 XRX1 ibias string1 vss rppd w=1u l=7.6u
 XRX2 string1 string2 vss rppd w=1u l=7.6u
 XRX3 string2 string3 vss rppd w=1u l=7.6u
@@ -50,7 +53,8 @@ XRX10 string9 baseref vss rppd w=1u l=7.6u
 XCX ibias baseref cap_cmim w=26u l=26u
 
 * AMPLIFYING PAIR
-* Ten emitters a side at 0.5 mA, each with its own 40 ohm (4 ohm a side).
+* Ten emitters a side at 0.5 mA, each with its own 80 ohm (8 ohm a side). With the input coil the
+* mixer gives the pair about 2.8 dB more IF, and 40 ohm left the chain's ICP1 near -7 dBm.
 * Collectors are crossed so that the stage does not invert.
 XQP1 outn basep emitp1 vss npn13G2 Nx=1
 XQP2 outn basep emitp2 vss npn13G2 Nx=1
@@ -62,16 +66,16 @@ XQP7 outn basep emitp7 vss npn13G2 Nx=1
 XQP8 outn basep emitp8 vss npn13G2 Nx=1
 XQP9 outn basep emitp9 vss npn13G2 Nx=1
 XQP10 outn basep emitp10 vss npn13G2 Nx=1
-XREP1 emitp1 vss vss rppd w=5u l=0.5u
-XREP2 emitp2 vss vss rppd w=5u l=0.5u
-XREP3 emitp3 vss vss rppd w=5u l=0.5u
-XREP4 emitp4 vss vss rppd w=5u l=0.5u
-XREP5 emitp5 vss vss rppd w=5u l=0.5u
-XREP6 emitp6 vss vss rppd w=5u l=0.5u
-XREP7 emitp7 vss vss rppd w=5u l=0.5u
-XREP8 emitp8 vss vss rppd w=5u l=0.5u
-XREP9 emitp9 vss vss rppd w=5u l=0.5u
-XREP10 emitp10 vss vss rppd w=5u l=0.5u
+XREP1 emitp1 vss vss rppd w=5u l=1.26u
+XREP2 emitp2 vss vss rppd w=5u l=1.26u
+XREP3 emitp3 vss vss rppd w=5u l=1.26u
+XREP4 emitp4 vss vss rppd w=5u l=1.26u
+XREP5 emitp5 vss vss rppd w=5u l=1.26u
+XREP6 emitp6 vss vss rppd w=5u l=1.26u
+XREP7 emitp7 vss vss rppd w=5u l=1.26u
+XREP8 emitp8 vss vss rppd w=5u l=1.26u
+XREP9 emitp9 vss vss rppd w=5u l=1.26u
+XREP10 emitp10 vss vss rppd w=5u l=1.26u
 
 XQN1 outp basen emitn1 vss npn13G2 Nx=1
 XQN2 outp basen emitn2 vss npn13G2 Nx=1
@@ -83,16 +87,16 @@ XQN7 outp basen emitn7 vss npn13G2 Nx=1
 XQN8 outp basen emitn8 vss npn13G2 Nx=1
 XQN9 outp basen emitn9 vss npn13G2 Nx=1
 XQN10 outp basen emitn10 vss npn13G2 Nx=1
-XREN1 emitn1 vss vss rppd w=5u l=0.5u
-XREN2 emitn2 vss vss rppd w=5u l=0.5u
-XREN3 emitn3 vss vss rppd w=5u l=0.5u
-XREN4 emitn4 vss vss rppd w=5u l=0.5u
-XREN5 emitn5 vss vss rppd w=5u l=0.5u
-XREN6 emitn6 vss vss rppd w=5u l=0.5u
-XREN7 emitn7 vss vss rppd w=5u l=0.5u
-XREN8 emitn8 vss vss rppd w=5u l=0.5u
-XREN9 emitn9 vss vss rppd w=5u l=0.5u
-XREN10 emitn10 vss vss rppd w=5u l=0.5u
+XREN1 emitn1 vss vss rppd w=5u l=1.26u
+XREN2 emitn2 vss vss rppd w=5u l=1.26u
+XREN3 emitn3 vss vss rppd w=5u l=1.26u
+XREN4 emitn4 vss vss rppd w=5u l=1.26u
+XREN5 emitn5 vss vss rppd w=5u l=1.26u
+XREN6 emitn6 vss vss rppd w=5u l=1.26u
+XREN7 emitn7 vss vss rppd w=5u l=1.26u
+XREN8 emitn8 vss vss rppd w=5u l=1.26u
+XREN9 emitn9 vss vss rppd w=5u l=1.26u
+XREN10 emitn10 vss vss rppd w=5u l=1.26u
 
 * LOADS
 * 90 ohm leaves the collector near 0.6 V at 1.08 V and -20 C

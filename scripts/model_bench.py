@@ -355,7 +355,9 @@ def main(arguments=None):
         tone_hz = [row["if_hz"] for row in tones]
         pole_drain, drain_pole_error = model_fit.fit_pole(tone_hz, [row["mixer_db"] for row in tones], IF_HZ)
         in_band = frequencies <= max(tone_hz) * (1 + 1e-9)
-        pole_out, out_pole_error = model_fit.fit_pole(frequencies[in_band], response[in_band], IF_HZ)
+        # The input coil's resonance with Cin lifts the amplifier's response slightly up to the
+        # top tone, so the amplifier is taken as flat there and its rise printed as the misfit.
+        pole_out, out_pole_error = model_fit.fit_pole(frequencies[in_band], response[in_band], IF_HZ, flat_if_rising=True)
         params = {"r_rf": SOURCE_OHMS, "r_lo": SOURCE_OHMS, "lo_peak": LO_PEAK}
         params.update(model_fit.model_parameters(mixer, amplifier, pole_drain, pole_out, r_out, summary["lo_rf_isolation_db"], IF_HZ))
         (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")

@@ -121,10 +121,15 @@ def pole_response_db(frequencies, pole):
     return -10.0 * np.log10(1 + (frequencies / pole) ** 2)
 
 
-def fit_pole(frequencies, responses_db, reference_hz):
+FLAT_POLE_HZ = 1e12
+
+
+def fit_pole(frequencies, responses_db, reference_hz, flat_if_rising=False):
     """One real pole whose roll-off fits a block's response above reference_hz, normalised there.
 
-    Returns the pole and the rms misfit in dB.
+    Returns the pole and the rms misfit in dB. A response that does not fall above the reference
+    has no pole to fit; with flat_if_rising it is taken as flat (a pole at FLAT_POLE_HZ), and the
+    misfit is then the rise itself.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     responses = np.asarray(responses_db, dtype=float)
@@ -140,13 +145,15 @@ def fit_pole(frequencies, responses_db, reference_hz):
         raise MeasureError(f"the IF response needs {reference_hz:g} Hz and two or more frequencies above it")
     target = responses[above] - responses[at_reference][0]
     if np.all(target >= 0):
+        if flat_if_rising:
+            return FLAT_POLE_HZ, float(np.sqrt(np.mean(target ** 2)))
         raise MeasureError("the IF response does not fall above the reference, so it has no pole to fit")
 
     def residual(vector):
         pole = 1e9 * math.exp(vector[0])
         return pole_response_db(frequencies[above], pole) - pole_response_db([reference_hz], pole)[0] - target
 
-    result = least_squares(residual, [math.log(5.0)], bounds=([math.log(0.1)], [math.log(1000.0)]))
+    result = least_squares(residual, [math.log(5.0)], bounds=([math.log(0.1)], [math.log(FLAT_POLE_HZ / 1e9)]))
     if not result.success:
         raise MeasureError(f"the pole fit did not converge: {result.message}")
     return float(1e9 * math.exp(result.x[0])), float(np.sqrt(np.mean(residual(result.x) ** 2)))

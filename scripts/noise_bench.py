@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from noise_figure import frozen_noise, ssb_noise_figure
+from noise_groups import GROUPS, core_nets, group_powers
 from vmix_measure import MeasureError, if_power_dbm, read_wrdata
 
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -114,12 +115,26 @@ def main(arguments=None):
         wave = read_wrdata(folder / "noisegain.dat", ["v(ifp)", "v(ifn)"])
         gain_db = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], 1e9, options.start, options.stop) - options.rf_dbm
         noise = frozen_noise(noise_text, options.phases)
+
+        # CONTRIBUTIONS BY DEVICE GROUP
+        contributions = []
+        for phase in range(options.phases):
+            path = folder / f"contributions_{phase}.txt"
+            if not path.is_file():
+                raise MeasureError(f"{path.name}: the noise deck wrote no contributions for phase {phase}")
+            contributions.append(path.read_text(errors="replace"))
+        powers = group_powers(contributions, core_nets(Path(netlist).read_text(errors="replace")))
+        total = sum(powers.values())
+        if abs(total - noise) > 1e-3 * noise:
+            raise MeasureError(f"the contributions add to {total:.4e} V^2/Hz, the output noise is {noise:.4e}")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     print(f"frozen_gain_db = {gain_db:.4f}")
     print(f"nf_ssb_db = {ssb_noise_figure(noise, 10 ** (gain_db / 10)):.4f}")
+    for group in GROUPS + ["other"]:
+        print(f"noise_{group}_pct = {100 * powers.get(group, 0.0) / total:.3f}")
     return 0
 
 

@@ -146,6 +146,19 @@ def test_pole_fit_short_or_garbled_fails(frequencies, response):
         model_fit.fit_pole(frequencies, response, 1e9)
 
 
+def test_rising_response_is_flat_only_when_asked():
+    frequencies, response = [1e9, 2e9, 3e9, 5e9], [0.0, 0.1, 0.2, 0.4]
+    pole, error = model_fit.fit_pole(frequencies, response, 1e9, flat_if_rising=True)
+    assert pole == model_fit.FLAT_POLE_HZ
+    assert error == pytest.approx(math.sqrt((0.01 + 0.04 + 0.16) / 3))
+    # a response that falls anywhere is still fitted with a pole
+    falling, _ = model_fit.fit_pole(frequencies, [0.0, -0.5, -1.0, -2.0], 1e9, flat_if_rising=True)
+    assert falling < 10e9
+    # a garbled one still fails
+    with pytest.raises(MeasureError):
+        model_fit.fit_pole(frequencies, [0.0, float("nan"), 0.2, 0.4], 1e9, flat_if_rising=True)
+
+
 def test_relative_response_and_missing_reference():
     assert list(model_bench.relative_db([0.5e9, 1e9, 2e9], [3.0, 2.0, 1.0])) == [1.0, 0.0, -1.0]
     with pytest.raises(MeasureError):

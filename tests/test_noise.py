@@ -114,3 +114,52 @@ def test_ngspice_failure_raises_and_a_clean_run_returns(tmp_path):
         noise_bench.run_ngspice(tmp_path / "broken.sp", tmp_path)
     (tmp_path / "clean.sp").write_text("clean deck\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\nlet va = v(a)\necho \"va = $&va\"\n.endc\n.end\n")
     assert float(noise_bench.figures(noise_bench.run_ngspice(tmp_path / "clean.sp", tmp_path))["va"]) == pytest.approx(1.0, rel=1e-6)
+
+
+# CONTRIBUTIONS BY DEVICE GROUP
+from noise_groups import core_nets, device_totals, group_of, group_powers  # noqa: E402
+
+
+def test_device_totals_leave_out_each_generator_of_a_total():
+    totals = device_totals((CASES / "noise_contributions.txt").read_text())
+    assert "n.xcore.x5.nsg13_lv_nmos" in totals
+    assert "n.xcore.x5.nsg13_lv_nmos_idid" not in totals
+    assert "rrf_thermal" not in totals
+    # xqn1 is not a generator of xqn10, though its name is a prefix
+    assert {"q.xif.xqn1.qnpn13g2", "q.xif.xqn10.qnpn13g2"} <= set(totals)
+    squares = sum(value ** 2 for value in totals.values())
+    assert math.sqrt(squares) == pytest.approx(4.038564e-09, rel=1e-5)
+
+
+def test_groups_of_extracted_core_from_its_nets():
+    nets = core_nets((CASES / "noise_core.spice").read_text())
+    assert group_of("n.xcore.x5.nsg13_lv_nmos", nets) == "pair"
+    assert group_of("n.xcore.x68.nr1", nets) == "crf_ties"
+    assert group_of("n.xcore.x0.nsg13_lv_pmos", nets) == "core_other"
+
+
+def test_groups_of_schematic_paths():
+    assert group_of("n.xcore.xpair.xm1.nsg13_lv_nmos", {}) == "pair"
+    assert group_of("n.xcore.xpair.xct2.r1", {}) == "crf_ties"
+    assert group_of("r.xcore.xcrf.r1", {}) == "crf_ties"
+    assert group_of("q.xcore.xq1.qnpn13g2", {}) == "lo_path"
+    assert group_of("n.xif.xrbp.nr1", {}) == "base_bias"
+    assert group_of("r.xif.rinn", {}) == "if_input"
+    assert group_of("q.xif.xqp7.qnpn13g2", {}) == "if_pair"
+    assert group_of("n.xif.xren3.nr1", {}) == "if_degeneration"
+    assert group_of("r.xmatch.rsh", {}) == "match"
+    assert group_of("rrf", {}) == "source"
+    assert group_of("n.xbias.xmpif.nsg13_lv_pmos", {}) == "bias_gen"
+    assert group_of("r.xnew.r1", {}) == "other"
+
+
+def test_group_powers_average_the_phases():
+    text = (CASES / "noise_contributions.txt").read_text()
+    powers = group_powers([text, text.replace("2.000000e-09", "0.000000e+00")], {})
+    assert powers["base_bias"] == pytest.approx(2e-18, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["onoise_r.xif.rinp = nan\n", "onoise_r.xif.rinp = -1e-9\n", "frequency = 1e9\n"])
+def test_unusable_contributions_fail(text):
+    with pytest.raises(MeasureError):
+        device_totals(text)
