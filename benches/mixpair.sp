@@ -1,7 +1,5 @@
 mixer pair with an ideal antiphase LO on its gates
 .param vgate=0.5 lo_peak=0.7
-* Cin follows Rt from the first plan's 20 ohm into 0.5 pF to the built 100 ohm into 80 fF
-.param rt=100 cin={0.5p - (rt - 20)*5.25f}
 .param rf_emf={2*sqrt(2*50*1m*pwr(10, -30/10))}
 .include ../circuits/vmix_top.spice
 XCORE rf lop lon d1 d2 base coll balin vg irep iref ishift clk cmp icmp vdd 0 vmix_core
@@ -12,11 +10,14 @@ VLON lon 0 SIN({vgate} {lo_peak} 59G 0 0 180)
 VRF rfsource 0 SIN(0 {rf_emf} 60G)
 RRF rfsource rf 50
 * IF AMPLIFIER INPUT STAND-IN
-RT1 d1 n1 {rt}
-CIN1 n1 0 {cin}
+* The input coil with its loss and 40 ohm, into Cin and the 2 kohm base bias
+LT1 d1 l1 265p
+RT1 l1 n1 50
+CIN1 n1 0 40f
 RB1 n1 0 2k
-RT2 d2 n2 {rt}
-CIN2 n2 0 {cin}
+LT2 d2 l2 265p
+RT2 l2 n2 50
+CIN2 n2 0 40f
 RB2 n2 0 2k
 VG vg 0 {vgate}
 VB base 0 0.85

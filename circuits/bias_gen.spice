@@ -55,12 +55,15 @@ XMPB pgateb pgateb vdd vdd sg13_lv_pmos w=100u l=2u ng=10
 XMPLO ilo pgateb vdd vdd sg13_lv_pmos w=400u l=2u ng=40       ; 200 uA
 
 * IF AMPLIFIER BIAS
-* The drop reference's dVBE share, dVBE/R0, rises with absolute temperature and falls with the
-* rppd corner, so the IF pair's gm times its rppd loads and degeneration holds over both. From a
-* current fixed by IREF the IF gain fell 1.2 dB from -20 to 85 C. The fingers run at the diode's
-* density, about 3.7 uA each at 27 C.
-XMPTD ptat ptat vdd vdd sg13_lv_pmos w=20u l=2u ng=2          ; 7.3 uA from the reference's copies
-XMPIF iif ptat vdd vdd sg13_lv_pmos w=1310u l=2u ng=131       ; 500 uA at 27 C
+* Three fifths of iif come from the drop reference's dVBE share, dVBE/R0, which rises with absolute
+* temperature and falls with the rppd corner, so that the IF pair's gm times its rppd loads and
+* degeneration holds better over both. From IREF alone the IF gain fell 1.2 dB from -20 to 85 C.
+* The other two fifths stay on IREF, because an iif all from dVBE/R0 left only 7.1 mA in the pair
+* at slow_cold, scattered 9.4 % sigma in mismatch and took 1.6 us to settle within 1 % at slow_cold.
+* The dVBE fingers run near 3.7 uA at 27 C, those on IREF at 5 uA.
+XMPTD ptat ptat vdd vdd sg13_lv_pmos w=40u l=2u ng=4          ; 14.6 uA from the reference's copies
+XMPIF iif ptat vdd vdd sg13_lv_pmos w=820u l=2u ng=82         ; 300 uA at 27 C
+XMPIFB iif pgateb vdd vdd sg13_lv_pmos w=400u l=2u ng=40      ; 200 uA
 
 * WIRE LOADS
 * 0.15 fF/um of Metal2 and Metal3 with fringe, from the floorplan routes
@@ -174,7 +177,8 @@ XR1B2 r1b vss vss rppd w=0.5u l=97.9u
 
 * DVBE SHARE
 * The eight diodes of branch A carry exactly dVBE/R0, because R1 takes VBE/R1 of each branch alike.
-* Sixteen copies on nodea give twice that to the IF bias, and their base current is 0.1 % of the branch.
+* Thirty-two copies on nodea give four times that to the IF bias. Their base current moved the
+* reference current by less than 0.1 % with sixteen.
 XQC1 ptat nodea vss vss npn13G2 Nx=1
 XQC2 ptat nodea vss vss npn13G2 Nx=1
 XQC3 ptat nodea vss vss npn13G2 Nx=1
@@ -191,6 +195,22 @@ XQC13 ptat nodea vss vss npn13G2 Nx=1
 XQC14 ptat nodea vss vss npn13G2 Nx=1
 XQC15 ptat nodea vss vss npn13G2 Nx=1
 XQC16 ptat nodea vss vss npn13G2 Nx=1
+XQC17 ptat nodea vss vss npn13G2 Nx=1
+XQC18 ptat nodea vss vss npn13G2 Nx=1
+XQC19 ptat nodea vss vss npn13G2 Nx=1
+XQC20 ptat nodea vss vss npn13G2 Nx=1
+XQC21 ptat nodea vss vss npn13G2 Nx=1
+XQC22 ptat nodea vss vss npn13G2 Nx=1
+XQC23 ptat nodea vss vss npn13G2 Nx=1
+XQC24 ptat nodea vss vss npn13G2 Nx=1
+XQC25 ptat nodea vss vss npn13G2 Nx=1
+XQC26 ptat nodea vss vss npn13G2 Nx=1
+XQC27 ptat nodea vss vss npn13G2 Nx=1
+XQC28 ptat nodea vss vss npn13G2 Nx=1
+XQC29 ptat nodea vss vss npn13G2 Nx=1
+XQC30 ptat nodea vss vss npn13G2 Nx=1
+XQC31 ptat nodea vss vss npn13G2 Nx=1
+XQC32 ptat nodea vss vss npn13G2 Nx=1
 
 * AMPLIFIER
 * nMOS pair, because both inputs sit at VBE, at W/L = 1 so that the tail sits low enough for the

@@ -1,21 +1,25 @@
 .subckt if_amp inp inn outp outn ibias vdd vss
 
 * INPUT FILTERS
-* A 265 pH coil into 80 fF, resonant near 35 GHz. Each drain must look open at 60 GHz while its
-* FET is off, because 20 ohm into 0.4 pF shunted the RF there and cost 8.6 dB of conversion. The
-* coil is about j100 ohm there and passes the IF with only its own loss. A 100 ohm rppd in its
-* place took about 2.8 dB of conversion gain and set a fifth of the output noise.
+* A 265 pH coil and 40 ohm into 40 fF. Each drain must look open at 60 GHz while its FET is off,
+* because 20 ohm into 0.4 pF shunted the RF there and cost 8.6 dB of conversion. The coil is about
+* j100 ohm there. A 100 ohm rppd in its place took about 2.8 dB of conversion gain and set a fifth
+* of the output noise. With the coil alone the drains swung so far that the pair compressed at
+* -2.6 dBm, and the chain's ICP1 fell to -6.5 dBm at tt; the 40 ohm gives back part of that load.
 * Cin returns to VSS through a coil, so that it is also a series trap for the LO ahead of the pair.
+* 80 fF of Cin set the drains' IF pole near 2.5 GHz with the coil, so Cin is halved and its coil doubled.
 LINP inp inlp 265p
-RINP inlp filtp 10.0        ; Q 10 at 60 GHz
+RINP inlp inrp 10.0         ; Q 10 at 60 GHz
+XRINP inrp filtp vss rppd w=5u l=0.5u      ; 40 ohm
 LINN inn inln 265p
-RINN inln filtn 10.0
-XCINP filtp cintp cap_cmim w=7.2u l=7.2u
-RCINP cintp cinrp 3.5       ; Q 10 at 59 GHz, as the LO coils
-LCINP cinrp vss 94.5p       ; 58.3 GHz with Cin, even LO rejection at the bcs and wcs capacitor corners
-XCINN filtn cintn cap_cmim w=7.2u l=7.2u
-RCINN cintn cinrn 3.5
-LCINN cinrn vss 94.5p
+RINN inln inrn 10.0
+XRINN inrn filtn vss rppd w=5u l=0.5u
+XCINP filtp cintp cap_cmim w=5.1u l=5.1u
+RCINP cintp cinrp 6.9       ; Q 10 at 59 GHz, as the LO coils
+LCINP cinrp vss 187p        ; 58.3 GHz with Cin, even LO rejection at the bcs and wcs capacitor corners
+XCINN filtn cintn cap_cmim w=5.1u l=5.1u
+RCINN cintn cinrn 6.9
+LCINN cinrn vss 187p
 
 * AC COUPLING
 * 0.5 pF, corner near 100 MHz. The LO shifts the drains and the pair's bias when it starts, and
@@ -117,10 +121,10 @@ XCTN outn trapn cap_cmim w=8u l=8u
 XRTRAP trapmid vss vss rppd w=0.5u l=19u
 
 * WIRE LOADS
-CWINP inp vss 0.7f         ; 10 um x 2 um Metal5, Rt lead
-CWINN inn vss 0.7f         ; 10 um x 2 um Metal5, Rt lead
-CWFILTP filtp vss 1.0f     ; 15 um x 2 um Metal5, Rt, Cin and coupling capacitor
-CWFILTN filtn vss 1.0f     ; 15 um x 2 um Metal5
+CWINP inp vss 2.2f         ; 10 um x 2 um Metal5 lead and half the input coil's ground capacitance
+CWINN inn vss 2.2f
+CWFILTP filtp vss 2.5f     ; 15 um x 2 um Metal5, the coil's other half, Cin and coupling capacitor
+CWFILTN filtn vss 2.5f
 CWBASEP basep vss 3.5f     ; 40 um x 1 um Metal2, base strap of ten emitters
 CWBASEN basen vss 3.5f     ; 40 um x 1 um Metal2
 CWOUTP outp vss 5.2f       ; 60 um x 2 um Metal3, collector strap and load

@@ -1,12 +1,13 @@
 .subckt rf_match pin core vss
 
 * SERIES COIL
-* The core's port is about 93 ohm in parallel with 38 fF at 60 GHz with the LO on. 176 pH and
-* the trap's 28.4 fF at the pin form a low-pass L section from there to 50 ohm. At 118 GHz its
-* 130 ohm stands between the core and the trap, which is what lets the trap's few ohms pull the
-* LO's second harmonic down at the pin.
-LSE core sel 176p
-RSE sel pin 6.63           ; Q 10 at 60 GHz
+* The core's port is about 28 - j36 ohm at 60 GHz with the LO on (74 ohm in parallel with 46 fF),
+* and it moves with the RF because the image returns through the drains' IF network. 153 pH and the
+* trap's 28.4 fF at the pin form a low-pass L section from there to 50 ohm, sized for the worst
+* return loss over 57 to 64 GHz. At 118 GHz its 113 ohm stands between the core and the trap,
+* which is what lets the trap's few ohms pull the LO's second harmonic down at the pin.
+LSE core sel 153p
+RSE sel pin 5.77           ; Q 10 at 60 GHz
 
 * 118 GHZ TRAP AT THE PIN
 * Below its notch the trap is the shunt capacitor of the match. The coil's loss is taken at 60 GHz

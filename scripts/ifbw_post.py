@@ -19,6 +19,7 @@ def main(arguments=None):
     parser.add_argument("--touchstone", help="write the RF port's reflection at each RF tone to this file")
     parser.add_argument("--lo-ghz", type=float, default=59.0, help="LO frequency, for the RF tones of the reflection")
     parser.add_argument("--lower-ghz", help="IFs of the tones below the LO, comma separated, read for the reflection only")
+    parser.add_argument("--band-ghz", help="RF band, 'low,high', over which the worst return loss is printed")
     options = parser.parse_args(arguments)
 
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / options.file
@@ -37,6 +38,13 @@ def main(arguments=None):
             port = read_wrdata(path, ["v(rf)", "v(rfsource)"])
             carriers = [options.lo_ghz * 1e9 - tone for tone in lower] + [options.lo_ghz * 1e9 + tone for tone in tones]
             gammas = [reflection(port["time"], port["v(rf)"], port["v(rfsource)"], carrier, start, stop) for carrier in carriers]
+        if options.band_ghz:
+            if not options.touchstone:
+                raise MeasureError("the band's return loss needs the reflection, which --touchstone reads")
+            low, high = (float(word) * 1e9 for word in options.band_ghz.split(","))
+            in_band = [gamma for carrier, gamma in zip(carriers, gammas) if low <= carrier <= high]
+            if len(in_band) < 2:
+                raise MeasureError(f"fewer than two RF tones fall in {options.band_ghz} GHz")
     except (MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -51,6 +59,8 @@ def main(arguments=None):
         write_touchstone(path.parent / options.touchstone, carriers, gammas,
                          comments=[f"RF port with the LO on at {options.lo_ghz:g} GHz, tones converted at once, {corner}",
                                    f"incident and reflected waves from {options.file} over {start:g} to {stop:g} s"])
+    if options.band_ghz:
+        print(f"rf_return_loss_band_db = {min(return_loss_db(gamma) for gamma in in_band):.3f}")
     print(f"bw_ghz = {width / 1e9:.4f}")
     return 0
 

@@ -26,7 +26,7 @@ GROUPS = [
 
 # IF AMPLIFIER INSTANCES BY NAME
 IF_AMP_GROUPS = [
-    (r"(rin[pn]|xrt[pn])$", "if_input"),
+    (r"(rin[pn]|xrin[pn]|xrt[pn])$", "if_input"),
     (r"xrb[pn]$", "base_bias"),
     (r"xq[pn]\d+$", "if_pair"),
     (r"xre[pn]\d+$", "if_degeneration"),

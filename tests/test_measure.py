@@ -397,6 +397,23 @@ def test_ifbw_post_reads_tones_below_the_lo(tmp_path, monkeypatch, capsys):
     assert lines[:2] == ["RF tone at 57.5 GHz: return loss 6.02 dB", "RF tone at 60 GHz: return loss 20.00 dB"]
 
 
+def test_ifbw_post_prints_the_worst_return_loss_in_the_band(tmp_path, monkeypatch, capsys):
+    time = uneven_time(start=846e-9, stop=855e-9)
+    differential = 0.01 * np.sin(2 * math.pi * 1e9 * time) + 0.005 * np.sin(2 * math.pi * 2e9 * time)
+    waves = [port_wave(time, gamma, frequency=carrier) for gamma, carrier in ((0.5j, 57.5e9), (0.1, 60e9), (0.9, 61e9))]
+    write_wave(tmp_path / "ifbw.dat", time, {"v(ifp)": differential / 2, "v(ifn)": -differential / 2,
+                                             "v(rf)": sum(wave[1] for wave in waves),
+                                             "v(rfsource)": sum(wave[0] for wave in waves)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    arguments = ["--start", "851e-9", "--stop", "855e-9", "--tones-ghz", "1,2", "--lower-ghz", "1.5", "--touchstone", "port.s1p"]
+    # 61 GHz lies outside the band, so the worst in it is 57.5 GHz's 6.02 dB
+    assert ifbw_post.main(arguments + ["--band-ghz", "57,60.5"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["rf_return_loss_band_db"]) == pytest.approx(6.02, abs=0.02)
+    # a band with one tone in it fails
+    assert ifbw_post.main(arguments + ["--band-ghz", "59,60.5"]) == 1
+
+
 def test_ifbw_post_refuses_a_lower_tone_on_a_used_if(tmp_path, monkeypatch):
     time = uneven_time(start=846e-9, stop=855e-9)
     differential = 0.01 * np.sin(2 * math.pi * 1e9 * time)

@@ -145,6 +145,7 @@ def test_groups_of_schematic_paths():
     assert group_of("q.xcore.xq1.qnpn13g2", {}) == "lo_path"
     assert group_of("n.xif.xrbp.nr1", {}) == "base_bias"
     assert group_of("r.xif.rinn", {}) == "if_input"
+    assert group_of("n.xif.xrinp.nr1", {}) == "if_input"
     assert group_of("q.xif.xqp7.qnpn13g2", {}) == "if_pair"
     assert group_of("n.xif.xren3.nr1", {}) == "if_degeneration"
     assert group_of("r.xmatch.rsh", {}) == "match"
