@@ -28,7 +28,7 @@ VICMPCLOSED icmpclosed 0 0.8
 IREF 0 iref 50u
 XBIAS iref irep irefr ishift idac istring iif ilo icmp vdd 0 bias_gen
 XAMP tap fbin fbout vg idac vdd 0 dac_amp
-XLSTRING istring 0 0 rppd w=1u l=36.9u
+XLSTRING istring 0 0 rppd w=1u l=38.02u
 RTAP xref.sel tap 1k
 LBREAK fbout fbin 1G
 CINJ fbin acin 1

@@ -5,45 +5,45 @@
 XAMP sel fb fb vg ibias vdd vss dac_amp
 
 * TAP STRING
-* 6.1 kohm foot puts tap 0 near 158 mV and 112 ohm segments give 2.9 mV steps (7.0 mV at the
-* replica gate, 6.6 mV at 1.08 V), so the top tap stays near 0.25 V. The 2.5 mV steps of 95 ohm
-* segments could not hold the required gate over the crossings (0.73 V at ff, wcs, 85 C to 0.86 V
-* at ss, bcs, -20 C) within codes 4 to 27. The string current comes from the drop reference, so
-* every tap is a fixed fraction of its voltage whatever the rppd corner. The segments are wide
-* because the contact heads follow neither the sheet corner nor its temperature coefficient; at
-* 10 um they are 6 % of a step.
-XRB t0 vss vss rppd w=1u l=23.45u
-XRS0 t0 t1 vss rppd w=10u l=4.04u
-XRS1 t1 t2 vss rppd w=10u l=4.04u
-XRS2 t2 t3 vss rppd w=10u l=4.04u
-XRS3 t3 t4 vss rppd w=10u l=4.04u
-XRS4 t4 t5 vss rppd w=10u l=4.04u
-XRS5 t5 t6 vss rppd w=10u l=4.04u
-XRS6 t6 t7 vss rppd w=10u l=4.04u
-XRS7 t7 t8 vss rppd w=10u l=4.04u
-XRS8 t8 t9 vss rppd w=10u l=4.04u
-XRS9 t9 t10 vss rppd w=10u l=4.04u
-XRS10 t10 t11 vss rppd w=10u l=4.04u
-XRS11 t11 t12 vss rppd w=10u l=4.04u
-XRS12 t12 t13 vss rppd w=10u l=4.04u
-XRS13 t13 t14 vss rppd w=10u l=4.04u
-XRS14 t14 t15 vss rppd w=10u l=4.04u
-XRS15 t15 t16 vss rppd w=10u l=4.04u
-XRS16 t16 t17 vss rppd w=10u l=4.04u
-XRS17 t17 t18 vss rppd w=10u l=4.04u
-XRS18 t18 t19 vss rppd w=10u l=4.04u
-XRS19 t19 t20 vss rppd w=10u l=4.04u
-XRS20 t20 t21 vss rppd w=10u l=4.04u
-XRS21 t21 t22 vss rppd w=10u l=4.04u
-XRS22 t22 t23 vss rppd w=10u l=4.04u
-XRS23 t23 t24 vss rppd w=10u l=4.04u
-XRS24 t24 t25 vss rppd w=10u l=4.04u
-XRS25 t25 t26 vss rppd w=10u l=4.04u
-XRS26 t26 t27 vss rppd w=10u l=4.04u
-XRS27 t27 t28 vss rppd w=10u l=4.04u
-XRS28 t28 t29 vss rppd w=10u l=4.04u
-XRS29 t29 t30 vss rppd w=10u l=4.04u
-XRS30 t30 t31 vss rppd w=10u l=4.04u
+* 5.6 kohm foot puts tap 0 near 140 mV and 137 ohm segments give 3.4 mV steps (8.6 mV at VG), so
+* the top tap stays near 0.25 V. The step is sized from the range: the nominal gate spans about
+* 147 mV at VG over the ten crossings, and the code's mismatch sigma of about 15 mV at VG needs four
+* sigma of room at both ends. The string current comes from the drop reference, so every tap is a
+* fixed fraction of its voltage whatever the rppd corner. The segments are wide because the
+* contact heads follow neither the sheet corner nor its temperature coefficient; at 10 um they are
+* 5 % of a step.
+XRB t0 vss vss rppd w=2u l=42.93u
+XRS0 t0 t1 vss rppd w=10u l=5.0u
+XRS1 t1 t2 vss rppd w=10u l=5.0u
+XRS2 t2 t3 vss rppd w=10u l=5.0u
+XRS3 t3 t4 vss rppd w=10u l=5.0u
+XRS4 t4 t5 vss rppd w=10u l=5.0u
+XRS5 t5 t6 vss rppd w=10u l=5.0u
+XRS6 t6 t7 vss rppd w=10u l=5.0u
+XRS7 t7 t8 vss rppd w=10u l=5.0u
+XRS8 t8 t9 vss rppd w=10u l=5.0u
+XRS9 t9 t10 vss rppd w=10u l=5.0u
+XRS10 t10 t11 vss rppd w=10u l=5.0u
+XRS11 t11 t12 vss rppd w=10u l=5.0u
+XRS12 t12 t13 vss rppd w=10u l=5.0u
+XRS13 t13 t14 vss rppd w=10u l=5.0u
+XRS14 t14 t15 vss rppd w=10u l=5.0u
+XRS15 t15 t16 vss rppd w=10u l=5.0u
+XRS16 t16 t17 vss rppd w=10u l=5.0u
+XRS17 t17 t18 vss rppd w=10u l=5.0u
+XRS18 t18 t19 vss rppd w=10u l=5.0u
+XRS19 t19 t20 vss rppd w=10u l=5.0u
+XRS20 t20 t21 vss rppd w=10u l=5.0u
+XRS21 t21 t22 vss rppd w=10u l=5.0u
+XRS22 t22 t23 vss rppd w=10u l=5.0u
+XRS23 t23 t24 vss rppd w=10u l=5.0u
+XRS24 t24 t25 vss rppd w=10u l=5.0u
+XRS25 t25 t26 vss rppd w=10u l=5.0u
+XRS26 t26 t27 vss rppd w=10u l=5.0u
+XRS27 t27 t28 vss rppd w=10u l=5.0u
+XRS28 t28 t29 vss rppd w=10u l=5.0u
+XRS29 t29 t30 vss rppd w=10u l=5.0u
+XRS30 t30 t31 vss rppd w=10u l=5.0u
 XRT t31 istring vss rppd w=4u l=0.5u
 
 * BIT INVERTERS
@@ -165,8 +165,10 @@ XMPO out pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=2        ; 50 uA output stage
 * pMOS in weak inversion with the wells on the tail, since the taps sit below 0.26 V
 XM1 x1 inp tail tail sg13_lv_pmos w=20u l=1u ng=4
 XM2 x2 fbin tail tail sg13_lv_pmos w=20u l=1u ng=4
-XM3 x2 x2 vss vss sg13_lv_nmos w=1u l=1u                   ; the diode sits on the feedback side, so the output stage inverts back
-XM4 x1 x2 vss vss sg13_lv_nmos w=1u l=1u
+* The load is long because its input-referred offset falls with L alone. At 1u/1u it moved VG by
+* 8.7 mV sigma at a fixed code, the largest of the DAC's own terms.
+XM3 x2 x2 vss vss sg13_lv_nmos w=4u l=4u                   ; the diode sits on the feedback side, so the output stage inverts back
+XM4 x1 x2 vss vss sg13_lv_nmos w=4u l=4u
 
 * OUTPUT STAGE
 XM5 out x1 vss vss sg13_lv_nmos w=10u l=1u ng=2            ; 47 to 55 uA with the level-shift current and the divider
@@ -175,13 +177,14 @@ XCC cz out cap_cmim w=14u l=14u                            ; 0.3 pF
 
 * FEEDBACK DIVIDER
 * 15 k over 10 k sets the gain of 2.5. At 3.5 the taps sat 45 mV lower, where the input pair ran
-* short of drain headroom and its offset moved VG by up to 8 mV between corners.
-XRF1 out fbout vss rppd w=0.5u l=28.92u
-XRF2 fbout vss vss rppd w=0.5u l=19.19u
+* short of drain headroom and its offset moved VG by up to 8 mV between corners. At 0.5 um wide the
+* two moved VG by 2.6 mV sigma.
+XRF1 out fbout vss rppd w=2u l=115.5u
+XRF2 fbout vss vss rppd w=2u l=76.9u
 
 * VG FILTER
 * 5 kohm into the centre-tap bypass. The replica level-shift current returns through it and lifts VG 0.1 V above the buffer output.
-XRV out vg vss rppd w=0.5u l=9.46u
+XRV out vg vss rppd w=1u l=19.21u
 
 * WIRE LOADS
 CWOUT out vss 5f                    ; 30 um to the VG filter and divider
