@@ -11,7 +11,7 @@ CORNER ?= tt
 JOBS ?=
 VVP := build/rtl/trim_ctrl.vvp
 
-.PHONY: all sim check test signoff rtl layout plot bench crossings clean
+.PHONY: all sim check test signoff rtl layout plot bench crossings mismatch-groups clean
 
 all: rtl layout
 
@@ -56,7 +56,8 @@ check: test signoff
 CROSSINGS := crossings/crossings.toml
 CROSSINGS_OUT := build/crossings
 
-# A missed row still lets the chip run and the table be written, and then fails the target.
+# A missed row still lets the chip run and the table be written, and then fails the target. The
+# table ends with the trim's nominal code at each crossing, which the rows give only at their extremes.
 crossings: rtl
 	mkdir -p $(CROSSINGS_OUT)
 	set -o pipefail; status=0; \
@@ -64,7 +65,21 @@ crossings: rtl
 	$(SIGNOFF) sim $(CROSSINGS) chip --corner ff_wcs_hot_low,tt_bcs,tt_wcs -j 2 --samples 0 --out $(CROSSINGS_OUT)/chip | tee $(CROSSINGS_OUT)/chip.log || status=1; \
 	cat $(CROSSINGS_OUT)/blocks/spec/table.md $(CROSSINGS_OUT)/chip/spec/table.md > $(CROSSINGS_OUT)/table.md || exit 1; \
 	tail -n +2 $(CROSSINGS_OUT)/chip/spec/values.csv | cat $(CROSSINGS_OUT)/blocks/spec/values.csv - > $(CROSSINGS_OUT)/values.csv || exit 1; \
+	$(PYTHON) scripts/crossing_codes.py $(CROSSINGS_OUT)/values.csv | tee $(CROSSINGS_OUT)/trim_codes.md >> $(CROSSINGS_OUT)/table.md || exit 1; \
 	exit $$status
+
+# MISMATCH GROUPS
+# Outside CI: the trim code's spread at tt with one group's mismatch at a time. A nominal trim run
+# gives the deck and the cells, and the copies load the kit's mismatch libraries and find the code
+# by operating points.
+GROUPS_OUT := build/mismatch_groups
+GROUP_SEEDS ?= 1-20
+
+mismatch-groups: rtl layout
+	rm -rf $(GROUPS_OUT)
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --out $(GROUPS_OUT)/base
+	set -o pipefail; $(PYTHON) scripts/mismatch_groups.py --base $(GROUPS_OUT)/base/spec/trim/tt \
+		--spiceinit $(GROUPS_OUT)/base/spice --out $(GROUPS_OUT)/runs --seeds $(GROUP_SEEDS) | tee $(GROUPS_OUT)/table.csv
 
 clean:
 	rm -rf build

@@ -99,6 +99,12 @@ def switch_mismatch(text, keep):
     return "\n".join(lines) + "\n", counts
 
 
+def with_mismatch(header):
+    """The kit's mismatch libraries in place of the plain corners of a run without samples."""
+    return [re.sub(r"\b((?:mos|res|cap|hbt)_[a-z]+)$", r"\1_mismatch", line) if line.startswith(".lib") else line
+            for line in header]
+
+
 def move_corner(header, corner):
     """The header of another corner: process, vdd, temperature and passives (typ, bcs or wcs)."""
     process, vdd, temp, passives = corner.split(",")
@@ -247,7 +253,7 @@ def sigma(values):
 
 def main():
     parser = argparse.ArgumentParser(description="trim code spread with one group's mismatch at a time, by operating points")
-    parser.add_argument("--base", required=True, type=Path, help="folder of one signoff trim sample (mismatch header, cells)")
+    parser.add_argument("--base", required=True, type=Path, help="folder of one signoff trim run (header and cells)")
     parser.add_argument("--spiceinit", required=True, type=Path, help="folder of signoff's .spiceinit for that run")
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("--groups", default=",".join(GROUPS + ["all"]))
@@ -261,6 +267,7 @@ def main():
     first, last = (int(number) for number in args.seeds.split("-"))
     seeds = range(first, last + 1)
     header, top = header_and_top(args.base / "run.sp")
+    header = with_mismatch(header)
     if args.corner:
         header = move_corner(header, args.corner)
     if args.nominal:
@@ -280,8 +287,8 @@ def main():
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "cells.spice").write_text(text)
             if args.search:
-                deck = (args.base / "run.sp").read_text()
-                (folder / "run.sp").write_text(re.sub(r"seed=\d+", f"seed={seed}", deck))
+                deck = with_mismatch((args.base / "run.sp").read_text().splitlines())
+                (folder / "run.sp").write_text(re.sub(r"seed=\d+", f"seed={seed}", "\n".join(deck) + "\n"))
                 for cosim in args.base.glob("cosim*"):
                     (folder / cosim.name).write_bytes(cosim.read_bytes())
                     (folder / cosim.name).chmod(cosim.stat().st_mode)
@@ -289,7 +296,7 @@ def main():
                 deck = [re.sub(r"seed=\d+", f"seed={seed}", line) for line in header]
                 (folder / "run.sp").write_text("trim code by operating points, one mismatch group\n"
                                                + "\n".join(deck[1:] + top) + "\n" + BENCH)
-            jobs.append((folder, args.spiceinit))
+            jobs.append((folder, args.spiceinit.resolve()))
 
     results = {}
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
