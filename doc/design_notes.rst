@@ -1155,3 +1155,176 @@ Not done with the second pass:
 - The loop currents were compared with the same match without them at tt only. In the chip bench they moved the gain by 0.010 dB, the return loss by 0.02 dB, the harmonic by 0.05 dB and the settling figure from -0.0027 to -0.0091 dB, inside its 0.02 dB row.
 - The model bench was run at tt only, and the chip bench's eight isolation samples and the crossings were not run.
 - The datasheet, ``doc/records`` and the bench cost tables above still predate the match, until ``make record-chip``, ``make record-if-response`` and a CI run are made again.
+
+Trim code under mismatch
+------------------------
+
+In mismatch the search's final code had a sigma of 2.7 to 2.9 codes in CI's samples, although the VG that the parts need (about 9 mV sigma) and the DAC's scatter at a fixed code (about 12 mV) add to only 15 mV, about two codes. We split the spread into its terms with copies of the trim bench in which one group of devices carries its mismatch, then cut the DAC's own terms and sized the step from the range.
+
+The kit draws each device's mismatch inside the device's own subcircuit (``agauss`` and ``gauss`` scaled by the instance parameter ``mm_ok``), so ``mm_ok=0`` on an instance removes its draws and leaves every other device as it was. ``scripts/mismatch_groups.py`` takes the deck and cells of one trim sample from signoff (which loads the ``*_mismatch`` libraries of the kit), adds ``mm_ok=0`` to every kit device outside the chosen group, and finds the code by operating points, bit by bit as the controller does. The crossing is then interpolated between the code found and the next one up, which gives a code with a fraction and avoids the rounding of small terms. ``make mismatch-groups`` runs it at tt (outside CI). Note that a device's draw depends on which other devices draw, so seed N of a copy is not seed N of CI's run, and only the sigmas compare.
+
+The operating points leave out the comparator and the search's timing, so both were checked with copies of the whole transient search (``--search``):
+
+- With the comparator's mismatch alone, all 10 samples ended at code 15, where the nominal crossing is at 15.26 and the comparator saw +1.57 mV at its last strobe. Its offset (0.8 to 1.1 mV sigma in ``cmpoffset``) is worth about 0.15 code.
+- With every group's mismatch, the transient search ended at the code of the operating points at 7 of 10 seeds, and one code off at the other three, whose crossings lay within 0.2 code of a boundary.
+
+Terms of the code's sigma at tt, from ``python3 scripts/mismatch_groups.py --seeds 1-20`` on the run folder of ``signoff sim signoff/downmixer.toml trim --corner tt`` (extracted core, other blocks as schematics), 20 samples at seeds 1 to 20 unless noted. The sigma at VG is the sigma of the interpolated code times the step at tt (7.14 mV before, 8.70 mV after).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (devices with mismatch)
+     - Before, mV at VG
+     - Before, codes
+     - After, mV at VG
+     - After, codes
+   * - Replica FET, four fingers in the core (4)
+     - 6.0
+     - 0.84
+     - 6.0
+     - 0.69
+   * - Replica current: IREF mirror, sink cascode, replica mirror and cascodes (16)
+     - 0.9
+     - 0.13
+     - 0.9
+     - 0.11
+   * - Level shift: XPSH and the 10 kohm rppd (2)
+     - 1.4
+     - 0.20
+     - 1.4
+     - 0.16
+   * - Drop reference: ``bias_ref`` without its output mirrors (90)
+     - 12.9
+     - 1.82
+     - 12.9
+     - 1.48
+   * - Reference mirror: XMPREF, XRREFS, XMNREFD and the reference rppd (4)
+     - 0.8
+     - 0.11
+     - 0.8
+     - 0.09
+   * - Comparator, transient copies at seeds 1 to 10 (67)
+     - below 1.1
+     - below 0.15
+     - below 1.1
+     - below 0.13
+   * - DAC buffer: ``dac_amp`` and XPDAC (16)
+     - 7.3
+     - 1.02
+     - 2.6
+     - 0.30
+   * - String foot and segments (33)
+     - 1.6
+     - 0.22
+     - 0.7
+     - 0.08
+   * - String feed mirror: XPSTR, XPCAS, XNFOL, XNSNK (4)
+     - 1.2
+     - 0.17
+     - 1.2
+     - 0.14
+   * - Root sum of squares
+     - 16.3
+     - 2.28
+     - 14.7
+     - 1.69
+   * - Every group at once (236)
+     - 13.0
+     - 1.82
+     - 14.7 (seeds 1 to 60)
+     - 1.69
+
+The groups left unchanged were not rerun after the change, so their millivolts are carried over and divided by the new step. With 20 samples a sigma is known to about 16 %, and the two runs of every group at once differ from the root sums by about that.
+
+- The unnamed term is the drop reference's, counted twice. One branch current sets the reference drop and, through XPSTR, XPDAC and XPSH, every tap, the buffer's bias and the level-shift current that lifts VG through the VG filter. A branch current high by its sigma lowers the VG that the part needs by 4.6 mV and raises the DAC's VG at a fixed code by 8.3 mV (code 16), and the two move the code the same way, 12.9 mV in all against 9.5 mV for independent terms. The 12 mV of scatter at a fixed code counted earlier was mostly this share.
+- Within the drop reference (10 samples each) the amplifier pair XM1 and XM2 gives 7.3 mV, the branch pMOS XPA and XPB 5.6 mV, the 72 diodes 5.0 mV and R0 with R1 2.9 mV. These devices are outside the DAC, and they were not changed here.
+- Within the buffer (10 samples each) the nMOS load gave 8.7 mV, the divider 2.6 mV, the input pair 2.3 mV, the VG filter 1.0 mV and the bias 0.1 mV. The load's input-referred offset falls only with its length, so XM3 and XM4 went from 1u/1u to 4u/4u. The divider is 2 um wide and the filter 1 um wide, at the same resistances, and the string's foot is 2 um wide.
+- The DAC's own devices (buffer, string and feed mirror) now scatter VG at code 16 by 2.9 mV sigma, against 7.5 mV before. With the drop reference's share VG at code 16 still scatters by 8.8 mV (60 samples).
+- The longer load added gate at the mirror node, and the DAC loop's phase margin fell from 72.4 to 63.3 deg at tt and from 70.8 to 60.5 deg at fast_hot (65.0 deg at slow_cold), with the unity gain near 12 MHz as before (``signoff sim signoff/downmixer.toml dacloop --corner CORNER``, before and after). The loop gain at code 0 and fast_hot fell from 25.2 to 23.5 dB.
+
+The step is sized from the range. With the new buffer and the old string, the nominal crossing of the ten corners of ``crossings/trim.toml`` spans codes 3.71 (ff, wcs, 85 C, 1.08 V) to 24.71 (ss, 85 C, 1.08 V), 21.0 steps of 6.66 to 7.17 mV, about 147 mV at VG. Four sigma of 14.8 mV at both ends add 118 mV, and (147 + 118) / 31 gives 8.56 mV a step. The segments are 137 ohm (5.0 um at 10 um wide) and the foot 5.6 kohm (2 um wide), which puts code 0 4.75 old steps lower, so the nominal crossings land about four sigma from both ends. The top tap stays near 0.25 V. These operating points are from ``python3 scripts/mismatch_groups.py --nominal --corner PROCESS,VDD,TEMP,PASSIVES`` on the same tt run folder (no mismatch, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner of ``crossings/trim.toml``
+     - Nominal crossing, code
+     - Step at VG, mV
+     - Step at the replica, % of the target
+   * - tt
+     - 15.59
+     - 8.69
+     - 6.66
+   * - slow_cold
+     - 22.23
+     - 8.54
+     - 6.76
+   * - fast_hot
+     - 8.55
+     - 8.31
+     - 5.08
+   * - ss, bcs, -20 C, 1.08 V
+     - 23.69
+     - 8.42
+     - 7.08
+   * - ff, wcs, 85 C, 1.08 V
+     - 6.78
+     - 8.50
+     - 5.42
+   * - ff, -20 C, 1.32 V
+     - 9.46
+     - 8.75
+     - 7.30
+   * - tt, bcs
+     - 16.13
+     - 8.66
+     - 6.16
+   * - tt, wcs
+     - 14.84
+     - 8.73
+     - 7.04
+   * - ss, 85 C, 1.08 V
+     - 23.95
+     - 8.16
+     - 4.90
+   * - ff, -20 C, 1.08 V
+     - 9.28
+     - 8.71
+     - 7.01
+
+The search ends at the code below the crossing, so the nominal final code is the whole part of these figures.
+
+- Quantisation, half a step, is now up to 3.65 % of the target (ff, -20 C, 1.32 V) and 3.33 % at tt, against up to 3.2 % with the old step. It replaces the 2.6 % of the error budget. The reference still sits 2.6 % below 600 ohm, which centred the old half step. About 3.3 % would centre the new one, and that change belongs to the reference rppd in the core, which was not changed here.
+- Only a smaller sigma buys back a finer step. The drop reference is the lever: halving its term (a 4x larger amplifier pair and branch pMOS would take it to about 7.4 mV by the sub-terms above) would bring the sigma to about 10 mV and the step back to about 7.4 mV. The replica FET's 6.0 mV is next.
+
+The search in CI's thirty samples (``signoff sim signoff/downmixer.toml trim --corner tt,slow_cold,fast_hot -j 2``, extracted core, seeds 1 to 10 at each corner, 10 min 15 s of wall time and 20 CPU-minutes on two cores) now ends within codes 6 to 25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Sigma, codes
+     - Replica error, %
+   * - tt
+     - 13 to 18
+     - 1.70
+     - -3.47 to +5.72
+   * - slow_cold
+     - 20 to 25
+     - 1.69
+     - -2.78 to +6.39
+   * - fast_hot
+     - 6 to 11
+     - 1.77
+     - -6.32 to +2.77
+
+Every search made its five decisions the right way and none set RANGE_ERR. Before the change, the ten tt samples (``signoff sim signoff/downmixer.toml trim --corner tt``) ended at codes 12 to 20 with a sigma of 2.5 codes and errors of -3.37 to +5.12 %. The error range is a little wider than before because the step is coarser.
+
+Two project rows hold the margin on these samples: ``trim_code_margin`` (``trim.code`` within 2 and 29) and ``trim_replica_error_mismatch`` (``trim.replica_error_pct`` within +-10 %, half the window of the specification's ``replica_error``). Both read figures that the trim bench already prints, so CI runs no more trim samples than before. No project row held the error within +-10 % before.
+
+``make crossings`` now ends its table with the trim's nominal code, replica error and RANGE_ERR at each crossing (``scripts/crossing_codes.py`` on the target's ``values.csv``), since the rows give only the least and the greatest code. The two extreme crossings end at code 23 (ss, bcs, -20 C, 1.08 V, +3.90 %) and code 6 (ff, wcs, 85 C, 1.08 V, +2.60 %) in the transient search (``signoff sim crossings/crossings.toml trim --corner ss_bcs_cold_low,ff_wcs_hot_low``, extracted core, no mismatch), as the operating points above predict.
+
+- In the first runs of ``make mismatch-groups`` the copies gave no figures, because the run folder named the start-up file by a relative path and ngspice started in each copy's own folder, so the kit's OSDI models were never loaded. The script now passes the absolute path.
+- The DC supply current at tt with the LO idle is 12.285 mA before and after the change (the operating points above), since the string and buffer currents are set by their mirrors.
+- The top of the range now sits about 16 mV higher at VG than before (code 31 near 0.74 V at slow_cold), where the level-shift mirror XPSH is already out of saturation. The nominal codes at slow_cold stay near 22, so only parts far out in mismatch reach it. The DAC transfer, its records and the chip bench were not run again after the change, so the figures of the level-shift case in ``signoff/pending`` still refer to the old step (its code 25 is about code 24 now).
