@@ -1234,9 +1234,9 @@ Terms of the code's sigma at tt, from ``python3 scripts/mismatch_groups.py --see
      - 14.7 (seeds 1 to 60)
      - 1.69
 
-The groups left unchanged were not rerun after the change, so their millivolts are carried over and divided by the new step. With 20 samples a sigma is known to about 16 %, and the two runs of every group at once differ from the root sums by about that.
+The groups left unchanged were not rerun after the change, so their millivolts are carried over and divided by the new step. With 20 samples a sigma is known to about 16 %. The run of every group at once before the change came out 20 % below the root sum, and the 60 samples after it agree with theirs.
 
-- The unnamed term is the drop reference's, counted twice. One branch current sets the reference drop and, through XPSTR, XPDAC and XPSH, every tap, the buffer's bias and the level-shift current that lifts VG through the VG filter. A branch current high by its sigma lowers the VG that the part needs by 4.6 mV and raises the DAC's VG at a fixed code by 8.3 mV (code 16), and the two move the code the same way, 12.9 mV in all against 9.5 mV for independent terms. The 12 mV of scatter at a fixed code counted earlier was mostly this share.
+- The unnamed term is the drop reference's, counted twice. One branch current sets the reference drop and, through XPSTR, XPDAC and XPSH, every tap, the buffer's bias and the level-shift current that lifts VG through the VG filter. A branch current high by its sigma lowers the VG that the part needs by 4.6 mV and raises the DAC's VG at a fixed code by 8.3 mV (code 16), and the two move the code the same way (their correlation over the 20 samples is -1.00), 12.9 mV in all against 9.5 mV for independent terms. The 12 mV of scatter at a fixed code counted earlier was mostly this share.
 - Within the drop reference (10 samples each) the amplifier pair XM1 and XM2 gives 7.3 mV, the branch pMOS XPA and XPB 5.6 mV, the 72 diodes 5.0 mV and R0 with R1 2.9 mV. These devices are outside the DAC, and they were not changed here.
 - Within the buffer (10 samples each) the nMOS load gave 8.7 mV, the divider 2.6 mV, the input pair 2.3 mV, the VG filter 1.0 mV and the bias 0.1 mV. The load's input-referred offset falls only with its length, so XM3 and XM4 went from 1u/1u to 4u/4u. The divider is 2 um wide and the filter 1 um wide, at the same resistances, and the string's foot is 2 um wide.
 - The DAC's own devices (buffer, string and feed mirror) now scatter VG at code 16 by 2.9 mV sigma, against 7.5 mV before. With the drop reference's share VG at code 16 still scatters by 8.8 mV (60 samples).
