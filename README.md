@@ -101,7 +101,7 @@ make sim      # draws the core, then one whole-chip run at the typical corner, p
 make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the chip bench once, without its eight isolation samples, which stay in `make check`; it takes about 5 to 7 minutes on one core (49 k points, 421 s of ngspice analysis at tt in CI's run at 349e087, extracted core). `make bench BENCH=trim CORNER=slow_cold` runs any one bench at one corner. `make crossings` runs the block benches at the crossings of the specification's ranges (outside CI) and writes `build/crossings/table.md`. `make plot` redraws `doc/vmix_core_layout.png` and the comparator alone, `doc/comparator_layout.png`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+`make sim` runs the chip bench once, without its eight isolation samples, which stay in `make check`; it takes about 5 to 7 minutes on one core (49 k points, 421 s of ngspice analysis at tt in CI's run at 349e087, extracted core). `make bench BENCH=trim CORNER=slow_cold` runs any one bench at one corner. `make crossings` runs the block benches at the crossings of the specification's ranges (outside CI) and writes `build/crossings/table.md`, which ends with the trim's nominal code at each crossing. `make mismatch-groups` splits the trim code's mismatch spread at tt into the shares of its device groups (outside CI). `make plot` redraws `doc/vmix_core_layout.png` and the comparator alone, `doc/comparator_layout.png`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
 The datasheet's records are made outside CI and committed under `doc/records/`, each naming on its first line the target that wrote it: `make compression` and `make ifgain` drive the fitted model over the whole compression curve and the IF band, and `make records` runs the forced-code gain, chip, trim, DAC transfer and IF response records at the three corners, the search at IREF 5 % either side of nominal (`make record-trim-iref`) and the IF's settling over 60 ns after the LO start at tt (`make record-settling`). `make datasheet-plots` draws the curves from them, and `make datasheet-table RUN="..."` writes the table of a `signoff run` into the datasheet.
 
