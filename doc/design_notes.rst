@@ -1168,71 +1168,95 @@ The operating points leave out the comparator and the search's timing, so both w
 - With the comparator's mismatch alone, all 10 samples ended at code 15, where the nominal crossing is at 15.26 and the comparator saw +1.57 mV at its last strobe. Its offset (0.8 to 1.1 mV sigma in ``cmpoffset``) is worth about 0.15 code.
 - With every group's mismatch, the transient search ended at the code of the operating points at 7 of 10 seeds, and one code off at the other three, whose crossings lay within 0.2 code of a boundary.
 
-Terms of the code's sigma at tt, from ``python3 scripts/mismatch_groups.py --seeds 1-20`` on the run folder of ``signoff sim signoff/downmixer.toml trim --corner tt`` (extracted core, other blocks as schematics), 20 samples at seeds 1 to 20 unless noted. The sigma at VG is the sigma of the interpolated code times the step at tt (7.14 mV before, 8.70 mV after).
+Terms of the code's sigma at tt (extracted core, other blocks as schematics). The operating points are ``python3 scripts/mismatch_groups.py --groups GROUP --seeds 1-20`` on the run folder of ``signoff sim signoff/downmixer.toml trim --corner tt``, the same as ``make mismatch-groups``, and the transient search is the same with ``--search``. The sigma at VG is the sigma of the interpolated code times the step at tt (7.14 mV before, 8.70 mV after).
 
 .. list-table::
    :header-rows: 1
 
    * - Group (devices with mismatch)
+     - Samples (seeds)
      - Before, mV at VG
      - Before, codes
      - After, mV at VG
      - After, codes
+     - Run
    * - Replica FET, four fingers in the core (4)
+     - 20 (1 to 20)
      - 6.0
      - 0.84
      - 6.0
      - 0.69
+     - operating points
    * - Replica current: IREF mirror, sink cascode, replica mirror and cascodes (16)
+     - 20 (1 to 20)
      - 0.9
      - 0.13
      - 0.9
      - 0.11
+     - operating points
    * - Level shift: XPSH and the 10 kohm rppd (2)
+     - 20 (1 to 20)
      - 1.4
      - 0.20
      - 1.4
      - 0.16
+     - operating points
    * - Drop reference: ``bias_ref`` without its output mirrors (90)
+     - 20 (1 to 20)
      - 12.9
      - 1.82
      - 12.9
      - 1.48
+     - operating points
    * - Reference mirror: XMPREF, XRREFS, XMNREFD and the reference rppd (4)
+     - 20 (1 to 20)
      - 0.8
      - 0.11
      - 0.8
      - 0.09
-   * - Comparator, transient copies at seeds 1 to 10 (67)
+     - operating points
+   * - Comparator (67)
+     - 10 (1 to 10)
      - below 1.1
      - below 0.15
      - below 1.1
      - below 0.13
+     - transient search
    * - DAC buffer: ``dac_amp`` and XPDAC (16)
+     - 20 (1 to 20)
      - 7.3
      - 1.02
      - 2.6
      - 0.30
+     - operating points
    * - String foot and segments (33)
+     - 20 (1 to 20)
      - 1.6
      - 0.22
      - 0.7
      - 0.08
+     - operating points
    * - String feed mirror: XPSTR, XPCAS, XNFOL, XNSNK (4)
+     - 20 (1 to 20)
      - 1.2
      - 0.17
      - 1.2
      - 0.14
+     - operating points
    * - Root sum of squares
+     -
      - 16.3
      - 2.28
      - 14.7
      - 1.69
+     -
    * - Every group at once (236)
+     - 20 (1 to 20) before, 60 (1 to 60) after
      - 13.0
      - 1.82
-     - 14.7 (seeds 1 to 60)
+     - 14.7
      - 1.69
+     - operating points
 
 The groups left unchanged were not rerun after the change, so their millivolts are carried over and divided by the new step. With 20 samples a sigma is known to about 16 %. The run of every group at once before the change came out 20 % below the root sum, and the 60 samples after it agree with theirs.
 

@@ -35,6 +35,7 @@ BIAS_REF_FEED = {"XPSTR", "XPCAS", "XNFOL", "XNSNK"}
 def group_of(cell, name, nodes):
     """Mismatch group of one kit device, or None for devices outside the trim."""
     upper = name.upper()
+    # The extracted core renumbers its devices, so its groups are told by their nets
     if cell == "vmix_core":
         if any(node.startswith("xcmp_") or node == "icmp" for node in nodes):
             return "comparator"
@@ -77,7 +78,7 @@ def group_of(cell, name, nodes):
 
 
 def switch_mismatch(text, keep):
-    """Add mm_ok=0 to every kit device outside the groups in keep."""
+    """Add mm_ok=0, which skips the kit's mismatch draws, to every kit device outside the groups in keep."""
     cell = ""
     counts = {}
     lines = []
@@ -156,6 +157,7 @@ VSTROBE strobe 0 0
 .save v(xtop.vg) v(xtop.irep) v(xtop.irefr) v(xtop.ishift) vdd#branch
 
 .control
+* SEARCH BY OPERATING POINTS
 set code = 0
 foreach weight 16 8 4 2 1
   let trial = $code + $weight
@@ -220,6 +222,11 @@ let shift_mv = ($gate0 - $vg0) * 1000
 let difference_step_mv = ($difference0 - $difference1) * 1000
 let reference_mv = $reference0 * 1000
 let step_pct = 100 * ($difference0 - $difference1) / $reference0
+* A drop reference left in its low-current state shows as a level shift near 100 mV
+if shift_mv lt 150
+  echo "error: level shift $&shift_mv mV, the drop reference is not running"
+  quit 1
+end
 echo "code_exact = $&code_exact"
 echo "vg_needed = $&vg_needed"
 echo "step_mv = $&step_mv"
