@@ -1350,5 +1350,6 @@ Two project rows hold the margin on these samples: ``trim_code_margin`` (``trim.
 ``make crossings`` now ends its table with the trim's nominal code, replica error and RANGE_ERR at each crossing (``scripts/crossing_codes.py`` on the target's ``values.csv``), since the rows give only the least and the greatest code. The two extreme crossings end at code 23 (ss, bcs, -20 C, 1.08 V, +3.90 %) and code 6 (ff, wcs, 85 C, 1.08 V, +2.60 %) in the transient search (``signoff sim crossings/crossings.toml trim --corner ss_bcs_cold_low,ff_wcs_hot_low``, extracted core, no mismatch), as the operating points above predict.
 
 - In the first runs of ``make mismatch-groups`` the copies gave no figures, because the run folder named the start-up file by a relative path and ngspice started in each copy's own folder, so the kit's OSDI models were never loaded. The script now passes the absolute path.
+- A trim sample costs what it did: ``python3 scripts/bench_cost.py`` on the two runs gives a median of 25 s a run before (10 tt samples) and 26 s after (30 samples).
 - The DC supply current at tt with the LO idle is 12.285 mA before and after the change (the operating points above), since the string and buffer currents are set by their mirrors.
 - The top of the range now sits about 16 mV higher at VG than before (code 31 near 0.74 V at slow_cold), where the level-shift mirror XPSH is already out of saturation. The nominal codes at slow_cold stay near 22, so only parts far out in mismatch reach it. The DAC transfer, its records and the chip bench were not run again after the change, so the figures of the level-shift case in ``signoff/pending`` still refer to the old step (its code 25 is about code 24 now).
