@@ -1347,7 +1347,37 @@ Every search made its five decisions the right way and none set RANGE_ERR. Befor
 
 Two project rows hold the margin on these samples: ``trim_code_margin`` (``trim.code`` within 2 and 29) and ``trim_replica_error_mismatch`` (``trim.replica_error_pct`` within +-10 %, half the window of the specification's ``replica_error``). Both read figures that the trim bench already prints, so CI runs no more trim samples than before. No project row held the error within +-10 % before.
 
-``make crossings`` now ends its table with the trim's nominal code, replica error and RANGE_ERR at each crossing (``scripts/crossing_codes.py`` on the target's ``values.csv``), since the rows give only the least and the greatest code. The two extreme crossings end at code 23 (ss, bcs, -20 C, 1.08 V, +3.90 %) and code 6 (ff, wcs, 85 C, 1.08 V, +2.60 %) in the transient search (``signoff sim crossings/crossings.toml trim --corner ss_bcs_cold_low,ff_wcs_hot_low``, extracted core, no mismatch), as the operating points above predict.
+``make crossings`` now ends its table with the trim's nominal code, replica error and RANGE_ERR at each crossing (``scripts/crossing_codes.py`` on the target's ``values.csv``), since the rows give only the least and the greatest code. The two extreme crossings end at code 23 (ss, bcs, -20 C, 1.08 V, +3.90 %) and code 6 (ff, wcs, 85 C, 1.08 V, +2.60 %) in the transient search (``signoff sim crossings/crossings.toml trim --corner ss_bcs_cold_low,ff_wcs_hot_low``, extracted core, no mismatch), as the operating points above predict. The whole ``make crossings`` on the final design (extracted core, no mismatch, schematics of the other blocks) printed this table at its end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trim code
+     - Replica error, %
+   * - ss, bcs, -20 C, 1.08 V
+     - 23
+     - +3.90
+   * - ff, wcs, 85 C, 1.08 V
+     - 6
+     - +2.60
+   * - ff, -20 C, 1.32 V
+     - 9
+     - +1.95
+   * - ss, wcs, 85 C, 1.08 V
+     - 22
+     - +0.88
+   * - ff, bcs, -20 C, 1.08 V
+     - 9
+     - +5.27
+   * - tt, bcs, 27 C, 1.2 V
+     - 16
+     - -1.22
+   * - tt, wcs, 27 C, 1.2 V
+     - 14
+     - +4.39
+
+Every search made its decisions the right way and none set RANGE_ERR. The codes span 6 to 23, against 4 to 25 in the first table of the crossings. The DAC loop's phase margin there is 60.6 to 65.2 deg (70.1 to 73.8 deg before). The whole chip at ff, wcs, 85 C, 1.08 V converts with +0.64 dB of gain at code 6, the LO at the IF port at -55.3 dBm and an IF settling figure of +0.0008 dB. The target took 39 min of wall time and 66 CPU-minutes on two cores of a loaded machine and passed.
 
 - In the first runs of ``make mismatch-groups`` the copies gave no figures, because the run folder named the start-up file by a relative path and ngspice started in each copy's own folder, so the kit's OSDI models were never loaded. The script now passes the absolute path.
 - A trim sample costs what it did: ``python3 scripts/bench_cost.py`` on the two runs gives a median of 25 s a run before (10 tt samples) and 26 s after (30 samples).
