@@ -1382,5 +1382,5 @@ Every search made its decisions the right way and none set RANGE_ERR. The codes 
 - In the first runs of ``make mismatch-groups`` the copies gave no figures, because the run folder named the start-up file by a relative path and ngspice started in each copy's own folder, so the kit's OSDI models were never loaded. The script now passes the absolute path.
 - A trim sample costs what it did: ``python3 scripts/bench_cost.py`` on the two runs gives a median of 25 s a run before (10 tt samples) and 26 s after (30 samples).
 - The DC supply current at tt with the LO idle is 12.285 mA before and after the change (the operating points above), since the string and buffer currents are set by their mirrors.
-- The top of the range now sits about 15 mV higher at VG than before (0.738 V at code 31 and slow_cold), where the level-shift mirror XPSH is out of saturation. The shift falls from 205.0 mV at code 0 to 197.0 mV at code 25, the highest code of CI's samples there, and 188.9 mV at code 31, so VG sits 3.0 and 11.1 mV above the replica's gate less 200 mV. The steps at slow_cold are 7.91 to 8.71 mV, monotonic, and the top tap is at 0.258 V (``signoff sim signoff/downmixer.toml dactransfer --corner slow_cold``, extracted core). The level-shift case in ``signoff/pending`` now gives these figures. The records of the DAC transfer and the chip bench at the three corners were not made again.
+- The top of the range now sits about 13 mV higher at VG than before (0.738 V at code 31 and slow_cold, against about 0.725 V by the operating points of the old string), where the level-shift mirror XPSH is out of saturation. The shift falls from 205.0 mV at code 0 to 197.0 mV at code 25, the highest code of CI's samples there, and 188.9 mV at code 31, so VG sits 3.0 and 11.1 mV above the replica's gate less 200 mV. The steps at slow_cold are 7.91 to 8.71 mV, monotonic, and the top tap is at 0.258 V (``signoff sim signoff/downmixer.toml dactransfer --corner slow_cold``, extracted core). The level-shift case in ``signoff/pending`` now gives these figures. The records of the DAC transfer and the chip bench at the three corners were not made again.
 - The planted fault on the buffer's Miller capacitor still fails ``dac_phase_margin``, at 35.2 deg at tt and 3.2 deg at fast_hot, and passes at slow_cold with 45.4 deg (``signoff sim signoff/downmixer.toml dacloop`` with the patch applied by hand).
