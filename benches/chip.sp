@@ -6,7 +6,7 @@ whole mixer: trim search, then 60 GHz downconversion into 100 ohm
 .param rf_emf={2*sqrt(2*50*1m*pwr(10, rf_dbm/10))}
 
 * RF FROM 50 OHM
-VRF rfsource 0 SIN(0 {rf_emf} 60G {t_rf})
+VRF rfsource 0 SIN(0 {rf_emf} {rf_ghz*1e9} {t_rf})
 RRF rfsource rf 50
 
 .save v(ifp) v(ifn) v(rf) v(rfsource) i(vdd) v(xtop.irep) v(xtop.irefr) v(xtop.ishift) v(xtop.coll) v(xtop.base)

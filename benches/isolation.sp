@@ -5,7 +5,7 @@ LO leakage to the RF port at a code set by operating points, for the mismatch sa
 .param rf_emf={2*sqrt(2*50*1m*pwr(10, rf_dbm/10))}
 
 * RF FROM 50 OHM
-VRF rfsource 0 SIN(0 {rf_emf} 60G {t_fixed_rf})
+VRF rfsource 0 SIN(0 {rf_emf} {rf_ghz*1e9} {t_fixed_rf})
 RRF rfsource rf 50
 
 .save v(ifp) v(ifn) v(rf) v(rfsource) i(vdd) v(xtop.vg) @n.xtop.xbias.xref.xpsh.nsg13_lv_pmos[ids]

@@ -1,8 +1,10 @@
 * The whole mixer as the chip, ifbw, gaincode, settling and isolation benches drive it: LO from t_lo, IF into 100 ohm
 .include ../circuits/vmix_top.spice
 
+.param lo_ghz=59
 .param lo_dbm=0
 .param lo_emf={2*sqrt(2*50*1m*pwr(10, lo_dbm/10))}
+.param rf_ghz={lo_ghz + 1}
 
 * DUT
 XTOP rf lo ifp ifn iref b4 b3 b2 b1 b0 strobe cmp vdd 0 vmix_top
@@ -18,7 +20,7 @@ XMPROBE probedrain xtop.ishift 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
 VDD vdd 0 {vdd}
 
 * LO FROM 50 OHM
-VLO losource 0 SIN(0 {lo_emf} 59G {t_lo})
+VLO losource 0 SIN(0 {lo_emf} {lo_ghz*1e9} {t_lo})
 RLO losource lo 50
 
 * IF LOAD

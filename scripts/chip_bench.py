@@ -16,6 +16,7 @@ def main(arguments=None):
     parser.add_argument("--timing", default="benches/timing.inc")
     parser.add_argument("--rf-dbm", type=float, default=-30.0)
     parser.add_argument("--lo-dbm", type=float, default=0.0)
+    parser.add_argument("--lo-ghz", type=float, default=59.0)
     options = parser.parse_args(arguments)
 
     # A mismatch sample reads only the LO leaving the RF port, which needs neither the search nor
@@ -25,14 +26,15 @@ def main(arguments=None):
     try:
         folder, header, netlist = signoff_environment()
         root = Path.cwd()
-        write_deck(root / deck, folder / f"{name}.sp", root, header, netlist)
+        levels = [f".param lo_ghz={options.lo_ghz:g}", f".param lo_dbm={options.lo_dbm:g}", f".param rf_dbm={options.rf_dbm:g}"]
+        write_deck(root / deck, folder / f"{name}.sp", root, header, netlist, levels)
         text = run_ngspice(folder / f"{name}.sp", folder)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(text)
 
-    post = ["--timing", options.timing, "--rf-dbm", str(options.rf_dbm), "--lo-dbm", str(options.lo_dbm)]
+    post = ["--timing", options.timing, "--rf-dbm", str(options.rf_dbm), "--lo-dbm", str(options.lo_dbm), "--lo-ghz", str(options.lo_ghz)]
     if sample:
         post += ["--start", "t_isolation", "--stop", "t_isolation_stop", "--rf-port-only"]
     else:

@@ -15,14 +15,15 @@ def main(arguments=None):
     parser.add_argument("--stop", required=True, help="window stop: seconds, or a time named in the timing file")
     parser.add_argument("--settle", type=int, default=0, help="earlier windows of equal length to print for the settling check")
     parser.add_argument("--if-hz", type=float, default=1e9)
-    parser.add_argument("--lo-hz", type=float, default=59e9)
-    parser.add_argument("--rf-hz", type=float, default=60e9)
+    parser.add_argument("--lo-ghz", type=float, default=59.0, help="LO frequency; the RF lies one IF above it")
     parser.add_argument("--touchstone", default="rf_port.s1p", help="reflection at the RF port, written when the file holds v(rfsource)")
     parser.add_argument("--rf-dbm", type=float, required=True, help="available RF power")
     parser.add_argument("--lo-dbm", type=float, required=True, help="available LO power")
     parser.add_argument("--rf-port-only", action="store_true",
                         help="print only the LO leaving the RF port, for a window that the IF has not settled in")
     options = parser.parse_args(arguments)
+    lo_hz = options.lo_ghz * 1e9
+    rf_hz = lo_hz + options.if_hz
 
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / options.file
     try:
@@ -33,13 +34,13 @@ def main(arguments=None):
         optional = [name for name in ("i(vdd)", "v(rfsource)") if name in vector_names(path)]
         wave = read_wrdata(path, ["v(ifp)", "v(ifn)", "v(rf)", *optional])
         if_dbm = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], options.if_hz, start, stop)
-        lo_if_dbm = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], options.lo_hz, start, stop)
-        isolation = isolation_db(wave["time"], wave["v(rf)"], options.lo_hz, start, stop, options.lo_dbm)
-        lo2_rf_dbm = dbm(tone(wave["time"], wave["v(rf)"], 2 * options.lo_hz, start, stop), 50.0)
+        lo_if_dbm = if_power_dbm(wave["time"], wave["v(ifp)"], wave["v(ifn)"], lo_hz, start, stop)
+        isolation = isolation_db(wave["time"], wave["v(rf)"], lo_hz, start, stop, options.lo_dbm)
+        lo2_rf_dbm = dbm(tone(wave["time"], wave["v(rf)"], 2 * lo_hz, start, stop), 50.0)
         supply_ma = -1e3 * window_mean(wave["time"], wave["i(vdd)"], start, stop) if "i(vdd)" in wave else None
         gamma = return_loss = None
         if "v(rfsource)" in wave:
-            gamma = reflection(wave["time"], wave["v(rf)"], wave["v(rfsource)"], options.rf_hz, start, stop)
+            gamma = reflection(wave["time"], wave["v(rf)"], wave["v(rfsource)"], rf_hz, start, stop)
             return_loss = return_loss_db(gamma)
         series = window_series(wave["time"], wave["v(ifp)"], wave["v(ifn)"], options.if_hz, start, stop, options.settle)
     except MeasureError as error:
@@ -63,8 +64,8 @@ def main(arguments=None):
     if gamma is not None:
         print(f"rf_return_loss_db = {return_loss:.4f}")
         corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
-        write_touchstone(path.parent / options.touchstone, [options.rf_hz], [gamma],
-                         comments=[f"RF port with the LO on, {options.rf_dbm:g} dBm available at {options.rf_hz / 1e9:g} GHz, {corner}",
+        write_touchstone(path.parent / options.touchstone, [rf_hz], [gamma],
+                         comments=[f"RF port with the LO on, {options.rf_dbm:g} dBm available at {rf_hz / 1e9:g} GHz, {corner}",
                                    f"incident and reflected waves from {options.file} over {start:g} to {stop:g} s"])
     if options.settle:
         print(f"if_settle_db = {series[-1][1] - series[-2][1]:.4f}")
