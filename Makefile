@@ -102,9 +102,11 @@ GAIN_CODES := 0,4,8,12,16,20,24,28,31
 SPEC ?= build/signoff/downmixer/spec
 RUN ?=
 
-.PHONY: records record-gain-code record-chip record-trim record-trim-iref record-dac-transfer record-if-response record-settling datasheet-plots datasheet-table
+.PHONY: records record-gain-code record-chip record-trim record-trim-iref record-dac-transfer record-if-response record-settling \
+	record-lo-frequency record-lo-power datasheet-plots datasheet-table
 
-records: record-gain-code record-chip record-trim record-trim-iref record-dac-transfer record-if-response record-settling
+records: record-gain-code record-chip record-trim record-trim-iref record-dac-transfer record-if-response record-settling \
+	record-lo-frequency record-lo-power
 
 record-gain-code: rtl layout
 	$(SIGNOFF) sim $(RECORDS) gaincode --corner $(RECORD_CORNERS) --at code=$(GAIN_CODES) -j $(RECORD_JOBS) --out $(RECORDS_OUT)/gaincode
@@ -135,6 +137,20 @@ record-settling: rtl layout
 record-if-response: rtl layout
 	$(SIGNOFF) sim $(RECORDS) ifbw --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out $(RECORDS_OUT)/ifbw
 	$(PYTHON) scripts/records.py if-response $(RECORDS_OUT)/ifbw --target $@ --output doc/records/if_response.csv --touchstone 'rf_port_sweep_{corner}.s1p'
+
+# The code is set by operating points rather than by the product's search, about 4 minutes a run at tt.
+# LO_CORNERS can hold fewer corners when time is short.
+LO_CORNERS ?= tt,fast_hot,slow_cold
+LO_GHZ := 55,57,59,61,63,65
+LO_DBM := -6,-3,0,3,4,5,6
+
+record-lo-frequency: rtl layout
+	$(SIGNOFF) sim $(RECORDS) lofrequency --corner $(LO_CORNERS) --samples 0 -j $(RECORD_JOBS) --out $(RECORDS_OUT)/lofrequency
+	$(PYTHON) scripts/records.py lo-frequency $(RECORDS_OUT)/lofrequency --lo-ghz $(LO_GHZ) --corners $(LO_CORNERS) --target $@ --output doc/records/lo_frequency.csv
+
+record-lo-power: rtl layout
+	$(SIGNOFF) sim $(RECORDS) lopower --corner $(LO_CORNERS) --samples 0 -j $(RECORD_JOBS) --out $(RECORDS_OUT)/lopower
+	$(PYTHON) scripts/records.py lo-power $(RECORDS_OUT)/lopower --lo-dbm=$(LO_DBM) --corners $(LO_CORNERS) --target $@ --output doc/records/lo_power.csv
 
 # Fails while a record is missing, after drawing the others
 datasheet-plots:

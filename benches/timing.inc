@@ -18,3 +18,10 @@
 .csparam t_fixed_rf={t_fixed_rf}
 .csparam t_isolation={t_isolation}
 .csparam t_isolation_stop={t_isolation_stop}
+
+* IF WINDOW AT A CODE SET BY OPERATING POINTS
+* The same 8 ns from the LO start as in the chip bench
+.param t_fixed_window={t_fixed_rf + 8e-9}
+.param t_fixed_stop={t_fixed_window + 1e-9}
+.csparam t_fixed_window={t_fixed_window}
+.csparam t_fixed_stop={t_fixed_stop}

@@ -7,7 +7,8 @@ from pathlib import Path
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
-RUN_NAME = re.compile(r"^(?P<corner>[a-z_]+?)(?:_sample_(?P<sample>\d+))?(?:_(?P<name>[a-z]+)_(?P<value>[-+0-9.e]+))?$")
+RUN_NAME = re.compile(rf"^(?P<corner>{'|'.join(CORNERS)})(?:_sample_(?P<sample>\d+))?"
+                      r"(?:_(?P<name>[a-z]+(?:_[a-z]+)*)_(?P<value>[-+0-9.e]+))?$")
 TONE_LINE = re.compile(r"^IF tone at (?P<ghz>[0-9.]+) GHz: (?P<dbm>[-+0-9.e]+) dBm, gain (?P<gain>[-+0-9.e]+) dB$")
 SERIES_LINE = re.compile(r"^IF power from (?P<ns>[-+0-9.e]+) ns: (?P<dbm>[-+0-9.e]+) dBm$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -220,6 +221,54 @@ def if_response(out):
     return ["corner", "if_ghz", "if_dbm", "gain_db", "bw_ghz"], rows
 
 
+# LO SWEEPS
+LO_FIGURES = ["code", "gain_db", "if_settle_db", "vg_v", "lop_peak_v", "lon_peak_v", "lop_crest_v", "lon_crest_v", "gate_max_v",
+              "q1_vce_peak", "q1_vcb_min", "power_mw", "lo_if_dbm", "lo_rf_isolation_db"]
+GATE_RATING_V = 1.65
+Q1_VCE_LIMIT_V = 1.4
+
+
+def lo_sweep(out, bench, parameter, values, corners):
+    runs = bench_runs(out, bench, corners)
+    rows = []
+    for corner in corners:
+        for value in values:
+            key = (corner, 0, value)
+            if key not in runs:
+                raise RecordError(f"{bench}: no run at {corner} with {parameter} {value:g}")
+            rows.append([corner, value, *need(read_figures(runs[key]), LO_FIGURES, where(*key))])
+    return ["corner", parameter, *LO_FIGURES], rows
+
+
+def crossing(points, limit):
+    """First level at which a rising figure reaches its limit, interpolated linearly, or None."""
+    for (low, below), (high, above) in zip(points, points[1:]):
+        if below < limit <= above:
+            return low + (high - low) * (limit - below) / (above - below)
+    return None
+
+
+def lo_maximum(header, rows):
+    """Lines naming, at each corner, the LO power at which the gate crest or Q1's VCE reaches its limit."""
+    column = {name: header.index(name) for name in ("corner", "lo_dbm", "lop_crest_v", "lon_crest_v", "q1_vce_peak")}
+    lines = []
+    for corner in dict.fromkeys(row[column["corner"]] for row in rows):
+        mine = sorted((row for row in rows if row[column["corner"]] == corner), key=lambda row: row[column["lo_dbm"]])
+        crest = [(row[column["lo_dbm"]], max(row[column["lop_crest_v"]], row[column["lon_crest_v"]])) for row in mine]
+        collector = [(row[column["lo_dbm"]], row[column["q1_vce_peak"]]) for row in mine]
+        found = [(level, name) for level, name in ((crossing(crest, GATE_RATING_V), f"gate crest {GATE_RATING_V} V"),
+                                                   (crossing(collector, Q1_VCE_LIMIT_V), f"Q1 VCE {Q1_VCE_LIMIT_V} V"))
+                 if level is not None]
+        if found:
+            level, name = min(found)
+            lines.append(f"{corner}: LO absolute maximum {level:.2f} dBm, set by the {name}")
+        else:
+            lines.append(f"{corner}: neither limit reached up to {mine[-1][column['lo_dbm']]:g} dBm")
+        if crest[0][1] >= GATE_RATING_V or collector[0][1] >= Q1_VCE_LIMIT_V:
+            lines.append(f"{corner}: a limit is already reached at {mine[0][column['lo_dbm']]:g} dBm")
+    return lines
+
+
 # OUTPUT
 
 def csv_text(header, rows, first_line):
@@ -245,15 +294,23 @@ def copy_touchstone(out, bench, first_line, pattern, folder):
     return written
 
 
+def numbers(text):
+    return [float(word) for word in text.split(",")]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="CSV records of the datasheet from a signoff sim output folder")
-    parser.add_argument("record", choices=["gain-code", "chip", "trim", "trim-iref", "dac-transfer", "if-response", "settling"])
+    parser.add_argument("record", choices=["gain-code", "chip", "trim", "trim-iref", "dac-transfer", "if-response", "settling",
+                                           "lo-frequency", "lo-power"])
     parser.add_argument("out", help="output folder of signoff sim (its --out)")
     parser.add_argument("--target", required=True, help="make target named on the first line")
     parser.add_argument("--output", required=True, help="CSV file to write")
     parser.add_argument("--codes", default="0,4,8,12,16,20,24,28,31")
     parser.add_argument("--samples", type=int, default=10)
     parser.add_argument("--irefs", default="47.5,50,52.5", help="IREF values in uA of the trim-iref record")
+    parser.add_argument("--lo-ghz", default="55,57,59,61,63,65", help="LO frequencies of the lo-frequency record")
+    parser.add_argument("--lo-dbm", default="-6,-3,0,3,4,5,6", help="LO powers of the lo-power record")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the LO records")
     parser.add_argument("--touchstone", help="write each corner's rf_port.s1p beside the CSV under this name, with {corner}")
     options = parser.parse_args(arguments)
 
@@ -271,6 +328,11 @@ def main(arguments=None):
             header, rows = trim_iref(options.out, [float(word) for word in options.irefs.split(",")])
         elif options.record == "settling":
             header, rows = settling(options.out)
+        elif options.record == "lo-frequency":
+            header, rows = lo_sweep(options.out, "lofrequency", "lo_ghz", numbers(options.lo_ghz), options.corners.split(","))
+        elif options.record == "lo-power":
+            header, rows = lo_sweep(options.out, "lopower", "lo_dbm", numbers(options.lo_dbm), options.corners.split(","))
+            print("\n".join(lo_maximum(header, rows)))
         else:
             header, rows = if_response(options.out)
         first_line = f"written by make {options.target} (scripts/records.py {options.record}), {kind}"

@@ -231,3 +231,46 @@ def test_trim_iref_record_without_a_current_fails(tmp_path):
     out = signoff_out(tmp_path, "trim", trim_iref_runs([47.5, 50]))
     with pytest.raises(RecordError, match="52.5"):
         records.trim_iref(out, [47.5, 50, 52.5])
+
+
+def lo_power_runs(levels, corners=("tt", "fast_hot")):
+    """Runs whose gate crest rises 0.1 V and Q1's VCE 0.05 V for every 3 dB of LO."""
+    runs = {}
+    for corner in corners:
+        for level in levels:
+            step = level / 3
+            figures = {"code": 15, "gain_db": 1.5 + 0.1 * step, "if_settle_db": 0.001, "vg_v": 0.6, "lop_peak_v": 0.8 + 0.1 * step,
+                       "lon_peak_v": 0.79 + 0.1 * step, "lop_crest_v": 1.4 + 0.1 * step, "lon_crest_v": 1.39 + 0.1 * step,
+                       "gate_max_v": 1.41 + 0.1 * step, "q1_vce_peak": 1.2 + 0.05 * step, "q1_vcb_min": -0.1, "power_mw": 19,
+                       "lo_if_dbm": -55, "lo_rf_isolation_db": 50}
+            text = "".join(f"{name} = {value}\n" for name, value in figures.items())
+            runs[f"{corner}_lo_dbm_{level:.1f}"] = (text, None)
+    return runs
+
+
+def test_lo_power_record_and_its_absolute_maximum(tmp_path, capsys):
+    out = signoff_out(tmp_path / "out", "lopower", lo_power_runs((-6, -3, 0, 3, 6)))
+    target = tmp_path / "lo_power.csv"
+    assert records.main(["lo-power", str(out), "--lo-dbm=-6,-3,0,3,6", "--corners", "tt,fast_hot",
+                         "--target", "record-lo-power", "--output", str(target)]) == 0
+    rows = record_rows(target)
+    assert [(row["corner"], float(row["lo_dbm"])) for row in rows] == [(corner, level) for corner in ("tt", "fast_hot")
+                                                                      for level in (-6, -3, 0, 3, 6)]
+    # The gate crest reaches 1.65 V at +7.5 dBm, after Q1's VCE reaches 1.4 V at +12 dBm: beyond the sweep at both
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["tt: neither limit reached up to 6 dBm", "fast_hot: neither limit reached up to 6 dBm"]
+
+
+def test_lo_power_maximum_is_the_first_limit_reached(tmp_path, capsys):
+    out = signoff_out(tmp_path / "out", "lopower", lo_power_runs((-6, 0, 6, 9), corners=("tt",)))
+    assert records.main(["lo-power", str(out), "--lo-dbm=-6,0,6,9", "--corners", "tt",
+                         "--target", "record-lo-power", "--output", str(tmp_path / "lo_power.csv")]) == 0
+    assert capsys.readouterr().out.splitlines() == ["tt: LO absolute maximum 7.50 dBm, set by the gate crest 1.65 V"]
+
+
+def test_lo_frequency_record_needs_every_point(tmp_path):
+    runs = {f"tt_lo_ghz_{frequency}": ("".join(f"{name} = 1\n" for name in records.LO_FIGURES), None) for frequency in (55, 57)}
+    out = signoff_out(tmp_path / "out", "lofrequency", runs)
+    arguments = ["lo-frequency", str(out), "--corners", "tt", "--target", "record-lo-frequency", "--output", str(tmp_path / "f.csv")]
+    assert records.main([*arguments, "--lo-ghz", "55,57"]) == 0
+    assert records.main([*arguments, "--lo-ghz", "55,57,59"]) == 1
