@@ -240,6 +240,39 @@ def plot_return_loss(records, output):
     save(figure, output / "rf_return_loss.png")
 
 
+def plot_lo_frequency(records, output):
+    rows = read_record(records / "lo_frequency.csv", ["corner", "lo_ghz", "gain_db"])
+    figure, axes = new_axes("LO frequency (GHz), RF 1 GHz above", "conversion gain (dB)")
+    for corner, (frequency, gain) in by_corner(rows, "lo_ghz", "gain_db").items():
+        axes.plot(frequency, gain, "o-", color=COLOURS.get(corner), linewidth=1.2, markersize=3, label=corner)
+    axes.axvline(59, color="grey", linewidth=0.8, linestyle="--")
+    axes.legend(fontsize=7)
+    save(figure, output / "gain_vs_lo_frequency.png")
+
+
+def plot_lo_power(records, output):
+    rows = read_record(records / "lo_power.csv", ["corner", "lo_dbm", "gain_db", "lop_crest_v", "lon_crest_v", "q1_vce_peak"])
+    for row in rows:
+        row["crest_v"] = max(row["lop_crest_v"], row["lon_crest_v"])
+    figure, axes = new_axes("LO power (dBm)", "conversion gain (dB)")
+    for corner, (level, gain) in by_corner(rows, "lo_dbm", "gain_db").items():
+        axes.plot(level, gain, "o-", color=COLOURS.get(corner), linewidth=1.2, markersize=3, label=corner)
+    axes.axvline(0, color="grey", linewidth=0.8, linestyle="--")
+    axes.legend(fontsize=7)
+    save(figure, output / "gain_vs_lo_power.png")
+
+    # Gate crest solid and Q1's peak VCE dashed, each with its limit in grey
+    figure, axes = new_axes("LO power (dBm)", "voltage (V)")
+    for corner, (level, crest) in by_corner(rows, "lo_dbm", "crest_v").items():
+        axes.plot(level, crest, "o-", color=COLOURS.get(corner), linewidth=1.2, markersize=3, label=f"gate crest, {corner}")
+    for corner, (level, collector) in by_corner(rows, "lo_dbm", "q1_vce_peak").items():
+        axes.plot(level, collector, "s--", color=COLOURS.get(corner), linewidth=1.0, markersize=3, label=f"Q1 VCE, {corner}")
+    axes.axhline(1.65, color="grey", linewidth=0.8, linestyle="-")
+    axes.axhline(1.4, color="grey", linewidth=0.8, linestyle="--")
+    axes.legend(fontsize=6, ncol=2)
+    save(figure, output / "lo_limits_vs_lo_power.png")
+
+
 PLOTS = {
     "compression": plot_compression,
     "if-response": plot_if_response,
@@ -248,6 +281,8 @@ PLOTS = {
     "dac-transfer": plot_dac_transfer,
     "return-loss": plot_return_loss,
     "settling": plot_settling,
+    "lo-frequency": plot_lo_frequency,
+    "lo-power": plot_lo_power,
 }
 
 
