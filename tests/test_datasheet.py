@@ -214,3 +214,15 @@ def test_settling_plot_from_a_record(tmp_path):
     (tmp_path / "settling.csv").write_text("\n".join(lines) + "\n")
     assert datasheet_plots.main(["settling", "--records", str(tmp_path), "--output", str(tmp_path)]) == 0
     assert (tmp_path / "if_settling.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_lo_plots_from_their_records(tmp_path):
+    lines = ["# made up for a test", "corner,lo_ghz,gain_db"]
+    lines += [f"{corner},{frequency},{1.7 - 0.1 * (frequency - 55)}" for corner in ("tt", "fast_hot") for frequency in range(55, 66, 2)]
+    (tmp_path / "lo_frequency.csv").write_text("\n".join(lines) + "\n")
+    lines = ["# made up for a test", "corner,lo_dbm,gain_db,lop_crest_v,lon_crest_v,q1_vce_peak"]
+    lines += [f"tt,{level},{2 + 0.1 * level},{1.3 + 0.1 * level},{1.31 + 0.1 * level},{1.2 + 0.01 * level}" for level in (-6, -3, 0, 3, 6)]
+    (tmp_path / "lo_power.csv").write_text("\n".join(lines) + "\n")
+    assert datasheet_plots.main(["lo-frequency", "lo-power", "--records", str(tmp_path), "--output", str(tmp_path)]) == 0
+    for name in ("gain_vs_lo_frequency.png", "gain_vs_lo_power.png", "lo_limits_vs_lo_power.png"):
+        assert (tmp_path / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
