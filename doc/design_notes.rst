@@ -1155,3 +1155,81 @@ Not done with the second pass:
 - The loop currents were compared with the same match without them at tt only. In the chip bench they moved the gain by 0.010 dB, the return loss by 0.02 dB, the harmonic by 0.05 dB and the settling figure from -0.0027 to -0.0091 dB, inside its 0.02 dB row.
 - The model bench was run at tt only, and the chip bench's eight isolation samples and the crossings were not run.
 - The datasheet, ``doc/records`` and the bench cost tables above still predate the match, until ``make record-chip``, ``make record-if-response`` and a CI run are made again.
+
+LO frequency and power
+----------------------
+
+The chip rig takes the LO's frequency and power as parameters (``lo_ghz``, default 59, and ``lo_dbm``, default 0), and the RF source of the chip and isolation decks sits at ``rf_ghz``, one IF above the LO. The chip command writes its three levels (``lo_ghz``, ``lo_dbm`` and ``rf_dbm``) at the end of the deck it generates, so its options now reach the circuit and not only the post script. The post script's LO, second harmonic and RF reflection follow ``--lo-ghz``. At the defaults the generated deck differs from the one before only in those lines, in the two sources written as expressions of the parameters and in two timing lines that it does not use.
+
+.. list-table:: Chip bench at tt before and after, extracted core (``signoff sim signoff/downmixer.toml chip --corner tt --samples 0``)
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Code
+     - 15
+     - 15
+   * - Conversion gain (``gain_db``), dB
+     - 2.6008
+     - 2.6007
+   * - IF settling (``if_settle_db``), dB
+     - -0.0091
+     - -0.0094
+   * - Q1's peak VCE, V
+     - 1.22204
+     - 1.22204
+   * - Q1's least VCB, V
+     - -0.12233
+     - -0.12232
+   * - Supply power, mW
+     - 19.4117
+     - 19.4117
+   * - LO to RF isolation, dB
+     - 49.1353
+     - 49.1353
+   * - LO at the IF port, dBm
+     - -56.8386
+     - -56.8386
+   * - LO second harmonic at the RF port, dBm
+     - -52.7343
+     - -52.7343
+   * - RF return loss, dB
+     - 17.9831
+     - 17.9831
+   * - Time points
+     - 49,732
+     - 49,735
+
+The two records run one deck, ``benches/losweep.sp``, under two bench names in ``records/records.toml``, so that each sweep runs alone. A ``--at`` given to a bench also applies to the points of its other rows, so one bench with both rows would run every combination. The deck sets the code by the operating-point search of the isolation samples instead of the product's search and starts the LO and RF 20 ps after the operating point. Its IF window is the chip bench's, 8 to 9 ns after the LO start, on the same 0.5 ps breakpoint grid from a nanosecond before. A run took 183 to 212 s of ngspice against 377 s for the chip bench at tt.
+
+- Each corner's operating-point search lands on the code of the product's search (15, 23 and 7).
+- At 59 GHz and 0 dBm both records read 2.573 dB at tt, 0.028 dB below the chip bench at the same code.
+- The IF window differs from the nanosecond before it by -0.10 to +0.07 dB over both records (``if_settle_db``), against -0.009 dB in the chip bench at tt. The forced-code runs of the gain-code record show the same kind of movement.
+
+.. list-table:: LO absolute maximum, 59 GHz, extracted core (``make record-lo-power``)
+   :header-rows: 1
+
+   * - Corner
+     - Gate crest at 1.65 V, dBm
+     - Q1's peak VCE at +6 dBm, V
+     - Q1's VCB at -0.4 V, dBm
+   * - tt
+     - +3.04
+     - 1.262
+     - +3.3
+   * - slow_cold
+     - +2.84
+     - 1.119
+     - +1.3
+   * - fast_hot
+     - +3.47
+     - 1.399
+     - +5.4
+
+The gate crest is the binding limit at every corner, so the datasheet gives +2.8 dBm (slow_cold). The levels are interpolated linearly between the record's points. The 1.65 V is the VGS rating of the thin-oxide NMOS in the SG13G2 Process Specification (Rev. 1.2, section 2.1). The VCB column is not a rating, but it shows that at slow_cold Q1 leaves the -0.4 V of the q1_vcb_min row with only 1.3 dB more LO than nominal. Above 0 dBm the gain rises by at most 0.25 dB, so nothing is gained by driving the LO harder.
+
+Not done:
+
+- The records were run at 59 GHz for power and at 0 dBm for frequency only, with no points between the 2 GHz steps and no mismatch samples.
+- The LO at the IF port leaves its row's -45 dBm at the band's edges (55 GHz at fast_hot, 63 and 65 GHz at slow_cold). No circuit was changed for it.

@@ -43,6 +43,17 @@ We simulate at three corners:
 | slow_cold | ss | 1.08 V | -20 C | wcs |
 | fast_hot | ff | 1.32 V | 85 C | bcs |
 
+## Absolute maximum ratings
+
+| Parameter | Maximum | Set by |
+|---|---|---|
+| LO power available from 50 ohm at 59 GHz | +2.8 dBm | crest of the mixer gates reaching 1.65 V at slow_cold |
+
+The LO's maximum is the lowest power, over the three corners, at which either mixer gate's crest (VG plus its peak swing) reaches 1.65 V or Q1's peak VCE reaches 1.4 V. The gate limit is the VGS rating of the thin-oxide NMOS in the SG13G2 Process Specification (Rev. 1.2, section 2.1, "NMOS", VGS at most 1.65 V at 125 C). The 1.4 V is the limit of the q1_vce_peak row. The gate crest comes first at every corner, and it reaches 1.65 V at +3.04 dBm at tt, +2.84 dBm at slow_cold and +3.47 dBm at fast_hot, interpolated linearly between the 0 and +3 dBm points of the LO power record (`make record-lo-power`, extracted core, see the curves below). Q1's peak VCE stays below 1.4 V up to +6 dBm, where it reaches 1.399 V at fast_hot.
+
+- The crest is taken against ground. The pair's drains and sources carry no DC, but the LO pulls them a few tens of mV below VSS, which the figure above does not add to VGS.
+- Q1's collector-base voltage falls below the -0.4 V of the q1_vcb_min row, so that Q1 saturates on the LO's crests, at lower powers than either rating: at about +1.3 dBm at slow_cold, +3.3 dBm at tt and +5.4 dBm at fast_hot. This bounds the LO's operating range, not its rating.
+
 ## Specification table
 
 Every row of `signoff/downmixer.toml` is listed with its value at each corner. The last column names the bench and what was simulated. "extracted core" means that `vmix_core` was extracted from its layout (capacitance only) and every other block was simulated as its schematic with estimated wire loads. "Verilog-A model" rows come from the model fitted in the same run to block simulations with the core extracted. The logic rows (ctrl and flow) have no corner, and their single value stands in the tt column: ctrl counts the failed checks of the controller's two Icarus benches, and flow reads the OpenROAD flow's own reports of the routed controller at its slow and fast corners.
@@ -133,6 +144,46 @@ Every code was forced by DC levels at the DAC inputs and solved as an operating 
 ![IF power against RF power from the Verilog-A model](if_power_vs_rf_power.png)
 
 The Verilog-A model (`model/vmix.va`), fitted by the model bench at each corner, was swept from -40 to +10 dBm of RF at 60 GHz in steps of 0.5 dB (`make compression`, record `doc/records/compression.csv`). The fits come from the model bench of `signoff/downmixer.toml` with the core extracted, and the model's own 1 dB points in that run are -1.68 dBm at tt, -2.84 dBm at slow_cold and -0.05 dBm at fast_hot. The points on the curves are found on this record's 0.5 dB grid (-1.66, -2.83 and -0.05 dBm), within a few hundredths of a dB of the bench's own figures. The transistors' whole chain in the same bench compresses at -1.86, -2.82 and -0.32 dBm. The dashed line is the -8 dBm limit.
+
+### Gain against LO frequency
+
+![conversion gain against LO frequency](gain_vs_lo_frequency.png)
+
+The LO was stepped from 55 to 65 GHz at 0 dBm, with the RF at -30 dBm and 1 GHz above the LO (`make record-lo-frequency`, bench `lofrequency` of `records/records.toml`, extracted core). This record and the LO power record set the code by five operating points in the deck, as the chip bench's mismatch samples do, and not by the product's search. The codes are the ones the search finds (15, 23 and 7). LO and RF start 20 ps after the operating point, and the IF is read 8 ns later over 1 ns, as in the chip bench. At 59 GHz and 0 dBm these runs give 2.57 dB at tt, 0.03 dB below the chip bench at the same code (2.60 dB, `signoff sim signoff/downmixer.toml chip --corner tt --samples 0`). Their IF still moves by up to 0.10 dB between the window and the nanosecond before it, so the swept gains carry about 0.1 dB. Both records include the RF match, which the specification table above predates, so their gain is about 1 dB above the table's.
+
+| LO (GHz) | Gain tt (dB) | Gain slow_cold (dB) | Gain fast_hot (dB) | Gate crest tt (V) | Gate crest slow_cold (V) | Gate crest fast_hot (V) | Q1 VCE tt (V) | Q1 VCE slow_cold (V) | Q1 VCE fast_hot (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 55 | 2.47 | 2.60 | 1.72 | 1.117 | 1.183 | 1.028 | 1.140 | 1.013 | 1.273 |
+| 57 | 2.64 | 2.75 | 1.97 | 1.247 | 1.313 | 1.150 | 1.204 | 1.078 | 1.331 |
+| 59 | 2.57 | 2.66 | 1.93 | 1.285 | 1.340 | 1.192 | 1.221 | 1.090 | 1.349 |
+| 61 | 2.31 | 2.38 | 1.65 | 1.181 | 1.223 | 1.098 | 1.192 | 1.057 | 1.326 |
+| 63 | 1.88 | 1.94 | 1.14 | 1.052 | 1.095 | 0.977 | 1.153 | 1.017 | 1.289 |
+| 65 | 1.34 | 1.40 | 0.47 | 0.952 | 0.998 | 0.879 | 1.120 | 0.985 | 1.256 |
+
+- The gain is highest at 57 GHz and stays within 0.3 dB of it from 55 to 59 GHz at every corner. At 65 GHz it is 1.2 to 1.5 dB below its value at 59 GHz.
+- Of the points run, the gates swing the most at 59 GHz, so the LO's absolute maximum, found at 59 GHz, also holds at the others. Points between the 2 GHz steps were not run.
+- The LO at the IF port exceeds the -45 dBm of the lo_at_if_port row at 55 GHz at fast_hot (-44.4 dBm) and at 63 and 65 GHz at slow_cold (-44.9 and -42.8 dBm), because the IF pair's LO trap is tuned for 59 GHz.
+
+### Gain against LO power
+
+![conversion gain against LO power](gain_vs_lo_power.png)
+
+![gate crest and Q1's peak VCE against LO power](lo_limits_vs_lo_power.png)
+
+The LO was swept from -6 to +6 dBm at 59 GHz, with the RF at -30 dBm and 60 GHz (`make record-lo-power`, bench `lopower` of `records/records.toml`, extracted core). The lower plot shows the higher of the two gates' crests (solid) and Q1's peak VCE (dashed), with the 1.65 V and 1.4 V limits in grey.
+
+| LO power (dBm) | Gain tt (dB) | Gain slow_cold (dB) | Gain fast_hot (dB) | Gate crest tt (V) | Gate crest slow_cold (V) | Gate crest fast_hot (V) | Q1 VCE tt (V) | Q1 VCE slow_cold (V) | Q1 VCE fast_hot (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| -6 | 0.84 | 1.20 | -0.59 | 0.877 | 0.945 | 0.788 | 1.204 | 1.080 | 1.325 |
+| -3 | 2.04 | 2.21 | 1.15 | 1.037 | 1.104 | 0.942 | 1.211 | 1.085 | 1.336 |
+| 0 | 2.57 | 2.66 | 1.93 | 1.285 | 1.340 | 1.192 | 1.221 | 1.090 | 1.349 |
+| +3 | 2.72 | 2.78 | 2.18 | 1.645 | 1.668 | 1.575 | 1.233 | 1.094 | 1.368 |
+| +4 | 2.72 | 2.78 | 2.18 | 1.781 | 1.750 | 1.733 | 1.236 | 1.096 | 1.376 |
+| +5 | 2.72 | 2.80 | 2.17 | 1.873 | 1.794 | 1.895 | 1.244 | 1.108 | 1.384 |
+| +6 | 2.73 | 2.81 | 2.14 | 1.925 | 1.829 | 2.010 | 1.262 | 1.119 | 1.399 |
+
+- From 0 to +3 dBm the gain rises by 0.12 to 0.25 dB, and above +3 dBm it stays within 0.04 dB. It is 0.45 to 0.78 dB lower at -3 dBm and 1.46 to 2.52 dB lower at -6 dBm than at 0 dBm, the most at fast_hot.
+- The supply power rises with the LO, from 19.4 mW at 0 dBm to 22.4 mW at +3 dBm at tt, because Q1's mean current follows its drive.
 
 ## Further figures
 
