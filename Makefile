@@ -138,7 +138,7 @@ record-if-response: rtl layout
 	$(SIGNOFF) sim $(RECORDS) ifbw --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out $(RECORDS_OUT)/ifbw
 	$(PYTHON) scripts/records.py if-response $(RECORDS_OUT)/ifbw --target $@ --output doc/records/if_response.csv --touchstone 'rf_port_sweep_{corner}.s1p'
 
-# The code is set by operating points rather than by the product's search, about 4 minutes a run at tt.
+# The code is set by operating points rather than by the product's search, about 3.5 minutes a run at tt.
 # LO_CORNERS can hold fewer corners when time is short.
 LO_CORNERS ?= tt,fast_hot,slow_cold
 LO_GHZ := 55,57,59,61,63,65

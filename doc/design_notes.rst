@@ -1159,7 +1159,7 @@ Not done with the second pass:
 LO frequency and power
 ----------------------
 
-The chip rig takes the LO's frequency and power as parameters (``lo_ghz``, default 59, and ``lo_dbm``, default 0), and the RF source of the chip and isolation decks sits at ``rf_ghz``, one IF above the LO. The chip command writes its three levels (``lo_ghz``, ``lo_dbm`` and ``rf_dbm``) at the end of the deck it generates, so its options now reach the circuit and not only the post script. The post script's LO, second harmonic and RF reflection follow ``--lo-ghz``. At the defaults the generated deck differs from the one before only in those lines, in the two sources written as expressions of the parameters and in two timing lines that it does not use.
+The chip rig takes the LO's frequency and power as parameters (``lo_ghz``, default 59, and ``lo_dbm``, default 0), and the RF source of the chip and isolation decks sits at ``rf_ghz``, one IF above the LO. The chip command writes its three levels (``lo_ghz``, ``lo_dbm`` and ``rf_dbm``) at the end of the deck it generates, so its options now reach the circuit and not only the post script. The post script's LO, second harmonic and RF reflection follow ``--lo-ghz``. At the defaults the generated deck differs from the one before only in those lines, in the two sources written as expressions of the parameters and in the timing lines of the new window, which it does not use. The chip bench was run at tt on 5fc79b7, before the change, and again with it.
 
 .. list-table:: Chip bench at tt before and after, extracted core (``signoff sim signoff/downmixer.toml chip --corner tt --samples 0``)
    :header-rows: 1
@@ -1200,6 +1200,8 @@ The chip rig takes the LO's frequency and power as parameters (``lo_ghz``, defau
    * - Time points
      - 49,732
      - 49,735
+
+Each deck, run again by itself, repeats its own figures to the last digit, so the small differences come from the deck's text. ngspice reads ``59G`` and ``60G`` one unit in the last place (7.6 uHz) below the exact values that the expressions give. That moves three of the 49,732 time points after the LO start and the figures by at most 0.0003 dB, while the search before the LO is identical.
 
 The two records run one deck, ``benches/losweep.sp``, under two bench names in ``records/records.toml``, so that each sweep runs alone. A ``--at`` given to a bench also applies to the points of its other rows, so one bench with both rows would run every combination. The deck sets the code by the operating-point search of the isolation samples instead of the product's search and starts the LO and RF 20 ps after the operating point. Its IF window is the chip bench's, 8 to 9 ns after the LO start, on the same 0.5 ps breakpoint grid from a nanosecond before. A run took 183 to 212 s of ngspice against 377 s for the chip bench at tt.
 
