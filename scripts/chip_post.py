@@ -15,7 +15,7 @@ def main(arguments=None):
     parser.add_argument("--stop", required=True, help="window stop: seconds, or a time named in the timing file")
     parser.add_argument("--settle", type=int, default=0, help="earlier windows of equal length to print for the settling check")
     parser.add_argument("--if-hz", type=float, default=1e9)
-    parser.add_argument("--lo-ghz", type=float, default=59.0, help="LO frequency; the RF lies one IF above it")
+    parser.add_argument("--lo-ghz", type=float, default=59.0, help="LO frequency, with the RF one IF above it")
     parser.add_argument("--touchstone", default="rf_port.s1p", help="reflection at the RF port, written when the file holds v(rfsource)")
     parser.add_argument("--rf-dbm", type=float, required=True, help="available RF power")
     parser.add_argument("--lo-dbm", type=float, required=True, help="available LO power")
