@@ -20,7 +20,7 @@ XLSHIFT loadshift vgate 0 rppd w=0.5u l=19u        ; 10 kohm level shift to VG
 VGATE vgate 0 0.5
 VMDAC idac loaddac 0
 XLDAC loaddac 0 0 rppd w=0.5u l=15u                ; DAC buffer bias, about 0.2 V
-XLSTRING istring 0 0 rppd w=1u l=36.9u               ; DAC string top, about 0.24 V
+XLSTRING istring 0 0 rppd w=1u l=38.02u              ; DAC string top, about 0.24 V
 VMLO ilo loadlo 0
 XQLO loadlo loadlo 0 0 npn13G2 Nx=1                ; LO buffer VBE reference
 VMIF iif ibias 0

@@ -14,7 +14,7 @@ XLREFR irefr 0 0 rppd w=2u l=4.4u
 XLSHIFT ishift vgate 0 rppd w=0.5u l=19u
 VGATE vgate 0 0.5
 XLDAC idac 0 0 rppd w=0.5u l=15u
-XLSTRING istring 0 0 rppd w=1u l=36.9u
+XLSTRING istring 0 0 rppd w=1u l=38.02u
 XQLO ilo ilo 0 0 npn13G2 Nx=1
 VMIF iif ibias 0
 

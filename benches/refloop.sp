@@ -15,8 +15,9 @@ RICMP vdd icmp 10k
 
 * OPENED REFERENCE
 * A copy of the reference runs from the bias generator's own gates and drives the loads as built.
-* VINJ carries the voltage test signal and IINJ the current one, both at the pass gate.
-XOPEN iref xbias.pgatea ampout pass idac istring ishift vdd 0 bias_ref
+* VINJ carries the voltage test signal and IINJ the current one, both at the pass gate. The copy's
+* dVBE copies return to VDD, where only their base current matters to the loop.
+XOPEN iref xbias.pgatea ampout pass idac istring ishift vdd vdd 0 bias_ref
 VINJ pass ampout DC 0 AC 0
 IINJ 0 pass DC 0 AC 0
 

@@ -177,40 +177,16 @@ XR1B2 r1b vss vss rppd w=0.5u l=97.9u
 
 * DVBE SHARE
 * The eight diodes of branch A carry exactly dVBE/R0, because R1 takes VBE/R1 of each branch alike.
-* Thirty-two copies on nodea give four times that to the IF bias. Their base current moved the
-* reference current by less than 0.1 % with sixteen.
-XQC1 ptat nodea vss vss npn13G2 Nx=1
-XQC2 ptat nodea vss vss npn13G2 Nx=1
-XQC3 ptat nodea vss vss npn13G2 Nx=1
-XQC4 ptat nodea vss vss npn13G2 Nx=1
-XQC5 ptat nodea vss vss npn13G2 Nx=1
-XQC6 ptat nodea vss vss npn13G2 Nx=1
-XQC7 ptat nodea vss vss npn13G2 Nx=1
-XQC8 ptat nodea vss vss npn13G2 Nx=1
-XQC9 ptat nodea vss vss npn13G2 Nx=1
-XQC10 ptat nodea vss vss npn13G2 Nx=1
-XQC11 ptat nodea vss vss npn13G2 Nx=1
-XQC12 ptat nodea vss vss npn13G2 Nx=1
-XQC13 ptat nodea vss vss npn13G2 Nx=1
-XQC14 ptat nodea vss vss npn13G2 Nx=1
-XQC15 ptat nodea vss vss npn13G2 Nx=1
-XQC16 ptat nodea vss vss npn13G2 Nx=1
-XQC17 ptat nodea vss vss npn13G2 Nx=1
-XQC18 ptat nodea vss vss npn13G2 Nx=1
-XQC19 ptat nodea vss vss npn13G2 Nx=1
-XQC20 ptat nodea vss vss npn13G2 Nx=1
-XQC21 ptat nodea vss vss npn13G2 Nx=1
-XQC22 ptat nodea vss vss npn13G2 Nx=1
-XQC23 ptat nodea vss vss npn13G2 Nx=1
-XQC24 ptat nodea vss vss npn13G2 Nx=1
-XQC25 ptat nodea vss vss npn13G2 Nx=1
-XQC26 ptat nodea vss vss npn13G2 Nx=1
-XQC27 ptat nodea vss vss npn13G2 Nx=1
-XQC28 ptat nodea vss vss npn13G2 Nx=1
-XQC29 ptat nodea vss vss npn13G2 Nx=1
-XQC30 ptat nodea vss vss npn13G2 Nx=1
-XQC31 ptat nodea vss vss npn13G2 Nx=1
-XQC32 ptat nodea vss vss npn13G2 Nx=1
+* Eight copies of four emitters on nodea give four times that to the IF bias. Thirty-two single
+* copies made the simulator's sparse factorisation about ten times slower at slow_cold with the LO on.
+XQC1 ptat nodea vss vss npn13G2 Nx=4
+XQC2 ptat nodea vss vss npn13G2 Nx=4
+XQC3 ptat nodea vss vss npn13G2 Nx=4
+XQC4 ptat nodea vss vss npn13G2 Nx=4
+XQC5 ptat nodea vss vss npn13G2 Nx=4
+XQC6 ptat nodea vss vss npn13G2 Nx=4
+XQC7 ptat nodea vss vss npn13G2 Nx=4
+XQC8 ptat nodea vss vss npn13G2 Nx=4
 
 * AMPLIFIER
 * nMOS pair, because both inputs sit at VBE, at W/L = 1 so that the tail sits low enough for the
