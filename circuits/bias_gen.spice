@@ -66,10 +66,11 @@ XMPIF iif ptat vdd vdd sg13_lv_pmos w=820u l=2u ng=82         ; 300 uA at 27 C
 XMPIFB iif pgateb vdd vdd sg13_lv_pmos w=380u l=2u ng=38      ; 190 uA, with the supply power at tt in mind
 
 * PTAT NODE LEAK
-* About 1 Mohm of rhigh keeps the copies' diode slightly on while the reference is off. Without it
+* About 4 Mohm of rhigh keeps the copies' diode slightly on while the reference is off. Without it
 * ngspice found no operating point with IREF at zero at ss, bcs, -20 C and 1.08 V. It adds about
-* 0.75 uA to the diode's 14.6 uA.
-XRPL ptat vss vss rhigh w=0.5u l=310u
+* 0.2 uA to the diode's 14.6 uA, which the two mirrors multiply into 0.08 mA of the IF pair's
+* current; 1 Mohm added 0.1 mW at tt.
+XRPL ptat vss vss rhigh w=0.5u l=1240u
 
 * WIRE LOADS
 * 0.15 fF/um of Metal2 and Metal3 with fringe, from the floorplan routes

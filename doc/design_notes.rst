@@ -1464,3 +1464,219 @@ Not done:
 
 - The records were run at 59 GHz for power and at 0 dBm for frequency only, with no points between the 2 GHz steps and no mismatch samples.
 - The LO at the IF port leaves its row's -45 dBm at the band's edges (55 GHz at fast_hot, 63 and 65 GHz at slow_cold). No circuit was changed for it.
+
+IF input, IF bias and RF match, third pass
+------------------------------------------
+
+The noise bench now prints each device group's share of the output noise (``noise_GROUP_pct``), averaged over the eight frozen LO phases. ngspice gives every generator's contribution when the ``noise`` command has its points-per-summary argument, and ``scripts/noise_groups.py`` sums them by group. The extracted core's devices are grouped by their nets (the pair's channels are the nMOS on d1 or d2 with a gate on lop or lon, and Crf, the ties and the bleed are the devices on rfi), the other blocks by their instance names.
+
+With the RF match of the second pass, at tt, the base-bias resistors set 41 % of the output noise, Rt 20 %, the IF pair 18 % and the mixer pair's channels 17 % (the second pass's noise deck rerun with the contributions printed, extracted core). The match, Crf, the ties, the loads and the bias generator set less than 2 % between them. Rt is 100 ohm in series with the IF at the drains, and at 60 GHz it also took RF from the drains, because the LO trap behind it grounds Cin near the LO.
+
+- We replaced Rt by a 265 pH coil with its Q 10 loss. The drains then see about j100 ohm at 60 GHz. In the chip bench at tt the gain rose from 2.60 to 5.40 dB, and the noise bench's figure fell from 17.25 to 13.8 dB in a scratch copy of its deck.
+- The core's port moved from about 12 - j28 to 34 - j45 ohm at 60 GHz, so the match of the second pass gave only 6.5 dB of return loss. We redrew it (below).
+- With the coil alone the drains swung so far that the mixer pair compressed at -2.6 dBm of RF, and the chain's ICP1 fell to -6.5 dBm at tt (model bench, with 80 ohm of degeneration). The drains' IF pole also fell to about 2.5 GHz, because the coil no longer isolates Cin, the coupling capacitor and the pair's input from the drains, and the IF bandwidth at slow_cold fell to 2.65 GHz.
+- 40 ohm of rppd after the coil and a halved Cin (40 fF, with its trap coil doubled to 187 pH) trade part of the gain back for compression and bandwidth.
+
+.. list-table:: Attempts at the IF input, model bench at tt (``signoff sim signoff/downmixer.toml model --corner tt --samples 0`` on scratch copies, extracted core)
+   :header-rows: 1
+
+   * - IF input
+     - Chain gain, dB
+     - Chain ICP1 (model), dBm
+     - Chain IF bandwidth (tones), GHz
+   * - Coil only, Cin 80 fF, Cac 0.5 pF
+     - 5.27
+     - -6.52
+     - 2.95
+   * - Coil and 40 ohm
+     - 3.69
+     - -4.87
+     - 3.13
+   * - Coil, Cac 0.3 pF
+     - 4.44
+     - -5.77
+     - 3.10
+   * - Coil, Cin 40 fF with 189 pH
+     - 5.15
+     - -6.40
+     - 3.22
+
+Each ran with 80 ohm of degeneration an emitter and the IF bias all from the dVBE share (below). The built input has both the 40 ohm and the halved Cin, with the trap coil at 187 pH for 58.3 GHz.
+
+IF bias
+^^^^^^^
+
+From a current fixed by IREF the IF amplifier's gain fell 1.2 dB from -20 to 85 C at tt (6.12, 5.58 and 4.92 dB, ``signoff sim signoff/downmixer.toml ifamp --corner tt --samples 0 --at temp=-20,27,85`` before the change), because the pair's gm falls as VT rises while its loads and degeneration are rppd. The drop reference's diodes of branch A carry exactly dVBE/R0, a current that rises with absolute temperature and falls with the rppd corner, so a copy of it holds gm times an rppd. With iif all from that share the same runs gave 6.04, 6.00 and 5.89 dB, and the chip bench at tt gave 5.44, 5.26 and 4.75 dB at -20, 27 and 85 C, where the remaining fall comes from the LO drive (gate crest 1.39, 1.30 and 1.20 V).
+
+A review of that version (rows 48 to 56 of the design review) found it short of current and slow at the cold corners, and scattered in mismatch: 7.1 mA in the pair at slow_cold, 1.6 us to settle within 1 % at slow_cold, and 9.4 % sigma of iif in 20 mismatch seeds at tt. Three fifths of iif now come from the dVBE share and two fifths from IREF. The copies are eight npn13G2 of four emitters on nodea into a 4-finger pMOS diode, mirrored to 82 fingers (300 uA at 27 C), beside 40 fingers on the IREF mirror (200 uA).
+
+Thirty-two single-emitter copies carry the same current, but with them the chip bench at slow_cold took 1640 s of analysis for 59,217 points, against about 400 s at tt. In a scratch copy of that run stopped 1.5 ns after the LO start, ngspice's sparse factorisation took 192 of its 351 s. The same copy with eight copies of four emitters took 92 s and 12.5 s of factorisation, and with KLU 79 s, so the many parallel devices on two nodes slowed the pivoting. We kept the sparse solver of every other bench.
+
+Loop currents dropped
+^^^^^^^^^^^^^^^^^^^^^
+
+With the match redrawn for the coil (176 pH series coil and the trap), the chip bench at tt read the IF settling figure at -0.0138 dB with the loop currents of the second pass and +0.0024 dB without them, with the gain, return loss and harmonic within 0.04 dB of each other (``signoff sim signoff/downmixer.toml chip --corner tt --samples 0`` on both versions, extracted core). The loop currents widen each coil's error tolerance outside the 0.5 ps grid, where the IF's slow settling is integrated, so they were removed. The run took 57,428 points without them against 48,626 with them (18 % more).
+
+RF match, third pass
+^^^^^^^^^^^^^^^^^^^^
+
+With the coil at the IF input the core's port is about 28 - j36 ohm at 60 GHz (74 ohm in parallel with 46 fF), and it moves with the RF tone, from 40 - j26 ohm at 56.5 GHz to 23 - j27 ohm at 64 GHz, because the image returns through the drains' IF network. We took the port's impedance at every ifbw tone from the reflection at the pin (ifbw at slow_cold, ``rf_port.s1p``), removed the match of that run by calculation, and chose the series coil for the best worst-case return loss from 57 to 64 GHz with the trap kept at 65 pH and 28.4 fF. A shunt coil at the core no longer helps, so the match is a 153 pH series coil, the trap at the pin and a 10 kohm bleed at the core's side, because the node between the coil and Crf has no other DC path. The RF pin now reaches VSS at DC only through that bleed. A larger trap coil with a smaller capacitor widened the calculated band further (18.4 dB at 90 pH), but it also raised the trap's impedance at the cap_cmim corners, where the second LO harmonic would lose about 2 dB of its rejection.
+
+Results
+^^^^^^^
+
+.. list-table:: Extracted core, ``signoff sim signoff/downmixer.toml chip ifbw model noise --corner tt,slow_cold,fast_hot --samples 0`` at dd6820f
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Conversion gain (chip), dB
+     - 3.52
+     - 3.12
+     - 3.54
+   * - RF return loss at 60 GHz (chip), dB
+     - 24.4
+     - 25.7
+     - 23.4
+   * - Worst return loss over the tones from 57 to 64 GHz (ifbw), dB
+     - 17.7
+     - 16.8
+     - 17.9
+   * - Second LO harmonic at the RF pin (chip), dBm
+     - -52.9
+     - -46.7
+     - -47.9
+   * - LO at the IF port (chip), dBm
+     - -52.7
+     - -47.8
+     - -47.2
+   * - IF bandwidth (ifbw), GHz
+     - 3.70
+     - 3.40
+     - 3.92
+   * - Input 1 dB compression (model), dBm
+     - -4.42
+     - -5.09
+     - -3.49
+   * - Model agreement, dB
+     - -0.044
+     - -0.047
+     - -0.068
+   * - SSB noise figure (noise), dB
+     - 14.43
+     - 13.38
+     - 15.86
+   * - Supply power (chip), mW
+     - 19.44
+     - 15.01
+     - 24.81
+   * - IF settling (chip), dB
+     - 0.0003
+     - 0.0028
+     - 0.0009
+
+The supply power at tt was 0.04 mW over the 19.4 mW of the second pass, so the IREF share of iif went from 40 to 38 fingers, and the chip bench at tt then gave POWER_TT mW and GAIN_TT dB of gain (``signoff sim signoff/downmixer.toml chip --corner tt --samples 0`` at the next commit). The noise figure at fast_hot keeps only 0.14 dB of the stretch row.
+
+.. list-table:: Noise by device group, % of the output noise at the trimmed VG (noise bench at dd6820f, extracted core)
+   :header-rows: 1
+
+   * - Group
+     - tt, second pass
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Base-bias resistors (2 kohm)
+     - 41.3
+     - 44.6
+     - 39.3
+     - 51.2
+   * - Mixer pair channels
+     - 17.2
+     - 18.9
+     - 19.9
+     - 17.4
+   * - IF pair
+     - 18.2
+     - 19.3
+     - 21.8
+     - 16.1
+   * - IF input (Rt before, coil loss and 40 ohm now)
+     - 20.1
+     - 10.9
+     - 12.6
+     - 9.5
+   * - IF degeneration
+     - 1.3
+     - 2.6
+     - 3.0
+     - 2.3
+   * - IF loads
+     - 0.8
+     - 1.3
+     - 1.5
+     - 1.1
+   * - Bias generator
+     - 0.4
+     - 0.9
+     - 0.5
+     - 1.0
+   * - IF bias reference
+     - 0.4
+     - 0.6
+     - 0.4
+     - 0.7
+   * - RF source (50 ohm, at the IF)
+     - 0.0
+     - 0.5
+     - 0.6
+     - 0.4
+   * - Crf, ties and bleed
+     - 0.2
+     - 0.3
+     - 0.2
+     - 0.3
+   * - RF match
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.1
+   * - Cin, its trap and the coupling capacitors
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - LO path, gate-bias DAC, trap behind the collectors, core's other devices
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - SSB noise figure, dB
+     - 17.25
+     - 14.43
+     - 13.38
+     - 15.86
+
+Before the change the frozen gain at tt was 2.78 dB and the figure 17.25 dB. The base-bias resistors are now the largest group. In scratch copies of the noise deck at tt with Rt still in place, 4 kohm with the reference string scaled to match took the figure down by 1.0 dB and 8 kohm by 1.5 dB. We left them at 2 kohm, because their time constant sets how fast the bases recover from the drains' shift at the LO start, and the fast_hot figure was met without them.
+
+Gain over the crossings
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The gain spread across the ten corners of the crossings is still above its 1.5 dB goal. The chip bench at the seven crossings (``signoff sim crossings/crossings.toml chip --corner NAME --samples 0``, extracted core) and at the three corners gave:
+
+.. list-table:: Conversion gain, dB
+   :header-rows: 1
+
+   * - Corner
+     - Before this pass (``make crossings`` and CI)
+     - This pass
+CROSS_ROWS
+
+The spread is SPREAD dB, against 2.8 dB before. The lowest crossings are the hot ones with wcs passives (ss or ff, 85 C, 1.08 V), where the gate swing is 0.50 V against 0.66 V at tt. The IF amplifier's own gain now moves only about 0.1 dB over temperature, so the rest comes from the LO path. Attempts:
+
+1. The IF bias all from the dVBE share: the chip bench at tt moved 0.69 dB from -20 to 85 C, against about 2.1 dB before (gain 5.44, 5.26 and 4.75 dB, before the 40 ohm and the halved Cin).
+2. Three fifths of the IF bias from the dVBE share, as built: spread SPREAD dB over the ten corners.
+3. Half of the LO buffer's bias (ilo) from the dVBE share as well, on a scratch copy of the built circuit: gain 1.68 dB against 1.70 dB at ff, wcs, 85 C, 1.08 V and 3.52 dB against 3.54 dB at fast_hot, gate swing 0.51 V against 0.50 V. Q1's average current under the LO's drive hardly follows its quiescent bias, so it was not kept.
+
+A flatter gain over the crossings needs more LO swing at the hot, wcs corners (the buffer's load or the balun's tuning), which this pass did not reach. It stays in ``signoff/pending``.

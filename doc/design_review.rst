@@ -390,3 +390,75 @@ The RF match was reviewed against the specification, the architecture's sections
      - The design notes give the match's available loss with its calculation, apart from the change in the core's conversion when its port is matched, and either keep the port-impedance rig as a make target or mark its figures as not reproducible.
      - The available-loss calculation of case 45 and the chip bench at tt.
      - Available loss 1.11 dB at 57 GHz to 1.24 dB at 64 GHz (typical capacitors). Conversion gain 2.60 dB at tt against 1.63 dB in the design notes' run with the match shorted.
+
+After this review the match was redrawn for a new IF input (see the next review), and the loop currents were removed, because the chip bench at tt read the IF settling figure at -0.0138 dB with them and +0.0024 dB without them on the redrawn match (case 40). The isolation samples therefore carry no loop currents (case 41), and no deck can start them with ``uic`` (case 42). The trap is unchanged (case 43). ``ifbw`` now prints the worst return loss over its tones from 57 to 64 GHz as ``rf_return_loss_band_db``, held by the project row ``rf_return_loss_band`` at every corner, and the tones still leave 57.5 to 59.5 GHz unread (case 44). The match has no coil to VSS any more, and the pin reaches VSS at DC only through the series coil and a 10 kohm bleed (case 46).
+
+Review of the IF input and bias
+-------------------------------
+
+The IF input and bias were changed after the RF match's review: the 100 ohm Rt at each drain was replaced by a 265 pH coil, the IF pair's degeneration doubled to 80 ohm an emitter, iif was taken wholly from the drop reference's dVBE share through sixteen copies and a 131:2 mirror, and the match was redrawn. A reviewer with no part in the change read the specification, the plan's sections on the signal plan, the budgets, the second phase and the CI budget, and the change, and made three bench runs (the chip bench at ff, wcs, 85 C, 1.08 V from ``crossings/crossings.toml``, the model bench at slow_cold and the ifbw bench at tt, all extracted core) and scratch decks of bias_gen and if_amp as the ifamp bench wires them (DC, AC, power-up, 20 mismatch seeds at tt and slow_cold, compression copies, .noise, input admittance). The last column gives the figures of the circuit as built after the review, from ``signoff sim signoff/downmixer.toml chip ifbw model noise --corner tt,slow_cold,fast_hot --samples 0`` with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 22 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 48
+     - The ifbw bench stopped at tt with "timestep too small" at xtop.xif.string3, 7.7 ns after the LO start, so neither IF bandwidth row had a value.
+     - blocking
+     - 40 ohm of rppd after each input coil and Cin halved (next rows), then ifbw at every corner.
+     - ``ifbw`` at tt, slow_cold and fast_hot.
+     - Every run ended. IF bandwidth 3.70, 3.40 and 3.92 GHz.
+   * - 49
+     - At slow_cold iif reached 93.4 % of its final value when the LO started, and took 1.64 us to settle within 1 %, against 0.26 us before, because 5.5 uA from the copies charged the gate of 133 pMOS fingers.
+     - serious
+     - Two fifths of iif from the IREF mirror, and eight copies of four emitters into a 4-finger diode (14.6 uA at 27 C) for the rest.
+     - The chip bench's ``if_settling`` row at every corner. No bench reads iif's settling itself.
+     - IF settling 0.0003, 0.0028 and 0.0009 dB. iif's settling time was not run again.
+   * - 50
+     - ICP1 at slow_cold was -7.46 dBm (model bench), 0.54 dB inside the specification's -8 dBm and short of the 2 dB margin, because iif all from the dVBE share left 7.1 mA in the pair at -20 C, and a part with iif 28 % low would fail.
+     - serious
+     - The 40 ohm after the input coil, which lowers the drains' swing, and two fifths of iif on IREF.
+     - ``model`` at every corner.
+     - ICP1 -4.42, -5.09 and -3.49 dBm. Not run with the bias at -3 sigma.
+   * - 51
+     - In 20 mismatch seeds iif had 9.4 % sigma at tt and 9.8 % at slow_cold, against 0.5 % before, and the IF gain 0.27 dB, because the copies carry the dVBE share and amplify the branch's mismatch about three times.
+     - serious
+     - Two fifths of iif on IREF, and the copies' pMOS diode at four fingers.
+     - Not run again in mismatch.
+     - Not run.
+   * - 52
+     - The IF bandwidth at slow_cold fell to 2.65 GHz (ifbw), because without Rt each drain carried Cin, the coupling capacitor and the pair's input, and the drains' IF pole fell to about 2.4 GHz.
+     - serious
+     - Cin halved to 40 fF with its trap coil doubled, and 40 ohm after the input coil.
+     - ``ifbw`` at slow_cold.
+     - 3.40 GHz.
+   * - 53
+     - The chip bench at ff, wcs, 85 C, 1.08 V took 54,464 points against 48,694 before.
+     - minor
+     - Count it in the CI cost table.
+     - The bench cost table of the design notes, from the CI run.
+     - See the CI cost table.
+   * - 54
+     - The model takes the IF amplifier as flat where its response rises up to 5 GHz, with a misfit of 0.18 dB at slow_cold, so the model's IF response runs about 0.3 GHz narrow.
+     - minor
+     - Kept, with the misfit printed as ``pole_out_fit_error_db``.
+     - ``model`` at every corner.
+     - Misfit 0.064, 0.032 and 0.118 dB. The model agrees with the chain within 0.07 dB at 1 GHz.
+   * - 55
+     - The mixpair bench still loaded the drains with 100 ohm, Cin and 2 kohm, the wire-load comments named an Rt lead, and the new coils had no ground capacitance.
+     - minor
+     - The mixpair stand-in now has the coil, 50 ohm and 40 fF, and the wire loads at the coil's ends carry half its ground capacitance each. The plan's signal plan is outside this repository.
+     - ``tests/test_decks.py`` reads every deck.
+     - Done. The mixpair bench was not run again.
+   * - 56
+     - The frozen-LO estimate leaves out the match's own loss, about 0.97 dB at 60 GHz by calculation, which would raise the noise figure at tt to about 13.1 dB.
+     - minor
+     - Say so beside the figure.
+     - A calculation: the match's own noise adds 2(L - 1) to the noise factor, as in row 45.
+     - With L of 0.97 dB that is about 0.08 dB at tt and 0.06 dB at fast_hot. Applying the loss to the whole noise factor, as this row did, counts it twice, because the conversion gain of the estimate already carries it. The datasheet gives the figure as an estimate without the match's own noise.
