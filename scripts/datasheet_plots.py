@@ -240,26 +240,26 @@ def plot_return_loss(records, output):
     save(figure, output / "rf_return_loss.png")
 
 
+def plot_gain_against(rows, column, label, nominal, path):
+    """Gain of each corner against one swept LO setting, with the nominal setting dashed."""
+    figure, axes = new_axes(label, "conversion gain (dB)")
+    for corner, (setting, gain) in by_corner(rows, column, "gain_db").items():
+        axes.plot(setting, gain, "o-", color=COLOURS.get(corner), linewidth=1.2, markersize=3, label=corner)
+    axes.axvline(nominal, color="grey", linewidth=0.8, linestyle="--")
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
 def plot_lo_frequency(records, output):
     rows = read_record(records / "lo_frequency.csv", ["corner", "lo_ghz", "gain_db"])
-    figure, axes = new_axes("LO frequency (GHz), RF 1 GHz above", "conversion gain (dB)")
-    for corner, (frequency, gain) in by_corner(rows, "lo_ghz", "gain_db").items():
-        axes.plot(frequency, gain, "o-", color=COLOURS.get(corner), linewidth=1.2, markersize=3, label=corner)
-    axes.axvline(59, color="grey", linewidth=0.8, linestyle="--")
-    axes.legend(fontsize=7)
-    save(figure, output / "gain_vs_lo_frequency.png")
+    plot_gain_against(rows, "lo_ghz", "LO frequency (GHz), RF 1 GHz above", 59, output / "gain_vs_lo_frequency.png")
 
 
 def plot_lo_power(records, output):
     rows = read_record(records / "lo_power.csv", ["corner", "lo_dbm", "gain_db", "lop_crest_v", "lon_crest_v", "q1_vce_peak"])
     for row in rows:
         row["crest_v"] = max(row["lop_crest_v"], row["lon_crest_v"])
-    figure, axes = new_axes("LO power (dBm)", "conversion gain (dB)")
-    for corner, (level, gain) in by_corner(rows, "lo_dbm", "gain_db").items():
-        axes.plot(level, gain, "o-", color=COLOURS.get(corner), linewidth=1.2, markersize=3, label=corner)
-    axes.axvline(0, color="grey", linewidth=0.8, linestyle="--")
-    axes.legend(fontsize=7)
-    save(figure, output / "gain_vs_lo_power.png")
+    plot_gain_against(rows, "lo_dbm", "LO power (dBm)", 0, output / "gain_vs_lo_power.png")
 
     # Gate crest solid and Q1's peak VCE dashed, each with its limit in grey
     figure, axes = new_axes("LO power (dBm)", "voltage (V)")

@@ -139,6 +139,19 @@ def header_and_top(run_deck):
     return header, top
 
 
+# The bits of the code in the vector trial, driven from the bench, and the operating point there
+APPLY_TRIAL = """  let level4 = supply * floor(trial / 16)
+  let level3 = supply * (floor(trial / 8) - 2 * floor(trial / 16))
+  let level2 = supply * (floor(trial / 4) - 2 * floor(trial / 8))
+  let level1 = supply * (floor(trial / 2) - 2 * floor(trial / 4))
+  let level0 = supply * (trial - 2 * floor(trial / 2))
+  alter vb4 dc = $&level4
+  alter vb3 dc = $&level3
+  alter vb2 dc = $&level2
+  alter vb1 dc = $&level1
+  alter vb0 dc = $&level0
+  op"""
+
 BENCH = """
 * SUPPLY, REFERENCE AND CODE
 VDD vdd 0 {vdd}
@@ -161,17 +174,7 @@ VSTROBE strobe 0 0
 set code = 0
 foreach weight 16 8 4 2 1
   let trial = $code + $weight
-  let level4 = supply * floor(trial / 16)
-  let level3 = supply * (floor(trial / 8) - 2 * floor(trial / 16))
-  let level2 = supply * (floor(trial / 4) - 2 * floor(trial / 8))
-  let level1 = supply * (floor(trial / 2) - 2 * floor(trial / 4))
-  let level0 = supply * (trial - 2 * floor(trial / 2))
-  alter vb4 dc = $&level4
-  alter vb3 dc = $&level3
-  alter vb2 dc = $&level2
-  alter vb1 dc = $&level1
-  alter vb0 dc = $&level0
-  op
+APPLY_TRIAL
   let difference = v(xtop.irep) - v(xtop.irefr)
   if $weight eq 16
     let vg16 = v(xtop.vg)
@@ -194,17 +197,7 @@ if $code gt 30
 end
 foreach step 0 1
   let trial = $low + $step
-  let level4 = supply * floor(trial / 16)
-  let level3 = supply * (floor(trial / 8) - 2 * floor(trial / 16))
-  let level2 = supply * (floor(trial / 4) - 2 * floor(trial / 8))
-  let level1 = supply * (floor(trial / 2) - 2 * floor(trial / 4))
-  let level0 = supply * (trial - 2 * floor(trial / 2))
-  alter vb4 dc = $&level4
-  alter vb3 dc = $&level3
-  alter vb2 dc = $&level2
-  alter vb1 dc = $&level1
-  alter vb0 dc = $&level0
-  op
+APPLY_TRIAL
   let difference = v(xtop.irep) - v(xtop.irefr)
   let vg = v(xtop.vg)
   let gate = v(xtop.ishift)
@@ -236,7 +229,7 @@ echo "reference_mv = $&reference_mv"
 echo "step_pct = $&step_pct"
 .endc
 .end
-"""
+""".replace("APPLY_TRIAL", APPLY_TRIAL)
 
 
 def run_one(job):
