@@ -157,7 +157,7 @@ record-if-response: rtl layout
 # LO_CORNERS can hold fewer corners when time is short.
 LO_CORNERS ?= tt,fast_hot,slow_cold
 LO_GHZ := 55,57,59,61,63,65
-LO_DBM := -6,-3,0,3,4,5,6
+LO_DBM := -6,-3,0,3,6
 
 record-lo-frequency: rtl layout
 	$(SIGNOFF) sim $(RECORDS) lofrequency --corner $(LO_CORNERS) --samples 0 -j $(RECORD_JOBS) --out $(RECORDS_OUT)/lofrequency

@@ -1577,7 +1577,7 @@ Results
      - 0.0028
      - 0.0009
 
-The supply power at tt was 0.04 mW over the 19.4 mW of the second pass, so the IREF share of iif went from 40 to 38 fingers, and the chip bench at tt then gave POWER_TT mW and GAIN_TT dB of gain (``signoff sim signoff/downmixer.toml chip --corner tt --samples 0`` at the next commit). The noise figure at fast_hot keeps only 0.14 dB of the stretch row.
+The supply power at tt was 0.04 mW over the 19.4 mW of the second pass, so the IREF share of iif went from 40 to 38 fingers, and a 4 Mohm rhigh leak holds the dVBE mirror's diode while the reference is off, because without it ngspice found no operating point with IREF at zero at ss, bcs, -20 C, 1.08 V. The chip bench at tt then gave 19.28 mW and 3.49 dB of gain, and at ss, bcs, -20 C, 1.08 V it found its operating point and gave 4.31 dB (``signoff sim`` of ``signoff/downmixer.toml`` and ``crossings/crossings.toml``, chip, at 83a0bbe). A 1 Mohm leak had added 0.1 mW at tt, because the two mirrors multiply its current about 400 times into the IF pair. The noise figure at fast_hot keeps only 0.14 dB of the stretch row.
 
 .. list-table:: Noise by device group, % of the output noise at the trimmed VG (noise bench at dd6820f, extracted core)
    :header-rows: 1
@@ -1669,14 +1669,32 @@ The gain spread across the ten corners of the crossings is still above its 1.5 d
    :header-rows: 1
 
    * - Corner
-     - Before this pass (``make crossings`` and CI)
-     - This pass
-CROSS_ROWS
+     - Gain (commit of the run)
+   * - tt
+     - 3.52 (dd6820f), 3.49 (83a0bbe)
+   * - slow_cold
+     - 3.12 (dd6820f)
+   * - fast_hot
+     - 3.54 (dd6820f)
+   * - ss, bcs, -20 C, 1.08 V
+     - 4.31 (83a0bbe)
+   * - ff, bcs, -20 C, 1.08 V
+     - 4.21 (dd6820f with 38 IREF fingers)
+   * - ff, -20 C, 1.32 V
+     - 3.86 (dd6820f with 38 IREF fingers)
+   * - tt, bcs
+     - 4.07 (dd6820f)
+   * - tt, wcs
+     - 2.74 (dd6820f)
+   * - ss, wcs, 85 C, 1.08 V
+     - 1.74 (dd6820f with 38 IREF fingers)
+   * - ff, wcs, 85 C, 1.08 V
+     - 1.70 (dd6820f)
 
-The spread is SPREAD dB, against 2.8 dB before. The lowest crossings are the hot ones with wcs passives (ss or ff, 85 C, 1.08 V), where the gate swing is 0.50 V against 0.66 V at tt. The IF amplifier's own gain now moves only about 0.1 dB over temperature, so the rest comes from the LO path. Attempts:
+The spread is 2.6 dB, against 2.8 dB before the RF match (-0.54 dB at ff, wcs, 85 C, 1.08 V, in the crossings section above, to +2.26 dB at ff, -20 C, 1.32 V). The runs come from three commits of this pass, which differ only in the IF bias's IREF share and the leak on the dVBE mirror, and moved the gain at tt by 0.03 dB. The lowest crossings are the hot ones with wcs passives (ss or ff, 85 C, 1.08 V), where the gate swing is 0.50 V against 0.66 V at tt. The IF amplifier's own gain now moves only about 0.1 dB over temperature, so the rest comes from the LO path. Attempts:
 
 1. The IF bias all from the dVBE share: the chip bench at tt moved 0.69 dB from -20 to 85 C, against about 2.1 dB before (gain 5.44, 5.26 and 4.75 dB, before the 40 ohm and the halved Cin).
-2. Three fifths of the IF bias from the dVBE share, as built: spread SPREAD dB over the ten corners.
+2. Three fifths of the IF bias from the dVBE share, as built: spread 2.6 dB over the ten corners.
 3. Half of the LO buffer's bias (ilo) from the dVBE share as well, on a scratch copy of the built circuit: gain 1.68 dB against 1.70 dB at ff, wcs, 85 C, 1.08 V and 3.52 dB against 3.54 dB at fast_hot, gate swing 0.51 V against 0.50 V. Q1's average current under the LO's drive hardly follows its quiescent bias, so it was not kept.
 
 A flatter gain over the crossings needs more LO swing at the hot, wcs corners (the buffer's load or the balun's tuning), which this pass did not reach. It stays in ``signoff/pending``.

@@ -235,6 +235,7 @@ def plot_return_loss(records, output):
         frequency, loss = read_touchstone(records / f"rf_port_{corner}.s1p")
         axes.plot(frequency, loss, "*", color=COLOURS[corner], markersize=9, markeredgecolor="black", markeredgewidth=0.5,
                   label="-30 dBm, chip" if corner == CORNERS[0] else None)
+    axes.axhline(10, color="grey", linewidth=0.8, linestyle="--")
     axes.set_ylim(bottom=0)
     axes.legend(fontsize=7)
     save(figure, output / "rf_return_loss.png")

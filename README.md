@@ -1,6 +1,6 @@
 # veeband-trimmed-downmixer
 
-A 60 GHz singly balanced resistive downconversion mixer, a hard macro for IHP SG13G2. A single-ended V-band RF input is converted to a differential 1 GHz IF that drives 100 ohm. Two sg13_lv nMOS are pumped in the ohmic region by an npn13G2 LO buffer through a lumped balun. Their drains carry no DC bias, so the mixer itself draws no current and adds little flicker noise. A resistively loaded npn13G2 pair amplifies the IF.
+A 60 GHz singly balanced resistive downconversion mixer, a hard macro for IHP SG13G2. A single-ended V-band RF input is converted to a differential 1 GHz IF that drives 100 ohm. Two sg13_lv nMOS are pumped in the ohmic region by an npn13G2 LO buffer through a lumped balun. Their drains carry no DC bias, so the mixer itself draws no current and adds little flicker noise. A resistively loaded npn13G2 pair amplifies the IF. Each drain reaches the pair through a coil that looks open at 60 GHz, and the pair's bias comes partly from the drop reference's dVBE share, so that its gain holds over temperature and the resistor corner.
 
 The gate bias VG sets the channel resistance and so the conversion gain. A production trim holds it: a StrongARM comparator compares a replica FET at 200 uA with the drop on an rppd reference, and a SystemVerilog binary search steps a 5-bit rppd DAC until the comparator flips. The reference carries a current from an on-chip drop reference, so its drop (about 118 mV) is free of the resistor corner, and the target, that drop over the replica's current, is about 600 ohm at every corner. The replica's 200 uA comes from IREF, so the target scales as 1/IREF, and IREF must be set by a precise resistor off chip. The search runs once after reset, before LO and RF are applied.
 
@@ -10,7 +10,7 @@ The gate bias VG sets the channel resistance and so the conversion gain. A produ
  LO ──► lo_buffer (50 ohm rppd, tap, VBE bias, coil) ──► Q1 ──► Cb ──► lo_balun ══► gates of M1, M2
                                                        (core)            │ centre tap = VG
  RF ──► rf_match ──► Crf ──┬── Ctie1 ── M1 drain ──┐
-                   (core)  │                       ├──► if_amp (Rt, Cin LO trap, npn pair) ──► IFP, IFN (100 ohm diff)
+                   (core)  │                       ├──► if_amp (coil, Cin LO trap, npn pair) ──► IFP, IFN (100 ohm diff)
                     Rbleed └── Ctie2 ── M2 drain ──┘
  IREF ──► bias_gen ──► replica, reference, level shift, DAC string, IF and LO biases
  CLK, RSTN ──► trim_ctrl ── b[4:0], strobe ──► bias_dac ──► VG
@@ -18,7 +18,7 @@ The gate bias VG sets the channel resistance and so the conversion gain. A produ
                    └── cmp ◄── strongarm ◄── replica drain against the reference drop
 ```
 
-The drawn core `vmix_core` holds the mixer pair, the coupling and tie capacitors, the RF bleed resistor, the replica with its reference, the comparator and Q1. It is drawn by `layout/vmix_core.py` from the PDK's device cells and measures 205 x 72 um. The coils, the balun and the RF match `rf_match` (a shunt coil, a series coil and a 118 GHz trap) are lumped models with Q of 10 at 60 GHz outside the core (ideal L with its series loss, because the PDK has no inductor model).
+The drawn core `vmix_core` holds the mixer pair, the coupling and tie capacitors, the RF bleed resistor, the replica with its reference, the comparator and Q1. It is drawn by `layout/vmix_core.py` from the PDK's device cells and measures 205 x 72 um. The coils, the balun and the RF match `rf_match` (a series coil and a 118 GHz trap at the pin) are lumped models with Q of 10 at 60 GHz outside the core (ideal L with its series loss, because the PDK has no inductor model).
 
 The comparator is an always-on pMOS preamplifier ahead of a small StrongARM, drawn as one half and its mirror image about its axis. The drop reference (`bias_ref` in `circuits/bias_gen.spice`) carries dVBE over one rppd plus VBE over another in each branch. The comparator's reference and the DAC string each take a copy of that current through a mirror whose drain is held at the branches' own voltage, and the replica's level shift takes a plain copy, so every drop on a matched rppd is free of the resistor corner. Reset is released 380 ns after power-up, the search ends at 0.97 us, and LO and RF start at 1.2 us.
 
@@ -28,7 +28,7 @@ The comparator is an always-on pMOS preamplifier ahead of a small StrongARM, dra
 
 | Pin | Direction | Function |
 |---|---|---|
-| RF | in | 60 GHz, from 50 ohm |
+| RF | in | 60 GHz, from 50 ohm, matched; about 10 kohm to VSS at DC |
 | LO | in | 59 GHz, 0 dBm from 50 ohm, terminated on chip |
 | IFP, IFN | out | 1 GHz IF into 100 ohm differential |
 | IREF | in | 50 uA sourced into the pin |

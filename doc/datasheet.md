@@ -12,7 +12,7 @@ The comparator is drawn as one half and its mirror image about the clock axis, w
 
 | Pin | Direction | Function |
 |---|---|---|
-| RF | in | 60 GHz from 50 ohm, AC coupled |
+| RF | in | 60 GHz from 50 ohm, matched on chip; at DC the pin sees about 10 kohm to VSS (the match's bleed), so a source with a DC level needs a series capacitor |
 | LO | in | 59 GHz, 0 dBm from 50 ohm, terminated in 50 ohm on chip |
 | IFP, IFN | out | 1 GHz IF into 100 ohm differential |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -108,7 +108,7 @@ Each curve is drawn by `scripts/datasheet_plots.py` (`make datasheet-plots`) fro
 
 This record was made before the LO trap ahead of the IF pair was added, which raised the gain by 0.27 to 0.29 dB at every corner (chip bench, CI run at 349e087), and it has not been run again.
 
-The code was forced on the DAC inputs with no search (`make record-gain-code`, bench `gaincode`, every fourth code and code 31, extracted core). The gain falls as the code rises at every corner, by 1.36 dB at tt from code 0 to 31. The stars are the codes that the chip bench's own search found (15, 23 and 7), from the chip record with the trap, so they sit 0.27 to 0.29 dB above the older forced-code curves. Before the trap each lay within 0.02 dB of its curve.
+The code was forced on the DAC inputs with no search (`make record-gain-code`, bench `gaincode`, every fourth code and code 31, extracted core). The gain falls as the code rises at every corner, by 1.36 dB at tt from code 0 to 31. The forced-code curves predate the LO trap ahead of the IF pair, the RF match, the IF input coil and the DAC's new step, and have not been run again. The stars are the codes that the chip bench's own search found with the final design (15, 22 and 8, `make record-chip`), so they sit about 2 dB above the curves. Before the trap each lay within 0.02 dB of its curve.
 
 - Each forced run starts from its operating point with IREF at its full value, so no power-up is simulated. VG stays within 0.1 uV of its operating point until the LO starts, which shows that the operating point converged.
 - These runs cap the step at 100 ps before the last 2 ns, as the chip bench does. Their IF window differs from the nanosecond before it by -0.12 to +0.11 dB over the codes, against -0.010 to +0.003 dB in the chip bench at its own codes. See the note on settling below.
@@ -117,13 +117,13 @@ The code was forced on the DAC inputs with no search (`make record-gain-code`, b
 
 ![conversion gain against IF frequency](gain_vs_if_frequency.png)
 
-Eight RF tones at -40 dBm each were converted at once after the search (`make record-if-response`, bench `ifbw`, extracted core). The -3 dB points are 3.27, 3.02 and 3.50 GHz at tt, slow_cold and fast_hot. The dashed curves are the Verilog-A model at its fit of each corner with -30 dBm of RF (`make ifgain`, record `doc/records/ifgain.csv`). The -3 dB point is taken against the highest gain at or below 1 GHz, which is the 0.5 GHz tone at tt and slow_cold and the 1 GHz tone at fast_hot.
+Eight RF tones at -40 dBm each were converted at once after the search (`make record-if-response`, bench `ifbw`, extracted core). The -3 dB points are 3.70, 3.40 and 3.92 GHz at tt, slow_cold and fast_hot. The dashed curves are the Verilog-A model at its fit of each corner with -30 dBm of RF (`make ifgain`, record `doc/records/ifgain.csv`), whose -3 dB points are 3.42, 3.23 and 3.57 GHz. At tt and fast_hot the IF amplifier's own response rises up to the top tone, because of its input coil's resonance with Cin, and the model takes it as flat there (misfit 0.06 and 0.12 dB), so the model's band is a little narrower than the transistors'. The -3 dB point is taken against the highest gain at or below 1 GHz.
 
 ### Replica error of the mismatch samples
 
 ![replica error of ten mismatch samples at each corner](replica_error_samples.png)
 
-The trim bench was run with 10 fixed-seed mismatch samples at each corner (`make record-trim`, extracted core), the samples of CI's run. The dashed lines are the limit of ±20 %. The replica lands within -1.3 to +3.1 % of 600 ohm at tt, -2.4 to +6.5 % at slow_cold and -5.1 to +1.0 % at fast_hot, at codes 10 to 19, 18 to 28 and 2 to 11. No sample asserts RANGE_ERR, and no strobe of any sample answers against its input difference.
+The trim bench was run with 10 fixed-seed mismatch samples at each corner (`make record-trim`, extracted core), the samples of CI's run. The dashed lines are the limit of ±20 %. The replica lands within -3.2 to +6.5 % of 600 ohm at tt, -1.6 to +6.6 % at slow_cold and -4.2 to +1.8 % at fast_hot, at codes 13 to 18, 20 to 25 and 6 to 11, inside the project's code margin of 2 to 29. No sample asserts RANGE_ERR, and no strobe of any sample answers against its input difference by more than 10 mV.
 
 ### DAC transfer
 
@@ -133,17 +133,17 @@ Every code was forced by DC levels at the DAC inputs and solved as an operating 
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Smallest and largest step of VG | mV | 7.07 / 7.17 | 6.68 / 7.18 | 7.10 / 7.22 |
-| VG at code 0 and 31 | V | 0.494 / 0.715 | 0.499 / 0.718 | 0.488 / 0.710 |
-| Level shift at code 0 and 31 | mV | 201.9 / 198.0 | 204.5 / 193.2 | 200.2 / 198.0 |
-| Target, reference drop over the replica's current | ohm | 584.1 | 587.7 | 581.1 |
-| Code where the replica meets the reference, no mismatch | | 15.4 | 23.7 | 7.1 |
+| Smallest and largest step of VG | mV | 8.47 / 8.67 | 7.91 / 8.70 | 7.38 / 8.63 |
+| VG at code 0 and 31 | V | 0.468 / 0.736 | 0.473 / 0.738 | 0.472 / 0.731 |
+| Level shift at code 0 and 31 | mV | 201.9 / 197.0 | 204.7 / 188.9 | 200.1 / 197.4 |
+| Target, reference drop over the replica's current | ohm | 583.4 | 587.0 | 580.5 |
+| Code where the replica meets the reference, no mismatch | | 15.8 | 22.6 | 8.7 |
 
 ### Compression
 
 ![IF power against RF power from the Verilog-A model](if_power_vs_rf_power.png)
 
-The Verilog-A model (`model/vmix.va`), fitted by the model bench at each corner, was swept from -40 to +10 dBm of RF at 60 GHz in steps of 0.5 dB (`make compression`, record `doc/records/compression.csv`). The fits come from the model bench of `signoff/downmixer.toml` with the core extracted, and the model's own 1 dB points in that run are -1.68 dBm at tt, -2.84 dBm at slow_cold and -0.05 dBm at fast_hot. The points on the curves are found on this record's 0.5 dB grid (-1.66, -2.83 and -0.05 dBm), within a few hundredths of a dB of the bench's own figures. The transistors' whole chain in the same bench compresses at -1.86, -2.82 and -0.32 dBm. The dashed line is the -8 dBm limit.
+The Verilog-A model (`model/vmix.va`), fitted by the model bench at each corner, was swept from -40 to +10 dBm of RF at 60 GHz in steps of 0.5 dB (`make compression`, record `doc/records/compression.csv`). The fits come from the model bench of `signoff/downmixer.toml` with the core extracted, and the model's own 1 dB points in that run are -4.47 dBm at tt, -5.16 dBm at slow_cold and -3.51 dBm at fast_hot. The points on the curves are found on this record's 0.5 dB grid (-4.45, -5.15 and -3.48 dBm), within a few hundredths of a dB of the bench's own figures. The transistors' whole chain in the same bench compresses at -4.47, -5.24 and -3.79 dBm, and the mixer pair alone at -0.35, -0.05 and -1.04 dBm. The dashed line is the -8 dBm limit.
 
 ### Gain against LO frequency
 
@@ -191,30 +191,30 @@ These come from the chip bench of `signoff/downmixer.toml` at each corner withou
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Trim code found by the search |  | 15 | 23 | 7 |
+| Trim code found by the search |  | 15 | 22 | 8 |
 | Replica current at that code | uA | 199.97 | 198.74 | 201.28 |
-| Reference drop at that code | mV | 116.83 | 117.55 | 116.23 |
-| LO at the IF port | dBm | -56.9 | -52.2 | -51.6 |
-| LO at the RF port (59 GHz) | dBm | -50.9 | -50.9 | -51.6 |
-| LO second harmonic at the RF port (118 GHz) | dBm | -23.9 | -23.8 | -24.6 |
-| Supply current | mA | 16.18 | 14.85 | 17.00 |
-| Supply power | mW | 19.42 | 16.04 | 22.44 |
-| RF return loss at 60 GHz | dB | 3.56 | 3.59 | 3.46 |
+| Reference drop at that code | mV | 116.68 | 117.40 | 116.10 |
+| LO at the IF port | dBm | -52.7 | -47.8 | -47.2 |
+| LO at the RF port (59 GHz) | dBm | -47.0 | -47.1 | -47.8 |
+| LO second harmonic at the RF port (118 GHz) | dBm | -52.9 | -46.7 | -47.9 |
+| Supply current | mA | 16.07 | 13.76 | 18.69 |
+| Supply power | mW | 19.28 | 14.86 | 24.67 |
+| RF return loss at 60 GHz | dB | 24.4 | 25.7 | 23.4 |
 
 - The LO at the IF port is the 59 GHz tone in the 100 ohm load.
-- The LO second harmonic at the RF port is the 118 GHz power delivered into the 50 ohm source. The antiphase drive cancels the fundamental at the RF port but not the even harmonics, so this tone is about 27 dB above the 59 GHz leakage. No row of the specification covers it.
+- The LO second harmonic at the RF port is the 118 GHz power delivered into the 50 ohm source. The antiphase drive cancels the fundamental at the RF port but not the even harmonics, which reach the port at about -24 dBm without the match's 118 GHz trap. The project row `lo2_at_rf` holds it at -40 dBm or less. The trap notches at 117 GHz with typical capacitors and moves by about 5 % with the cap_cmim corners, so an LO far from 59 GHz gets less of its rejection.
 - The supply current is the average over the 1 ns IF window with the LO and RF on.
-- The return loss is taken from the same transient. The incident and reflected waves at 60 GHz come from the RF pin's voltage and the current through the 50 ohm source resistance. It is the large-signal reflection at the RF frequency alone, with the LO pumping the pair, and it does not count power that leaves the port at other frequencies. The port is not matched (its input impedance is about 12 - j28 ohm at tt), and the specification has no row on it. The reflection is also committed as one-port Touchstone files (`doc/records/rf_port_CORNER.s1p`).
+- The return loss is taken from the same transient. The incident and reflected waves at 60 GHz come from the RF pin's voltage and the current through the 50 ohm source resistance. It is the large-signal reflection at the RF frequency alone, with the LO pumping the pair, and it does not count power that leaves the port at other frequencies. The port is matched by `rf_match` (a 153 pH series coil and the 118 GHz trap at the pin) to the core's port of about 28 - j36 ohm, and the project rows `rf_return_loss` (60 GHz, chip) and `rf_return_loss_band` (worst ifbw tone from 57 to 64 GHz) hold it at 10 dB or more. The reflection is also committed as one-port Touchstone files (`doc/records/rf_port_CORNER.s1p`).
 
 ![RF return loss with the LO on](rf_return_loss.png)
 
-The curves come from the ifbw run (`make record-if-response`), whose -40 dBm tones give the reflection from 59.5 to 67 GHz (`doc/records/rf_port_sweep_CORNER.s1p`). The stars are the chip bench's figure at -30 dBm. At 60 GHz the two runs give the same reflection coefficient within 0.001. The return loss stays between 3.2 and 3.8 dB over the band.
+The curves come from the ifbw run (`make record-if-response`), whose -40 dBm tones give the reflection from 56.5 to 67 GHz (`doc/records/rf_port_sweep_CORNER.s1p`). The stars are the chip bench's figure at -30 dBm. At 60 GHz the two runs give the same reflection coefficient within 0.001. From 57.5 to 64 GHz the return loss is at least 17.7 dB at tt, 16.8 dB at slow_cold and 17.9 dB at fast_hot, and the tones leave 57.5 to 59.5 GHz unread.
 
 ## Settling after the LO start
 
 ![IF power after the LO start](if_settling.png)
 
-This record was made before the LO trap ahead of the IF pair was added and has not been run again. The chip bench's settling figure with the trap is -0.0035, 0.0037 and -0.0029 dB at tt, slow_cold and fast_hot (CI run at 349e087).
+This record was made before the LO trap ahead of the IF pair, the RF match and the IF input coil, and has not been run again. The chip bench's settling figure with the final design is 0.0004, 0.0028 and 0.0009 dB at tt, slow_cold and fast_hot (`make record-chip`).
 
 The whole mixer was held at code 15 from its operating point, LO and RF were started 5 ns later, and every step was capped at 0.5 ps for the 60 ns that followed (`make record-settling`, tt, extracted core). The IF is within 0.1 dB of its final value 3.4 ns after the LO start and within 0.007 dB 8 ns after it, when the chip bench's window opens. The slow part is the IF pair's bases, which the LO's pull on the drains (about 39 mV below VSS) reaches through the coupling capacitors and which recover with about 2.2 ns.
 
@@ -222,6 +222,6 @@ The same run at the extreme forced codes (`signoff sim records/records.toml sett
 
 ## Open items
 
-The one case in `signoff/pending` is the level-shift mirror, which leaves saturation above about code 25 at 1.08 V. At slow_cold the shift falls from 204.5 mV at code 0 to 196.2 mV at code 28 and 193.2 mV at code 31, so VG sits up to 6.8 mV higher than intended and the gain moves by 0.03 to 0.08 dB there. The noise figure is an estimate from `.noise` at frozen-LO operating points and misses its stretch limit at every corner.
+The cases in `signoff/pending` are the level-shift mirror, which leaves saturation in the top codes at 1.08 V (at slow_cold VG sits up to 11 mV higher than intended at code 31 and the gain moves by up to about 0.08 dB), the gain's spread over the ten crossings (2.6 dB, from 1.70 dB at ff, wcs, 85 C, 1.08 V to 4.31 dB at ss, bcs, -20 C, 1.08 V, against a goal of 1.5 dB), and the LO at the IF port at the two cold crossings with bcs passives (-44.9 and -45.1 dBm against -45 dBm). The noise figure is an estimate from `.noise` at frozen-LO operating points, and it leaves out the RF match's own thermal noise in the signal and image bands, about 0.08 dB at tt by calculation.
 
 The trim's target is the reference drop over the replica's current, and the replica's 200 uA comes from IREF, so the target scales as 1/IREF. At tt, IREF 47.5, 50 and 52.5 uA gave codes 14, 15 and 16 and replica errors of +3.18, -0.37 and -3.78 % (`make record-trim-iref`, extracted core). IREF must be set by a precise resistor off chip, within 1 % of 50 uA, and not made on the chip from a bandgap over an rppd, which would bring the rppd corner back into the target.
