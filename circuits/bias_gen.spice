@@ -185,7 +185,7 @@ XR1B2 r1b vss vss rppd w=0.5u l=97.9u
 * DVBE SHARE
 * The eight diodes of branch A carry exactly dVBE/R0, because R1 takes VBE/R1 of each branch alike.
 * Eight copies of four emitters on nodea give four times that to the IF bias. Thirty-two single
-* copies made the simulator's sparse factorisation about ten times slower at slow_cold with the LO on.
+* copies made the simulator's sparse factorisation fifteen times slower at slow_cold with the LO on.
 XQC1 ptat nodea vss vss npn13G2 Nx=4
 XQC2 ptat nodea vss vss npn13G2 Nx=4
 XQC3 ptat nodea vss vss npn13G2 Nx=4

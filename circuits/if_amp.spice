@@ -57,8 +57,8 @@ XRX10 string9 baseref vss rppd w=1u l=7.6u
 XCX ibias baseref cap_cmim w=26u l=26u
 
 * AMPLIFYING PAIR
-* Ten emitters a side at 0.5 mA, each with its own 80 ohm (8 ohm a side). With the input coil the
-* mixer gives the pair about 2.8 dB more IF, and 40 ohm left the chain's ICP1 near -7 dBm.
+* Ten emitters a side at 0.5 mA, each with its own 80 ohm (8 ohm a side), twice the first design's,
+* because the input coil gives the pair about 2.8 dB more IF than the 100 ohm it replaced.
 * Collectors are crossed so that the stage does not invert.
 XQP1 outn basep emitp1 vss npn13G2 Nx=1
 XQP2 outn basep emitp2 vss npn13G2 Nx=1

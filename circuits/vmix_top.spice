@@ -34,7 +34,7 @@ CCOLL coll vss 2.0f        ; 25 um x 5 um TopMetal2, Q1 to the collector coil
 CBALIN balin vss 1.6f      ; 20 um x 5 um TopMetal2, Cb to the primary
 CLOP lop vss 1.8f          ; 25 um x 3 um TopMetal2, secondary to the core edge
 CLON lon vss 1.8f          ; 25 um x 3 um TopMetal2
-CD1 d1 vss 3.4f            ; 40 um x 2 um TopMetal1, core edge to Rt
+CD1 d1 vss 3.4f            ; 40 um x 2 um TopMetal1, core edge to the IF input coil
 CD2 d2 vss 3.4f            ; 40 um x 2 um TopMetal1
 CIFP ifp vss 5.5f          ; 60 um x 3 um TopMetal1, collectors to the pin
 CIFN ifn vss 5.5f          ; 60 um x 3 um TopMetal1

@@ -1698,3 +1698,58 @@ The spread is 2.6 dB, against 2.8 dB before the RF match (-0.54 dB at ff, wcs, 8
 3. Half of the LO buffer's bias (ilo) from the dVBE share as well, on a scratch copy of the built circuit: gain 1.68 dB against 1.70 dB at ff, wcs, 85 C, 1.08 V and 3.52 dB against 3.54 dB at fast_hot, gate swing 0.51 V against 0.50 V. Q1's average current under the LO's drive hardly follows its quiescent bias, so it was not kept.
 
 A flatter gain over the crossings needs more LO swing at the hot, wcs corners (the buffer's load or the balun's tuning), which this pass did not reach. It stays in ``signoff/pending``.
+
+LO sweeps of the final design
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Both LO records were run again with the final design (``make record-lo-frequency`` and ``make record-lo-power``, extracted core, the power now in 3 dB steps from -6 to +6 dBm), and their figures replace those of the section on LO frequency and power above. The gate crest reaches 1.65 V at +2.94, +2.72 and +3.41 dBm at tt, slow_cold and fast_hot, so the LO's absolute maximum is +2.7 dBm, and Q1's peak VCE reaches 1.4 V only at fast_hot near +5.0 dBm. With the halved Cin the IF pair's LO trap is narrower, and the LO at the IF port now meets -45 dBm at every corner only with the LO at 59 GHz: at 57 GHz fast_hot reads -42.4 dBm and at 61 GHz slow_cold -43.6 dBm. The gain at 59 GHz and 0 dBm in these records is within 0.03 dB of ``make record-chip``.
+
+CI run of this pass
+^^^^^^^^^^^^^^^^^^^
+
+CI's script on a clean clone at fa67803, alone on the machine, ended SIGNOFF PASS on both configurations in 37 min 32 s and 198 CPU-minutes (user plus system), over the budget of 25 minutes and 180 CPU-minutes. Per bench (``scripts/bench_cost.py`` on the run's folders), against the run at 349e087:
+
+.. list-table:: Seconds of each bench's runs in CI
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Total s at fa67803
+     - Total s at 349e087
+   * - downmixer spec/chip
+     - 11
+     - 2630
+     - 1927
+   * - downmixer spec/ifbw
+     - 3
+     - 2155
+     - 1699
+   * - downmixer spec/trim
+     - 30
+     - 2095
+     - 972
+   * - downmixer spec/model
+     - 3
+     - 1924
+     - 1418
+   * - downmixer faults/if_base_bias_long
+     - 3
+     - 1270
+     - 1016
+   * - downmixer spec/cmpoffset
+     - 33
+     - 937
+     - 772
+   * - downmixer spec/startup
+     - 3
+     - 786
+     - 306
+   * - downmixer spec/noise
+     - 3
+     - 546
+     - 413
+
+- The startup bench at slow_cold took about 610 s. A 30 us copy of that run took 111 s with ngspice's sparse solver, 87 s of it factorising, and 10 s with KLU, so the dVBE mirror of the IF bias still slows the factorisation at slow_cold, as the thirty-two copies did in the chip bench.
+- signoff noted that the trim and startup benches found their operating point only by ngspice's transient fallback. The trim samples took 34 s each against 25 s.
+- The chip, ifbw and model benches carry the removal of the loop currents (about 18 % more points) and the new input coils.
+- The next step is a DC path for the dVBE mirror that lets the solver find its operating point directly, then the cost table again. Until then no bench is added to CI.

@@ -39,35 +39,37 @@ The comparator is an always-on pMOS preamplifier ahead of a small StrongARM, dra
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone at commit 349e087, with the core extracted and the other blocks as schematics, except the rows marked model, which come from the Verilog-A model fitted in the same run, and the logic rows. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers. The datasheet (`doc/datasheet.md`) lists every row at each corner, with its curves and the figures an integrator needs beyond the rows.
+Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone at commit fa67803, with the core extracted and the other blocks as schematics, except the rows marked model, which come from the Verilog-A model fitted in the same run, and the logic rows. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers. The datasheet (`doc/datasheet.md`) lists every row at each corner, with its curves and the figures an integrator needs beyond the rows.
 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| IF power from -30 dBm RF, dBm (chip) | at least -34 | -28.38 | -28.14 | -29.19 |
-| Conversion gain, dB (chip) | at least -4 | 1.63 | 1.86 | 0.81 |
-| Gain spread across corners, dB (chip) | at most 3 | 1.06 | | |
-| Input 1 dB compression, dBm (model: Verilog-A model) | at least -8 | -1.68 | -2.84 | -0.05 |
-| Model gain less the transistors' chain gain at -30 dBm, dB (model) | within +-1 | -0.07 | -0.07 | -0.08 |
-| LO-to-RF isolation, dB (chip; 8 mismatch samples at tt, 3 ns after the LO start at a code set by operating points) | at least 25 | 48.4 to 53.3 | | |
-| Supply power, mW (chip) | at most 28 at tt | 19.42 | 16.04 | 22.44 |
-| IF -3 dB bandwidth, GHz (ifbw) | at least 2, stretch 3 | 3.27 | 3.02 | 3.50 |
-| LO at the IF port, dBm (chip) | at most -45 | -56.9 | -52.2 | -51.6 |
-| Replica error, 10 mismatch samples, % (trim) | within +-20 | -1.3 to 3.1 | -2.4 to 6.5 | -5.1 to 1.0 |
-| Trim code, 10 samples (trim) | | 10 to 19 | 18 to 28 | 2 to 11 |
-| Answers against more than 3 mV, 10 samples (trim) | 0 | 0 | 0 | 0 |
-| Replica error at the chip's own search, % (chip) | within +-20 | -0.37 | 2.18 | -2.60 |
-| Trim code of the chip's own search (chip) | | 15 | 23 | 7 |
+| IF power from -30 dBm RF, dBm (chip) | at least -34 | -26.51 | -26.92 | -26.47 |
+| Conversion gain, dB (chip) | at least -4 | 3.49 | 3.08 | 3.53 |
+| Gain spread across corners, dB (chip) | at most 3 | 0.44 | | |
+| Input 1 dB compression, dBm (model: Verilog-A model) | at least -8 | -4.47 | -5.16 | -3.51 |
+| Model gain less the transistors' chain gain at -30 dBm, dB (model) | within +-1 | -0.04 | -0.04 | -0.07 |
+| LO-to-RF isolation, dB (chip; 8 mismatch samples at tt, 3 ns after the LO start at a code set by operating points) | at least 25 | 46.0 to 48.6 | | |
+| Supply power, mW (chip) | at most 28 at tt | 19.28 |  |  |
+| IF -3 dB bandwidth, GHz (ifbw) | at least 2, stretch 3 | 3.70 | 3.40 | 3.92 |
+| RF return loss at 60 GHz, dB (chip) | at least 10 (project) | 24.4 | 25.7 | 23.4 |
+| Worst RF return loss of the tones from 57 to 64 GHz, dB (ifbw) | at least 10 (project) | 17.7 | 16.8 | 17.9 |
+| Second LO harmonic at the RF pin, dBm (chip) | at most -40 (project) | -52.9 | -46.7 | -47.9 |
+| LO at the IF port, dBm (chip) | at most -45 | -52.7 | -47.8 | -47.2 |
+| Replica error, 10 mismatch samples, % (trim) | within +-20 (+-10 project) | -3.2 to 6.5 | -1.6 to 6.6 | -4.2 to 1.8 |
+| Trim code, 10 samples (trim) | 2 to 29 (project) | 13 to 18 | 20 to 25 | 6 to 11 |
+| Trim code of the chip's own search (chip) | | 15 | 22 | 8 |
+| Replica error at the chip's own search, % (chip) | within +-20 | 2.91 | 2.07 | 0.07 |
 | Replica current at that code, uA (chip) | 198 to 202 | 199.97 | 198.74 | 201.28 |
-| Reference drop at that code, mV (chip) | 113.3 to 120.3 | 116.83 | 117.55 | 116.23 |
-| IF in its window less the nanosecond before, dB (chip) | within +-0.02 | -0.004 | 0.004 | -0.003 |
+| Reference drop at that code, mV (chip) | 113.3 to 120.3 | 116.68 | 117.40 | 116.10 |
+| IF in its window less the nanosecond before, dB (chip) | within +-0.02 | 0.0004 | 0.0028 | 0.0009 |
 | Comparator offset without mismatch, mV (cmpoffset) | within +-0.3 | -0.10 | -0.09 | -0.16 |
-| Comparator offset, 10 mismatch samples, mV (cmpoffset) | within +-3 | -1.17 to 2.12 | -1.21 to 2.04 | -1.69 to 2.26 |
-| Q1 peak VCE, V (chip) | at most 1.4 | 1.22 | 1.09 | 1.35 |
-| Q1 least VCB, V (chip) | at least -0.4 | -0.12 | -0.30 | 0.09 |
-| DAC buffer phase margin, deg (dacloop) | at least 45 | 72.4 | 73.2 | 70.8 |
-| Drop reference phase margin, deg (refloop) | at least 45 | 75.7 | 71.3 | 80.1 |
+| Comparator offset, 10 mismatch samples, mV (cmpoffset) | within +-3 | -1.11 to 0.99 | -0.79 to 0.98 | -1.70 to 0.98 |
+| Q1 peak VCE, V (chip) | at most 1.4 | 1.23 | 1.10 | 1.36 |
+| Q1 least VCB, V (chip) | at least -0.4 | -0.13 | -0.30 | 0.08 |
+| DAC buffer phase margin, deg (dacloop) | at least 45 | 63.3 | 64.9 | 60.5 |
+| Drop reference phase margin, deg (refloop) | at least 45 | 76.6 | 72.7 | 80.6 |
 | Level-shift current after a 200 us IREF ramp, uA (startup) | 15 to 27 | 20.5 | 18.9 | 22.3 |
-| SSB noise figure, estimate from frozen-LO .noise, dB (noise) | at most 16 (stretch) | 18.1 | 16.8 | 19.9 |
+| SSB noise figure, estimate from frozen-LO .noise, dB (noise) | at most 16 (stretch) | 14.43 | 13.38 | 15.86 |
 | Core LO-to-RF isolation, 8 samples, dB (core, vmix_core alone) | at least 25 | 47.3 to 49.2 | | |
 
 | Logic figure (bench) | Limit | Value |
@@ -77,7 +79,7 @@ Every figure below comes from the `signoff run` of both configurations in CI's s
 | Setup slack at 50 MHz, slow corner, 5 % derate, ns (flow) | at least 0 | 14.58 |
 | Hold slack, fast corner, 5 % derate, ns (flow) | at least 0 | 0.176 |
 
-The search ends 0.97 us after power-up, or about 1.09 us when it ends at code 0 and strobes it once more. The whole CI script, on a clean clone with an empty HOME on 8 cores, took 23 min 10 s of wall time and 137 CPU-minutes (user plus system) at 349e087, alone on the machine, and ended SIGNOFF PASS on both configurations (22 min 42 s and 134 CPU-minutes at 5fa1196, before the LO trap ahead of the IF pair). At e376fa1, the last commit of these results, which changes only records, documents and a record reader after 349e087, it took 22 min 56 s and 120 CPU-minutes with two other simulations on the machine, gave the same values and ended SIGNOFF PASS on both configurations. The last run, at 2f47e4b and alone on the machine, took 21 min 21 s and 128 CPU-minutes, ended SIGNOFF PASS on both configurations and gave the same values. That is within the project's budget of 25 minutes and 180 CPU-minutes. Before the isolation samples, the offset bench and the step limits were made cheaper, the same work took 31 to 45 minutes and 186 to 269 CPU-minutes, and the design notes keep each bench's runs and seconds. The drawn core is clean in DRC, matches in LVS, and is simulated from its extracted netlist (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin` (19.7 deg at fast_hot), two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement` (+1.10, +1.24 and +0.93 dB at tt, slow_cold and fast_hot), and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
+The search ends 0.97 us after power-up, or about 1.09 us when it ends at code 0 and strobes it once more. The whole CI script, on a clean clone with an empty HOME on 8 cores, took 37 min 32 s of wall time and 198 CPU-minutes (user 196.6 plus system 1.4) at fa67803, alone on the machine, and ended SIGNOFF PASS on both configurations. That is over the project's budget of 25 minutes and 180 CPU-minutes. The startup bench at slow_cold alone took about 10 minutes, because the IF bias's dVBE mirror slows ngspice's sparse factorisation there (a 30 us copy of that run took 111 s, 87 s of it factorising, against 10 s with KLU), and the trim samples took 34 s each against 25 s before, with their operating point found only by ngspice's transient fallback. The design notes keep each bench's runs and seconds. The last run within the budget was at 2f47e4b (21 min 21 s, 128 CPU-minutes, both configurations SIGNOFF PASS), before the RF match, the IF input coil and the IF bias from the dVBE share. The drawn core is clean in DRC, matches in LVS, and is simulated from its extracted netlist (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin` (3.1 deg at fast_hot), two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement` (+1.17 dB at slow_cold, +0.60 to +1.17 dB over the corners), and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
 
 `signoff/pending` lists every open item with its reason, and CI prints that list. One case is open: at 1.08 V the level-shift mirror leaves saturation above about code 25, which moves the gain by 0.03 to 0.08 dB at the top codes. The noise-figure estimate misses its stretch limit at every corner.
 
@@ -101,7 +103,7 @@ make sim      # draws the core, then one whole-chip run at the typical corner, p
 make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the chip bench once, without its eight isolation samples, which stay in `make check`; it takes about 5 to 7 minutes on one core (49 k points, 421 s of ngspice analysis at tt in CI's run at 349e087, extracted core). `make bench BENCH=trim CORNER=slow_cold` runs any one bench at one corner. `make crossings` runs the block benches at the crossings of the specification's ranges (outside CI) and writes `build/crossings/table.md`, which ends with the trim's nominal code at each crossing. `make mismatch-groups` splits the trim code's mismatch spread at tt into the shares of its device groups (outside CI). `make plot` redraws `doc/vmix_core_layout.png` and the comparator alone, `doc/comparator_layout.png`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+`make sim` runs the chip bench once, without its eight isolation samples, which stay in `make check`; it takes about 7 to 9 minutes on one core (about 60 k points at tt, extracted core). `make bench BENCH=trim CORNER=slow_cold` runs any one bench at one corner. `make crossings` runs the block benches at the crossings of the specification's ranges (outside CI) and writes `build/crossings/table.md`, which ends with the trim's nominal code at each crossing. `make mismatch-groups` splits the trim code's mismatch spread at tt into the shares of its device groups (outside CI). `make plot` redraws `doc/vmix_core_layout.png` and the comparator alone, `doc/comparator_layout.png`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
 The datasheet's records are made outside CI and committed under `doc/records/`, each naming on its first line the target that wrote it: `make compression` and `make ifgain` drive the fitted model over the whole compression curve and the IF band, and `make records` runs the forced-code gain, chip, trim, DAC transfer and IF response records at the three corners, the search at IREF 5 % either side of nominal (`make record-trim-iref`) and the IF's settling over 60 ns after the LO start at tt (`make record-settling`). `make datasheet-plots` draws the curves from them, and `make datasheet-table RUN="..."` writes the table of a `signoff run` into the datasheet.
 
