@@ -69,7 +69,7 @@ XMPIFB iif pgateb vdd vdd sg13_lv_pmos w=380u l=2u ng=38      ; 190 uA, with the
 * About 4 Mohm of rhigh keeps the copies' diode slightly on while the reference is off. Without it
 * ngspice found no operating point with IREF at zero at ss, bcs, -20 C and 1.08 V. It adds about
 * 0.2 uA to the diode's 14.6 uA, which the two mirrors multiply into 0.08 mA of the IF pair's
-* current; 1 Mohm added 0.1 mW at tt.
+* current; 1 Mohm added about 0.3 mW at tt.
 XRPL ptat vss vss rhigh w=0.5u l=1240u
 
 * WIRE LOADS

@@ -1577,7 +1577,7 @@ Results
      - 0.0028
      - 0.0009
 
-The supply power at tt was 0.04 mW over the 19.4 mW of the second pass, so the IREF share of iif went from 40 to 38 fingers, and a 4 Mohm rhigh leak holds the dVBE mirror's diode while the reference is off, because without it ngspice found no operating point with IREF at zero at ss, bcs, -20 C, 1.08 V. The chip bench at tt then gave 19.28 mW and 3.49 dB of gain, and at ss, bcs, -20 C, 1.08 V it found its operating point and gave 4.31 dB (``signoff sim`` of ``signoff/downmixer.toml`` and ``crossings/crossings.toml``, chip, at 83a0bbe). A 1 Mohm leak had added 0.1 mW at tt, because the two mirrors multiply its current about 400 times into the IF pair. The noise figure at fast_hot keeps only 0.14 dB of the stretch row.
+The supply power at tt was 0.04 mW over the 19.4 mW of the second pass, so the IREF share of iif went from 40 to 38 fingers, and a 4 Mohm rhigh leak holds the dVBE mirror's diode while the reference is off, because without it ngspice found no operating point with IREF at zero at ss, bcs, -20 C, 1.08 V. The chip bench at tt then gave 19.28 mW and 3.49 dB of gain, and at ss, bcs, -20 C, 1.08 V it found its operating point and gave 4.31 dB (``signoff sim`` of ``signoff/downmixer.toml`` and ``crossings/crossings.toml``, chip, at 83a0bbe). A 1 Mohm leak had added about 0.3 mW at tt, because the two mirrors multiply its current about 400 times into the IF pair. The noise figure at fast_hot keeps only 0.14 dB of the stretch row.
 
 .. list-table:: Noise by device group, % of the output noise at the trimmed VG (noise bench at dd6820f, extracted core)
    :header-rows: 1
