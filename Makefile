@@ -62,7 +62,7 @@ crossings: rtl
 	mkdir -p $(CROSSINGS_OUT)
 	set -o pipefail; status=0; \
 	$(SIGNOFF) sim $(CROSSINGS) lopath ifamp mixpair dacloop trim -j 2 --out $(CROSSINGS_OUT)/blocks | tee $(CROSSINGS_OUT)/blocks.log || status=1; \
-	$(SIGNOFF) sim $(CROSSINGS) chip --corner ff_wcs_hot_low,tt_bcs,tt_wcs -j 2 --samples 0 --out $(CROSSINGS_OUT)/chip | tee $(CROSSINGS_OUT)/chip.log || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) chip -j 2 --samples 0 --out $(CROSSINGS_OUT)/chip | tee $(CROSSINGS_OUT)/chip.log || status=1; \
 	cat $(CROSSINGS_OUT)/blocks/spec/table.md $(CROSSINGS_OUT)/chip/spec/table.md > $(CROSSINGS_OUT)/table.md || exit 1; \
 	tail -n +2 $(CROSSINGS_OUT)/chip/spec/values.csv | cat $(CROSSINGS_OUT)/blocks/spec/values.csv - > $(CROSSINGS_OUT)/values.csv || exit 1; \
 	$(PYTHON) scripts/crossing_codes.py $(CROSSINGS_OUT)/values.csv | tee $(CROSSINGS_OUT)/trim_codes.md >> $(CROSSINGS_OUT)/table.md || exit 1; \
