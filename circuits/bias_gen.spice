@@ -102,15 +102,16 @@ CWREFS refs vss 2f                  ; 10 um
 * and 1.08 V at 2.6 and at ss, bcs, -20 C at 25.3, and the slight fall brings both a code inward.
 
 * Each diode dissipates about a microwatt, which the kit's self-heating (Rth about 11 K/mW for one
-* emitter) turns into 0.01 K, so self-heating is off in all eighty (selft=0). With it on, the order
-* that ngspice's sparse solver chose at the operating point with IREF at zero left 2.4 to 43 k
-* fill-ins at slow_cold, depending on the order of these lines, and made the chip's search and the
-* start-up up to nine times slower. With it off the same runs left 2.8 to 12 k.
+* emitter) turns into 0.01 K. With it on in all eighty, the order that ngspice's sparse solver chose
+* at the operating point with IREF at zero left 2.4 to 43 k fill-ins at slow_cold, depending on the
+* order of these lines, and made the chip's search and the start-up up to nine times slower. It is
+* off (selft=0) in the sixteen devices on nodea, which leaves 2.3 to 2.6 k. Off in all eighty, the
+* DAC loop bench found no operating point at ff, wcs, 85 C, 1.08 V.
 
 * DVBE SHARE
 * The eight diodes of branch A carry exactly dVBE/R0, because R1 takes VBE/R1 of each branch alike.
 * Eight copies of four emitters on nodea give four times that to the IF bias, each beside its diode
-* as drawn. Thirty-two single copies made the sparse factorisation fifteen times slower at slow_cold
+* as they will be drawn. Thirty-two single copies made the sparse factorisation fifteen times slower at slow_cold
 * with the LO on, and one copy of 32 emitters would scatter by the kit's 10 % area sigma alone.
 
 * BRANCHES
@@ -135,70 +136,70 @@ XQC8 ptat nodea vss vss npn13G2 Nx=4 selft=0
 XR1A1 nodea r1a vss rppd w=0.5u l=97.9u
 XR1A2 r1a vss vss rppd w=0.5u l=97.9u
 XR0 nodeb emitb vss rppd w=0.5u l=28.17u               ; 14.7 kohm
-XQB1 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB2 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB3 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB4 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB5 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB6 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB7 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB8 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB9 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB10 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB11 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB12 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB13 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB14 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB15 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB16 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB17 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB18 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB19 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB20 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB21 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB22 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB23 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB24 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB25 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB26 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB27 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB28 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB29 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB30 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB31 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB32 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB33 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB34 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB35 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB36 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB37 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB38 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB39 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB40 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB41 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB42 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB43 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB44 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB45 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB46 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB47 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB48 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB49 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB50 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB51 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB52 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB53 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB54 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB55 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB56 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB57 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB58 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB59 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB60 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB61 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB62 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB63 emitb emitb vss vss npn13G2 Nx=1 selft=0
-XQB64 emitb emitb vss vss npn13G2 Nx=1 selft=0
+XQB1 emitb emitb vss vss npn13G2 Nx=1
+XQB2 emitb emitb vss vss npn13G2 Nx=1
+XQB3 emitb emitb vss vss npn13G2 Nx=1
+XQB4 emitb emitb vss vss npn13G2 Nx=1
+XQB5 emitb emitb vss vss npn13G2 Nx=1
+XQB6 emitb emitb vss vss npn13G2 Nx=1
+XQB7 emitb emitb vss vss npn13G2 Nx=1
+XQB8 emitb emitb vss vss npn13G2 Nx=1
+XQB9 emitb emitb vss vss npn13G2 Nx=1
+XQB10 emitb emitb vss vss npn13G2 Nx=1
+XQB11 emitb emitb vss vss npn13G2 Nx=1
+XQB12 emitb emitb vss vss npn13G2 Nx=1
+XQB13 emitb emitb vss vss npn13G2 Nx=1
+XQB14 emitb emitb vss vss npn13G2 Nx=1
+XQB15 emitb emitb vss vss npn13G2 Nx=1
+XQB16 emitb emitb vss vss npn13G2 Nx=1
+XQB17 emitb emitb vss vss npn13G2 Nx=1
+XQB18 emitb emitb vss vss npn13G2 Nx=1
+XQB19 emitb emitb vss vss npn13G2 Nx=1
+XQB20 emitb emitb vss vss npn13G2 Nx=1
+XQB21 emitb emitb vss vss npn13G2 Nx=1
+XQB22 emitb emitb vss vss npn13G2 Nx=1
+XQB23 emitb emitb vss vss npn13G2 Nx=1
+XQB24 emitb emitb vss vss npn13G2 Nx=1
+XQB25 emitb emitb vss vss npn13G2 Nx=1
+XQB26 emitb emitb vss vss npn13G2 Nx=1
+XQB27 emitb emitb vss vss npn13G2 Nx=1
+XQB28 emitb emitb vss vss npn13G2 Nx=1
+XQB29 emitb emitb vss vss npn13G2 Nx=1
+XQB30 emitb emitb vss vss npn13G2 Nx=1
+XQB31 emitb emitb vss vss npn13G2 Nx=1
+XQB32 emitb emitb vss vss npn13G2 Nx=1
+XQB33 emitb emitb vss vss npn13G2 Nx=1
+XQB34 emitb emitb vss vss npn13G2 Nx=1
+XQB35 emitb emitb vss vss npn13G2 Nx=1
+XQB36 emitb emitb vss vss npn13G2 Nx=1
+XQB37 emitb emitb vss vss npn13G2 Nx=1
+XQB38 emitb emitb vss vss npn13G2 Nx=1
+XQB39 emitb emitb vss vss npn13G2 Nx=1
+XQB40 emitb emitb vss vss npn13G2 Nx=1
+XQB41 emitb emitb vss vss npn13G2 Nx=1
+XQB42 emitb emitb vss vss npn13G2 Nx=1
+XQB43 emitb emitb vss vss npn13G2 Nx=1
+XQB44 emitb emitb vss vss npn13G2 Nx=1
+XQB45 emitb emitb vss vss npn13G2 Nx=1
+XQB46 emitb emitb vss vss npn13G2 Nx=1
+XQB47 emitb emitb vss vss npn13G2 Nx=1
+XQB48 emitb emitb vss vss npn13G2 Nx=1
+XQB49 emitb emitb vss vss npn13G2 Nx=1
+XQB50 emitb emitb vss vss npn13G2 Nx=1
+XQB51 emitb emitb vss vss npn13G2 Nx=1
+XQB52 emitb emitb vss vss npn13G2 Nx=1
+XQB53 emitb emitb vss vss npn13G2 Nx=1
+XQB54 emitb emitb vss vss npn13G2 Nx=1
+XQB55 emitb emitb vss vss npn13G2 Nx=1
+XQB56 emitb emitb vss vss npn13G2 Nx=1
+XQB57 emitb emitb vss vss npn13G2 Nx=1
+XQB58 emitb emitb vss vss npn13G2 Nx=1
+XQB59 emitb emitb vss vss npn13G2 Nx=1
+XQB60 emitb emitb vss vss npn13G2 Nx=1
+XQB61 emitb emitb vss vss npn13G2 Nx=1
+XQB62 emitb emitb vss vss npn13G2 Nx=1
+XQB63 emitb emitb vss vss npn13G2 Nx=1
+XQB64 emitb emitb vss vss npn13G2 Nx=1
 XR1B1 nodeb r1b vss rppd w=0.5u l=97.9u
 XR1B2 r1b vss vss rppd w=0.5u l=97.9u
 

@@ -1753,3 +1753,54 @@ CI's script on a clean clone at fa67803, alone on the machine, ended SIGNOFF PAS
 - signoff noted that the trim and startup benches found their operating point only by ngspice's transient fallback. The trim samples took 34 s each against 25 s.
 - The chip, ifbw and model benches carry the removal of the loop currents (about 18 % more points) and the new input coils.
 - The next step is a DC path for the dVBE mirror that lets the solver find its operating point directly, then the cost table again. Until then no bench is added to CI.
+
+CI cost, third pass
+-------------------
+
+The slow runs of the last pass came from the order in which ngspice's sparse solver eliminates the matrix, not from the number of points. ngspice orders the matrix at the first iteration of the operating point and again at the first time point of a transient, from the values there, and keeps that order until a pivot fails. The chip, trim and start-up benches begin with IREF at zero, so the order is chosen with the drop reference and every mirror off. A copy of the start-up bench at slow_cold stopped after 30 us (IREF at 7.5 uA of its ramp) shows it:
+
+.. list-table:: Start-up bench at slow_cold, first 30 us, sparse solver, one thread
+   :header-rows: 1
+
+   * - Netlist
+     - Fill-ins
+     - Analysis s
+     - Factorisation s
+   * - as at fa67803 (dVBE copies after branch B, self-heating on)
+     - 42,828
+     - 92.2
+     - 74.1
+   * - without the eight copies (operating point not the design's)
+     - 3,172
+     - 9.8
+     - 1.2
+   * - one copy of 32 emitters
+     - 2,721
+     - 7.5
+     - 0.9
+   * - two copies of 16, four copies of 8
+     - 4,402 and 6,641
+     - 12.1 and 15.4
+     - 1.6 and 2.3
+   * - eight copies, each beside its diode in the netlist
+     - 2,406
+     - 9.9
+     - 1.1
+   * - as at fa67803 with self-heating off in the reference's diodes
+     - 12,279
+     - 29.7
+     - 9.3
+   * - both, as built
+     - 9,759
+     - 19.3
+     - 4.9
+   * - as at fa67803 with ``pivrel=1e-1`` and ``1e-5`` (default 1e-3)
+     - 2,649 and 7,716
+     - 10.3 and 14.3
+     - 1.1 and 2.7
+
+The same netlists in a copy of the chip bench at slow_cold stopped at the LO start (the search alone, 1.2 us) gave 6,310 fill-ins and 163 s as at fa67803, 22,297 and 489 s with the copies beside their diodes alone, 3,568 and 178 s with self-heating off alone, and 2,805 and 159 s with both. The fill-in thus jumps with the order of the netlist's lines, and no single change was the best in both benches. One copy of 32 emitters would have been the most robust, but the kit draws each npn13G2 instance's area with a 10 % sigma whatever its Nx (``agauss(1, 0.1, 1)`` in its subcircuit), so one copy would scatter iif's dVBE share by about 10 % instead of about 5 %.
+
+As built, each copy sits beside its diode in the netlist, as it will be drawn, and the eighty diodes and copies of the drop reference have the kit's self-heating off (``selft=0``). Each of them dissipates about a microwatt, and the kit's thermal resistance of about 11 K/mW for one emitter makes that 0.01 K, so the figures do not move: the chip bench at slow_cold gave 3.096 dB of gain against 3.08 dB in CI's run at fa67803, the same code (22), 25.66 dB of return loss and -47.82 dBm of LO at the IF port. The LO buffer's and the IF pair's transistors keep their self-heating. The trim and start-up benches now find their operating point by gmin stepping instead of ngspice's transient fallback at all three corners. The option ``pivrel`` was left at its default, because it changes every bench's pivoting and its effect was no more predictable.
+
+The kit draws the mismatch of the devices in the order of the netlist's instances, so moving the copies gave the reference's diodes other draws at the same seeds. The trim samples' codes now span 12 to 18, 19 to 25 and 4 to 11 at tt, slow_cold and fast_hot (sigma 1.78, 1.77 and 1.96 codes) and their replica errors -5.16 to +6.73 %, against 13 to 18, 20 to 25 and 6 to 11 (1.70, 1.69 and 1.77) and -6.32 to +6.39 % before (``signoff run signoff/downmixer.toml`` at b45ef8e, extracted core). The isolation samples span 46.09 to 48.57 dB against 46.05 to 48.61 dB, and the comparator offsets' extremes in mismatch are those of the run at fa67803 to 0.001 mV.
