@@ -101,37 +101,40 @@ CWREFS refs vss 2f                  ; 10 um
 * R1/R0 = 7.0 lets the drop fall about 0.018 %/K. Flat at 7.9, it left the code at ff, wcs, 85 C
 * and 1.08 V at 2.6 and at ss, bcs, -20 C at 25.3, and the slight fall brings both a code inward.
 
-* Each diode dissipates about a microwatt, which the kit's self-heating (Rth about 11 K/mW for one
-* emitter) turns into 0.01 K. With it on in all eighty, the order that ngspice's sparse solver chose
+* SELF-HEATING
+* With the kit's self-heating on in all eighty devices, the order that ngspice's sparse solver chose
 * at the operating point with IREF at zero left 2.4 to 43 k fill-ins at slow_cold, depending on the
 * order of these lines, and made the chip's search and the start-up up to nine times slower. It is
-* off (selft=0) in the sixteen devices on nodea, which leaves 2.3 to 2.6 k. Off in all eighty, the
-* DAC loop bench found no operating point at ff, wcs, 85 C, 1.08 V.
+* off (selft=0) in the eight dVBE copies, which leaves 2.3 to 4.6 k. Each copy dissipates at most
+* 2 uW, which the kit's 3.3 K/mW for four emitters turns into under 0.01 K. Off in the diodes too, it
+* gave singular matrices at their internal collectors, and operating points failed in the offset
+* bench (fast_hot, sample 8) and the DAC loop bench (ff, wcs, 85 C, 1.08 V).
 
 * DVBE SHARE
 * The eight diodes of branch A carry exactly dVBE/R0, because R1 takes VBE/R1 of each branch alike.
-* Eight copies of four emitters on nodea give four times that to the IF bias, each beside its diode
-* as they will be drawn. Thirty-two single copies made the sparse factorisation fifteen times slower at slow_cold
-* with the LO on, and one copy of 32 emitters would scatter by the kit's 10 % area sigma alone.
+* Eight copies of four emitters on nodea give four times that to the IF bias, each listed beside
+* its diode as it will be drawn. Thirty-two single copies made the sparse factorisation fifteen
+* times slower at slow_cold with the LO on, and one copy of 32 emitters would scatter by the kit's
+* 10 % area sigma alone.
 
 * BRANCHES
 XPA nodea pass vdd vdd sg13_lv_pmos w=10u l=2u ng=2           ; 10 uA
 XPB nodeb pass vdd vdd sg13_lv_pmos w=10u l=2u ng=2
-XQA1 nodea nodea vss vss npn13G2 Nx=1 selft=0
+XQA1 nodea nodea vss vss npn13G2 Nx=1
 XQC1 ptat nodea vss vss npn13G2 Nx=4 selft=0
-XQA2 nodea nodea vss vss npn13G2 Nx=1 selft=0
+XQA2 nodea nodea vss vss npn13G2 Nx=1
 XQC2 ptat nodea vss vss npn13G2 Nx=4 selft=0
-XQA3 nodea nodea vss vss npn13G2 Nx=1 selft=0
+XQA3 nodea nodea vss vss npn13G2 Nx=1
 XQC3 ptat nodea vss vss npn13G2 Nx=4 selft=0
-XQA4 nodea nodea vss vss npn13G2 Nx=1 selft=0
+XQA4 nodea nodea vss vss npn13G2 Nx=1
 XQC4 ptat nodea vss vss npn13G2 Nx=4 selft=0
-XQA5 nodea nodea vss vss npn13G2 Nx=1 selft=0
+XQA5 nodea nodea vss vss npn13G2 Nx=1
 XQC5 ptat nodea vss vss npn13G2 Nx=4 selft=0
-XQA6 nodea nodea vss vss npn13G2 Nx=1 selft=0
+XQA6 nodea nodea vss vss npn13G2 Nx=1
 XQC6 ptat nodea vss vss npn13G2 Nx=4 selft=0
-XQA7 nodea nodea vss vss npn13G2 Nx=1 selft=0
+XQA7 nodea nodea vss vss npn13G2 Nx=1
 XQC7 ptat nodea vss vss npn13G2 Nx=4 selft=0
-XQA8 nodea nodea vss vss npn13G2 Nx=1 selft=0
+XQA8 nodea nodea vss vss npn13G2 Nx=1
 XQC8 ptat nodea vss vss npn13G2 Nx=4 selft=0
 XR1A1 nodea r1a vss rppd w=0.5u l=97.9u
 XR1A2 r1a vss vss rppd w=0.5u l=97.9u

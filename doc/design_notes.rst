@@ -1801,6 +1801,6 @@ The slow runs of the last pass came from the order in which ngspice's sparse sol
 
 The same netlists in a copy of the chip bench at slow_cold stopped at the LO start (the search alone, 1.2 us) gave 6,310 fill-ins and 163 s as at fa67803, 22,297 and 489 s with the copies beside their diodes alone, 3,568 and 178 s with self-heating off alone, and 2,805 and 159 s with both. The fill-in thus jumps with the order of the netlist's lines, and no single change was the best in both benches. One copy of 32 emitters would have been the most robust, but the kit draws each npn13G2 instance's area with a 10 % sigma whatever its Nx (``agauss(1, 0.1, 1)`` in its subcircuit), so one copy would scatter iif's dVBE share by about 10 % instead of about 5 %.
 
-As built, each copy sits beside its diode in the netlist, as it will be drawn, and the eighty diodes and copies of the drop reference have the kit's self-heating off (``selft=0``). Each of them dissipates about a microwatt, and the kit's thermal resistance of about 11 K/mW for one emitter makes that 0.01 K, so the figures do not move: the chip bench at slow_cold gave 3.096 dB of gain against 3.08 dB in CI's run at fa67803, the same code (22), 25.66 dB of return loss and -47.82 dBm of LO at the IF port. The LO buffer's and the IF pair's transistors keep their self-heating. The trim and start-up benches now find their operating point by gmin stepping instead of ngspice's transient fallback at all three corners. The option ``pivrel`` was left at its default, because it changes every bench's pivoting and its effect was no more predictable.
+As built, each copy sits beside its diode in the netlist, as it will be drawn, and the sixteen devices on nodea (the eight diodes of branch A and the eight copies) have the kit's self-heating off (``selft=0``). Each of them dissipates about a microwatt, and the kit's thermal resistance of about 11 K/mW for one emitter makes that 0.01 K. The first cut had it off in all eighty devices of the drop reference. CI's benches then passed at their three corners, but in ``make crossings`` the DAC loop bench found no operating point at ff, wcs, 85 C, 1.08 V (dynamic and true gmin stepping and source stepping all failed, with a singular matrix at the internal collector of a branch-B diode). With self-heating back on in branch B's sixty-four diodes the same deck converged and gave 65.20 deg, as with it on everywhere, and the copies of the start-up and chip benches above left 2,577 and 2,306 fill-ins (23.2 and 137 s on a loaded machine), against 4,611 and 2,317 with it off in the copies alone. The LO buffer's and the IF pair's transistors keep their self-heating. The trim and start-up benches now find their operating point by gmin stepping instead of ngspice's transient fallback. The option ``pivrel`` was left at its default, because it changes every bench's pivoting and its effect was no more predictable (17,085 fill-ins in the start-up copy with the copies beside their diodes, self-heating on and ``pivrel=1e-1``).
 
 The kit draws the mismatch of the devices in the order of the netlist's instances, so moving the copies gave the reference's diodes other draws at the same seeds. The trim samples' codes now span 12 to 18, 19 to 25 and 4 to 11 at tt, slow_cold and fast_hot (sigma 1.78, 1.77 and 1.96 codes) and their replica errors -5.16 to +6.73 %, against 13 to 18, 20 to 25 and 6 to 11 (1.70, 1.69 and 1.77) and -6.32 to +6.39 % before (``signoff run signoff/downmixer.toml`` at b45ef8e, extracted core). The isolation samples span 46.09 to 48.57 dB against 46.05 to 48.61 dB, and the comparator offsets' extremes in mismatch are those of the run at fa67803 to 0.001 mV.
