@@ -55,14 +55,15 @@ check: test signoff
 # Outside CI: each block's shortest bench at every crossing, and the chip at ff, wcs, 85 C, 1.08 V
 CROSSINGS := crossings/crossings.toml
 CROSSINGS_OUT := build/crossings
+CROSSINGS_JOBS ?= 2
 
 # A missed row still lets the chip run and the table be written, and then fails the target. The
 # table ends with the trim's nominal code at each crossing, which the rows give only at their extremes.
 crossings: rtl
 	mkdir -p $(CROSSINGS_OUT)
 	set -o pipefail; status=0; \
-	$(SIGNOFF) sim $(CROSSINGS) lopath ifamp mixpair dacloop trim -j 2 --out $(CROSSINGS_OUT)/blocks | tee $(CROSSINGS_OUT)/blocks.log || status=1; \
-	$(SIGNOFF) sim $(CROSSINGS) chip -j 2 --samples 0 --out $(CROSSINGS_OUT)/chip | tee $(CROSSINGS_OUT)/chip.log || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) lopath ifamp mixpair dacloop trim -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/blocks | tee $(CROSSINGS_OUT)/blocks.log || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) chip -j $(CROSSINGS_JOBS) --samples 0 --out $(CROSSINGS_OUT)/chip | tee $(CROSSINGS_OUT)/chip.log || status=1; \
 	cat $(CROSSINGS_OUT)/blocks/spec/table.md $(CROSSINGS_OUT)/chip/spec/table.md > $(CROSSINGS_OUT)/table.md || exit 1; \
 	tail -n +2 $(CROSSINGS_OUT)/chip/spec/values.csv | cat $(CROSSINGS_OUT)/blocks/spec/values.csv - > $(CROSSINGS_OUT)/values.csv || exit 1; \
 	$(PYTHON) scripts/crossing_codes.py $(CROSSINGS_OUT)/values.csv | tee $(CROSSINGS_OUT)/trim_codes.md >> $(CROSSINGS_OUT)/table.md || exit 1; \

@@ -1801,6 +1801,15 @@ The slow runs of the last pass came from the order in which ngspice's sparse sol
 
 The same netlists in a copy of the chip bench at slow_cold stopped at the LO start (the search alone, 1.2 us) gave 6,310 fill-ins and 163 s as at fa67803, 22,297 and 489 s with the copies beside their diodes alone, 3,568 and 178 s with self-heating off alone, and 2,805 and 159 s with both. The fill-in thus jumps with the order of the netlist's lines, and no single change was the best in both benches. One copy of 32 emitters would have been the most robust, but the kit draws each npn13G2 instance's area with a 10 % sigma whatever its Nx (``agauss(1, 0.1, 1)`` in its subcircuit), so one copy would scatter iif's dVBE share by about 10 % instead of about 5 %.
 
-As built, each copy sits beside its diode in the netlist, as it will be drawn, and the sixteen devices on nodea (the eight diodes of branch A and the eight copies) have the kit's self-heating off (``selft=0``). Each of them dissipates about a microwatt, and the kit's thermal resistance of about 11 K/mW for one emitter makes that 0.01 K. The first cut had it off in all eighty devices of the drop reference. CI's benches then passed at their three corners, but in ``make crossings`` the DAC loop bench found no operating point at ff, wcs, 85 C, 1.08 V (dynamic and true gmin stepping and source stepping all failed, with a singular matrix at the internal collector of a branch-B diode). With self-heating back on in branch B's sixty-four diodes the same deck converged and gave 65.20 deg, as with it on everywhere, and the copies of the start-up and chip benches above left 2,577 and 2,306 fill-ins (23.2 and 137 s on a loaded machine), against 4,611 and 2,317 with it off in the copies alone. The LO buffer's and the IF pair's transistors keep their self-heating. The trim and start-up benches now find their operating point by gmin stepping instead of ngspice's transient fallback. The option ``pivrel`` was left at its default, because it changes every bench's pivoting and its effect was no more predictable (17,085 fill-ins in the start-up copy with the copies beside their diodes, self-heating on and ``pivrel=1e-1``).
+As built, each copy sits beside its diode in the netlist, as it will be drawn, and the eight copies have the kit's self-heating off (``selft=0``). Each dissipates at most about 2 uW, which the kit's thermal resistance of about 3.3 K/mW for four emitters makes less than 0.01 K. In the copies of the start-up and chip benches above this left 4,611 and 2,317 fill-ins (19.5 and 136 s, the latter on a loaded machine). The LO buffer's and the IF pair's transistors, and the drop reference's seventy-two diodes, keep their self-heating. Two first cuts turned it off in more devices, and each failed an operating point:
 
-The kit draws the mismatch of the devices in the order of the netlist's instances, so moving the copies gave the reference's diodes other draws at the same seeds. The trim samples' codes now span 12 to 18, 19 to 25 and 4 to 11 at tt, slow_cold and fast_hot (sigma 1.78, 1.77 and 1.96 codes) and their replica errors -5.16 to +6.73 %, against 13 to 18, 20 to 25 and 6 to 11 (1.70, 1.69 and 1.77) and -6.32 to +6.39 % before (``signoff run signoff/downmixer.toml`` at b45ef8e, extracted core). The isolation samples span 46.09 to 48.57 dB against 46.05 to 48.61 dB, and the comparator offsets' extremes in mismatch are those of the run at fa67803 to 0.001 mV.
+- Off in all eighty devices of the drop reference (b45ef8e), a ``signoff run`` of the downmixer configuration passed every bench that ran (the model bench did not, for a missing Python package on this machine) and took 5,329 s of ngspice without the model bench, against about 9,300 s for the same benches in CI at fa67803. In ``make crossings`` the DAC loop bench then found no operating point at ff, wcs, 85 C, 1.08 V: dynamic and true gmin stepping and source stepping all failed, with singular matrices at the internal collectors of the diodes. The same deck with self-heating on in the diodes converged and gave 65.20 deg.
+- Off in the sixteen devices on nodea (180fdab), the DAC loop deck converged, but the offset bench's fast_hot sample 8 found no operating point in ``signoff run``, again with singular matrices at the internal collectors of branch A's diodes. With self-heating off in the copies alone that sample's deck converged (-0.27 mV).
+
+The option ``pivrel`` was left at its default, because it changes every bench's pivoting and its effect was no more predictable (17,085 fill-ins in the start-up copy with the copies beside their diodes, self-heating on everywhere and ``pivrel=1e-1``). Starting the chip bench with IREF at its full value also gave a good order (2,680 fill-ins in the chip copy with the copies beside their diodes and self-heating on), but the chip and trim benches start the bias from zero, as at power-up, by the plan.
+
+The kit draws the mismatch of the devices in the order of the netlist's instances, so moving the copies gave the reference's devices other draws at the same seeds, and the trim samples in CI end at other codes than before (below).
+
+The record of the IF's settling was run again at b45ef8e (``make record-settling``, tt, extracted core, self-heating off in all of the reference's diodes) and not kept, because the design moved after it. It read the IF 0.022 dB below its value at 59 ns when the chip bench's window opens, 8 ns after the LO start, within 0.02 dB from 9 ns and within 0.01 dB from 25 ns, and Q1's mean current still rose from 4.66 mA at 8 ns to 4.70 mA at 59 ns. Before the LO trap ahead of the IF pair, the RF match and the IF input coil the same record read 0.007 dB at 8 ns. The chip bench's settling row compares the window with the nanosecond before it and holds, but its gain reads about 0.02 dB below the settled value at tt; the cause of the slow tail was not separated.
+
+CI's script on a clean clone at 404064d (self-heating off in the copies alone), alone on the machine, ended SIGNOFF PASS on both configurations in 42 min 12 s and 190 CPU-minutes (user 188.7 plus system 1.4), still over the budget of 25 minutes and 180 CPU-minutes. Per bench (``scripts/bench_cost.py`` on the run's folders), total seconds at 404064d against fa67803: trim 2,537 (30 runs, median 25 s) against 2,095; chip 2,075 against 2,630; ifbw 1,809 against 2,155; model 1,689 against 1,924; the model fault 1,513 against 1,270; cmpoffset 1,006 against 937; noise 535 against 546; startup 266 against 786; all 11,834 s. The trim sample at slow_cold, seed 7, alone ran about 1,600 s: its operating point needed ngspice's transient fallback, and the run went on for about 25 minutes after its search had ended at code 19 with every figure printed. Its cause was not found in this pass. The code range of the 30 trim samples is 12 to 18, 19 to 25 and 4 to 11 at tt, slow_cold and fast_hot, with every row met. The next step is that sample's deck, then the cost table again; until CI is back within its budget no bench is added.

@@ -301,7 +301,7 @@ The trim was within 10 % in every run measured when one reviewer read the specif
      - serious
      - The design notes keep every CI bench's runs and seconds. The isolation samples read the RF port 3 to 4 ns after the LO start at a code set by five operating points, the noise and model benches take their code the same way, every search runs with a 1 ns step limit instead of 100 ps, and the offset bench bisects. The IF band bench keeps the product's search, because its bandwidth moved by 0.05 GHz with the step history alone.
      - The bench cost table in the design notes (``scripts/bench_cost.py``) and ``time bash .ci/run`` on a clean clone, recorded at every stop.
-     - 22 min 42 s and 134 CPU-minutes at 5fa1196, and 23 min 10 s and 137 CPU-minutes at 349e087 with the LO trap ahead of the IF pair (both configurations SIGNOFF PASS each time), against 31 to 45 minutes and 186 to 269 CPU-minutes for the same rows before. About 43 CPU-minutes are left under 180 for the queued work.
+     - 22 min 42 s and 134 CPU-minutes at 5fa1196, and 23 min 10 s and 137 CPU-minutes at 349e087 with the LO trap ahead of the IF pair (both configurations SIGNOFF PASS each time), against 31 to 45 minutes and 186 to 269 CPU-minutes for the same rows before. About 43 CPU-minutes are left under 180 for the queued work. After the RF match, the IF input coil and the IF bias's dVBE share, CI took 37 min 32 s and 198 CPU-minutes at fa67803, most of the rise from the sparse solver's order at the cold operating point with IREF at zero; with self-heating off in the dVBE copies and each copy listed beside its diode it took 42 min 12 s and 190 CPU-minutes, still over the budget, with one trim sample (slow_cold, sample 7) taking about 1,600 s at 404064d (both configurations SIGNOFF PASS).
    * - 36
      - The quadrature hybrid's outputs see the single mixer's LO input (50 ohm of rppd with a 100 fF tap), about 27 - j22 to 39 - j15 ohm. Their equal reflections return from the isolated port into both outputs in the opposite sense and add 1.2 to 2.3 degrees to the hybrid's 2.0.
      - serious
@@ -313,7 +313,7 @@ The trim was within 10 % in every run measured when one reviewer read the specif
      - serious
      - Find every term of the code's spread from one group's mismatch at a time and cut the largest, then size the step from the range, (nominal span + 8 sigma) / 31. Built: the unnamed term was the drop reference's branch current, which moves both the VG that the part needs and the DAC's VG at a fixed code the same way; the buffer's load was lengthened, which took the DAC's own scatter at code 16 from 7.5 to 2.9 mV sigma, and the step went to 8.56 mV.
      - Trim bench copies with one group's mismatch at a time (``make mismatch-groups``); a row of our own ``trim_code_margin`` (codes 2 to 29 in the 10 samples at every corner); the nominal code at each crossing in ``make crossings``.
-     - The terms are tabled in the design notes (20 to 60 seeds at tt, extracted core). Code sigma 1.70 to 1.77 codes and codes 6 to 25 in the 30 samples of the design notes' code-range section, and FINALCI_CODES in CI's run at FINALCI_REV (``trim``, extracted core); ``trim_code_margin`` is met in both.
+     - The terms are tabled in the design notes (20 to 60 seeds at tt, extracted core). Code sigma 1.70 to 1.77 codes and codes 6 to 25 in the 30 samples of the design notes' code-range section, and codes 12 to 18, 19 to 25 and 4 to 11 at tt, slow_cold and fast_hot in CI's run at 404064d (``trim``, extracted core); ``trim_code_margin`` is met in both.
    * - 38
      - An image tone at LO - 1.5 GHz compared with the wanted tone at LO + 1 GHz puts the chain's gain slope between the two IFs into the ratio, so the rejection can read about 1 dB better than it is.
      - serious

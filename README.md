@@ -39,7 +39,7 @@ The comparator is an always-on pMOS preamplifier ahead of a small StrongARM, dra
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone at commit fa67803, with the core extracted and the other blocks as schematics, except the rows marked model, which come from the Verilog-A model fitted in the same run, and the logic rows. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers. The datasheet (`doc/datasheet.md`) lists every row at each corner, with its curves and the figures an integrator needs beyond the rows.
+Every figure below comes from the `signoff run` of both configurations in CI's script (`.ci/run`) on a clean clone at commit 404064d, with the core extracted and the other blocks as schematics, except the rows marked model, which come from the Verilog-A model fitted in the same run, and the logic rows. It ran at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives and HBT) and fast_hot (ff, 1.32 V, 85 C, bcs). Runs use fixed seeds, so `signoff sim` of the same bench at one corner gives the same numbers. The datasheet (`doc/datasheet.md`) lists every row at each corner, with its curves and the figures an integrator needs beyond the rows.
 
 | Figure (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -48,29 +48,29 @@ Every figure below comes from the `signoff run` of both configurations in CI's s
 | Gain spread across corners, dB (chip) | at most 3 | 0.44 | | |
 | Input 1 dB compression, dBm (model: Verilog-A model) | at least -8 | -4.47 | -5.16 | -3.51 |
 | Model gain less the transistors' chain gain at -30 dBm, dB (model) | within +-1 | -0.04 | -0.04 | -0.07 |
-| LO-to-RF isolation, dB (chip; 8 mismatch samples at tt, 3 ns after the LO start at a code set by operating points) | at least 25 | 46.0 to 48.6 | | |
-| Supply power, mW (chip) | at most 28 at tt | 19.28 |  |  |
+| LO-to-RF isolation, dB (chip; 8 mismatch samples at tt, 3 ns after the LO start at a code set by operating points) | at least 25 | 46.1 to 48.6 | | |
+| Supply power, mW (chip) | at most 28 at tt | 19.28 | | |
 | IF -3 dB bandwidth, GHz (ifbw) | at least 2, stretch 3 | 3.70 | 3.40 | 3.92 |
 | RF return loss at 60 GHz, dB (chip) | at least 10 (project) | 24.4 | 25.7 | 23.4 |
 | Worst RF return loss of the tones from 57 to 64 GHz, dB (ifbw) | at least 10 (project) | 17.7 | 16.8 | 17.9 |
 | Second LO harmonic at the RF pin, dBm (chip) | at most -40 (project) | -52.9 | -46.7 | -47.9 |
 | LO at the IF port, dBm (chip) | at most -45 | -52.7 | -47.8 | -47.2 |
-| Replica error, 10 mismatch samples, % (trim) | within +-20 (+-10 project) | -3.2 to 6.5 | -1.6 to 6.6 | -4.2 to 1.8 |
-| Trim code, 10 samples (trim) | 2 to 29 (project) | 13 to 18 | 20 to 25 | 6 to 11 |
+| Replica error, 10 mismatch samples, % (trim) | within +-20 (+-10 project) | -3.0 to 4.8 | -2.4 to 6.6 | -5.3 to 4.9 |
+| Trim code, 10 samples (trim) | 2 to 29 (project) | 12 to 18 | 19 to 25 | 4 to 11 |
 | Trim code of the chip's own search (chip) | | 15 | 22 | 8 |
 | Replica error at the chip's own search, % (chip) | within +-20 | 2.91 | 2.07 | 0.07 |
 | Replica current at that code, uA (chip) | 198 to 202 | 199.97 | 198.74 | 201.28 |
 | Reference drop at that code, mV (chip) | 113.3 to 120.3 | 116.68 | 117.40 | 116.10 |
-| IF in its window less the nanosecond before, dB (chip) | within +-0.02 | 0.0004 | 0.0028 | 0.0009 |
+| IF in its window less the nanosecond before, dB (chip) | within +-0.02 | 0.0005 | 0.0028 | 0.0010 |
 | Comparator offset without mismatch, mV (cmpoffset) | within +-0.3 | -0.10 | -0.09 | -0.16 |
-| Comparator offset, 10 mismatch samples, mV (cmpoffset) | within +-3 | -1.11 to 0.99 | -0.79 to 0.98 | -1.70 to 0.98 |
+| Comparator offset, 10 mismatch samples, mV (cmpoffset) | within +-3 | -1.11 to 0.99 | -0.79 to 0.98 | -1.76 to 0.98 |
 | Q1 peak VCE, V (chip) | at most 1.4 | 1.23 | 1.10 | 1.36 |
 | Q1 least VCB, V (chip) | at least -0.4 | -0.13 | -0.30 | 0.08 |
 | DAC buffer phase margin, deg (dacloop) | at least 45 | 63.3 | 64.9 | 60.5 |
 | Drop reference phase margin, deg (refloop) | at least 45 | 76.6 | 72.7 | 80.6 |
 | Level-shift current after a 200 us IREF ramp, uA (startup) | 15 to 27 | 20.5 | 18.9 | 22.3 |
 | SSB noise figure, estimate from frozen-LO .noise, dB (noise) | at most 16 (stretch) | 14.43 | 13.38 | 15.86 |
-| Core LO-to-RF isolation, 8 samples, dB (core, vmix_core alone) | at least 25 | 47.3 to 49.2 | | |
+| Core LO-to-RF isolation, 8 samples, dB (core, vmix_core alone) | at least 25 | 44.5 to 46.8 | | |
 
 | Logic figure (bench) | Limit | Value |
 |---|---|---|
@@ -79,7 +79,7 @@ Every figure below comes from the `signoff run` of both configurations in CI's s
 | Setup slack at 50 MHz, slow corner, 5 % derate, ns (flow) | at least 0 | 14.58 |
 | Hold slack, fast corner, 5 % derate, ns (flow) | at least 0 | 0.176 |
 
-The search ends 0.97 us after power-up, or about 1.09 us when it ends at code 0 and strobes it once more. The whole CI script, on a clean clone with an empty HOME on 8 cores, took 37 min 32 s of wall time and 198 CPU-minutes (user 196.6 plus system 1.4) at fa67803, alone on the machine, and ended SIGNOFF PASS on both configurations. That is over the project's budget of 25 minutes and 180 CPU-minutes. The startup bench at slow_cold alone took about 10 minutes, because the IF bias's dVBE mirror slows ngspice's sparse factorisation there (a 30 us copy of that run took 111 s, 87 s of it factorising, against 10 s with KLU), and the trim samples took 34 s each against 25 s before, with their operating point found only by ngspice's transient fallback. The design notes keep each bench's runs and seconds. The last run within the budget was at 2f47e4b (21 min 21 s, 128 CPU-minutes, both configurations SIGNOFF PASS), before the RF match, the IF input coil and the IF bias from the dVBE share. The drawn core is clean in DRC, matches in LVS, and is simulated from its extracted netlist (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin` (3.1 deg at fast_hot), two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement` (+1.17 dB at slow_cold, +0.60 to +1.17 dB over the corners), and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
+The search ends 0.97 us after power-up, or about 1.09 us when it ends at code 0 and strobes it once more. The whole CI script, on a clean clone with an empty HOME on 8 cores, took 42 min 12 s of wall time and 190 CPU-minutes (user 188.7 plus system 1.4) at 404064d, alone on the machine, and ended SIGNOFF PASS on both configurations. That is over the project's budget of 25 minutes and 180 CPU-minutes. The design notes (CI cost, third pass) give the cause found so far, the order of ngspice's sparse solver chosen at the operating point with IREF at zero, the changes made and each bench's runs and seconds; one trim sample (slow_cold, sample 7) alone took about 1,600 s. The last run within the budget was at 2f47e4b (21 min 21 s, 128 CPU-minutes, both configurations SIGNOFF PASS), before the RF match, the IF input coil and the IF bias from the dVBE share. The drawn core is clean in DRC, matches in LVS, and is simulated from its extracted netlist (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin` (3.1 deg at fast_hot), two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement` (+1.17 dB at slow_cold, +0.60 to +1.17 dB over the corners), and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
 
 `signoff/pending` lists every open item with its reason, and CI prints that list. One case is open: at 1.08 V the level-shift mirror leaves saturation above about code 25, which moves the gain by 0.03 to 0.08 dB at the top codes. The noise-figure estimate misses its stretch limit at every corner.
 

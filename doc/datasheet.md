@@ -217,9 +217,11 @@ The curves come from the ifbw run (`make record-if-response`), whose -40 dBm ton
 
 ![IF power after the LO start](if_settling.png)
 
-The whole mixer was held at code 15 from its operating point, LO and RF were started 5 ns later, and every step was capped at 0.5 ps for the 60 ns that followed (`make record-settling`, tt, extracted core, final design). The IF stays within 0.1 dB of its value at 59 ns from 4 ns after the LO start, within 0.02 dB from 9 ns and within 0.01 dB from 25 ns. When the chip bench's window opens, 8 ns after the LO start, it reads 0.022 dB low, and it rises by 0.005 dB over the nanosecond before and 0.003 dB over the window. The fast part is the IF pair's bases, which the LO's pull on the drains (about 50 mV below VSS) reaches through the coupling capacitors. The slow tail follows Q1's mean current, 4.66 mA at 8 ns and 4.70 mA at 59 ns, and the bases' last 0.5 mV; its cause was not separated. The chip bench's own settling figure, the window against the nanosecond before it after the product's search, is 0.0004, 0.0028 and 0.0009 dB at tt, slow_cold and fast_hot (`make record-chip`).
+This record was made before the LO trap ahead of the IF pair, the RF match and the IF input coil, and has not been run again. The chip bench's settling figure with the final design is 0.0004, 0.0028 and 0.0009 dB at tt, slow_cold and fast_hot (`make record-chip`).
 
-Runs of the same deck at the extreme forced codes before the LO trap ahead of the IF pair, the RF match and the IF input coil (`signoff sim records/records.toml settling --at code=0 --corner slow_cold` and `--at code=31 --corner fast_hot`) put the IF within 0.013 and 0.026 dB of its final value at the window, and were not run again. The forced-code runs of the gain curve read -0.12 to +0.11 dB across the same nanosecond, which comes from their 100 ps step limit before the window's 0.5 ps grid and not from the circuit. Their gain in the window agrees with these runs within 0.013 dB.
+The whole mixer was held at code 15 from its operating point, LO and RF were started 5 ns later, and every step was capped at 0.5 ps for the 60 ns that followed (`make record-settling`, tt, extracted core). The IF is within 0.1 dB of its final value 3.4 ns after the LO start and within 0.007 dB 8 ns after it, when the chip bench's window opens. The slow part is the IF pair's bases, which the LO's pull on the drains (about 39 mV below VSS) reaches through the coupling capacitors and which recover with about 2.2 ns.
+
+The same run at the extreme forced codes (`signoff sim records/records.toml settling --at code=0 --corner slow_cold` and `--at code=31 --corner fast_hot`) puts the IF within 0.013 and 0.026 dB of its final value at the window, and it rises by 0.004 and 0.005 dB across the window's nanosecond. The forced-code runs of the gain curve read -0.12 to +0.11 dB across the same nanosecond, which comes from their 100 ps step limit before the window's 0.5 ps grid and not from the circuit. Their gain in the window agrees with these runs within 0.013 dB.
 
 ## Open items
 
