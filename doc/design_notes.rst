@@ -1812,4 +1812,4 @@ The kit draws the mismatch of the devices in the order of the netlist's instance
 
 The record of the IF's settling was run again at b45ef8e (``make record-settling``, tt, extracted core, self-heating off in all of the reference's diodes) and not kept, because the design moved after it. It read the IF 0.022 dB below its value at 59 ns when the chip bench's window opens, 8 ns after the LO start, within 0.02 dB from 9 ns and within 0.01 dB from 25 ns, and Q1's mean current still rose from 4.66 mA at 8 ns to 4.70 mA at 59 ns. Before the LO trap ahead of the IF pair, the RF match and the IF input coil the same record read 0.007 dB at 8 ns. The chip bench's settling row compares the window with the nanosecond before it and holds, but its gain reads about 0.02 dB below the settled value at tt; the cause of the slow tail was not separated.
 
-CI's script on a clean clone at 404064d (self-heating off in the copies alone), alone on the machine, ended SIGNOFF PASS on both configurations in 42 min 12 s and 190 CPU-minutes (user 188.7 plus system 1.4), still over the budget of 25 minutes and 180 CPU-minutes. Per bench (``scripts/bench_cost.py`` on the run's folders), total seconds at 404064d against fa67803: trim 2,537 (30 runs, median 25 s) against 2,095; chip 2,075 against 2,630; ifbw 1,809 against 2,155; model 1,689 against 1,924; the model fault 1,513 against 1,270; cmpoffset 1,006 against 937; noise 535 against 546; startup 266 against 786; all 11,834 s. The trim sample at slow_cold, seed 7, alone ran about 1,600 s: its operating point needed ngspice's transient fallback, and the run went on for about 25 minutes after its search had ended at code 19 with every figure printed. Its cause was not found in this pass. The code range of the 30 trim samples is 12 to 18, 19 to 25 and 4 to 11 at tt, slow_cold and fast_hot, with every row met. The next step is that sample's deck, then the cost table again; until CI is back within its budget no bench is added.
+CI's script on a clean clone at 404064d (self-heating off in the copies alone), alone on the machine, ended SIGNOFF PASS on both configurations in 42 min 12 s and 190 CPU-minutes (user 188.7 plus system 1.4), still over the budget of 25 minutes and 180 CPU-minutes. Per bench (``scripts/bench_cost.py`` on the run's folders), total seconds at 404064d against fa67803: trim 2,537 (30 runs, median 25 s) against 2,095; chip 2,075 against 2,630; ifbw 1,809 against 2,155; model 1,689 against 1,924; the model fault 1,513 against 1,270; cmpoffset 1,006 against 937; noise 535 against 546; startup 266 against 786; all 11,834 s. The trim sample at slow_cold, seed 7, alone ran about 1,600 s (about 25 minutes of one core): its operating point needed ngspice's transient fallback, and its search ended at code 19 with every figure printed and met. Its cause was not found in this pass. The code range of the 30 trim samples is 12 to 18, 19 to 25 and 4 to 11 at tt, slow_cold and fast_hot, with every row met. The next step is that sample's deck, then the cost table again; until CI is back within its budget no bench is added.
