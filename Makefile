@@ -52,7 +52,7 @@ signoff: rtl layout
 check: test signoff
 
 # CROSSINGS
-# Outside CI: each block's shortest bench at every crossing, and the chip at ff, wcs, 85 C, 1.08 V
+# Outside CI: each block's shortest bench and the whole chip at every crossing
 CROSSINGS := crossings/crossings.toml
 CROSSINGS_OUT := build/crossings
 CROSSINGS_JOBS ?= 2
