@@ -1702,7 +1702,7 @@ A flatter gain over the crossings needs more LO swing at the hot, wcs corners (t
 LO sweeps of the final design
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Both LO records were run again with the final design (``make record-lo-frequency`` and ``make record-lo-power``, extracted core, the power now in 3 dB steps from -6 to +6 dBm), and their figures replace those of the section on LO frequency and power above. The gate crest reaches 1.65 V at +2.94, +2.72 and +3.41 dBm at tt, slow_cold and fast_hot, so the LO's absolute maximum is +2.7 dBm, and Q1's peak VCE reaches 1.4 V only at fast_hot near +5.0 dBm. With the halved Cin the IF pair's LO trap is narrower, and the LO at the IF port now meets -45 dBm at every corner only with the LO at 59 GHz: at 57 GHz fast_hot reads -42.4 dBm and at 61 GHz slow_cold -43.6 dBm. The gain at 59 GHz and 0 dBm in these records is within 0.03 dB of ``make record-chip``.
+Both LO records were run again with the final design (``make record-lo-frequency`` and ``make record-lo-power``, extracted core, the power now in 3 dB steps from -6 to +6 dBm), and their figures replace those of the section on LO frequency and power above. The gate crest reaches 1.65 V at +2.94, +2.72 and +3.41 dBm at tt, slow_cold and fast_hot, so the LO's absolute maximum over the three corners is +2.7 dBm, and Q1's peak VCE reaches 1.4 V only at fast_hot near +5.0 dBm. With the halved Cin the IF pair's LO trap is narrower, and the LO at the IF port now meets -45 dBm at every corner only with the LO at 59 GHz: at 57 GHz fast_hot reads -42.4 dBm and at 61 GHz slow_cold -43.6 dBm. The gain at 59 GHz and 0 dBm in these records is within 0.03 dB of ``make record-chip``.
 
 CI run of this pass
 ^^^^^^^^^^^^^^^^^^^
