@@ -47,7 +47,7 @@ We simulate at three corners:
 
 | Parameter | Maximum | Set by |
 |---|---|---|
-| LO power available from 50 ohm at 59 GHz | +2.7 dBm | crest of the mixer gates reaching 1.65 V at slow_cold; +2.7 dBm holds at the three corners alone |
+| LO power available from 50 ohm at 59 GHz | +2.7 dBm | crest of the mixer gates reaching 1.65 V at slow_cold; holds at the three corners alone, not at -20 C and 1.32 V |
 
 The LO's maximum is the lowest power, over the three corners, at which either mixer gate's crest (VG plus its peak swing) reaches 1.65 V or Q1's peak VCE reaches 1.4 V. The gate limit is the VGS rating of the thin-oxide NMOS in the SG13G2 Process Specification (Rev. 1.2, section 2.1, "NMOS", VGS at most 1.65 V at 125 C). The 1.4 V is the limit of the q1_vce_peak row. The gate crest comes first at every corner, and it reaches 1.65 V at +2.94 dBm at tt, +2.72 dBm at slow_cold and +3.41 dBm at fast_hot, interpolated linearly between the 0 and +3 dBm points of the LO power record (`make record-lo-power`, extracted core, see the curves below). Q1's peak VCE reaches 1.4 V only at fast_hot, at about +5.0 dBm.
 
