@@ -51,7 +51,7 @@ We simulate at three corners:
 
 The LO's maximum is the lowest power, over the three corners, at which either mixer gate's crest (VG plus its peak swing) reaches 1.65 V or Q1's peak VCE reaches 1.4 V. The gate limit is the VGS rating of the thin-oxide NMOS in the SG13G2 Process Specification (Rev. 1.2, section 2.1, "NMOS", VGS at most 1.65 V at 125 C). The 1.4 V is the limit of the q1_vce_peak row. The gate crest comes first at every corner, and it reaches 1.65 V at +2.94 dBm at tt, +2.72 dBm at slow_cold and +3.41 dBm at fast_hot, interpolated linearly between the 0 and +3 dBm points of the LO power record (`make record-lo-power`, extracted core, see the curves below). Q1's peak VCE reaches 1.4 V only at fast_hot, at about +5.0 dBm.
 
-The +2.7 dBm holds at the three corners alone. At -20 C and 1.32 V, inside the operating range, the gates' crest passes 1.65 V below +2.7 dBm, so the rating does not hold there. None of the three corners is cold at the high supply, where the LO buffer swings the most. The lopower bench was run there, with the LO at 0 and +2.7 dBm, from a scratch copy of `records/records.toml` that adds two corners at -20 C and 1.32 V: tt with typical passives and HBT, and ss with wcs passives and HBT (extracted core, codes 16 and 22 set by the bench's operating points). At +2.7 dBm the higher gate's crest was 1.750 V at the first and 1.690 V at the second. Interpolated linearly from 0 dBm, it reaches 1.65 V at about +1.9 and +2.4 dBm. At 0 dBm it was 1.399 and 1.377 V, and Q1's peak VCE stayed at or below 1.360 V in all four runs.
+At -20 C and 1.32 V, inside the operating range, the gates' crest passes 1.65 V below +2.7 dBm, so the rating does not hold there. None of the three corners is cold at the high supply, where the LO buffer swings the most. The lopower bench was run there, with the LO at 0 and +2.7 dBm, from a scratch copy of `records/records.toml` that adds two corners at -20 C and 1.32 V: tt with typical passives and HBT, and ss with wcs passives and HBT (extracted core, codes 16 and 22 set by the bench's operating points). At +2.7 dBm the higher gate's crest was 1.750 V at the first and 1.690 V at the second. Interpolated linearly from 0 dBm, it reaches 1.65 V at about +1.9 and +2.4 dBm. At 0 dBm it was 1.399 and 1.377 V, and Q1's peak VCE stayed at or below 1.360 V in all four runs.
 
 - The crest is taken against ground. The pair's drains and sources carry no DC, but the LO pulls them a few tens of mV below VSS, which the figure above does not add to VGS.
 - Q1's collector-base voltage falls below the -0.4 V of the q1_vcb_min row, so that Q1 saturates on the LO's crests, at lower powers than either rating: at about +1.3 dBm at slow_cold, +3.3 dBm at tt and +5.5 dBm at fast_hot. This bounds the LO's operating range, not its rating.
