@@ -79,7 +79,7 @@ Every figure below comes from the `signoff run` of both configurations in CI's s
 | Setup slack at 50 MHz, slow corner, 5 % derate, ns (flow) | at least 0 | 14.58 |
 | Hold slack, fast corner, 5 % derate, ns (flow) | at least 0 | 0.176 |
 
-The search ends 0.97 us after power-up, or about 1.09 us when it ends at code 0 and strobes it once more. The whole CI script, on a clean clone with an empty HOME on 8 cores, took 41 min 13 s of wall time and 187 CPU-minutes (user 186.1 plus system 1.3) at 0b27d38, alone on the machine, and ended SIGNOFF PASS on both configurations. That is over the project's budget of 25 minutes and 180 CPU-minutes. The design notes (CI cost, third pass) give the cause found so far, the order of ngspice's sparse solver chosen at the operating point with IREF at zero, the changes made and each bench's runs and seconds; one trim sample (slow_cold, sample 7) alone took 1,667 s in that run. The last run within the budget was at 2f47e4b (21 min 21 s, 128 CPU-minutes, both configurations SIGNOFF PASS), before the RF match, the IF input coil and the IF bias from the dVBE share. The drawn core is clean in DRC, matches in LVS, and is simulated from its extracted netlist (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin` (3.1 deg at fast_hot), two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement` (+1.17 dB at slow_cold, +0.60 to +1.17 dB over the corners), and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
+The search ends 0.97 us after power-up, or about 1.09 us when it ends at code 0 and strobes it once more. The whole CI script, on a clean clone with an empty HOME on 8 cores, took 40 min 29 s of wall time and 187 CPU-minutes (user 185.8 plus system 1.2) at 87e5a0a, alone on the machine, and ended SIGNOFF PASS on both configurations. That is over the project's budget of 25 minutes and 180 CPU-minutes. The design notes (CI cost, third pass) give the cause found so far, the order of ngspice's sparse solver chosen at the operating point with IREF at zero, the changes made and each bench's runs and seconds; one trim sample (slow_cold, sample 7) alone took 1,711 s in that run. The last run within the budget was at 2f47e4b (21 min 21 s, 128 CPU-minutes, both configurations SIGNOFF PASS), before the RF match, the IF input coil and the IF bias from the dVBE share. The drawn core is clean in DRC, matches in LVS, and is simulated from its extracted netlist (`signoff/vmix_core.toml`, SIGNOFF PASS). Every planted fault is caught: a Miller capacitor tied to the DAC buffer's mirror diode fails `dac_phase_margin` (3.1 deg at fast_hot), two open fingers of each mixer FET fail LVS, the IF pair's base-bias resistors drawn ten times too long fail `model_agreement` (+1.17 dB at slow_cold, +0.60 to +1.17 dB over the corners), and a range check at the top end that reads the code register, which still holds the trial bit, instead of the code just decided fails `ctrl_bench_failures`.
 
 `signoff/pending` lists every open item with its reason, and CI prints that list. Three cases are open: the level-shift mirror, which leaves saturation above about code 25 at 1.08 V and moves the gain by 0.03 to 0.08 dB at the top codes; the gain's spread over the ten crossings (2.6 dB against a goal of 1.5 dB); and the LO at the IF port at the two cold crossings with bcs passives (-44.9 and -45.1 dBm against -45 dBm).
 
